@@ -1,0 +1,8 @@
+# Written by ugvale.cells.lef from params/canvas.toml
+VERSION 5.7 ;
+SITE ugvale_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 5.46 ;
+END ugvale_site
+END LIBRARY

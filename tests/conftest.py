@@ -1,0 +1,29 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def params(tmp_path):
+    folder = tmp_path / "params"
+    shutil.copytree(ROOT / "params", folder)
+    return folder
+
+
+def set_value(path, table, key, value):
+    """Change one key of one table in a TOML file, keeping the rest as written."""
+    lines = path.read_text().splitlines()
+    section = None
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if stripped.startswith("["):
+            section = stripped.strip("[]")
+        elif section == table and stripped.split("=")[0].strip() == key:
+            lines[index] = f"{key} = {value}"
+            path.write_text("\n".join(lines) + "\n")
+            return
+    raise KeyError(f"{path}: no {key} in [{table}]")

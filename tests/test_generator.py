@@ -1,0 +1,75 @@
+import klayout.db as db
+import pytest
+
+from conftest import set_value
+from ugvale.cells.generate import CellError, generate
+from ugvale.cells.table import CELLS, lookup
+from ugvale.params import load_canvas, load_sizing
+
+PIN_LAYER = (8, 25)
+
+
+def labels(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.add((shape.text_string, (info.layer, info.datatype)))
+    return top.name, found
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_labels_match_pin_table(name, tmp_path):
+    cell = lookup(name)
+    gds = tmp_path / f"{name}.gds"
+    generate(cell, load_canvas(), load_sizing(), gds)
+    top, found = labels(gds)
+    assert top == name
+    assert found == {(pin.name, PIN_LAYER) for pin in cell.pins}
+    assert {"VDD", "VSS"} <= {text for text, _ in found}
+
+
+def _sized(params, circuit, key, value):
+    set_value(params / "sizing.toml", circuit, key, value)
+    return load_canvas(params / "canvas.toml"), load_sizing(params / "sizing.toml")
+
+
+def test_width_at_room_is_drawn(params, tmp_path):
+    room = load_canvas().room["ug_inv_1"]["pmos"]
+    canvas, sizing = _sized(params, "inv", "wp_um", f"{room:.3f}")
+    generate(lookup("ug_inv_1"), canvas, sizing, tmp_path / "inv.gds")
+    assert (tmp_path / "inv.gds").is_file()
+
+
+@pytest.mark.parametrize("kind, key", [("pmos", "wp_um"), ("nmos", "wn_um")])
+def test_width_past_room_stops(params, tmp_path, kind, key):
+    room = load_canvas().room["ug_inv_1"][kind]
+    canvas, sizing = _sized(params, "inv", key, f"{room + 0.01:.3f}")
+    with pytest.raises(CellError, match="more than the cell's room"):
+        generate(lookup("ug_inv_1"), canvas, sizing, tmp_path / "inv.gds")
+    assert not any(tmp_path.glob("*.gds"))
+
+
+@pytest.mark.parametrize("kind, key", [("pmos", "wp_um"), ("nmos", "wn_um")])
+def test_width_below_minimum_stops(params, tmp_path, kind, key):
+    minimum = load_canvas().min_width
+    canvas, sizing = _sized(params, "inv", key, f"{minimum - 0.01:.3f}")
+    with pytest.raises(CellError, match="below the drawable minimum"):
+        generate(lookup("ug_inv_1"), canvas, sizing, tmp_path / "inv.gds")
+    assert not any(tmp_path.glob("*.gds"))
+
+
+def test_stated_room_must_match_drawn(params, tmp_path):
+    set_value(params / "canvas.toml", "room.ug_inv_1", "pmos_um", "1.60")
+    with pytest.raises(CellError, match="params/canvas.toml states 1.600"):
+        generate(lookup("ug_inv_1"), load_canvas(params / "canvas.toml"), load_sizing(),
+                 tmp_path / "inv.gds")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(KeyError, match="unknown cell 'ug_nand9_1'"):
+        lookup("ug_nand9_1")

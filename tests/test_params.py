@@ -1,0 +1,62 @@
+import pytest
+
+from conftest import CASES, set_value
+from ugvale.__main__ import main
+from ugvale.params import ParamsError, load_canvas, load_sizing
+
+
+def test_committed_params_load():
+    canvas = load_canvas()
+    sizing = load_sizing()
+    assert canvas.site == 0.48
+    assert canvas.row_height == 5.46
+    assert set(sizing.corners) == {"tt", "ss", "ff"}
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParamsError, match="no such parameter file"):
+        load_sizing(tmp_path / "sizing.toml")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(ParamsError, match="not valid TOML"):
+        load_sizing(CASES / "sizing_garbled.toml")
+
+
+def test_width_as_text_fails(params):
+    set_value(params / "sizing.toml", "inv", "wn_um", '"wide"')
+    with pytest.raises(ParamsError, match="must be a number"):
+        load_sizing(params / "sizing.toml")
+
+
+def test_missing_corner_fails(params):
+    text = (params / "sizing.toml").read_text().replace("[corner.ff]", "[corner.fs]")
+    (params / "sizing.toml").write_text(text)
+    with pytest.raises(ParamsError, match="tt, ss and ff"):
+        load_sizing(params / "sizing.toml")
+
+
+def test_unknown_kit_fails(params):
+    set_value(params / "canvas.toml", None, "kit", '"nokit"')
+    with pytest.raises(ParamsError, match="unknown kit 'nokit'"):
+        load_canvas(params / "canvas.toml")
+
+
+def test_kit_missing_from_pdk_root_fails(params, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ParamsError, match="not found under PDK_ROOT"):
+        load_canvas(params / "canvas.toml")
+
+
+@pytest.mark.parametrize("damage", ["garbled", "missing", "nokit"])
+def test_bad_params_leave_no_view(params, tmp_path, capsys, damage):
+    if damage == "garbled":
+        (params / "sizing.toml").write_text((CASES / "sizing_garbled.toml").read_text())
+    elif damage == "missing":
+        (params / "canvas.toml").unlink()
+    else:
+        set_value(params / "canvas.toml", None, "kit", '"nokit"')
+    build = tmp_path / "build"
+    assert main(["--params", str(params), "--build", str(build), "cell", "ug_inv_1"]) == 2
+    assert "ugvale:" in capsys.readouterr().err
+    assert not build.exists() or not any(path.is_file() for path in build.rglob("*"))

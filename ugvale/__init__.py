@@ -1,0 +1,1 @@
+"""ugvale low-voltage cells and telemetry macros for IHP SG13G2."""

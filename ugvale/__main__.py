@@ -1,0 +1,59 @@
+import argparse
+import sys
+from pathlib import Path
+
+from ugvale.params import ROOT, ParamsError, load_canvas, load_sizing, write_atomic
+
+
+def build_cell(name, build, params):
+    from ugvale.cells.generate import generate
+    from ugvale.cells.lef import write_lef
+    from ugvale.cells.schematic import write_schematic
+    from ugvale.cells.table import lookup
+
+    cell = lookup(name)
+    canvas = load_canvas(params / "canvas.toml")
+    sizing = load_sizing(params / "sizing.toml")
+    gds = build / "gds" / f"{name}.gds"
+    size = generate(cell, canvas, sizing, gds)
+    write_atomic(build / "cells" / f"{name}.spice", write_schematic(cell, sizing))
+    write_lef(cell, canvas, size, gds, build / "lef" / f"{name}.lef", build / "work" / "lef")
+    print(f"{name}: {size[0]:.2f} x {size[1]:.2f} um, GDS, schematic and LEF in {build}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ugvale")
+    parser.add_argument("--build", type=Path, default=ROOT / "build")
+    parser.add_argument("--params", type=Path, default=ROOT / "params")
+    commands = parser.add_subparsers(dest="command", required=True)
+    cell_command = commands.add_parser("cell", help="draw a cell with its schematic and LEF")
+    cell_command.add_argument("cells", nargs="+")
+    commands.add_parser("site", help="write the site LEF")
+    commands.add_parser("verilog", help="write the cell models")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "cell":
+            for name in arguments.cells:
+                build_cell(name, arguments.build, arguments.params)
+        elif arguments.command == "site":
+            from ugvale.cells.lef import site_lef
+            write_atomic(arguments.build / "lef" / "ugvale_site.lef", site_lef(load_canvas(arguments.params / "canvas.toml")))
+        elif arguments.command == "verilog":
+            from ugvale.views.verilog import write_verilog
+            write_atomic(arguments.build / "verilog" / "ugvale.v", write_verilog())
+    except (ParamsError, KeyError) as error:
+        print(f"ugvale: {error.args[0] if error.args else error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        from ugvale.cells.generate import CellError
+        from ugvale.cells.lef import LefError
+        if isinstance(error, (CellError, LefError)):
+            print(f"ugvale: {error}", file=sys.stderr)
+            return 2
+        raise
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

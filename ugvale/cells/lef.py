@@ -1,0 +1,62 @@
+import os
+import subprocess
+from pathlib import Path
+
+from ugvale.params import check_kit, write_atomic
+
+SITE = "ugvale_site"
+SCRIPT = Path(__file__).with_name("lef.tcl")
+
+
+class LefError(Exception):
+    pass
+
+
+def site_lef(canvas):
+    return "\n".join([
+        "# Written by ugvale.cells.lef from params/canvas.toml",
+        "VERSION 5.7 ;",
+        f"SITE {SITE}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {canvas.site:.2f} BY {canvas.row_height:.2f} ;",
+        f"END {SITE}",
+        "END LIBRARY",
+        "",
+    ])
+
+
+def write_lef(cell, canvas, size, gds_path, lef_path, work):
+    """Abstract one cell with Magic's lef write and the kit's Magic set-up."""
+    kit = check_kit(canvas.kit)
+    if not Path(gds_path).is_file():
+        raise LefError(f"{cell.name}: no GDS at {gds_path}")
+    rcfile = kit / "libs.tech" / "magic" / f"{canvas.kit}.magicrc"
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    raw = work / f"{cell.name}.magic.lef"
+    raw.unlink(missing_ok=True)
+    environment = dict(os.environ)
+    environment.update({
+        "UGVALE_GDS": str(Path(gds_path).resolve()),
+        "UGVALE_CELL": cell.name,
+        "UGVALE_WIDTH": f"{size[0]:.3f}",
+        "UGVALE_HEIGHT": f"{size[1]:.3f}",
+        "UGVALE_PINS": " ".join(f"{pin.name} {pin.direction} {pin.use}" for pin in cell.pins),
+        "UGVALE_SITE": SITE,
+        "UGVALE_LEF": str(raw.resolve()),
+    })
+    log = work / f"{cell.name}.magic.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)],
+            cwd=work, env=environment, stdout=handle, stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL, timeout=300)
+    if result.returncode != 0 or not raw.is_file():
+        raise LefError(f"{cell.name}: Magic did not write a LEF (exit {result.returncode}); see {log}")
+    text = raw.read_text()
+    for pin in cell.pins:
+        if f"PIN {pin.name}\n" not in text:
+            raise LefError(f"{cell.name}: Magic's LEF has no pin {pin.name}; see {log}")
+    header = f"# Written by ugvale.cells.lef with Magic's lef write from {cell.name}'s GDS\n"
+    write_atomic(lef_path, header + text)

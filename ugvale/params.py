@@ -1,0 +1,138 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KITS = ("ihp-sg13g2",)
+CIRCUITS = ("inv", "nand2", "nor2")
+PROCESSES = ("tt", "ss", "ff")
+
+
+class ParamsError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Canvas:
+    kit: str
+    site: float
+    row_height: float
+    rail_width: float
+    well_edge: float
+    min_width: float
+    room: dict          # cell name: {"nmos": um, "pmos": um}
+
+
+@dataclass(frozen=True)
+class Sizing:
+    provisional: bool
+    vdd: float
+    l: float
+    widths: dict        # test circuit: {"nmos": um, "pmos": um}
+    corners: dict       # corner name: Corner
+
+
+def _read(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise ParamsError(f"{path}: no such parameter file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParamsError(f"{path}: not valid TOML ({error})") from None
+
+
+def _number(table, key, where, positive=True):
+    if key not in table:
+        raise ParamsError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParamsError(f"{where}: '{key}' must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise ParamsError(f"{where}: '{key}' must be positive, not {value}")
+    return float(value)
+
+
+def check_kit(kit, where="kit"):
+    if kit not in KITS:
+        raise ParamsError(f"{where}: unknown kit '{kit}'; ugvale supports {', '.join(KITS)}")
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    if not pdk_root or not (Path(pdk_root) / kit).is_dir():
+        raise ParamsError(f"{where}: kit '{kit}' not found under PDK_ROOT ({pdk_root or 'unset'})")
+    return Path(pdk_root) / kit
+
+
+def load_canvas(path=ROOT / "params" / "canvas.toml"):
+    table = _read(path)
+    where = str(path)
+    kit = table.get("kit")
+    if not isinstance(kit, str):
+        raise ParamsError(f"{where}: 'kit' must name the process kit")
+    check_kit(kit, f"{where}: kit")
+    room = {}
+    for cell, devices in table.get("room", {}).items():
+        if not isinstance(devices, dict):
+            raise ParamsError(f"{where}: room.{cell} must be a table")
+        room[cell] = {kind: _number(devices, f"{kind}_um", f"{where}: room.{cell}")
+                      for kind in ("nmos", "pmos")}
+    return Canvas(
+        kit=kit,
+        site=_number(table, "site_um", where),
+        row_height=_number(table, "row_height_um", where),
+        rail_width=_number(table, "rail_width_um", where),
+        well_edge=_number(table, "well_edge_um", where),
+        min_width=_number(table, "min_width_um", where),
+        room=room,
+    )
+
+
+def load_sizing(path=ROOT / "params" / "sizing.toml"):
+    table = _read(path)
+    where = str(path)
+    widths = {}
+    for circuit in CIRCUITS:
+        pair = table.get(circuit)
+        if not isinstance(pair, dict):
+            raise ParamsError(f"{where}: [{circuit}] widths are missing")
+        widths[circuit] = {
+            "nmos": _number(pair, "wn_um", f"{where}: [{circuit}]"),
+            "pmos": _number(pair, "wp_um", f"{where}: [{circuit}]"),
+        }
+    corners = {}
+    for name, entry in table.get("corner", {}).items():
+        place = f"{where}: corner.{name}"
+        process = entry.get("process")
+        if process not in PROCESSES:
+            raise ParamsError(f"{place}: process must be one of {', '.join(PROCESSES)}, not {process!r}")
+        corners[name] = Corner(name, process, _number(entry, "vdd", place),
+                               _number(entry, "temp", place, positive=False))
+    if set(corners) != {"tt", "ss", "ff"}:
+        raise ParamsError(f"{where}: corners tt, ss and ff are needed, found {sorted(corners)}")
+    provisional = table.get("provisional", False)
+    if not isinstance(provisional, bool):
+        raise ParamsError(f"{where}: 'provisional' must be true or false")
+    return Sizing(
+        provisional=provisional,
+        vdd=_number(table, "vdd", where),
+        l=_number(table, "l_um", where),
+        widths=widths,
+        corners=corners,
+    )
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
