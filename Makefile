@@ -5,7 +5,9 @@ CELLS := ug_inv_1 ug_bufclk_1
 CONFIGS := signoff/ugvale.toml
 TIMED := scripts/timed
 
-.PHONY: all venv cells site verilog views update-views test signoff check clean
+SOURCES := $(wildcard ugvale/*.py ugvale/*/*.py ugvale/*/*.tcl) params/canvas.toml params/sizing.toml
+
+.PHONY: all venv cells site verilog update-views test signoff check clean
 
 all: cells site verilog
 
@@ -19,15 +21,21 @@ $(VENV)/.installed: pyproject.toml requirements.txt
 venv: $(VENV)/.installed
 
 # CELLS
-cells: $(addprefix cell-,$(CELLS))
+# The LEF is written last, so it stands for the whole cell
+cells: $(patsubst %,build/lef/%.lef,$(CELLS))
+
+build/lef/ug_%.lef: $(SOURCES) | venv
+	$(PY) -m ugvale cell ug_$*
 
 cell-%: venv
 	$(PY) -m ugvale cell $*
 
-site: venv
+site: build/lef/ugvale_site.lef
+build/lef/ugvale_site.lef: $(SOURCES) | venv
 	$(PY) -m ugvale site
 
-verilog: venv
+verilog: build/verilog/ugvale.v
+build/verilog/ugvale.v: $(SOURCES) | venv
 	$(PY) -m ugvale verilog
 
 # Copy freshly built views over the committed ones after a deliberate change
@@ -50,7 +58,7 @@ check: venv
 	@rm -f build/stages.tsv
 	$(TIMED) tests "pytest" $(MAKE) --no-print-directory test
 	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory all
-	$(TIMED) signoff "$(words $(CONFIGS)) configurations" $(MAKE) --no-print-directory signoff
+	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

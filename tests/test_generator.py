@@ -38,11 +38,39 @@ def _sized(params, circuit, key, value):
     return load_canvas(params / "canvas.toml"), load_sizing(params / "sizing.toml")
 
 
+def gate_widths(gds):
+    """Width of each drawn gate, read from Activ under GatPoly, split by NWell."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, 0)))
+
+    gates = region(1) & region(5)
+    well = region(31)
+    return {
+        "pmos": sorted(round(box.bbox().height() * layout.dbu, 3) for box in (gates & well).each()),
+        "nmos": sorted(round(box.bbox().height() * layout.dbu, 3) for box in (gates - well).each()),
+    }
+
+
 def test_width_at_room_is_drawn(params, tmp_path):
     room = load_canvas().room["ug_inv_1"]["pmos"]
     canvas, sizing = _sized(params, "inv", "wp_um", f"{room:.3f}")
     generate(lookup("ug_inv_1"), canvas, sizing, tmp_path / "inv.gds")
-    assert (tmp_path / "inv.gds").is_file()
+    assert gate_widths(tmp_path / "inv.gds") == {"pmos": [room], "nmos": [sizing.widths["inv"]["nmos"]]}
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_drawn_widths_follow_cell_table(name, tmp_path):
+    cell = lookup(name)
+    sizing = load_sizing()
+    generate(cell, load_canvas(), sizing, tmp_path / "cell.gds")
+    expected = {kind: sorted(round(sizing.widths[device.circuit][kind], 3)
+                             for device in cell.devices if device.kind == kind)
+                for kind in ("nmos", "pmos")}
+    assert gate_widths(tmp_path / "cell.gds") == expected
 
 
 @pytest.mark.parametrize("kind, key", [("pmos", "wp_um"), ("nmos", "wn_um")])
