@@ -1,1 +1,0 @@
-"""ugvale low-voltage cells and telemetry macros for IHP SG13G2."""

@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from ugvale.cells.generate import CellError
+from ugvale.cells.lef import LefError
 from ugvale.params import ROOT, ParamsError, load_canvas, load_sizing, write_atomic
 
 
@@ -38,20 +40,14 @@ def main(argv=None):
                 build_cell(name, arguments.build, arguments.params)
         elif arguments.command == "site":
             from ugvale.cells.lef import site_lef
-            write_atomic(arguments.build / "lef" / "ugvale_site.lef", site_lef(load_canvas(arguments.params / "canvas.toml")))
+            canvas = load_canvas(arguments.params / "canvas.toml")
+            write_atomic(arguments.build / "lef" / "ugvale_site.lef", site_lef(canvas))
         elif arguments.command == "verilog":
             from ugvale.views.verilog import write_verilog
             write_atomic(arguments.build / "verilog" / "ugvale.v", write_verilog())
-    except (ParamsError, KeyError) as error:
+    except (ParamsError, CellError, LefError, KeyError) as error:
         print(f"ugvale: {error.args[0] if error.args else error}", file=sys.stderr)
         return 2
-    except Exception as error:
-        from ugvale.cells.generate import CellError
-        from ugvale.cells.lef import LefError
-        if isinstance(error, (CellError, LefError)):
-            print(f"ugvale: {error}", file=sys.stderr)
-            return 2
-        raise
     return 0
 
 
