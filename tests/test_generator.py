@@ -2,8 +2,8 @@ import klayout.db as db
 import pytest
 
 from conftest import set_value
-from ugvale.cells.generate import CellError, generate
-from ugvale.cells.table import CELLS, lookup
+from ugvale.cells.generate import generate
+from ugvale.cells.table import CELLS, CellError, lookup
 from ugvale.params import load_canvas, load_sizing
 
 PIN_LAYER = (8, 25)
@@ -22,13 +22,18 @@ def labels(gds):
     return top.name, found
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
-def test_labels_match_pin_table(name, tmp_path):
-    cell = lookup(name)
-    gds = tmp_path / f"{name}.gds"
+@pytest.fixture(scope="module", params=sorted(CELLS))
+def drawn(request, tmp_path_factory):
+    cell = lookup(request.param)
+    gds = tmp_path_factory.mktemp("drawn") / f"{cell.name}.gds"
     generate(cell, load_canvas(), load_sizing(), gds)
+    return cell, gds
+
+
+def test_labels_match_pin_table(drawn):
+    cell, gds = drawn
     top, found = labels(gds)
-    assert top == name
+    assert top == cell.name
     assert found == {(pin.name, PIN_LAYER) for pin in cell.pins}
     assert {"VDD", "VSS"} <= {text for text, _ in found}
 
@@ -62,15 +67,13 @@ def test_width_at_room_is_drawn(params, tmp_path):
     assert gate_widths(tmp_path / "inv.gds") == {"pmos": [room], "nmos": [sizing.widths["inv"]["nmos"]]}
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
-def test_drawn_widths_follow_cell_table(name, tmp_path):
-    cell = lookup(name)
+def test_drawn_widths_follow_cell_table(drawn):
+    cell, gds = drawn
     sizing = load_sizing()
-    generate(cell, load_canvas(), sizing, tmp_path / "cell.gds")
     expected = {kind: sorted(round(sizing.widths[device.circuit][kind], 3)
                              for device in cell.devices if device.kind == kind)
                 for kind in ("nmos", "pmos")}
-    assert gate_widths(tmp_path / "cell.gds") == expected
+    assert gate_widths(gds) == expected
 
 
 @pytest.mark.parametrize("kind, key", [("pmos", "wp_um"), ("nmos", "wn_um")])
@@ -99,5 +102,5 @@ def test_stated_room_must_match_drawn(params, tmp_path):
 
 
 def test_unknown_cell_fails():
-    with pytest.raises(KeyError, match="unknown cell 'ug_nand9_1'"):
+    with pytest.raises(CellError, match="unknown cell 'ug_nand9_1'"):
         lookup("ug_nand9_1")

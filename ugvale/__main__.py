@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from ugvale.cells.generate import CellError
 from ugvale.cells.lef import LefError
+from ugvale.cells.table import CellError
 from ugvale.params import ROOT, ParamsError, load_canvas, load_sizing, write_atomic
 
 
@@ -45,8 +45,8 @@ def main(argv=None):
         elif arguments.command == "verilog":
             from ugvale.views.verilog import write_verilog
             write_atomic(arguments.build / "verilog" / "ugvale.v", write_verilog())
-    except (ParamsError, CellError, LefError, KeyError) as error:
-        print(f"ugvale: {error.args[0] if error.args else error}", file=sys.stderr)
+    except (ParamsError, CellError, LefError) as error:
+        print(f"ugvale: {error}", file=sys.stderr)
         return 2
     return 0
 

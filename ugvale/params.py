@@ -130,9 +130,16 @@ def load_sizing(path=ROOT / "params" / "sizing.toml"):
     )
 
 
-def write_atomic(path, text):
+def write_atomic(path, content):
+    """Write text, or call a writer with a scratch path, and put the file in place only when whole."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+    partial = path.with_name(f"{path.stem}.partial{path.suffix}")
+    try:
+        if callable(content):
+            content(partial)
+        else:
+            partial.write_text(content)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)

@@ -1,16 +1,10 @@
 import math
-import tempfile
-from pathlib import Path
 
-from ugvale.params import ParamsError
-from ugvale.cells.table import device_widths
+from ugvale.params import ParamsError, write_atomic
+from ugvale.cells.table import CellError, device_widths
 
 GRID = 0.005
 PR_BOUNDARY = (189, 4)
-
-
-class CellError(Exception):
-    pass
 
 
 def _on_grid(value):
@@ -154,13 +148,5 @@ def generate(cell, canvas, sizing, gds_path):
         raise CellError(f"{cell.name}: width {size[0]} um is not a whole number of sites")
     _check_room(cell, canvas, room)
     _finish(layout, cell, size)
-    gds_path = Path(gds_path)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile(dir=gds_path.parent, suffix=".gds", delete=False) as handle:
-        partial = Path(handle.name)
-    try:
-        layout.write(str(partial))
-        partial.replace(gds_path)
-    finally:
-        partial.unlink(missing_ok=True)
+    write_atomic(gds_path, lambda partial: layout.write(str(partial)))
     return size

@@ -1,6 +1,10 @@
 from dataclasses import dataclass
 
 
+class CellError(Exception):
+    pass
+
+
 @dataclass(frozen=True)
 class Device:
     name: str           # flexcell's device name, also the schematic instance
@@ -66,7 +70,7 @@ CELLS = {cell.name: cell for cell in (
 
 def lookup(name):
     if name not in CELLS:
-        raise KeyError(f"unknown cell '{name}'; the cell table has {', '.join(CELLS)}")
+        raise CellError(f"unknown cell '{name}'; the cell table has {', '.join(CELLS)}")
     return CELLS[name]
 
 
