@@ -1,0 +1,110 @@
+Supply, gate length and widths
+==============================
+
+We choose the library's supply V_C, one gate length for every device and the width pairs of the test circuits by the technology exploration of *Cell Library Design for Ultra-Low Power Internet-of-Things Applications*, section III.B.
+The paper's 130 nm widths and supplies are context only.
+``make explore`` runs ``ugvale explore``, which reads params/explore.toml and the rooms in params/canvas.toml and writes params/sizing.toml.
+Every later step reads params/sizing.toml.
+
+Test circuits
+-------------
+
+The test circuits are INV, NAND2 and NOR2 on the kit's sg13_lv_nmos and sg13_lv_pmos models (benches/explore/).
+Each input of the device under test is driven by a copy of the same gate, and its output carries four copies (fanout of 4), each loaded on one input with the other input at its non-controlling level.
+The device under test has its own supply source, so its energy is read alone.
+
+- Delay is taken from the device's input to its output at 50% of the supply, for every input and both output edges.
+- Energy per transition is the charge drawn from the device's supply over the phase that follows an input edge, times the supply.
+  The supply current of the settled state at the end of that phase, times the phase length, is subtracted as leakage.
+- A phase counts only when every output (the device's and its drivers') moves less than 1% of the supply over the last fifth of the phase.
+  The phase length starts from the delay found one grid point higher and grows eightfold, at most six times, until that holds.
+  A phase longer than 40 delays is run again at 20 delays, because a long phase coarsens the time step.
+- An output that settles more than 10% from its rail, or never settles, marks the gate as not working at that point.
+
+The sweep sizes follow the usual first sizing, series stacks doubled against the inverter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - test circuit
+     - NMOS (um)
+     - PMOS (um)
+   * - INV
+     - 0.78
+     - 1.10
+   * - NAND2
+     - 1.56
+     - 1.10
+   * - NOR2
+     - 0.78
+     - 2.20
+
+Register path
+-------------
+
+A gate delay does not predict a register-to-register path, so the sweep also times the path sg13g2_dfrbp_1, sg13g2_mux2_1, sg13g2_dfrbp_1 (benches/explore/path.sp).
+Both registers take their clocks through an sg13g2_buf_1 each, so they see equal slews and no skew.
+The path delay is the shortest launch-to-capture separation at which the capturing register still takes the new bit with its clock to Q no more than 10% above its value far from setup.
+That is CLK to Q plus MUX2 plus setup.
+It is found by a bracket and ten bisection steps for each data edge, and the worse edge counts.
+The gate-length step runs the kit's netlists of the three cells with every 130 nm gate set to the candidate length.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+   * - tt
+     - tt
+     - V_C
+     - 25 °C
+   * - ss
+     - ss
+     - 0.9 V_C
+     - the slower of −40 °C and 125 °C by the register path
+   * - ff
+     - ff
+     - 1.1 V_C
+     - the faster of −40 °C and 125 °C by the register path
+
+Supply rule
+-----------
+
+The rule was fixed before any sweep figure was read.
+
+- The grid runs from 1.2 V down in 50 mV steps, and the sweep stops at the first point at which a test circuit stops working at the slow corner (ss process at 0.9 times the grid point, both temperatures), or at 0.10 V.
+  The lowest point at which all of them work is the functional floor.
+- V_C is the lowest grid point that lies at least 100 mV above the functional floor and at which the register path at the slow corner, the worse of both temperatures, is at most 50 ns (half the period of a 10 MHz bit clock).
+  A path of 50.4 ns therefore moves V_C up one point.
+- Where params/explore.toml sets ``path_floor_v`` (the lowest supply at which our own extracted register path meets the budget), V_C is raised to it.
+- A grid point on the way up with no path figure stops the exploration with an error.
+
+Gate length and widths
+----------------------
+
+At V_C the gate length steps through 0.13, 0.15, 0.18, 0.20, 0.23 and 0.26 um.
+For each length and test circuit we take the worst energy times the worst delay at tt, divide it by the same product at 0.13 um, and average over the three circuits.
+The length with the smallest average wins among those at which the slow-corner register path still meets 50 ns.
+
+The widths are searched at V_C, tt and the chosen length for each test circuit.
+
+- Both devices start at the drawable minimum of params/canvas.toml (0.78 um).
+- The PMOS is widened in steps of 0.05 um until the worst rise and the worst fall delays agree within ±10% (rise over fall from 0.90 to 1.10).
+- Where the PMOS reaches its bound first, the NMOS is raised 10% and the PMOS starts again from the bottom.
+  Where the rise is already more than 10% faster than the fall, a wider PMOS cannot help, so the NMOS is raised at once.
+- The drawable widths come only from the rooms in params/canvas.toml.
+  A pair may use the tightest room of every cell that sizes devices from it (the inverter's room where no drawn cell uses it yet).
+  Where every such cell can draw its devices as two fingers, the pair may also use two fingers of the minimum up to that room each.
+- flexcell's drive fingers both devices of a transistor column together, so a pair takes one finger count for both devices.
+  An NMOS that outgrows one room steps over the gap to two fingers of the minimum, and the PMOS restarts from two fingers of the minimum.
+- The search stops after 60 measured pairs, or when the NMOS leaves the drawable set.
+  It then writes the best-balanced pair that it measured with its ratio, and the miss is listed on signoff/pending.
+
+The INV pair sizes ug_inv_1 and both stages of ug_bufclk_1.
+The buffer's first stage cannot be fingered, so that pair is held to one device of the buffer's room (1.14 um).
+The NAND2 and NOR2 pairs size no drawn cell yet and take the inverter's room.
