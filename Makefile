@@ -5,9 +5,9 @@ CELLS := ug_inv_1 ug_bufclk_1
 CONFIGS := signoff/ugvale.toml
 TIMED := scripts/timed
 
-SOURCES := $(wildcard ugvale/*.py ugvale/*/*.py ugvale/*/*.tcl) params/canvas.toml params/sizing.toml
+SOURCES := $(wildcard ugvale/*.py ugvale/cells/*.py ugvale/views/*.py ugvale/*/*.tcl) params/canvas.toml params/sizing.toml
 
-.PHONY: all venv cells site verilog update-views test signoff check clean
+.PHONY: all venv explore explore-check cells site verilog update-views test signoff check clean
 
 all: cells site verilog
 
@@ -19,6 +19,14 @@ $(VENV)/.installed: pyproject.toml requirements.txt
 	touch $@
 
 venv: $(VENV)/.installed
+
+# EXPLORATION
+# The whole sweep runs outside CI and rewrites params/sizing.toml and the sweep figures in doc/
+explore: venv
+	$(PY) -m ugvale explore
+
+explore-check: venv
+	$(PY) -m ugvale explore --check
 
 # CELLS
 # The LEF is written last, so it stands for the whole cell
@@ -57,6 +65,7 @@ signoff: all
 check: venv
 	@rm -f build/stages.tsv
 	$(TIMED) tests "pytest" $(MAKE) --no-print-directory test
+	$(TIMED) explore @build/explore/check.runs $(MAKE) --no-print-directory explore-check
 	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory all
 	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the design review of the plan, made before any design work, and three cases from a second reading of the plan (the SR rows), which were found by reading the plan, with nothing simulated.
+This table keeps the design review of the plan, made before any design work, three cases from a second reading of the plan (the SR rows), which were found by reading the plan with nothing simulated, the review of the plan's changes (the R2 rows), in which kit-cell and flexcell probes were run outside the project, and one case found while the exploration was built (EX-1).
 Each row gives the failing case, the fix and the test or run that must show it, with its status now and the key under which the missing part waits in the pending list.
 
 .. list-table::
@@ -23,7 +23,9 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        Once ug_dfrq_1 and ug_mux2_1 exist, a spec row holds their extracted path to 50 ns at ss, and a miss moves V_C up one grid step.
      - Unit test of the supply picker with 49.9 ns, 50.4 ns and a missing path figure.
        Spec row on the extracted path.
-     - Not built yet (``plan:test:supply_picker``, ``plan:spec:path_dff_mux2_ss``).
+     - Partly in place.
+       The path bench and the supply picker are built, and the picker's tests take 49.9 ns, 50.4 ns and a missing figure (tests/test_explore.py).
+       The spec row waits for ug_dfrq_1 and ug_mux2_1 (``plan:spec:path_dff_mux2_ss``).
    * - DR-2
      - flexcell sizes to the room of each cell, not of the row.
        On a 5.04 um row its DFF had 0.69 um of room against a 0.78 um minimum and failed Act.c, Cnt.e, Gat.d, Gat.f, M1.b and M1.e.
@@ -142,7 +144,10 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        Store the extracted path's lowest passing supply as a lower bound that both ``ugvale explore`` and the CI sweep check apply.
      - Unit test of the supply picker with the stored bound above and below the sweep's choice, and with a garbled bound, which must fail.
        CI sweep check with a 0.65 V bound over a 0.60 V sweep choice, which must pick 0.65 V.
-     - Not built yet (``plan:review:SR-2``).
+     - Built, but for the extracted path that sets the floor.
+       ``path_floor_v`` in params/explore.toml is read by ``ugvale explore`` and by its CI check, and the picker's tests take a floor above, below, garbled, negative and off the grid.
+       The CI check picks again on its own sweep with a floor one point above V_C and fails unless the floor wins.
+       The gate-length step runs the kit's flip-flop and MUX2 netlists at each candidate length, and our own widths enter through the extracted path row (``plan:spec:path_dff_mux2_ss``).
    * - SR-3
      - The width search cannot converge when the PMOS is limited by cell room.
        A NOR2 with a 0.78 um NMOS needs series PMOS of about 3.1 um each at a strength ratio of 2, and the row has 2.73 um above the well edge.
@@ -153,7 +158,69 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        An upper NMOS width is defined at which the search stops and reports failure.
      - Unit test of the width search with too little room for the ratio, which must stop at the upper NMOS width and report failure.
        ``signoff run --only drc,lvs`` on a cell with a fingered PMOS wider than one device's room.
-     - Not built yet (``plan:review:SR-3``).
+     - Built.
+       The width search runs over the drawable set from params/canvas.toml, stops after a stated count or when the NMOS leaves the set, and writes the best-balanced pair with its ratio.
+       Its tests take ratios just inside and outside ±10% both ways, a PMOS at its bound, the gap between one and two fingers, a NOR2 with too little room and the count.
+       The generator draws two-finger pairs, and ``signoff run --only drc,lvs`` passed once on ug_inv_1 drawn with two fingers of 0.80 um NMOS and 1.10 um PMOS, in a scratch copy outside CI.
+
+   * - R2-1
+     - Bounds taken from the skeleton's canvas (5.46 um row, 1.12 um rails, flip-flop room 0.90 um) would let a canvas study choose 4.62/0.44 for area while the NOR2 stays at a ratio of 1.116 and the NAND2 keeps a miss that 5.04/0.44 removes.
+       A single device of 1.10 um and two fingers of 0.55 um are both undrawable at a 0.90 um room, so the drawable widths are not one interval.
+     - high
+     - Widths come from the rooms in params/canvas.toml as one device from the minimum to the room, or two fingers of that range where every cell that uses the pair can draw them.
+       The canvas study runs the width search on each candidate and chooses among canvases on which INV and NAND2 balance, area deciding among those.
+       The NOR2's residual is shown for each candidate and listed.
+     - Canvas study table with the balance of every test circuit on every candidate.
+       CI width check failing when params/sizing.toml would differ.
+     - Partly in place.
+       The width search reads the rooms from params/canvas.toml when it runs, and the CI check re-runs it at V_C and fails on any difference.
+       The canvas study lands with ug_dfrq_1 (``plan:canvas:row_height``, ``plan:canvas:central_rooms``).
+   * - R2-2
+     - A struck MUX2 output did not flip at 2 pC with CLK high, nor at 1 pC struck 2 to 30 ns before the edge with CLK low, while the flip-flop's master flips near 20 fC.
+       A combinational node stores nothing, so a bench that waits for its stored value to differ fails on every landing.
+     - high
+     - Combinational nodes are struck at stated offsets before the capturing edge across the setup window, judged on the downstream flip-flop, and reported with their offset and their own bracket.
+     - Bench on one MUX2 node of ug_piso8 at each offset, with the least charge and its offset in the report.
+     - Not built yet (``plan:review:R2-2``).
+   * - R2-3
+     - Bit 3's inverted clock in a kit-cell shift register flipped from 0.65 to 1.8 pC, not from 2.0 to 4.06 pC, and again at 4.38 pC.
+       Bisection on 20 fC to 5 pC ends near 4.2 pC, 6.5 times the true figure, and the bench passes.
+     - high
+     - A logarithmic scan of each bracket in the same ngspice process, then bisection of the lowest no-flip to flip interval.
+       The bench fails when a scanned charge below the reported figure flips.
+       Clock nodes get their own bracket, and macro brackets no longer start from the flip-flop's figure.
+     - Unit test with a made-up non-monotonic response that must return the lowest edge.
+     - Not built yet (``plan:review:R2-3``).
+   * - R2-4
+     - Striking clock and MUX2 nodes one bit a run needs about 5,900 macro transients, some 99 minutes on 8 cores.
+       A strike of 1 pC on one bit's clock changed only that bit within the run.
+       With two ngspice threads a run, eight parallel runs took 14.0 s against 7.9 s with one.
+     - high
+     - The same node of every bit is struck in one run for every node kind, with the bit-3-alone check extended to a clock and a MUX2 node.
+       ``set num_threads=1`` in every deck.
+       The study fits about 900 transients in its row and prints its count.
+     - Bit 3 struck alone against the shared run, on a latch, a clock and a MUX2 node.
+       CI prints the upset count and time.
+     - Partly in place.
+       Every exploration run sets one ngspice thread.
+       The upset study is not built yet (``plan:review:R2-4``).
+   * - R2-5
+     - The plan assumed that flexcell's XOR2 cannot get room.
+       Its devices are "min" devices, but so are 26 of the flip-flop's 28 and 10 of the MUX2's 12, and with every device drawn as a "max" device the XOR2's room equals the flip-flop's on every canvas probed.
+     - medium
+     - ug_xor2_1 and ug_xnor2_1 are sized through the same explicit-width classes as every other cell, and the XOR2 has a row in the canvas study.
+     - Generator test of the XOR2's drawn widths against the cell table.
+       The XOR2 in the canvas study's table.
+     - Not built yet (``plan:review:R2-5``).
+   * - EX-1
+     - The plan lets a pair draw a PMOS as two fingers beside a one-finger NMOS (0.78 um NMOS and 1.56 um PMOS).
+       flexcell's drive fingers both devices of a transistor column, so ug_inv_1 at drive 2 draws two NMOS fingers as well, and a 0.78 um NMOS would need two 0.39 um fingers, below the drawable minimum.
+     - medium
+     - Both devices of a pair take the same finger count.
+       An NMOS that outgrows one room steps over the gap to two fingers of the minimum, and the PMOS restarts from two fingers of the minimum.
+     - Width-search test that steps the NMOS over the gap to two fingers.
+       Generator test of a two-finger ug_inv_1.
+     - Built (tests/test_explore.py, tests/test_generator.py).
 
 Two remarks in the design review of the plan needed no fix.
 The plan states that temperature inversion starts below about 0.7 V, which is wrong for this kit because ss at −40 °C stays the slower case up to about 1 V.

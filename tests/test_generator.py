@@ -3,7 +3,7 @@ import pytest
 
 from conftest import set_value
 from ugvale.cells.generate import generate
-from ugvale.cells.table import CELLS, CellError, lookup
+from ugvale.cells.table import CELLS, CellError, finger_capable, lookup
 from ugvale.params import load_canvas, load_sizing
 
 PIN_LAYER = (8, 25)
@@ -40,6 +40,12 @@ def test_labels_match_pin_table(drawn):
 
 def _sized(params, circuit, key, value):
     set_value(params / "sizing.toml", circuit, key, value)
+    return load_canvas(params / "canvas.toml"), load_sizing(params / "sizing.toml")
+
+
+def _fingered(params, wn, wp):
+    for key, value in (("wn_um", wn), ("wp_um", wp), ("fingers", "2")):
+        set_value(params / "sizing.toml", "inv", key, value)
     return load_canvas(params / "canvas.toml"), load_sizing(params / "sizing.toml")
 
 
@@ -104,3 +110,43 @@ def test_stated_room_must_match_drawn(params, tmp_path):
 def test_unknown_cell_fails():
     with pytest.raises(CellError, match="unknown cell 'ug_nand9_1'"):
         lookup("ug_nand9_1")
+
+
+# FINGERS
+def test_fingered_inverter_draws_four_gates(params, tmp_path):
+    canvas, sizing = _fingered(params, "1.60", "2.20")
+    size = generate(lookup("ug_inv_1"), canvas, sizing, tmp_path / "inv.gds")
+    assert gate_widths(tmp_path / "inv.gds") == {"pmos": [1.1, 1.1], "nmos": [0.8, 0.8]}
+    assert labels(tmp_path / "inv.gds")[1] == {(pin.name, PIN_LAYER) for pin in lookup("ug_inv_1").pins}
+    assert size[1] == pytest.approx(canvas.row_height)
+
+
+def test_fingered_first_stage_stops(params, tmp_path):
+    canvas, sizing = _fingered(params, "1.60", "2.20")
+    with pytest.raises(CellError, match="'stage0_nmos' cannot be drawn as 2 fingers"):
+        generate(lookup("ug_bufclk_1"), canvas, sizing, tmp_path / "buf.gds")
+    assert not any(tmp_path.glob("*.gds"))
+
+
+def test_fingered_total_off_grid_fails(params, tmp_path):
+    canvas, sizing = _fingered(params, "1.60", "2.205")
+    with pytest.raises(CellError, match="'pmos' total of 2.2050 um does not split"):
+        generate(lookup("ug_inv_1"), canvas, sizing, tmp_path / "inv.gds")
+    assert not any(tmp_path.glob("*.gds"))
+
+
+@pytest.mark.parametrize("wn, wp, message", [
+    ("1.60", "3.08", r"'pmos\[0\]' is 1.540 um wide, more than the cell's room"),
+    ("1.50", "2.20", r"'nmos\[0\]' is 0.750 um wide, below the drawable minimum"),
+])
+def test_finger_checks(params, tmp_path, wn, wp, message):
+    canvas, sizing = _fingered(params, wn, wp)
+    with pytest.raises(CellError, match=message):
+        generate(lookup("ug_inv_1"), canvas, sizing, tmp_path / "inv.gds")
+    assert not any(tmp_path.glob("*.gds"))
+
+
+def test_finger_capable():
+    assert finger_capable("inv") is False
+    with pytest.raises(CellError, match="unknown test circuit 'nand3'"):
+        finger_capable("nand3")

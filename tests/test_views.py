@@ -18,6 +18,19 @@ def test_schematic_takes_widths_from_sizing(params):
     assert "XMnmos Y A VSS VSS sg13_lv_nmos w=0.78u l=0.13u" in text
 
 
+def test_schematic_of_fingered_inverter(params):
+    for key, value in (("wn_um", "1.60"), ("wp_um", "2.20"), ("fingers", "2")):
+        set_value(params / "sizing.toml", "inv", key, value)
+    lines = write_schematic(lookup("ug_inv_1"), load_sizing(params / "sizing.toml")).splitlines()
+    assert lines[0].startswith("* ug_inv_1, written by ugvale.cells.schematic")
+    assert lines[1] == ".subckt ug_inv_1 A Y VDD VSS"
+    assert lines[2:] == [
+        "XMnmos Y A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=2",
+        "XMpmos Y A VDD VDD sg13_lv_pmos w=1.1u l=0.13u ng=1 m=2",
+        ".ends",
+    ]
+
+
 def test_schematic_ports_follow_pin_table():
     for cell in CELLS.values():
         subckt = write_schematic(cell, load_sizing()).splitlines()[1].split()

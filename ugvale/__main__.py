@@ -32,6 +32,10 @@ def main(argv=None):
     cell_command.add_argument("cells", nargs="+")
     commands.add_parser("site", help="write the site LEF")
     commands.add_parser("verilog", help="write the cell models")
+    explore_command = commands.add_parser("explore", help="choose supply, gate length and widths")
+    explore_command.add_argument("--check", action="store_true",
+                                 help="sweep V_C and its neighbours again and compare with params/sizing.toml")
+    explore_command.add_argument("--doc", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args(argv)
 
     try:
@@ -45,6 +49,9 @@ def main(argv=None):
         elif arguments.command == "verilog":
             from ugvale.views.verilog import write_verilog
             write_atomic(arguments.build / "verilog" / "ugvale.v", write_verilog())
+        elif arguments.command == "explore":
+            from ugvale.explore.main import explore_command
+            return explore_command(arguments.params, arguments.build, arguments.doc, arguments.check)
     except (ParamsError, CellError, LefError) as error:
         print(f"ugvale: {error}", file=sys.stderr)
         return 2

@@ -37,7 +37,8 @@ class Sizing:
     provisional: bool
     vdd: float
     l: float
-    widths: dict        # test circuit: {"nmos": um, "pmos": um}
+    widths: dict        # test circuit: {"nmos": um, "pmos": um}, each the total of its fingers
+    fingers: dict       # test circuit: 1 or 2, the same for both devices of the pair
     corners: dict       # corner name: Corner
 
 
@@ -100,6 +101,7 @@ def load_sizing(path=ROOT / "params" / "sizing.toml"):
     table = _read(path)
     where = str(path)
     widths = {}
+    fingers = {}
     for circuit in CIRCUITS:
         pair = table.get(circuit)
         if not isinstance(pair, dict):
@@ -108,6 +110,10 @@ def load_sizing(path=ROOT / "params" / "sizing.toml"):
             "nmos": _number(pair, "wn_um", f"{where}: [{circuit}]"),
             "pmos": _number(pair, "wp_um", f"{where}: [{circuit}]"),
         }
+        count = pair.get("fingers")
+        if count not in (1, 2) or isinstance(count, bool):
+            raise ParamsError(f"{where}: [{circuit}] 'fingers' must be 1 or 2, not {count!r}")
+        fingers[circuit] = count
     corners = {}
     for name, entry in table.get("corner", {}).items():
         place = f"{where}: corner.{name}"
@@ -126,6 +132,7 @@ def load_sizing(path=ROOT / "params" / "sizing.toml"):
         vdd=_number(table, "vdd", where),
         l=_number(table, "l_um", where),
         widths=widths,
+        fingers=fingers,
         corners=corners,
     )
 

@@ -1,14 +1,9 @@
 import math
 
 from ugvale.params import ParamsError, write_atomic
-from ugvale.cells.table import CellError, device_widths
+from ugvale.cells.table import GRID, CellError, device_fingers, finger_of
 
-GRID = 0.005
 PR_BOUNDARY = (189, 4)
-
-
-def _on_grid(value):
-    return round(value / GRID) * GRID
 
 
 def _flexcell():
@@ -19,13 +14,13 @@ def _flexcell():
     return factory, activecolumnscell, pdkmaster
 
 
-def _explicit_classes(cell, widths, canvas, room):
+def _explicit_classes(cell, fingers, canvas, room, drawn_fingers):
     factory, columns, _ = _flexcell()
 
     def checked(name, kind, offered):
         offered = math.floor(offered / GRID + 1e-6) * GRID
         room.setdefault(kind, offered)
-        width = widths[name]
+        width = fingers[finger_of(name)[0]][1]
         if width > offered + GRID / 2:
             raise CellError(
                 f"{cell.name}: {kind} '{name}' is {width:.3f} um wide, "
@@ -46,23 +41,42 @@ def _explicit_classes(cell, widths, canvas, room):
         def _set_w(self, *, w):
             super()._set_w(w=checked(self.name, "pmos", w))
 
+    def table_device(name):
+        device, index = finger_of(name)
+        if device not in fingers:
+            raise CellError(f"{cell.name}: flexcell device '{name}' is not in the cell table")
+        drawn_fingers.setdefault(device, set()).add(index)
+
     class Explicit:
         def nmos(self, *, name, net, w_size):
-            if name not in widths:
-                raise CellError(f"{cell.name}: flexcell device '{name}' is not in the cell table")
+            table_device(name)
             return ExplicitNMOS(cell=self, name=name, net=net, w_size="max")
 
         def pmos(self, *, name, net, w_size):
-            if name not in widths:
-                raise CellError(f"{cell.name}: flexcell device '{name}' is not in the cell table")
+            table_device(name)
             return ExplicitPMOS(cell=self, name=name, net=net, w_size="max")
 
+    # flexcell sets the fingers of all these devices with one drive argument
+    drives = {fingers[device.name][0] for device in cell.devices if device.fingers} or {1}
+    if len(drives) > 1:
+        raise CellError(f"{cell.name}: devices that share flexcell's drive ask for "
+                        f"{' and '.join(map(str, sorted(drives)))} fingers")
+    drive = drives.pop()
     bases = {"inv": factory._Inv, "buf": factory._Buf}
-    arguments = {"inv": {"drive": 1}, "buf": {"drive_first": 1, "drive_second": 1}}
+    arguments = {"inv": {"drive": drive}, "buf": {"drive_first": 1, "drive_second": drive}}
     if cell.flexcell not in bases:
         raise CellError(f"{cell.name}: no flexcell class '{cell.flexcell}'")
     drawn = type(f"Ugvale_{cell.flexcell}", (Explicit, bases[cell.flexcell]), {})
     return drawn, arguments[cell.flexcell]
+
+
+def _check_fingers(cell, fingers, drawn_fingers):
+    for name, (count, _) in fingers.items():
+        expected = {None} if count == 1 else set(range(count))
+        if drawn_fingers.get(name) != expected:
+            found = sorted(drawn_fingers.get(name, set()), key=str)
+            raise CellError(f"{cell.name}: device '{name}' should be drawn as {count} finger(s), "
+                            f"flexcell drew {found or 'none'}")
 
 
 def _canvas(canvas, sizing):
@@ -86,15 +100,17 @@ def draw(cell, canvas, sizing):
     from pdkmaster.design import library
     from pdkmaster.io.klayout import export2db, merge
 
-    widths = {name: _on_grid(width) for name, width in device_widths(cell, sizing).items()}
+    fingers = device_fingers(cell, sizing)
     flex_canvas = _canvas(canvas, sizing)
     lib = library.RoutingGaugeLibrary(name="ugvale", tech=pdkmaster.tech,
                                       routinggauge=flex_canvas.routinggauge)
     fab = factory.StdCellFactory(lib=lib, cktfab=pdkmaster.cktfab,
                                  layoutfab=pdkmaster.layoutfab, canvas=flex_canvas)
     room = {}
-    drawn, arguments = _explicit_classes(cell, widths, canvas, room)
+    drawn_fingers = {}
+    drawn, arguments = _explicit_classes(cell, fingers, canvas, room, drawn_fingers)
     flex_cell = fab.getcreate_cell(name=cell.name, cell_class=drawn, **arguments)
+    _check_fingers(cell, fingers, drawn_fingers)
     boundary = flex_cell.layout.boundary
     merge(lib)
     layout = export2db(lib, gds_layers=pdkmaster.gds_layers,

@@ -1,5 +1,9 @@
+import re
 from dataclasses import dataclass
 
+from ugvale.params import CIRCUITS
+
+GRID = 0.005
 
 class CellError(Exception):
     pass
@@ -13,6 +17,7 @@ class Device:
     gate: str
     source: str
     circuit: str        # test circuit whose width pair sizes this device
+    fingers: bool = False   # flexcell can draw it as two parallel fingers
 
 
 @dataclass(frozen=True)
@@ -48,8 +53,8 @@ CELLS = {cell.name: cell for cell in (
         pins=(Pin("A", "input", "signal"), Pin("Y", "output", "signal"), *SUPPLY),
         function={"Y": "!A"},
         devices=(
-            Device("nmos", "nmos", "Y", "A", "VSS", "inv"),
-            Device("pmos", "pmos", "Y", "A", "VDD", "inv"),
+            Device("nmos", "nmos", "Y", "A", "VSS", "inv", fingers=True),
+            Device("pmos", "pmos", "Y", "A", "VDD", "inv", fingers=True),
         ),
     ),
     Cell(
@@ -61,8 +66,8 @@ CELLS = {cell.name: cell for cell in (
         devices=(
             Device("stage0_nmos", "nmos", "A_N", "A", "VSS", "inv"),
             Device("stage0_pmos", "pmos", "A_N", "A", "VDD", "inv"),
-            Device("nmos", "nmos", "X", "A_N", "VSS", "inv"),
-            Device("pmos", "pmos", "X", "A_N", "VDD", "inv"),
+            Device("nmos", "nmos", "X", "A_N", "VSS", "inv", fingers=True),
+            Device("pmos", "pmos", "X", "A_N", "VDD", "inv", fingers=True),
         ),
     ),
 )}
@@ -76,3 +81,36 @@ def lookup(name):
 
 def device_widths(cell, sizing):
     return {device.name: sizing.widths[device.circuit][device.kind] for device in cell.devices}
+
+
+def finger_capable(circuit):
+    """True when every device sized from the circuit's pair can be drawn as two fingers."""
+    if circuit not in CIRCUITS:
+        raise CellError(f"unknown test circuit '{circuit}'; the sizing has {', '.join(CIRCUITS)}")
+    return all(device.fingers for cell in CELLS.values() for device in cell.devices
+               if device.circuit == circuit)
+
+
+def device_fingers(cell, sizing):
+    """Finger count and width of one finger for each device, on the drawing grid."""
+    result = {}
+    for device in cell.devices:
+        total = sizing.widths[device.circuit][device.kind]
+        count = sizing.fingers[device.circuit]
+        if count > 1 and not device.fingers:
+            raise CellError(
+                f"{cell.name}: {device.kind} '{device.name}' cannot be drawn as {count} fingers, "
+                f"but its '{device.circuit}' pair asks for {count}")
+        steps = total / count / GRID
+        if count > 1 and abs(steps - round(steps)) > 1e-6:
+            raise CellError(
+                f"{cell.name}: {device.kind} '{device.name}' total of {total:.4f} um does not split "
+                f"into {count} fingers on the {GRID * 1000:.0f} nm grid")
+        result[device.name] = (count, round(steps) * GRID)
+    return result
+
+
+def finger_of(name):
+    """Table device and finger index behind a flexcell device name such as 'nmos[1]'."""
+    match = re.fullmatch(r"(.+)\[(\d+)\]", name)
+    return (match[1], int(match[2])) if match else (name, None)

@@ -2,16 +2,18 @@
 
 ugvale is a low-voltage standard-cell library for IHP SG13G2 and the three telemetry macros that will be tiled from it (an 8-bit PISO, an 8-bit SIPO and a PRBS7 generator). Every cell uses the kit's low-voltage devices sg13_lv_nmos and sg13_lv_pmos and is meant to run at a reduced supply V_C.
 
+The supply, the gate length and the width pairs come from ugvale's own supply and sizing exploration (doc/supply.rst), which writes params/sizing.toml.
 Cells are drawn by c4m-flexcell on PDKMaster and c4m-pdk-ihpsg13g2 (all three installed from PyPI, so the klayout.db fallback is not needed) on ugvale's own row canvas. Each device takes an explicit width from the cell table, and the generator stops when a width does not fit the cell or falls below the drawable minimum. Schematics are written from ugvale's own topology table, never from the layout, so LVS compares two independent descriptions.
 
 ## Set-up
 
 ```
 make          # virtual environment, then every cell, its schematic, LEF and the Verilog models
-make check    # unit tests, the build, then signoff run on every configuration
+make check    # unit tests, the exploration check, the build, then signoff run on every configuration
+make explore  # the whole supply and sizing exploration (about 14 minutes on 8 cores, outside CI)
 ```
 
-`make cell-ug_inv_1` rebuilds one cell alone. `make update-views` copies freshly built views over the committed ones after a deliberate change.
+`make cell-ug_inv_1` rebuilds one cell alone. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change.
 
 ## Tools
 
@@ -27,13 +29,16 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | path | holds |
 |---|---|
 | params/canvas.toml | row canvas (site, row height, rails, well edge, drawable minimum) and each cell's room |
-| params/sizing.toml | supply, gate length, test-circuit widths and corners (provisional for now) |
+| params/explore.toml | inputs of the exploration (grid, path budget, floor margin, lengths, width step, iteration count, sweep sizes), edited by hand |
+| params/sizing.toml | supply, gate length, test-circuit widths and corners with the figures that chose them, written by `make explore` |
+| benches/explore | INV, NAND2 and NOR2 test circuits at fanout of 4 and the kit register path bench |
+| ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
 | ugvale/cells | cell table, generator, schematic writer, LEF writer |
 | ugvale/views | Verilog models |
 | cells/, lef/, verilog/ | committed views, each with a first line naming its generator |
 | signoff/ugvale.toml | sign-off configuration of the cell library |
 | signoff/pending | every unmet figure and every part of the plan not built yet |
-| doc/ | design review table and CI stage times |
+| doc/ | supply and sizing note with its sweep figures, design review table and CI stage times |
 
 ## Cells
 
@@ -42,4 +47,4 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | ug_inv_1 | Y = !A | A Y | 3 sites |
 | ug_bufclk_1 | X = A | A X | 4 sites |
 
-Both are drawn at provisional widths (NMOS 0.78 um, PMOS 1.10 um, L 0.13 um) until the supply and sizing exploration writes params/sizing.toml.
+Both take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
