@@ -41,7 +41,7 @@ def records():
         "sweep": {"chains": chains, "floor": 0.60, "floor_is_bound": False, "paths": paths},
         "lengths": {0.13: {circuit: gate(circuit, 0.65, 4e-10) for circuit in CIRCUITS}},
         "length_paths": {0.13: paths[0.65]},
-        "widths": widths, "fast_paths": paths[0.70], "runs": 42, "seconds": 12.0, "budget_ns": 50.0,
+        "widths": widths, "fast_paths": paths[0.70], "runs": 42, "revision": "abc1234", "seconds": 12.0, "budget_ns": 50.0,
         "choice": {"vdd": 0.65, "l_um": 0.13, "widths": {circuit: entry for circuit in CIRCUITS},
                    "corners": {"tt": ("tt", 0.65, 25.0), "ss": ("ss", 0.585, -40.0), "ff": ("ff", 0.715, 125.0)},
                    "supply": {"rule": "sweep", "functional_floor_v": 0.60, "path_ns": {"ss_m40C": 46.2}},
@@ -52,7 +52,7 @@ def records():
 def test_figures_name_the_run_and_the_choice():
     text = report.figures_text(records())
     assert text.startswith(".. Written by ugvale explore")
-    assert "42 ngspice runs" in text
+    assert "at revision abc1234, 42 ngspice runs" in text
     assert "The functional floor is 0.60 V." in text
     assert "NAND2 stops" in text
     assert "V_C is 0.65 V, chosen by the sweep." in text

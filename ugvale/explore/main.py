@@ -14,7 +14,8 @@ from ugvale.params import ParamsError, _read, load_canvas, load_sizing, write_at
 
 def explore_command(params, build, doc, checking):
     start = time.monotonic()
-    records = {}
+    # The revision is read first, because this run rewrites params/sizing.toml itself
+    records = {"revision": report.revision()}
     try:
         inputs = load_inputs(params / "explore.toml")
         canvas = load_canvas(params / "canvas.toml")

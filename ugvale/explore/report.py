@@ -31,7 +31,7 @@ def plain(value):
     return value
 
 
-def _revision():
+def revision():
     result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                             capture_output=True, text=True)
     return result.stdout.strip() if result.returncode == 0 else "no git revision"
@@ -124,9 +124,9 @@ def search_lines(circuit, found):
 
 def figures_text(records):
     choice = records["choice"]
-    lines = [f".. Written by ugvale explore (make explore) at revision {_revision()}, do not edit",
+    lines = [f".. Written by ugvale explore (make explore) at revision {records['revision']}, do not edit",
              "", "Sweep figures", "-------------", "",
-             f"These figures come from one run of ``make explore`` at revision {_revision()}, "
+             f"These figures come from one run of ``make explore`` at revision {records['revision']}, "
              f"{records['runs']} ngspice runs in {records['seconds']:.0f} s on {workers()} cores.",
              "Energy and delay are the worst over inputs and edges at tt and 25 °C with the sweep sizes and L = 0.13 um.",
              "The path columns are the register path at the ss process and 0.9 times the grid point.", ""]
