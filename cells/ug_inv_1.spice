@@ -1,5 +1,5 @@
 * ug_inv_1, written by ugvale.cells.schematic from the cell table and params/sizing.toml
 .subckt ug_inv_1 A Y VDD VSS
 XMnmos Y A VSS VSS sg13_lv_nmos w=0.78u l=0.13u ng=1 m=1
-XMpmos Y A VDD VDD sg13_lv_pmos w=1.1u l=0.13u ng=1 m=1
+XMpmos Y A VDD VDD sg13_lv_pmos w=0.88u l=0.13u ng=1 m=1
 .ends

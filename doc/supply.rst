@@ -108,3 +108,34 @@ The widths are searched at V_C, tt and the chosen length for each test circuit.
 The INV pair sizes ug_inv_1 and both stages of ug_bufclk_1.
 The buffer's first stage cannot be fingered, so that pair is held to one device of the buffer's room (1.14 um).
 The NAND2 and NOR2 pairs size no drawn cell yet and take the inverter's room.
+
+Results
+-------
+
+The figures below come from ``make explore`` at revision e1d154e (1847 ngspice runs in 697 s on 8 cores), and the tables that follow this section are written by that run.
+
+- Every test circuit still works at the slow corner at 0.20 V (ss at 0.18 V), so the floor margin would allow V_C from 0.30 V up.
+  The register path sets V_C instead.
+  At the ss corner and −40 °C it takes 32.2 ns at 0.65 V (ss at 0.585 V) and 94.5 ns at 0.60 V, so V_C = 0.65 V.
+- −40 °C is the slower temperature at every grid point, up to 1.2 V, where the two differ by 2.5%.
+  The ss corner is therefore at −40 °C (32.2 ns against 7.0 ns at 125 °C), and the ff corner at 125 °C (1.07 ns against 1.60 ns at −40 °C).
+- At V_C and tt the inverter at the sweep sizes takes 7.23 fJ a transition and 287 ps, against 26.7 fJ and 49.1 ps at 1.2 V.
+- The energy-delay product rises with every step of gate length (1.21 times at 0.15 um, 3.00 times at 0.26 um), so L = 0.13 um.
+  Note that the kit's register path at ss and −40 °C gets faster with longer gates (32.2 ns at 0.13 um, 11.5 ns at 0.26 um), so a longer gate would pass the path budget at a lower supply.
+  The flow fixes V_C before the length, and we keep that order.
+- INV balances at 0.78 um NMOS and 0.88 um PMOS (rise over fall 1.089) after three steps.
+- NAND2 is faster rising than falling even with its PMOS at the minimum, so its NMOS is raised to 1.04 um (ratio 0.925).
+- NOR2 does not balance.
+  With a one-finger NMOS its PMOS can reach only 1.53 um, where the ratio is 1.25, and each 10% on the NMOS moves it away from balance.
+  The search stopped at its count of 60 pairs and wrote its best pair (0.78 um and 1.53 um).
+  The miss is listed on signoff/pending. The NOR2 pair sizes no drawn cell yet.
+
+Two figures that ``signoff`` does not simulate are compared with another calculation in tests/test_explore_spice.py.
+The rising-output energy of the inverter into a 20 fF capacitor is 9.81 fJ, 3.2% above C V² = 9.51 fJ with 22.5 fF of capacitance (20 fF, and 2.5 fF of the inverter's own junction and overlap capacitance taken from the kit's model cards), while the falling edge draws almost nothing from the supply.
+The inverter's fanout-of-4 delay at V_C is 287.2 ps rising and falling in the bench, and 287.4 ps in a second deck written apart from it.
+
+CI re-runs the sweep at 0.60, 0.65 and 0.70 V and the width search at 0.65 V (``make explore-check``, 317 ngspice runs in about 130 s on 8 cores), fails when params/sizing.toml would differ, and picks once more with a path floor of 0.70 V, which must win.
+
+.. image:: supply_sweep.png
+
+.. include:: supply_figures.rst

@@ -108,11 +108,11 @@ def test_energy_against_c_v_squared():
 
     The inverter's own output capacitance is taken by hand from the kit's model cards at zero
     bias: drain area and sidewall junctions 0.78 fF, and gate-drain overlap 0.88 fF, counted
-    twice because the input swings against the output. That is 22.6 fF in all.
+    twice because the input swings against the output. That is 22.5 fF in all.
     """
     result = gates.measure("inv", TT, 0.13, SWEEP_PAIR, 5e-9, deck=CASES / "inv_cload.sp")
     assert result.functional
-    hand = 22.6e-15 * 0.65 ** 2
+    hand = 22.5e-15 * 0.65 ** 2
     assert result.energies["a_rise"] == pytest.approx(hand, rel=0.12)
     assert abs(result.energies["a_fall"]) < 0.1 * hand
 
