@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ugvale.explore.choose import ChoiceError, on_grid
+from ugvale.explore.choose import on_grid
 from ugvale.explore.gates import Pair
 from ugvale.params import CIRCUITS, ParamsError, _number, _read
 

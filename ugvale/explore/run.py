@@ -1,12 +1,9 @@
-import json
 import math
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict
-from pathlib import Path
 
 from ugvale.explore import gates, path
 from ugvale.explore.choose import ChoiceError, fastest, pick_length, pick_supply, slowest
-from ugvale.explore.gates import Condition, Pair
+from ugvale.explore.gates import Condition
 from ugvale.explore.search import bounds, search
 from ugvale.explore.spice import SpiceError, workers
 from ugvale.params import CIRCUITS
@@ -72,9 +69,6 @@ class Explorer:
         self.canvas = canvas
         self.pool = pool
         self.runs = 0
-
-    def conditions(self, factor_temps):
-        return [(process, factor, temp) for process, factor, temp in factor_temps]
 
     def slow(self):
         return [("ss", self.inputs.slow_factor, temp) for temp in self.inputs.temperatures]
@@ -156,10 +150,8 @@ class Explorer:
                 raise ExploreError(f"{circuit} at {vdd} V and L {length} um: {result.reason}")
             rows.setdefault(length, {})[circuit] = result
         fo4 = self._fo4(sweep["chains"], vdd)
-        paths = {}
-        for length in self.inputs.lengths:
-            paths[length] = self.paths({vdd: fo4}, length)[vdd]
-        return rows, paths
+        futures = {length: self.submit_paths({vdd: fo4}, length) for length in self.inputs.lengths}
+        return rows, {length: self.collect_paths(each)[vdd] for length, each in futures.items()}
 
     def submit_widths(self, vdd, length, phases):
         condition = Condition("tt", vdd, REFERENCE_TEMP)
