@@ -83,7 +83,7 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        A run under ``taskset -c 0,1`` gives the 2-core time.
      - Partly in place.
        CI prints each stage's wall time and run count beside its budget row.
-       The 2-core time of the skeleton's stages is in the CI stage times note, and each later stage must be measured again.
+       The 2-core time of every stage built so far, the exploration check included, is in the CI stage times note, and each later stage must be measured again.
    * - DR-7
      - Each fault is rebuilt in a copy.
        A bit-pitch patch in a file that also held the rails rebuilt every cell, the characterisation, the macros and the upset study, well over an hour.
