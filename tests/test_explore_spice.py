@@ -83,8 +83,9 @@ def test_kit_cells_take_the_length():
 
 # SETTLING
 def levels(final, early, driven, edge="a_rise"):
-    return gates._levels("inv", {f"d_{edge}": 1e-10, f"y_{edge}": final, f"y_{edge}_early": early,
-                                 f"in_{edge}": driven}, 1.0)[0]
+    settled = {"d_a_fall": 1e-10, "y_a_fall": 0.0, "y_a_fall_early": 0.0, "in_a_fall": 1.0}
+    return gates._levels("inv", {**settled, f"d_{edge}": 1e-10, f"y_{edge}": final,
+                                 f"y_{edge}_early": early, f"in_{edge}": driven}, 1.0)[0]
 
 
 @pytest.mark.parametrize("final, early, driven, state", [
@@ -98,8 +99,15 @@ def test_settling_states(final, early, driven, state):
 
 
 def test_settling_without_its_measures_fails():
-    with pytest.raises(SpiceError, match="printed no y_a_rise_early"):
-        gates._levels("inv", {"d_a_rise": 1e-10, "y_a_rise": 0.9, "in_a_rise": 0.0}, 1.0)
+    with pytest.raises(SpiceError, match="printed no y_a_fall_early"):
+        gates._levels("inv", {"d_a_fall": 1e-10, "y_a_fall": 0.0, "in_a_fall": 1.0,
+                              "d_a_rise": 1e-10, "y_a_rise": 0.9, "y_a_rise_early": 0.9, "in_a_rise": 0.0}, 1.0)
+
+
+def test_edge_that_never_crossed_is_still_moving():
+    figures = {"d_a_fall": 1e-10, "y_a_fall": 0.0, "y_a_fall_early": 0.0, "in_a_fall": 1.0,
+               "y_a_rise": 0.0, "y_a_rise_early": 0.0, "in_a_rise": 0.0}
+    assert gates._levels("inv", figures, 1.0) == ("moving", "a_rise: output never crossed mid-supply in its phase")
 
 
 # CROSS-CHECKS

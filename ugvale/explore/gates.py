@@ -1,9 +1,12 @@
-import re
 from dataclasses import dataclass, field
 
 from ugvale.explore.spice import SpiceError, corner_lines, parameter_line, run
 
-EDGE = re.compile(r"d_([ab])_(rise|fall)$")
+EDGES = {                # input and output edge of every measured phase of each bench
+    "inv": ("a_fall", "a_rise"),
+    "nand2": ("a_fall", "a_rise", "b_fall", "b_rise"),
+    "nor2": ("a_fall", "a_rise", "b_fall", "b_rise"),
+}
 SETTLE = 0.10           # every output within 10% of its rail
 STEADY = 0.01           # and moving less than 1% of the supply over the last fifth of a phase
 GROWTH = 8              # phase length grows by this much while an output has not settled
@@ -72,17 +75,17 @@ class GateResult:
         return self.worst_rise / self.worst_fall
 
 
-def edges(figures):
-    found = sorted(name[2:] for name in figures if EDGE.match(name))
-    return found
+def edges(circuit):
+    if circuit not in EDGES:
+        raise SpiceError(f"no test circuit '{circuit}'; the benches are {', '.join(EDGES)}")
+    return EDGES[circuit]
 
 
 def _levels(circuit, figures, vdd):
     """Settled and correct, steady but wrong, or still moving."""
-    names = edges(figures)
-    if not names:
-        return "moving", "no edge was measured"
-    for edge in names:
+    for edge in edges(circuit):
+        if f"d_{edge}" not in figures:
+            return "moving", f"{edge}: output never crossed mid-supply in its phase"
         output_high = edge.endswith("rise")
         needed = [f"y_{edge}", f"y_{edge}_early", f"in_{edge}"]
         missing = [name for name in needed if name not in figures]
@@ -124,7 +127,7 @@ def measure(circuit, condition, length, pair, first_phase, deck=None):
         return result
 
     # A phase far longer than the edges coarsens the time step and slows the input ramp
-    worst = max(figures[f"d_{edge}"] for edge in edges(figures))
+    worst = max(figures[f"d_{edge}"] for edge in edges(circuit))
     if phase > LONGEST_PHASE * worst:
         shorter = SHORT_PHASE * worst
         retry = _run(circuit, condition, length, pair, shorter, shorter / RAMP_DIVISOR, deck)
@@ -134,7 +137,7 @@ def measure(circuit, condition, length, pair, first_phase, deck=None):
 
     result.functional = True
     result.phase_s = phase
-    for edge in edges(figures):
+    for edge in edges(circuit):
         result.delays[edge] = figures[f"d_{edge}"]
         charge = figures.get(f"q_{edge}")
         current = figures.get(f"i_{edge}")
