@@ -46,4 +46,4 @@ The exploration check holds the sweep at 0.60, 0.65 and 0.70 V (tt and both ss t
 The NOR2 width search is its longest task, 60 measured pairs one after another, so the check gains less than the core count from 8 cores.
 The pytest stage also runs ngspice, a few decks for the cross-checks and the failure cases, which are not counted here.
 
-``make explore`` runs outside CI. At revision e1d154e it took 1847 ngspice runs in 697 s on 8 cores.
+``make explore`` runs outside CI. At revision 6f18e63 it took 1847 ngspice runs in 558 s on 8 cores.

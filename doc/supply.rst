@@ -112,7 +112,7 @@ The NAND2 and NOR2 pairs size no drawn cell yet and take the inverter's room.
 Results
 -------
 
-The figures below come from ``make explore`` at revision e1d154e (1847 ngspice runs in 697 s on 8 cores), and the tables that follow this section are written by that run.
+The figures below come from ``make explore`` at revision 6f18e63 (1847 ngspice runs in 558 s on 8 cores), and the tables that follow this section are written by that run.
 
 - Every test circuit still works at the slow corner at 0.20 V (ss at 0.18 V), so the floor margin would allow V_C from 0.30 V up.
   The register path sets V_C instead.

@@ -1,9 +1,9 @@
-.. Written by ugvale explore (make explore) at revision e1d154e, do not edit
+.. Written by ugvale explore (make explore) at revision 6f18e63, do not edit
 
 Sweep figures
 -------------
 
-These figures come from one run of ``make explore`` at revision e1d154e, 1847 ngspice runs in 697 s on 8 cores.
+These figures come from one run of ``make explore`` at revision 6f18e63, 1847 ngspice runs in 558 s on 8 cores.
 Energy and delay are the worst over inputs and edges at tt and 25 °C with the sweep sizes and L = 0.13 um.
 The path columns are the register path at the ss process and 0.9 times the grid point.
 

@@ -79,10 +79,6 @@ def lookup(name):
     return CELLS[name]
 
 
-def device_widths(cell, sizing):
-    return {device.name: sizing.widths[device.circuit][device.kind] for device in cell.devices}
-
-
 def finger_capable(circuit):
     """True when every device sized from the circuit's pair can be drawn as two fingers."""
     if circuit not in CIRCUITS:

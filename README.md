@@ -10,7 +10,7 @@ Cells are drawn by c4m-flexcell on PDKMaster and c4m-pdk-ihpsg13g2 (all three in
 ```
 make          # virtual environment, then every cell, its schematic, LEF and the Verilog models
 make check    # unit tests, the exploration check, the build, then signoff run on every configuration
-make explore  # the whole supply and sizing exploration (about 14 minutes on 8 cores, outside CI)
+make explore  # the whole supply and sizing exploration (about 10 minutes on 8 cores, outside CI)
 ```
 
 `make cell-ug_inv_1` rebuilds one cell alone. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change.
