@@ -263,3 +263,11 @@ def test_explore_with_garbled_inputs_exits_2(params, tmp_path, capsys):
     (params / "explore.toml").write_text((CASES / "sizing_garbled.toml").read_text())
     assert main(["--params", str(params), "--build", str(tmp_path), "explore", "--check"]) == 2
     assert "ugvale:" in capsys.readouterr().err
+
+
+def test_committed_sizing_without_its_floor_fails(tmp_path):
+    from ugvale.explore.sizing import read_committed
+    path, _ = committed(tmp_path, choice())
+    path.write_text(path.read_text().replace("functional_floor_v = 0.2\n", ""))
+    with pytest.raises(ParamsError, match="functional_floor_v is missing"):
+        read_committed(path)

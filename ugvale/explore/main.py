@@ -7,9 +7,9 @@ from ugvale.explore.choose import ChoiceError
 from ugvale.explore.inputs import load_inputs
 from ugvale.explore.run import ExploreError, check, explore
 from ugvale.explore.search import SearchError
-from ugvale.explore.sizing import differences, render
+from ugvale.explore.sizing import differences, read_committed, render
 from ugvale.explore.spice import SpiceError
-from ugvale.params import ParamsError, _read, load_canvas, load_sizing, write_atomic
+from ugvale.params import load_canvas, write_atomic
 
 
 def explore_command(params, build, doc, checking):
@@ -20,13 +20,7 @@ def explore_command(params, build, doc, checking):
         inputs = load_inputs(params / "explore.toml")
         canvas = load_canvas(params / "canvas.toml")
         if checking:
-            load_sizing(params / "sizing.toml")
-            committed = _read(params / "sizing.toml")
-            floor = committed.get("supply", {}).get("functional_floor_v")
-            if isinstance(floor, bool) or not isinstance(floor, (int, float)) or floor <= 0:
-                raise ParamsError(f"{params / 'sizing.toml'}: [supply] functional_floor_v is missing or not a voltage")
-            if not isinstance(committed.get("length_scores"), dict):
-                raise ParamsError(f"{params / 'sizing.toml'}: [length_scores] is missing")
+            committed = read_committed(params / "sizing.toml")
             choice = check(inputs, canvas, committed, records)
         else:
             choice = explore(inputs, canvas, records)

@@ -33,19 +33,9 @@ class PathEdge:
         return self.path_s - self.launch_s - self.mux_s
 
 
-@dataclass
-class PathResult:
-    condition: object
-    length: float
-    edges: tuple
-
-    @property
-    def path_s(self):
-        return max(edge.path_s for edge in self.edges)
-
-    @property
-    def runs(self):
-        return sum(edge.runs for edge in self.edges)
+def worst(edges):
+    """Path delay of one corner and temperature, the worse data edge."""
+    return max(edge.path_s for edge in edges)
 
 
 def _run(condition, length, unit, ramp, separation, data_rises):
@@ -119,9 +109,3 @@ def measure_edge(condition, length, fo4_s, data_rises):
             low = middle
     edge.path_s = high
     return edge
-
-
-def measure(condition, length, fo4_s):
-    """Register path delay, CLK to Q plus MUX2 plus setup, for both data edges."""
-    return PathResult(condition, length, tuple(
-        measure_edge(condition, length, fo4_s, data_rises) for data_rises in (True, False)))

@@ -2,6 +2,7 @@ import dataclasses
 import math
 import subprocess
 
+from ugvale.explore.path import worst
 from ugvale.explore.spice import SpiceError, workers
 from ugvale.params import CIRCUITS, ROOT, write_atomic
 
@@ -54,10 +55,6 @@ def _table(header, rows, indent=""):
     return lines + [""]
 
 
-def _worst(edges):
-    return max(edge.path_s for edge in edges)
-
-
 def sweep_rows(records):
     sweep = records["sweep"]
     tt = {circuit: dict(sweep["chains"][("tt", 25.0, circuit)]) for circuit in CIRCUITS}
@@ -70,7 +67,7 @@ def sweep_rows(records):
             working = result is not None and result.functional
             row += [f"{result.worst_energy * 1e15:.3g}" if working else "none",
                     _time(result.worst_delay) if working else "none"]
-        row += [_time(_worst(sweep["paths"][vdd][temp])) for temp in temperatures]
+        row += [_time(worst(sweep["paths"][vdd][temp])) for temp in temperatures]
         rows.append(row)
     header = ["VDD (V)"] + [f"{circuit.upper()} {what}" for circuit in CIRCUITS
                             for what in ("energy (fJ)", "delay")]
@@ -99,7 +96,7 @@ def length_rows(records):
         for circuit in CIRCUITS:
             row += [f"{results[circuit].worst_energy * 1e15:.3g}", _time(results[circuit].worst_delay)]
         paths = records["length_paths"][length]
-        row += [f"{scores[f'{length:.2f}']:.3f}", _time(max(_worst(edges) for edges in paths.values()))]
+        row += [f"{scores[f'{length:.2f}']:.3f}", _time(max(worst(edges) for edges in paths.values()))]
         rows.append(row)
     header = ["L (um)"] + [f"{circuit.upper()} {what}" for circuit in CIRCUITS
                            for what in ("energy (fJ)", "delay")]
@@ -169,7 +166,7 @@ def plot(records, path):
                         marker="o", label=f"{circuit.upper()} at tt")
     temperatures = sorted({temp for by_temp in sweep["paths"].values() for temp in by_temp})
     for temp in temperatures:
-        points = sorted((vdd, _worst(by_temp[temp])) for vdd, by_temp in sweep["paths"].items())
+        points = sorted((vdd, worst(by_temp[temp])) for vdd, by_temp in sweep["paths"].items())
         delay_axis.plot([vdd for vdd, _ in points], [value * 1e9 for _, value in points], marker="s",
                         linestyle="--", label=f"path at ss, {temp:g} °C")
     delay_axis.axhline(records["budget_ns"], color="grey", linewidth=0.8)

@@ -172,7 +172,7 @@ class Explorer:
 
 
 def worst_path(by_temp):
-    return max(max(edge.path_s for edge in edges) for edges in by_temp.values())
+    return max(path.worst(edges) for edges in by_temp.values())
 
 
 def path_table(paths):
@@ -194,9 +194,9 @@ def corners(vdd, inputs, slow_paths, fast_paths):
     return {
         "tt": ("tt", round(vdd, 6), REFERENCE_TEMP),
         "ss": ("ss", round(vdd * inputs.slow_factor, 6),
-               slowest({temp: worst_path({temp: edges}) for temp, edges in slow_paths.items()})),
+               slowest({temp: path.worst(edges) for temp, edges in slow_paths.items()})),
         "ff": ("ff", round(vdd * inputs.fast_factor, 6),
-               fastest({temp: worst_path({temp: edges}) for temp, edges in fast_paths.items()})),
+               fastest({temp: path.worst(edges) for temp, edges in fast_paths.items()})),
     }
 
 
@@ -214,7 +214,7 @@ def path_figures(slow_paths, fast_paths):
     figures = {}
     for process, table in (("ss", slow_paths), ("ff", fast_paths)):
         for temp, edges in table.items():
-            figures[temperature_key(process, temp)] = round(worst_path({temp: edges}) * 1e9, 3)
+            figures[temperature_key(process, temp)] = round(path.worst(edges) * 1e9, 3)
     return figures
 
 

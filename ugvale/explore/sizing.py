@@ -1,6 +1,6 @@
 import math
 
-from ugvale.params import CIRCUITS
+from ugvale.params import CIRCUITS, ParamsError, _read, load_sizing
 
 HEADER = "# Written by ugvale explore from params/explore.toml and params/canvas.toml"
 CHOSEN = ("vdd", "l_um")
@@ -38,6 +38,18 @@ def render(choice):
     lines += ["", "[length_scores]"]
     lines += [f'"{key}" = {_value(value)}' for key, value in choice["length_scores"].items()]
     return "\n".join(lines) + "\n"
+
+
+def read_committed(path):
+    """The committed file as a table, with the figures that the check compares against."""
+    load_sizing(path)
+    table = _read(path)
+    floor = table.get("supply", {}).get("functional_floor_v")
+    if isinstance(floor, bool) or not isinstance(floor, (int, float)) or floor <= 0:
+        raise ParamsError(f"{path}: [supply] functional_floor_v is missing or not a voltage")
+    if not isinstance(table.get("length_scores"), dict):
+        raise ParamsError(f"{path}: [length_scores] is missing")
+    return table
 
 
 def _close(left, right):
