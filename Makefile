@@ -2,14 +2,22 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := ug_inv_1 ug_bufclk_1
-CONFIGS := signoff/ugvale.toml
+CORNERS := tt ss ff
+GLUE_CELLS := sg13g2_inv_1 sg13g2_buf_1
+GLUE_CORNERS := typ tt
+CONFIGS := signoff/ugvale.toml signoff/glue.toml
 TIMED := scripts/timed
 
 SOURCES := $(wildcard ugvale/*.py ugvale/cells/*.py ugvale/views/*.py ugvale/*/*.tcl) params/canvas.toml params/sizing.toml
+CHARACTERISER := $(wildcard ugvale/spice.py ugvale/characterise/*.py) params/characterise.toml params/sizing.toml
+EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
+GLUE_EXTRACTED := $(patsubst %,build/extracted/%.spice,$(GLUE_CELLS))
+LIBS := $(patsubst %,build/lib/ugvale_%.lib,$(CORNERS))
+GLUE_LIBS := $(patsubst %,build/lib/glue_%.lib,$(GLUE_CORNERS))
 
-.PHONY: all venv explore explore-check cells site verilog update-views test signoff check clean
+.PHONY: all venv explore explore-check cells site extract lib glue verilog update-views test signoff check clean
 
-all: cells site verilog
+all: cells site lib verilog
 
 # ENVIRONMENT
 $(VENV)/.installed: pyproject.toml requirements.txt
@@ -42,21 +50,41 @@ site: build/lef/ugvale_site.lef
 build/lef/ugvale_site.lef: $(SOURCES) | venv
 	$(PY) -m ugvale site
 
+# CHARACTERISATION
+# Liberty comes from the very netlists that signoff simulates again, so signoff extracts them
+extract: $(EXTRACTED)
+$(EXTRACTED) &: $(patsubst %,build/lef/%.lef,$(CELLS)) signoff/ugvale.toml
+	signoff extract signoff/ugvale.toml $(CELLS)
+
+lib: $(LIBS)
+$(LIBS) &: $(EXTRACTED) $(CHARACTERISER) | venv
+	$(PY) -m ugvale characterise
+
+# Kit cells, characterised by the same code for the kit comparison
+glue: $(GLUE_LIBS)
+$(GLUE_EXTRACTED) &: signoff/glue.toml
+	signoff extract signoff/glue.toml $(GLUE_CELLS)
+
+$(GLUE_LIBS) &: $(GLUE_EXTRACTED) $(CHARACTERISER) | venv
+	$(PY) -m ugvale characterise --glue
+
 verilog: build/verilog/ugvale.v
-build/verilog/ugvale.v: $(SOURCES) | venv
+build/verilog/ugvale.v: $(SOURCES) build/lib/ugvale_tt.lib params/characterise.toml | venv
 	$(PY) -m ugvale verilog
 
 # Copy freshly built views over the committed ones after a deliberate change
-update-views: all
+update-views: all glue
 	cp build/cells/*.spice cells/
 	cp build/lef/*.lef lef/
+	mkdir -p lib
+	cp $(LIBS) $(GLUE_LIBS) lib/
 	cp build/verilog/ugvale.v verilog/
 
 # CHECKS
 test: venv
 	$(PY) -m pytest -q
 
-signoff: all
+signoff: all glue
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -66,8 +94,14 @@ check: venv
 	@rm -f build/stages.tsv
 	$(TIMED) tests "pytest" $(MAKE) --no-print-directory test
 	$(TIMED) explore @build/explore/check.runs $(MAKE) --no-print-directory explore-check
-	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory all
+	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells site extract
+	$(TIMED) characterise @build/characterise/simulations $(MAKE) --no-print-directory characterise-count
 	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff
+
+# The stage's count is every ngspice simulation of both libraries
+.PHONY: characterise-count
+characterise-count: lib glue verilog
+	@cat build/characterise/*.runs.tsv | awk -F'\t' '{ total += $$3 } END { print total }' > build/characterise/simulations
 
 clean:
 	rm -rf build

@@ -7,7 +7,8 @@ import pytest
 from conftest import CASES
 from ugvale.explore import gates, spice
 from ugvale.explore.gates import Condition, Pair
-from ugvale.explore.spice import SpiceError, kit_cells, parse
+from ugvale.explore.spice import kit_cells, parse
+from ugvale.spice import SpiceError
 from ugvale.params import ParamsError
 
 TT = Condition("tt", 0.65, 25)

@@ -2,7 +2,7 @@ import pytest
 
 from conftest import CASES, set_value
 from ugvale.__main__ import main
-from ugvale.params import ParamsError, load_canvas, load_sizing
+from ugvale.params import Nominal, ParamsError, load_canvas, load_nominal, load_sizing
 
 
 def test_committed_params_load():
@@ -11,6 +11,18 @@ def test_committed_params_load():
     assert canvas.site == 0.48
     assert canvas.row_height == 5.46
     assert set(sizing.corners) == {"tt", "ss", "ff"}
+
+
+def test_nominal_point_loads(tmp_path):
+    path = tmp_path / "characterise.toml"
+    path.write_text("[nominal]\nslew_ns = 0.08\nload_pf = 0.002\n")
+    assert load_nominal(path) == Nominal(slew=0.08, load=0.002)
+    set_value(path, "nominal", "load_pf", "0")
+    with pytest.raises(ParamsError, match="'load_pf' must be positive"):
+        load_nominal(path)
+    path.write_text("slew_ns = 0.08\nload_pf = 0.002\n")
+    with pytest.raises(ParamsError, match=r"\[nominal\] table is missing"):
+        load_nominal(path)
 
 
 def test_missing_file_fails(tmp_path):

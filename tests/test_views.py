@@ -1,13 +1,21 @@
+import re
+import subprocess
 import tomllib
 
 import pytest
 
-from conftest import ROOT, set_value
+from conftest import CASES, ROOT, set_value
+from ugvale.__main__ import main
 from ugvale.cells.lef import LefError, site_lef, write_lef
 from ugvale.cells.schematic import write_schematic
 from ugvale.cells.table import CELLS, lookup
 from ugvale.params import load_canvas, load_sizing
-from ugvale.views.verilog import verilog_expression, write_verilog
+from ugvale.views.verilog import ViewError, table_value, verilog_expression, write_verilog
+
+LIBERTY = CASES / "specify_tt.lib"
+SLEW = (0.05, 0.1, 0.2)
+LOAD = (0.001, 0.005, 0.021)
+INV_RISE = ((0.020, 0.040, 0.100), (0.030, 0.052, 0.120), (0.050, 0.080, 0.160))
 
 
 def test_schematic_takes_widths_from_sizing(params):
@@ -44,10 +52,90 @@ def test_verilog_expressions():
         verilog_expression("A ? B : C")
 
 
+def delays(text):
+    return {(cell, path): (float(rise), float(fall)) for cell, path, rise, fall in re.findall(
+        r"module (\w+) .*?\((\w+ => \w+)\) = \(([\d.e-]+), ([\d.e-]+)\);", text, re.S)}
+
+
 def test_verilog_has_every_cell():
-    text = write_verilog()
+    text = write_verilog(LIBERTY, 0.1, 0.005)
+    assert text.splitlines()[0].endswith("Liberty specify_tt at the nominal slew of 0.1 ns "
+                                         "and load of 0.005 pF")
     for name in CELLS:
         assert f"module {name} (" in text
+
+
+def test_table_value_between_indexes():
+    # 0.75*0.75*0.052 + 0.75*0.25*0.120 + 0.25*0.75*0.080 + 0.25*0.25*0.160
+    assert table_value(SLEW, LOAD, INV_RISE, 0.125, 0.009) == pytest.approx(0.07675)
+
+
+def test_table_value_on_corners():
+    assert table_value(SLEW, LOAD, INV_RISE, 0.05, 0.021) == pytest.approx(0.100)
+    assert table_value(SLEW, LOAD, INV_RISE, 0.2, 0.001) == pytest.approx(0.050)
+
+
+def test_table_value_of_wrong_size_fails():
+    with pytest.raises(ViewError, match="do not match the index of 3 x 3"):
+        table_value(SLEW, LOAD, INV_RISE[:2], 0.1, 0.005)
+
+
+def test_rise_and_fall_keep_their_tables():
+    found = delays(write_verilog(LIBERTY, 0.1, 0.005))
+    assert found == {("ug_inv_1", "A => Y"): (0.052, 0.040), ("ug_bufclk_1", "A => X"): (0.078, 0.084)}
+
+
+@pytest.mark.parametrize("slew, load", [(0.2001, 0.005), (0.1, 0.000999)])
+def test_nominal_outside_table_fails(slew, load):
+    with pytest.raises(ViewError, match="lies outside index"):
+        write_verilog(LIBERTY, slew, load)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "no such Liberty file"),
+    ("garbled", "cannot be read as Liberty"),
+    ("no_bufclk", "has no cell ug_bufclk_1"),
+    ("no_arc", "ug_inv_1 pin Y: no timing arc from A"),
+])
+def test_bad_liberty_leaves_no_view(params, tmp_path, capsys, damage, message):
+    text = LIBERTY.read_text()
+    liberty = tmp_path / "damaged.lib"
+    if damage == "garbled":
+        liberty.write_text(text[:len(text) // 2])
+    elif damage == "no_bufclk":
+        liberty.write_text(text.replace("cell (ug_bufclk_1)", "cell (ug_bufclk_2)"))
+    elif damage == "no_arc":
+        liberty.write_text(text.replace('related_pin : "A"', 'related_pin : "B"', 1))
+    build = tmp_path / "build"
+    assert main(["--params", str(params), "--build", str(build), "verilog",
+                 "--liberty", str(liberty)]) == 2
+    assert message in capsys.readouterr().err
+    assert not (build / "verilog" / "ugvale.v").exists()
+
+
+def test_icarus_waits_for_specify_delays(tmp_path):
+    (tmp_path / "ugvale.v").write_text(write_verilog(LIBERTY, 0.1, 0.005))
+    (tmp_path / "bench.v").write_text("""`timescale 1ps/1ps
+module bench;
+  reg a = 0;
+  wire y, x;
+  ug_inv_1 inverter (.A(a), .Y(y));
+  ug_bufclk_1 buffer (.A(a), .X(x));
+  always @(y) if ($time >= 1000) $display("Y %0d %b", $time, y);
+  always @(x) if ($time >= 1000) $display("X %0d %b", $time, x);
+  initial begin
+    #1000 a = 1;
+    #1000 a = 0;
+    #1000 $finish;
+  end
+endmodule
+""")
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "ugvale.v", "bench.v"],
+                   cwd=tmp_path, check=True)
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True,
+                         capture_output=True, text=True)
+    changes = [line for line in run.stdout.splitlines() if line[:2] in ("Y ", "X ")]
+    assert changes == ["Y 1040 0", "X 1078 1", "Y 2052 1", "X 2084 0"]
 
 
 def test_site_lef_uses_canvas(params):

@@ -4,7 +4,8 @@ from pathlib import Path
 
 from ugvale.cells.lef import LefError
 from ugvale.cells.table import CellError
-from ugvale.params import ROOT, ParamsError, load_canvas, load_sizing, write_atomic
+from ugvale.params import ROOT, ParamsError, load_canvas, load_nominal, load_sizing, write_atomic
+from ugvale.views.verilog import ViewError
 
 
 def build_cell(name, build, params):
@@ -31,7 +32,13 @@ def main(argv=None):
     cell_command = commands.add_parser("cell", help="draw a cell with its schematic and LEF")
     cell_command.add_argument("cells", nargs="+")
     commands.add_parser("site", help="write the site LEF")
-    commands.add_parser("verilog", help="write the cell models")
+    verilog_command = commands.add_parser("verilog", help="write the cell models with Liberty delays")
+    verilog_command.add_argument("--liberty", type=Path,
+                                 help="Liberty with the delays (default lib/ugvale_tt.lib under --build)")
+    characterise_command = commands.add_parser("characterise", help="write Liberty from ngspice runs")
+    characterise_command.add_argument("--glue", action="store_true",
+                                      help="the kit cells of the glue configuration instead of ugvale's own")
+    characterise_command.add_argument("--corner", action="append", help="one corner alone (may repeat)")
     explore_command = commands.add_parser("explore", help="choose supply, gate length and widths")
     explore_command.add_argument("--check", action="store_true",
                                  help="sweep V_C and its neighbours again and compare with params/sizing.toml")
@@ -48,11 +55,17 @@ def main(argv=None):
             write_atomic(arguments.build / "lef" / "ugvale_site.lef", site_lef(canvas))
         elif arguments.command == "verilog":
             from ugvale.views.verilog import write_verilog
-            write_atomic(arguments.build / "verilog" / "ugvale.v", write_verilog())
+            liberty = arguments.liberty or arguments.build / "lib" / "ugvale_tt.lib"
+            nominal = load_nominal(arguments.params / "characterise.toml")
+            write_atomic(arguments.build / "verilog" / "ugvale.v",
+                         write_verilog(liberty, nominal.slew, nominal.load))
+        elif arguments.command == "characterise":
+            from ugvale.characterise.main import main as characterise_main
+            return characterise_main(arguments)
         elif arguments.command == "explore":
             from ugvale.explore.main import explore_command
             return explore_command(arguments.params, arguments.build, arguments.doc, arguments.check)
-    except (ParamsError, CellError, LefError) as error:
+    except (ParamsError, CellError, LefError, ViewError) as error:
         print(f"ugvale: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,10 +1,18 @@
-// ugvale cell models, written by ugvale.views.verilog from the cell table
+// ugvale cell models, written by ugvale.views.verilog from the cell table, with the delays of Liberty ugvale_tt_0p65V_25C at the nominal slew of 0.18 ns and load of 0.006 pF
 `timescale 1ns/1ps
 
 module ug_inv_1 (input A, output Y);
   assign Y = ~A;
+
+  specify
+    (A => Y) = (0.3034, 0.2621);
+  endspecify
 endmodule
 
 module ug_bufclk_1 (input A, output X);
   assign X = A;
+
+  specify
+    (A => X) = (0.4749, 0.4934);
+  endspecify
 endmodule

@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
-from ugvale.explore.spice import SpiceError, corner_lines, parameter_line, run
+from ugvale.explore.spice import corner_lines, parameter_line, run
+from ugvale.spice import SpiceError
 
 EDGES = {                # input and output edge of every measured phase of each bench
     "inv": ("a_fall", "a_rise"),

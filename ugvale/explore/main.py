@@ -8,7 +8,7 @@ from ugvale.explore.inputs import load_inputs
 from ugvale.explore.run import ExploreError, check, explore
 from ugvale.explore.search import SearchError
 from ugvale.explore.sizing import differences, read_committed, render
-from ugvale.explore.spice import SpiceError
+from ugvale.spice import SpiceError
 from ugvale.params import load_canvas, write_atomic
 
 

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
-from ugvale.explore.spice import SpiceError, corner_lines, kit_cells, parameter_line, run
+from ugvale.explore.spice import corner_lines, kit_cells, parameter_line, run
+from ugvale.spice import SpiceError
 
 CELLS = ("sg13g2_dfrbp_1", "sg13g2_mux2_1", "sg13g2_buf_1")
 PUSH_OUT = 0.10         # capture clock to Q may grow by 10% at the setup limit

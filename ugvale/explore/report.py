@@ -3,7 +3,7 @@ import math
 import subprocess
 
 from ugvale.explore.path import worst
-from ugvale.explore.spice import SpiceError, workers
+from ugvale.spice import SpiceError, workers
 from ugvale.params import CIRCUITS, ROOT, write_atomic
 
 FIGURES = "supply_figures.rst"

@@ -5,7 +5,7 @@ from ugvale.explore import gates, path
 from ugvale.explore.choose import ChoiceError, fastest, pick_length, pick_supply, slowest
 from ugvale.explore.gates import Condition
 from ugvale.explore.search import bounds, search
-from ugvale.explore.spice import SpiceError, workers
+from ugvale.spice import SpiceError, workers
 from ugvale.params import CIRCUITS
 
 PHASE_PER_DELAY = 20

@@ -1,6 +1,15 @@
+import math
 import re
+from bisect import bisect_left
+from pathlib import Path
 
-from ugvale.cells.table import CELLS
+from ugvale.cells.table import CELLS, lookup
+
+AXES = ("input_net_transition", "total_output_net_capacitance")
+
+
+class ViewError(Exception):
+    pass
 
 
 def verilog_expression(function):
@@ -11,20 +20,212 @@ def verilog_expression(function):
     return re.sub(r"\s+", " ", expression).strip()
 
 
-def module(cell):
+def _bracket(index, x, name):
+    if not index or any(upper <= lower for lower, upper in zip(index, index[1:])):
+        raise ViewError(f"{name} must rise strictly, not {list(index)}")
+    if not index[0] <= x <= index[-1]:
+        raise ViewError(f"{x:g} lies outside {name}, which runs from {index[0]:g} to {index[-1]:g}")
+    if len(index) == 1:
+        return 0, 0, 0.0
+    upper = max(1, bisect_left(index, x))
+    lower = upper - 1
+    return lower, upper, (x - index[lower]) / (index[upper] - index[lower])
+
+
+def table_value(index_1, index_2, values, x1, x2):
+    """Bilinear interpolation in a Liberty table, refusing any point outside its index."""
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        lengths = ", ".join(str(len(row)) for row in values)
+        raise ViewError(f"values in {len(values)} rows of {lengths or 'no'} entries do not match "
+                        f"the index of {len(index_1)} x {len(index_2)}")
+    low_1, high_1, weight_1 = _bracket(index_1, x1, "index_1")
+    low_2, high_2, weight_2 = _bracket(index_2, x2, "index_2")
+    return ((1 - weight_1) * (1 - weight_2) * values[low_1][low_2]
+            + (1 - weight_1) * weight_2 * values[low_1][high_2]
+            + weight_1 * (1 - weight_2) * values[high_1][low_2]
+            + weight_1 * weight_2 * values[high_1][high_2])
+
+
+# LIBERTY READING
+def _text(value):
+    from liberty.types import EscapedString, WithUnit
+
+    if isinstance(value, EscapedString):
+        return value.value.strip()
+    if isinstance(value, WithUnit):
+        return f"{value.value:g}{value.unit}"
+    return str(value).strip()
+
+
+def _single(group, key, where):
+    entries = group.get_attributes(key)
+    if len(entries) != 1:
+        raise ViewError(f"{where}: expected one '{key}', found {len(entries)}")
+    return entries[0]
+
+
+def _optional(group, key, where, default=""):
+    return _single(group, key, where) if key in group else default
+
+
+def _rows(entry, where):
+    rows = []
+    for item in entry if isinstance(entry, list) else [entry]:
+        try:
+            row = [float(number) for number in _text(item).replace("\\\n", "").split(",")]
+        except ValueError:
+            raise ViewError(f"{where}: '{_text(item)}' is not a list of numbers") from None
+        if not all(math.isfinite(number) for number in row):
+            raise ViewError(f"{where}: '{_text(item)}' holds a number that is not finite")
+        rows.append(row)
+    return rows
+
+
+def _index(table, template, key, where):
+    for group in (table, template):
+        if key in group:
+            return [number for row in _rows(_single(group, key, where), f"{where} {key}")
+                    for number in row]
+    raise ViewError(f"{where}: no {key} in the table or its template")
+
+
+def _templates(library):
+    templates = {}
+    for group in library.get_groups("lu_table_template"):
+        name = _text(group.args[0]) if group.args else ""
+        where = f"lu_table_template {name}"
+        axes = tuple(_text(_optional(group, f"variable_{axis}", where)) for axis in (1, 2))
+        templates[name] = (group, axes)
+    return templates
+
+
+def _check_units(library, path):
+    time_unit = _text(_optional(library, "time_unit", path)).lower()
+    load_unit = [_text(part).lower() for part in _optional(library, "capacitive_load_unit", path, [])]
+    if time_unit != "1ns":
+        raise ViewError(f"{path}: time_unit must be 1ns, not '{time_unit or 'missing'}'")
+    if load_unit not in (["1", "pf"], ["1.0", "pf"]):
+        raise ViewError(f"{path}: capacitive_load_unit must be (1, pf), not {load_unit or 'missing'}")
+
+
+def read_liberty(path):
+    # liberty-parser loads sympy, about a second, so only the verilog command imports it
+    from liberty.parser import LibertyParserError, parse_liberty
+
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except FileNotFoundError:
+        raise ViewError(f"{path}: no such Liberty file") from None
+    except (OSError, UnicodeDecodeError, LibertyParserError) as error:
+        raise ViewError(f"{path}: cannot be read as Liberty ({error})") from None
+    if library.group_name != "library" or not library.args:
+        raise ViewError(f"{path}: the top group must be a named library, not '{library.group_name}'")
+    _check_units(library, path)
+    return library
+
+
+def _delay(timing, name, templates, slew, load, where):
+    tables = timing.get_groups(name)
+    if len(tables) != 1:
+        raise ViewError(f"{where}: expected one {name} table, found {len(tables)}")
+    table = tables[0]
+    where = f"{where} {name}"
+    template_name = _text(table.args[0]) if table.args else ""
+    if template_name not in templates:
+        raise ViewError(f"{where}: no lu_table_template '{template_name}'")
+    template, axes = templates[template_name]
+    if axes != AXES:
+        raise ViewError(f"{where}: template '{template_name}' has variables {axes}, "
+                        f"ugvale needs {AXES}")
+    index_1 = _index(table, template, "index_1", where)
+    index_2 = _index(table, template, "index_2", where)
+    values = _rows(_single(table, "values", where), f"{where} values")
+    try:
+        value = table_value(index_1, index_2, values, slew, load)
+    except ViewError as error:
+        raise ViewError(f"{where}: {error}") from None
+    if value <= 0:
+        raise ViewError(f"{where}: delay of {value:g} ns at the nominal point is not positive")
+    return value
+
+
+def cell_arcs(library, cell, slew, load, templates):
+    """Rise and fall delay of every timing arc of the cell's outputs, in ns."""
+    groups = [group for group in library.get_groups("cell")
+              if group.args and _text(group.args[0]) == cell.name]
+    if not groups:
+        raise ViewError(f"Liberty {_text(library.args[0])} has no cell {cell.name}")
+    if len(groups) > 1:
+        raise ViewError(f"Liberty {_text(library.args[0])} has {len(groups)} cells {cell.name}")
+    inputs = [pin.name for pin in cell.pins if pin.direction == "input" and pin.use == "signal"]
+    arcs = []
+    for output, function in cell.function.items():
+        where = f"{cell.name} pin {output}"
+        pins = [group for group in groups[0].get_groups("pin")
+                if output in (_text(arg) for arg in group.args)]
+        if len(pins) != 1:
+            raise ViewError(f"{where}: expected one pin group in the Liberty, found {len(pins)}")
+        related = []
+        for timing in pins[0].get_groups("timing"):
+            names = _text(_optional(timing, "related_pin", where)).split()
+            if not names:
+                raise ViewError(f"{where}: timing group without related_pin")
+            related += [(name, timing) for name in names]
+
+        # Arcs the function needs
+        used = set(re.findall(r"[A-Za-z_]\w*", function))
+        missing = [name for name in inputs if name in used and
+                   name not in (pin for pin, _ in related)]
+        if missing:
+            raise ViewError(f"{where}: no timing arc from {', '.join(missing)}")
+
+        seen = set()
+        for name, timing in related:
+            arc = f"{where} from {name}"
+            if name not in inputs:
+                raise ViewError(f"{arc}: {name} is not an input of the cell")
+            if name in seen:
+                raise ViewError(f"{arc}: more than one timing arc, state-dependent arcs "
+                                f"cannot be written as one path")
+            seen.add(name)
+            kind = _text(_optional(timing, "timing_type", arc, "combinational"))
+            if kind != "combinational":
+                raise ViewError(f"{arc}: timing_type {kind} is not written to Verilog")
+            arcs.append((name, output,
+                         _delay(timing, "cell_rise", templates, slew, load, arc),
+                         _delay(timing, "cell_fall", templates, slew, load, arc)))
+    return arcs
+
+
+# VERILOG WRITING
+def _ns(value):
+    return f"{value:.4g}"
+
+
+def module(cell, arcs=()):
     signals = [pin for pin in cell.pins if pin.use == "signal"]
     ports = ", ".join(f"{pin.direction} {pin.name}" for pin in signals)
     lines = [f"module {cell.name} ({ports});"]
     for output, function in cell.function.items():
         lines.append(f"  assign {output} = {verilog_expression(function)};")
+    if arcs:
+        lines += ["", "  specify"]
+        lines += [f"    ({source} => {output}) = ({_ns(rise)}, {_ns(fall)});"
+                  for source, output, rise, fall in arcs]
+        lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines)
 
 
-def write_verilog(cells=None):
-    cells = [CELLS[name] for name in (cells or CELLS)]
-    parts = ["// ugvale cell models, written by ugvale.views.verilog from the cell table",
+def write_verilog(liberty_path, slew_ns, load_pf, cells=None):
+    library = read_liberty(liberty_path)
+    templates = _templates(library)
+    name = _text(library.args[0])
+    parts = [f"// ugvale cell models, written by ugvale.views.verilog from the cell table, with the "
+             f"delays of Liberty {name} at the nominal slew of {slew_ns:g} ns and load of "
+             f"{load_pf:g} pF",
              "`timescale 1ns/1ps", ""]
-    for cell in cells:
-        parts += [module(cell), ""]
+    for cell in [lookup(cell_name) for cell_name in (cells or CELLS)]:
+        parts += [module(cell, cell_arcs(library, cell, slew_ns, load_pf, templates)), ""]
     return "\n".join(parts)

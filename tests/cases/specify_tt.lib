@@ -1,0 +1,119 @@
+library (specify_tt) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 0.65;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.1, 0.2");
+    index_2 ("0.001, 0.005, 0.021");
+  }
+  cell (ug_inv_1) {
+    area : 4.368;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0012;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.020, 0.040, 0.100", \
+            "0.030, 0.052, 0.120", \
+            "0.050, 0.080, 0.160" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.018, 0.045, 0.150", \
+            "0.030, 0.058, 0.165", \
+            "0.052, 0.081, 0.190" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.015, 0.030, 0.070", \
+            "0.024, 0.040, 0.090", \
+            "0.040, 0.064, 0.128" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.014, 0.036, 0.120", \
+            "0.026, 0.047, 0.133", \
+            "0.045, 0.066, 0.152" \
+          );
+        }
+      }
+    }
+  }
+  cell (ug_bufclk_1) {
+    area : 5.824;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0009;
+    }
+    pin (X) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.055, 0.070, 0.120", \
+            "0.063, 0.078, 0.131", \
+            "0.077, 0.093, 0.150" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.016, 0.040, 0.138", \
+            "0.019, 0.043, 0.140", \
+            "0.024, 0.047, 0.143" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.060, 0.075, 0.130", \
+            "0.068, 0.084, 0.142", \
+            "0.082, 0.100, 0.162" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.013, 0.033, 0.112", \
+            "0.015, 0.035, 0.114", \
+            "0.019, 0.038, 0.117" \
+          );
+        }
+      }
+    }
+  }
+}

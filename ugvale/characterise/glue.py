@@ -1,0 +1,28 @@
+from ugvale.cells.table import SUPPLY, Cell, CellError, Pin
+
+# KIT CELLS
+# Pins and functions as the kit's data sheets give them, written here apart from its Liberty
+KIT_CELLS = {cell.name: cell for cell in (
+    Cell(
+        name="sg13g2_inv_1",
+        flexcell="",
+        pin_map={},
+        pins=(Pin("A", "input", "signal"), Pin("Y", "output", "signal"), *SUPPLY),
+        function={"Y": "!A"},
+        devices=(),
+    ),
+    Cell(
+        name="sg13g2_buf_1",
+        flexcell="",
+        pin_map={},
+        pins=(Pin("A", "input", "signal"), Pin("X", "output", "signal"), *SUPPLY),
+        function={"X": "A"},
+        devices=(),
+    ),
+)}
+
+
+def kit_cell(name):
+    if name not in KIT_CELLS:
+        raise CellError(f"no pins or function for kit cell '{name}'; ugvale has {', '.join(KIT_CELLS)}")
+    return KIT_CELLS[name]

@@ -1,0 +1,129 @@
+from ugvale.characterise.arcs import when
+from ugvale.characterise.decks import DELAY_PCT, RAMP_SHARE, SLEW_HIGH_PCT, SLEW_LOW_PCT
+
+
+def corner_tag(corner):
+    """Corner name with its supply and temperature, as in tt_0p65V_25C."""
+    volts = f"{corner.vdd:g}".replace(".", "p")
+    temp = f"{corner.temp:g}".replace("-", "m")
+    return f"{corner.name}_{volts}V_{temp}C"
+
+
+def _numbers(values):
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def _table(name, template, table, indent):
+    pad = " " * indent
+    rows = ", \\\n".join(f'{pad}    "{_numbers(row)}"' for row in table.values)
+    return [
+        f"{pad}{name} ({template}) {{",
+        f'{pad}  index_1 ("{_numbers(table.slews)}");',
+        f'{pad}  index_2 ("{_numbers(table.loads)}");',
+        f"{pad}  values ( \\",
+        f"{rows} \\",
+        f"{pad}  );",
+        f"{pad}}}",
+    ]
+
+
+def _templates(grid):
+    size = f"{len(grid['slew_ns'])}x{len(grid['load_pf'])}"
+    lines = []
+    for group, name, first in (("lu_table_template", f"delay_{size}", "input_net_transition"),
+                               ("power_lut_template", f"energy_{size}", "input_transition_time")):
+        lines += [
+            f"  {group} ({name}) {{",
+            f"    variable_1 : {first};",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{_numbers(grid["slew_ns"])}");',
+            f'    index_2 ("{_numbers(grid["load_pf"])}");',
+            "  }",
+        ]
+    return f"delay_{size}", f"energy_{size}", lines
+
+
+def cell_group(result, grid, delay, energy):
+    cell = result.cell
+    powers = [power for _, power in result.leakage]
+    lines = [
+        f"  cell ({cell.name}) {{",
+        f"    area : {result.area:.6g};",
+        f"    cell_leakage_power : {sum(powers) / len(powers):.6g};",
+    ]
+    for state, power in result.leakage:
+        lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{when(state)}";', "    }"]
+
+    for pin in cell.pins:
+        if pin.use != "signal":
+            continue
+        lines.append(f"    pin ({pin.name}) {{")
+        lines.append(f'      direction : "{pin.direction}";')
+        if pin.direction == "input":
+            rise, fall = result.capacitance[pin.name]
+            lines += [
+                f"      capacitance : {(rise + fall) / 2:.6g};",
+                f"      rise_capacitance : {rise:.6g};",
+                f"      fall_capacitance : {fall:.6g};",
+                f"      max_transition : {grid['slew_ns'][-1]:.6g};",
+            ]
+        else:
+            lines += [
+                f'      function : "{cell.function[pin.name]}";',
+                f"      max_capacitance : {grid['load_pf'][-1]:.6g};",
+            ]
+            for arc_result in result.arcs:
+                arc = arc_result.arc
+                if arc.output != pin.name:
+                    continue
+                tables = arc_result.tables
+                lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
+                          f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    lines += _table(name, delay, tables[name], 8)
+                lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.pin}";']
+                for name in ("rise_power", "fall_power"):
+                    lines += _table(name, energy, tables[name], 8)
+                lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library(name, corner, grid, results, generator):
+    delay, energy, templates = _templates(grid)
+    tag = corner_tag(corner)
+    lines = [
+        f"/* {name} at {tag}, written by {generator} */",
+        f"library ({name}_{tag}) {{",
+        f'  comment : "Delays at {DELAY_PCT}% of the supply, slews from {SLEW_LOW_PCT}% to {SLEW_HIGH_PCT}%, '
+        f'each input driven by a straight ramp from rail to rail in the slew over {RAMP_SHARE:g}. '
+        f'Internal energy is the supply energy less leakage and, on a rising output, the load charge.";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        *(f"  input_threshold_pct_{edge} : {DELAY_PCT};" for edge in ("rise", "fall")),
+        *(f"  output_threshold_pct_{edge} : {DELAY_PCT};" for edge in ("rise", "fall")),
+        *(f"  slew_lower_threshold_pct_{edge} : {SLEW_LOW_PCT};" for edge in ("rise", "fall")),
+        *(f"  slew_upper_threshold_pct_{edge} : {SLEW_HIGH_PCT};" for edge in ("rise", "fall")),
+        "  slew_derate_from_library : 1;",
+        f"  default_max_transition : {grid['slew_ns'][-1]:.6g};",
+        f"  operating_conditions ({tag}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {tag};",
+        *templates,
+    ]
+    for result in results:
+        lines += cell_group(result, grid, delay, energy)
+    lines += ["}", ""]
+    return "\n".join(lines)

@@ -1,0 +1,233 @@
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ugvale.characterise.arcs import ArcError, arcs, input_states, inputs_of, worst
+from ugvale.characterise.decks import (POINT_FIGURES, DeckError, leakage_deck, subckt_ports,
+                                       table_deck, window_ns)
+from ugvale.params import ROOT
+from ugvale.spice import SpiceError, simulate, workers
+
+FAILED = ROOT / "build" / "characterise" / "failed"
+SETTLED_SHARE = 0.02    # an output within this share of the supply of its rail has settled
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Table:
+    slews: list         # ns
+    loads: list         # pF
+    values: list        # one row for each slew
+
+
+@dataclass
+class ArcResult:
+    arc: object
+    tables: dict        # cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power
+
+
+@dataclass
+class CellResult:
+    cell: object
+    area: float
+    arcs: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)     # pin: (rise pF, fall pF)
+    leakage: list = field(default_factory=list)         # (state, pW)
+
+
+@dataclass
+class CornerRun:
+    decks: int = 0
+    simulations: int = 0
+    seconds: float = 0.0
+
+
+# PARSING
+def parse_points(log_text, grid, label):
+    """Figures of every grid point from the POINT lines of a table deck."""
+    expected = {(row, column) for row in range(len(grid["slew_ns"])) for column in range(len(grid["load_pf"]))}
+    points = {}
+    for line in log_text.splitlines():
+        if not line.startswith("POINT"):
+            continue
+        fields = line.split()
+        if len(fields) != 4 + 2 * len(POINT_FIGURES) or fields[3] not in ("rise", "fall"):
+            raise CharacteriseError(f"{label}: unparsed line '{line.strip()}'")
+        try:
+            row, column = int(fields[1]), int(fields[2])
+            values = [float(value) for value in fields[4:]]
+        except ValueError:
+            raise CharacteriseError(f"{label}: unparsed line '{line.strip()}'") from None
+        edges = [dict(zip(POINT_FIGURES, values[:len(POINT_FIGURES)])),
+                 dict(zip(POINT_FIGURES, values[len(POINT_FIGURES):]))]
+        points[row, column] = (fields[3] == "rise", edges)
+    if set(points) != expected:
+        missing = sorted(expected - set(points))
+        raise CharacteriseError(f"{label}: {len(missing)} grid points have no figures, first {missing[:1]}")
+    return points
+
+
+def parse_states(log_text, states, vdd, label):
+    """Leakage power of each input state, summed over the supply and the input sources."""
+    powers = {}
+    for line in log_text.splitlines():
+        if not line.startswith("STATE"):
+            continue
+        fields = line.split()
+        try:
+            index = int(fields[1])
+            currents = [float(value) for value in fields[2:]]
+            state = states[index]
+        except (IndexError, ValueError):
+            raise CharacteriseError(f"{label}: unparsed line '{line.strip()}'") from None
+        if len(currents) != 1 + len(state):
+            raise CharacteriseError(f"{label}: unparsed line '{line.strip()}'")
+        levels = [vdd, *(vdd * level for _, level in state)]
+        powers[index] = -sum(volts * amps for volts, amps in zip(levels, currents)) * 1e12
+    if set(powers) != set(range(len(states))):
+        raise CharacteriseError(f"{label}: {len(states) - len(powers)} input states have no supply current")
+    return powers
+
+
+# FIGURES OF ONE TABLE
+def edge_figures(point, load_pf, window, vdd, label):
+    """Delay, slew and internal energy of the output edges, keyed by rise and fall, and the pin's charge."""
+    rises_first, edges = point
+    figures = {}
+    pin = {}
+    for index, edge in enumerate(edges):
+        output_rises = rises_first == (index == 0)
+        rail = vdd if output_rises else 0.0
+        if abs(edge["level"] - rail) > SETTLED_SHARE * vdd:
+            raise CharacteriseError(
+                f"{label}: output at {edge['level']:.4g} V at the end of a {window:.4g} ns window, "
+                f"not settled at {rail:g} V; lengthen the corner's settle time")
+        supply_j = vdd * -edge["charge"] * 1.0
+        leakage_j = vdd * -edge["tail"] * window * 1e-9
+        load_j = load_pf * 1e-12 * vdd * vdd if output_rises else 0.0
+        figures["rise" if output_rises else "fall"] = {
+            "delay": edge["delay"] * 1e9,
+            "slew": edge["slew"] * 1e9,
+            "energy": (supply_j - leakage_j - load_j) * 1e12,
+        }
+        pin["rise" if index == 0 else "fall"] = abs(edge["pin_charge"]) / vdd * 1e12
+    for name in ("rise", "fall"):
+        if figures[name]["delay"] <= 0 or figures[name]["slew"] <= 0:
+            raise CharacteriseError(f"{label}: a {name} delay or slew is not positive")
+    return figures, pin
+
+
+def slowest(candidates):
+    """At one grid point, the figures of the side state with the largest delay, and its key."""
+    key, _ = worst({state: figures["delay"] for state, figures in candidates.items()})
+    return key, candidates[key]
+
+
+# JOBS
+def _run_job(job):
+    kind, deck, netlist, label = job
+    started = time.monotonic()
+    text = simulate(deck, {"cell.spice": netlist}, FAILED, label)
+    return text, time.monotonic() - started
+
+
+def characterise(cells, corners, grids, netlists, areas, progress=print):
+    """Liberty figures of every cell at every corner, with the run counts of each corner.
+
+    Nothing is returned unless every run of every corner succeeded.
+    """
+    results = {}
+    runs = {}
+    with ProcessPoolExecutor(max_workers=workers()) as pool:
+        for corner in corners:
+            grid = grids[corner.name]
+            started = time.monotonic()
+            jobs = []
+            plans = []
+            for cell in cells:
+                text = netlists[cell.name]
+                try:
+                    ports = subckt_ports(text, cell.name)
+                    cell_arcs = arcs(cell)
+                    states = input_states(cell)
+                    for arc in cell_arcs:
+                        for state in arc.states:
+                            label = f"{corner.name}/{cell.name}/{arc.pin}_{arc.output}_{_state_name(state)}"
+                            deck = table_deck(cell.name, ports, cell.function[arc.output], arc, state,
+                                              corner, grid, "cell.spice")
+                            jobs.append(("table", deck, text, label))
+                            plans.append((cell, arc, state))
+                    label = f"{corner.name}/{cell.name}/leakage"
+                    jobs.append(("leakage", leakage_deck(cell.name, ports, inputs_of(cell), states, corner,
+                                                         "cell.spice"), text, label))
+                    plans.append((cell, None, states))
+                except (DeckError, ArcError) as error:
+                    raise CharacteriseError(f"{cell.name}: {error}") from None
+            try:
+                logs = list(pool.map(_run_job, jobs))
+            except SpiceError as error:
+                raise CharacteriseError(str(error)) from None
+
+            tables = {}
+            for (kind, _, _, label), (cell, arc, state), (log, _) in zip(jobs, plans, logs):
+                result = results.setdefault((corner.name, cell.name), CellResult(cell, areas[cell.name]))
+                if kind == "leakage":
+                    powers = parse_states(log, state, corner.vdd, label)
+                    result.leakage = [(state[index], powers[index]) for index in range(len(state))]
+                    for levels, power in result.leakage:
+                        if power <= 0:
+                            raise CharacteriseError(f"{label}: leakage of {levels} is {power:.4g} pW, not positive")
+                    continue
+                tables.setdefault((cell.name, arc), {})[state] = _state_points(
+                    parse_points(log, grid, label), grid, corner.vdd, label)
+            for (name, arc), by_state in tables.items():
+                result = results[corner.name, name]
+                arc_result, capacitance = assemble(arc, by_state, grid)
+                result.arcs.append(arc_result)
+                previous = result.capacitance.get(arc.pin, (0.0, 0.0))
+                result.capacitance[arc.pin] = tuple(max(a, b) for a, b in zip(previous, capacitance))
+            simulations = sum(len(grid["slew_ns"]) * len(grid["load_pf"]) if kind == "table" else 0
+                              for kind, *_ in jobs)
+            simulations += sum(len(plan[2]) for plan in plans if plan[1] is None)
+            runs[corner.name] = CornerRun(len(jobs), simulations, time.monotonic() - started)
+            progress(f"{corner.name}: {len(jobs)} decks, {simulations} simulations, "
+                     f"{runs[corner.name].seconds:.0f} s")
+    return results, runs
+
+
+def _state_name(state):
+    return "_".join(f"{name}{level}" for name, level in state) or "alone"
+
+
+def _state_points(points, grid, vdd, label):
+    figures = {}
+    for (row, column), point in points.items():
+        slew, load = grid["slew_ns"][row], grid["load_pf"][column]
+        figures[row, column] = edge_figures(point, load, window_ns(slew, load, grid), vdd, label)
+    return figures
+
+
+def assemble(arc, by_state, grid):
+    """Tables of one arc from the figures of each side state, and its pin's capacitance at the centre."""
+    rows, columns = len(grid["slew_ns"]), len(grid["load_pf"])
+    names = {"rise": ("cell_rise", "rise_transition", "rise_power"),
+             "fall": ("cell_fall", "fall_transition", "fall_power")}
+    tables = {name: [[0.0] * columns for _ in range(rows)] for pair in names.values() for name in pair}
+    for row in range(rows):
+        for column in range(columns):
+            for edge, (delay, slew, energy) in names.items():
+                candidates = {state: points[row, column][0][edge] for state, points in by_state.items()}
+                _, figures = slowest(candidates)
+                tables[delay][row][column] = figures["delay"]
+                tables[slew][row][column] = figures["slew"]
+                tables[energy][row][column] = sum(
+                    item["energy"] for item in candidates.values()) / len(candidates)
+    centre = rows // 2, columns // 2
+    pins = [points[centre][1] for points in by_state.values()]
+    capacitance = (max(pin["rise"] for pin in pins), max(pin["fall"] for pin in pins))
+    return ArcResult(arc, {name: Table(grid["slew_ns"], grid["load_pf"], values)
+                           for name, values in tables.items()}), capacitance

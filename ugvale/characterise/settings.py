@@ -1,0 +1,68 @@
+import re
+from pathlib import Path
+
+from ugvale.params import PROCESSES, ROOT, Corner, ParamsError, _number, _read
+
+GRID_KEYS = ("slew_ns", "load_pf")
+
+
+def _index(table, key, where):
+    values = table.get(key)
+    if not isinstance(values, list) or len(values) < 2:
+        raise ParamsError(f"{where}: '{key}' must be a list of at least two numbers")
+    numbers = [_number({key: value}, key, where) for value in values]
+    if any(later <= earlier for earlier, later in zip(numbers, numbers[1:])):
+        raise ParamsError(f"{where}: '{key}' must rise from point to point, not {values}")
+    return numbers
+
+
+def _grid(table, where):
+    if not isinstance(table, dict):
+        raise ParamsError(f"{where} table is missing")
+    grid = {key: _index(table, key, where) for key in GRID_KEYS}
+    grid["settle_ns"] = _number(table, "settle_ns", where)
+    grid["settle_ns_per_pf"] = _number(table, "settle_ns_per_pf", where)
+    return grid
+
+
+def load_grids(names, path=ROOT / "params" / "characterise.toml", section=None):
+    """Grid of each named corner, from [grid.NAME] or [SECTION.grid.NAME]."""
+    table = _read(path)
+    if section:
+        table = table.get(section, {})
+    grids = table.get("grid", {})
+    prefix = f"{section}.grid" if section else "grid"
+    return {name: _grid(grids.get(name), f"{path}: [{prefix}.{name}]") for name in names}
+
+
+def load_glue(path=ROOT / "params" / "characterise.toml"):
+    """Kit cells and extra corners of the glue characterisation."""
+    table = _read(path).get("glue")
+    where = f"{path}: [glue]"
+    if not isinstance(table, dict):
+        raise ParamsError(f"{where} table is missing")
+    cells = table.get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
+        raise ParamsError(f"{where}: 'cells' must list the kit cells")
+    corners = {}
+    for name, entry in table.get("corner", {}).items():
+        place = f"{where}: corner.{name}"
+        process = entry.get("process")
+        if process not in PROCESSES:
+            raise ParamsError(f"{place}: process must be one of {', '.join(PROCESSES)}, not {process!r}")
+        corners[name] = Corner(name, process, _number(entry, "vdd", place),
+                               _number(entry, "temp", place, positive=False))
+    return cells, corners
+
+
+def lef_area(path, cell):
+    """Width times height from the SIZE of a cell's MACRO in a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"{path}: no LEF for {cell}")
+    text = path.read_text()
+    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.MULTILINE | re.DOTALL)
+    size = macro and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.MULTILINE)
+    if not size:
+        raise ParamsError(f"{path}: no SIZE for {cell}")
+    return float(size.group(1)) * float(size.group(2))
