@@ -15,7 +15,7 @@ GLUE_EXTRACTED := $(patsubst %,build/extracted/%.spice,$(GLUE_CELLS))
 LIBS := $(patsubst %,build/lib/ugvale_%.lib,$(CORNERS))
 GLUE_LIBS := $(patsubst %,build/lib/glue_%.lib,$(GLUE_CORNERS))
 
-.PHONY: all venv explore explore-check cells site extract lib glue verilog update-views test signoff check clean
+.PHONY: all venv explore explore-check cells site extract lib glue verilog update-views test crosscheck signoff check clean
 
 all: cells site lib verilog
 
@@ -72,17 +72,21 @@ verilog: build/verilog/ugvale.v
 build/verilog/ugvale.v: $(SOURCES) build/lib/ugvale_tt.lib params/characterise.toml | venv
 	$(PY) -m ugvale verilog
 
-# Copy freshly built views over the committed ones after a deliberate change
+# Copy freshly built views over the committed ones after a deliberate change, and compare with the kit
 update-views: all glue
 	cp build/cells/*.spice cells/
 	cp build/lef/*.lef lef/
 	mkdir -p lib
 	cp $(LIBS) $(GLUE_LIBS) lib/
 	cp build/verilog/ugvale.v verilog/
+	$(PY) -m ugvale compare
 
 # CHECKS
 test: venv
 	$(PY) -m pytest -q
+
+crosscheck: lib
+	$(PY) -m pytest -q -o addopts="" tests/crosscheck
 
 signoff: all glue
 	@for config in $(CONFIGS); do \
@@ -96,6 +100,7 @@ check: venv
 	$(TIMED) explore @build/explore/check.runs $(MAKE) --no-print-directory explore-check
 	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells site extract
 	$(TIMED) characterise @build/characterise/simulations $(MAKE) --no-print-directory characterise-count
+	$(TIMED) crosscheck "pytest" $(MAKE) --no-print-directory crosscheck
 	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff
 
 # The stage's count is every ngspice simulation of both libraries

@@ -168,3 +168,15 @@ def test_lef_of_unlabelled_gds_fails(tmp_path):
         write_lef(lookup("ug_inv_1"), load_canvas(), (1.44, 5.46), tmp_path / "bare.gds",
                   tmp_path / "inv.lef", tmp_path / "work")
     assert not (tmp_path / "inv.lef").exists()
+
+
+def test_kit_comparison_follows_the_committed_libraries(tmp_path):
+    assert main(["compare", "--lib", str(ROOT / "lib"), "--doc", str(tmp_path)]) == 0
+    assert (tmp_path / "kit_comparison.rst").read_text() == (ROOT / "doc" / "kit_comparison.rst").read_text()
+
+
+def test_kit_comparison_of_a_missing_cell_fails(tmp_path):
+    from ugvale.views.compare import write_comparison
+    with pytest.raises(ViewError, match="has no cell sg13g2_nand2_1"):
+        write_comparison(ROOT / "lib" / "ugvale_tt.lib", ROOT / "lib" / "glue_tt.lib",
+                         {"ug_inv_1": "sg13g2_nand2_1"}, 0.18, 0.006)

@@ -39,6 +39,9 @@ def main(argv=None):
     characterise_command.add_argument("--glue", action="store_true",
                                       help="the kit cells of the glue configuration instead of ugvale's own")
     characterise_command.add_argument("--corner", action="append", help="one corner alone (may repeat)")
+    compare_command = commands.add_parser("compare", help="write our cells' figures beside the kit's")
+    compare_command.add_argument("--lib", type=Path, help="folder of the Liberty files (default lib under --build)")
+    compare_command.add_argument("--doc", type=Path, default=ROOT / "doc")
     explore_command = commands.add_parser("explore", help="choose supply, gate length and widths")
     explore_command.add_argument("--check", action="store_true",
                                  help="sweep V_C and its neighbours again and compare with params/sizing.toml")
@@ -62,6 +65,14 @@ def main(argv=None):
         elif arguments.command == "characterise":
             from ugvale.characterise.main import main as characterise_main
             return characterise_main(arguments)
+        elif arguments.command == "compare":
+            from ugvale.characterise.glue import COUNTERPARTS
+            from ugvale.views.compare import write_comparison
+            folder = arguments.lib or arguments.build / "lib"
+            nominal = load_nominal(arguments.params / "characterise.toml")
+            write_atomic(arguments.doc / "kit_comparison.rst",
+                         write_comparison(folder / "ugvale_tt.lib", folder / "glue_tt.lib", COUNTERPARTS,
+                                          nominal.slew, nominal.load))
         elif arguments.command == "explore":
             from ugvale.explore.main import explore_command
             return explore_command(arguments.params, arguments.build, arguments.doc, arguments.check)

@@ -26,3 +26,6 @@ def kit_cell(name):
     if name not in KIT_CELLS:
         raise CellError(f"no pins or function for kit cell '{name}'; ugvale has {', '.join(KIT_CELLS)}")
     return KIT_CELLS[name]
+
+# Kit cell of the same function and drive as each ugvale cell
+COUNTERPARTS = {"ug_inv_1": "sg13g2_inv_1", "ug_bufclk_1": "sg13g2_buf_1"}

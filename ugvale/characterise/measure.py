@@ -1,7 +1,6 @@
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from ugvale.characterise.arcs import ArcError, arcs, input_states, inputs_of, worst
 from ugvale.characterise.decks import (POINT_FIGURES, DeckError, leakage_deck, subckt_ports,
@@ -88,6 +87,8 @@ def parse_states(log_text, states, vdd, label):
             raise CharacteriseError(f"{label}: unparsed line '{line.strip()}'")
         levels = [vdd, *(vdd * level for _, level in state)]
         powers[index] = -sum(volts * amps for volts, amps in zip(levels, currents)) * 1e12
+        if powers[index] <= 0:
+            raise CharacteriseError(f"{label}: leakage of {dict(state)} is {powers[index]:.4g} pW, not positive")
     if set(powers) != set(range(len(states))):
         raise CharacteriseError(f"{label}: {len(states) - len(powers)} input states have no supply current")
     return powers
@@ -106,7 +107,7 @@ def edge_figures(point, load_pf, window, vdd, label):
             raise CharacteriseError(
                 f"{label}: output at {edge['level']:.4g} V at the end of a {window:.4g} ns window, "
                 f"not settled at {rail:g} V; lengthen the corner's settle time")
-        supply_j = vdd * -edge["charge"] * 1.0
+        supply_j = vdd * -edge["charge"]
         leakage_j = vdd * -edge["tail"] * window * 1e-9
         load_j = load_pf * 1e-12 * vdd * vdd if output_rises else 0.0
         figures["rise" if output_rises else "fall"] = {
@@ -121,6 +122,20 @@ def edge_figures(point, load_pf, window, vdd, label):
     return figures, pin
 
 
+def check_slew_range(arc_result, grid, label):
+    """Every output slew must lie inside the slew index, so a cell driving another stays inside its tables."""
+    limit = grid["slew_ns"][-1]
+    for name in ("rise_transition", "fall_transition"):
+        table = arc_result.tables[name]
+        for row, values in enumerate(table.values):
+            for column, value in enumerate(values):
+                if value > limit:
+                    raise CharacteriseError(
+                        f"{label}: {name} of {value:.4g} ns at slew {table.slews[row]:g} ns and load "
+                        f"{table.loads[column]:g} pF lies past the largest slew index, {limit:g} ns; "
+                        f"widen the corner's grid")
+
+
 def slowest(candidates):
     """At one grid point, the figures of the side state with the largest delay, and its key."""
     key, _ = worst({state: figures["delay"] for state, figures in candidates.items()})
@@ -129,10 +144,8 @@ def slowest(candidates):
 
 # JOBS
 def _run_job(job):
-    kind, deck, netlist, label = job
-    started = time.monotonic()
-    text = simulate(deck, {"cell.spice": netlist}, FAILED, label)
-    return text, time.monotonic() - started
+    _, deck, netlist, label = job
+    return simulate(deck, {"cell.spice": netlist}, FAILED, label)
 
 
 def characterise(cells, corners, grids, netlists, areas, progress=print):
@@ -173,20 +186,18 @@ def characterise(cells, corners, grids, netlists, areas, progress=print):
                 raise CharacteriseError(str(error)) from None
 
             tables = {}
-            for (kind, _, _, label), (cell, arc, state), (log, _) in zip(jobs, plans, logs):
+            for (kind, _, _, label), (cell, arc, state), log in zip(jobs, plans, logs):
                 result = results.setdefault((corner.name, cell.name), CellResult(cell, areas[cell.name]))
                 if kind == "leakage":
                     powers = parse_states(log, state, corner.vdd, label)
                     result.leakage = [(state[index], powers[index]) for index in range(len(state))]
-                    for levels, power in result.leakage:
-                        if power <= 0:
-                            raise CharacteriseError(f"{label}: leakage of {levels} is {power:.4g} pW, not positive")
                     continue
                 tables.setdefault((cell.name, arc), {})[state] = _state_points(
                     parse_points(log, grid, label), grid, corner.vdd, label)
             for (name, arc), by_state in tables.items():
                 result = results[corner.name, name]
                 arc_result, capacitance = assemble(arc, by_state, grid)
+                check_slew_range(arc_result, grid, f"{corner.name}/{name}/{arc.pin}_{arc.output}")
                 result.arcs.append(arc_result)
                 previous = result.capacitance.get(arc.pin, (0.0, 0.0))
                 result.capacitance[arc.pin] = tuple(max(a, b) for a, b in zip(previous, capacitance))

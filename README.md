@@ -8,19 +8,19 @@ Cells are drawn by c4m-flexcell on PDKMaster and c4m-pdk-ihpsg13g2 (all three in
 ## Set-up
 
 ```
-make          # virtual environment, then every cell, its schematic, LEF and the Verilog models
-make check    # unit tests, the exploration check, the build, then signoff run on every configuration
+make          # virtual environment, every cell with its schematic and LEF, Liberty at tt, ss and ff, Verilog
+make check    # unit tests, the exploration check, the build, the cross-checks, then signoff run on every configuration
 make explore  # the whole supply and sizing exploration (about 10 minutes on 8 cores, outside CI)
 ```
 
-`make cell-ug_inv_1` rebuilds one cell alone. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change.
+`make cell-ug_inv_1` rebuilds one cell alone. `make lib` extracts the cells with `signoff extract` and characterises them (doc/characterisation.rst), and `make glue` does the same for the kit cells that the glue configuration compares with the kit's own Liberty. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change.
 
 ## Tools
 
 The project needs these on the machine, and installs none of them itself:
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
-- Magic (LEF abstracts and the extraction inside `signoff`), KLayout, ngspice, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- Magic (LEF abstracts and the extraction inside `signoff`), KLayout, ngspice, Icarus Verilog (a test of the specify delays), and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic reads the GDS the same way as the extraction behind LVS, so the pins and obstructions are exactly the drawn Metal1, and the cell outline is fixed from the row canvas because NWell and pSD reach past the cell edge.
 
@@ -31,14 +31,18 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | params/canvas.toml | row canvas (site, row height, rails, well edge, drawable minimum) and each cell's room |
 | params/explore.toml | inputs of the exploration (grid, path budget, floor margin, lengths, width step, iteration count, sweep sizes), edited by hand |
 | params/sizing.toml | supply, gate length, test-circuit widths and corners with the figures that chose them, written by `make explore` |
+| params/characterise.toml | slew and load grid of each corner, settling windows, the nominal point of the Verilog delays and the kit cells of the glue |
 | benches/explore | INV, NAND2 and NOR2 test circuits at fanout of 4 and the kit register path bench |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
 | ugvale/cells | cell table, generator, schematic writer, LEF writer |
-| ugvale/views | Verilog models |
-| cells/, lef/, verilog/ | committed views, each with a first line naming its generator |
+| ugvale/characterise | characteriser: decks, arcs and side states, Liberty writer |
+| ugvale/views | Verilog models with specify delays, the comparison with the kit's cells |
+| cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
 | signoff/ugvale.toml | sign-off configuration of the cell library |
+| signoff/glue.toml | sign-off configuration of the kit cells characterised by ugvale's code, with the reference check against the kit's Liberty |
+| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage and energy, run after `make lib` |
 | signoff/pending | every unmet figure and every part of the plan not built yet |
-| doc/ | supply and sizing note with its sweep figures, design review table and CI stage times |
+| doc/ | supply and sizing note with its sweep figures, characterisation note with the kit comparison, design review table and CI stage times |
 
 ## Cells
 
@@ -48,3 +52,4 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | ug_bufclk_1 | X = A | A X | 4 sites |
 
 Both take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
+Liberty at tt, ss and ff is in lib/, and doc/kit_comparison.rst sets each cell's area, input capacitance, delay, energy and leakage beside its kit counterpart's at V_C.
