@@ -86,7 +86,7 @@ test: venv
 	$(PY) -m pytest -q
 
 crosscheck: lib
-	$(PY) -m pytest -q -o addopts="" tests/crosscheck
+	$(PY) -m pytest -q -s -o addopts="" tests/crosscheck
 
 signoff: all glue
 	@for config in $(CONFIGS); do \
