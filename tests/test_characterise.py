@@ -1,5 +1,6 @@
 import os
 import shutil
+import tomllib
 
 import pytest
 
@@ -8,10 +9,10 @@ from ugvale.__main__ import main
 from ugvale.cells.table import CELLS, SUPPLY, Cell, Pin
 from ugvale.characterise.arcs import ArcError, arcs, evaluate, input_states, when, worst
 from ugvale.characterise.decks import POINT_FIGURES, DeckError, subckt_ports
-from ugvale.characterise.measure import (CharacteriseError, Table, ArcResult, assemble, check_slew_range,
+from ugvale.characterise.measure import (ArcResult, CharacteriseError, Table, assemble, check_slew_range,
                                          edge_figures, parse_points, parse_states, slowest)
-from ugvale.characterise.settings import load_grids, lef_area
-from ugvale.params import ParamsError
+from ugvale.characterise.settings import lef_area, load_glue, load_grids
+from ugvale.params import ParamsError, load_sizing
 
 GRID = {"slew_ns": [0.1, 0.4], "load_pf": [0.001, 0.01], "settle_ns": 1.0, "settle_ns_per_pf": 100}
 
@@ -238,3 +239,17 @@ def test_missing_model_file_leaves_no_liberty(build, capsys, tmp_path, monkeypat
     shutil.copytree(os.path.join(source, "osdi"), kit / "osdi")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     characterise_fails(build, capsys, "Could not find library file cornerMOSlv.lib")
+
+
+def test_glue_configuration_corners_match_the_parameters():
+    with open(ROOT / "signoff" / "glue.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    cells, corners = load_glue()
+    corners["tt"] = load_sizing().corners["tt"]
+    assert configuration["library"]["cells"] == cells
+    found = {corner["name"]: corner for corner in configuration["corner"]}
+    assert set(found) == set(corners)
+    for name, corner in corners.items():
+        assert (found[name]["process"], found[name]["vdd"], found[name]["temp"]) == \
+            (corner.process, pytest.approx(corner.vdd), pytest.approx(corner.temp))
+        assert found[name]["lib"] == [f"build/lib/glue_{name}.lib"]

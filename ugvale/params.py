@@ -79,6 +79,21 @@ def check_kit(kit, where="kit"):
     return Path(pdk_root) / kit
 
 
+def load_corners(table, where):
+    """Corners of a [corner.NAME] table, each with process, vdd and temp."""
+    corners = {}
+    for name, entry in table.get("corner", {}).items():
+        place = f"{where}: corner.{name}"
+        if not isinstance(entry, dict):
+            raise ParamsError(f"{place} must be a table")
+        process = entry.get("process")
+        if process not in PROCESSES:
+            raise ParamsError(f"{place}: process must be one of {', '.join(PROCESSES)}, not {process!r}")
+        corners[name] = Corner(name, process, _number(entry, "vdd", place),
+                               _number(entry, "temp", place, positive=False))
+    return corners
+
+
 def load_canvas(path=ROOT / "params" / "canvas.toml"):
     table = _read(path)
     where = str(path)
@@ -120,14 +135,7 @@ def load_sizing(path=ROOT / "params" / "sizing.toml"):
         if count not in (1, 2) or isinstance(count, bool):
             raise ParamsError(f"{where}: [{circuit}] 'fingers' must be 1 or 2, not {count!r}")
         fingers[circuit] = count
-    corners = {}
-    for name, entry in table.get("corner", {}).items():
-        place = f"{where}: corner.{name}"
-        process = entry.get("process")
-        if process not in PROCESSES:
-            raise ParamsError(f"{place}: process must be one of {', '.join(PROCESSES)}, not {process!r}")
-        corners[name] = Corner(name, process, _number(entry, "vdd", place),
-                               _number(entry, "temp", place, positive=False))
+    corners = load_corners(table, where)
     if set(corners) != {"tt", "ss", "ff"}:
         raise ParamsError(f"{where}: corners tt, ss and ff are needed, found {sorted(corners)}")
     provisional = table.get("provisional", False)

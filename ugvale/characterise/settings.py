@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from ugvale.params import PROCESSES, ROOT, Corner, ParamsError, _number, _read
+from ugvale.params import ROOT, ParamsError, _number, _read, load_corners
 
 GRID_KEYS = ("slew_ns", "load_pf")
 
@@ -44,15 +44,7 @@ def load_glue(path=ROOT / "params" / "characterise.toml"):
     cells = table.get("cells")
     if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
         raise ParamsError(f"{where}: 'cells' must list the kit cells")
-    corners = {}
-    for name, entry in table.get("corner", {}).items():
-        place = f"{where}: corner.{name}"
-        process = entry.get("process")
-        if process not in PROCESSES:
-            raise ParamsError(f"{place}: process must be one of {', '.join(PROCESSES)}, not {process!r}")
-        corners[name] = Corner(name, process, _number(entry, "vdd", place),
-                               _number(entry, "temp", place, positive=False))
-    return cells, corners
+    return cells, load_corners(table, where)
 
 
 def lef_area(path, cell):
