@@ -1,7 +1,7 @@
 from ugvale.cells.table import SUPPLY, Cell, CellError, Pin
 
 # KIT CELLS
-# Pins and functions as the kit's data sheets give them, written here apart from its Liberty
+# Pins and functions of the kit cells, written here apart from the kit's Liberty
 KIT_CELLS = {cell.name: cell for cell in (
     Cell(
         name="sg13g2_inv_1",
