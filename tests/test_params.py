@@ -2,7 +2,8 @@ import pytest
 
 from conftest import CASES, set_value
 from ugvale.__main__ import main
-from ugvale.params import Nominal, ParamsError, load_canvas, load_nominal, load_sizing
+from ugvale.characterise.settings import Nominal, load_nominal
+from ugvale.params import ParamsError, load_canvas, load_sizing
 
 
 def test_committed_params_load():

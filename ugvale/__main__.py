@@ -4,7 +4,8 @@ from pathlib import Path
 
 from ugvale.cells.lef import LefError
 from ugvale.cells.table import CellError
-from ugvale.params import ROOT, ParamsError, load_canvas, load_nominal, load_sizing, write_atomic
+from ugvale.characterise.settings import load_nominal
+from ugvale.params import ROOT, ParamsError, load_canvas, load_sizing, write_atomic
 from ugvale.views.verilog import ViewError
 
 

@@ -42,12 +42,6 @@ class Sizing:
     corners: dict       # corner name: Corner
 
 
-@dataclass(frozen=True)
-class Nominal:
-    slew: float         # ns
-    load: float         # pF
-
-
 def _read(path):
     path = Path(path)
     try:
@@ -149,15 +143,6 @@ def load_sizing(path=ROOT / "params" / "sizing.toml"):
         fingers=fingers,
         corners=corners,
     )
-
-
-def load_nominal(path=ROOT / "params" / "characterise.toml"):
-    table = _read(path)
-    where = f"{path}: [nominal]"
-    nominal = table.get("nominal")
-    if not isinstance(nominal, dict):
-        raise ParamsError(f"{where} table is missing")
-    return Nominal(slew=_number(nominal, "slew_ns", where), load=_number(nominal, "load_pf", where))
 
 
 def write_atomic(path, content):

@@ -144,7 +144,7 @@ def slowest(candidates):
 
 # JOBS
 def _run_job(job):
-    _, deck, netlist, label = job
+    deck, netlist, label = job
     return simulate(deck, {"cell.spice": netlist}, FAILED, label)
 
 
@@ -158,26 +158,28 @@ def characterise(cells, corners, grids, netlists, areas, progress=print):
     with ProcessPoolExecutor(max_workers=workers()) as pool:
         for corner in corners:
             grid = grids[corner.name]
+            points = len(grid["slew_ns"]) * len(grid["load_pf"])
             started = time.monotonic()
             jobs = []
-            plans = []
+            plans = []          # cell, arc and side state of each job, or cell, None and every input state
+            simulations = 0
             for cell in cells:
                 text = netlists[cell.name]
                 try:
                     ports = subckt_ports(text, cell.name)
-                    cell_arcs = arcs(cell)
                     states = input_states(cell)
-                    for arc in cell_arcs:
+                    for arc in arcs(cell):
                         for state in arc.states:
                             label = f"{corner.name}/{cell.name}/{arc.pin}_{arc.output}_{_state_name(state)}"
                             deck = table_deck(cell.name, ports, cell.function[arc.output], arc, state,
                                               corner, grid, "cell.spice")
-                            jobs.append(("table", deck, text, label))
+                            jobs.append((deck, text, label))
                             plans.append((cell, arc, state))
-                    label = f"{corner.name}/{cell.name}/leakage"
-                    jobs.append(("leakage", leakage_deck(cell.name, ports, inputs_of(cell), states, corner,
-                                                         "cell.spice"), text, label))
+                            simulations += points
+                    deck = leakage_deck(cell.name, ports, inputs_of(cell), states, corner, "cell.spice")
+                    jobs.append((deck, text, f"{corner.name}/{cell.name}/leakage"))
                     plans.append((cell, None, states))
+                    simulations += len(states)
                 except (DeckError, ArcError) as error:
                     raise CharacteriseError(f"{cell.name}: {error}") from None
             try:
@@ -186,9 +188,9 @@ def characterise(cells, corners, grids, netlists, areas, progress=print):
                 raise CharacteriseError(str(error)) from None
 
             tables = {}
-            for (kind, _, _, label), (cell, arc, state), log in zip(jobs, plans, logs):
+            for (_, _, label), (cell, arc, state), log in zip(jobs, plans, logs):
                 result = results.setdefault((corner.name, cell.name), CellResult(cell, areas[cell.name]))
-                if kind == "leakage":
+                if arc is None:
                     powers = parse_states(log, state, corner.vdd, label)
                     result.leakage = [(state[index], powers[index]) for index in range(len(state))]
                     continue
@@ -201,9 +203,6 @@ def characterise(cells, corners, grids, netlists, areas, progress=print):
                 result.arcs.append(arc_result)
                 previous = result.capacitance.get(arc.pin, (0.0, 0.0))
                 result.capacitance[arc.pin] = tuple(max(a, b) for a, b in zip(previous, capacitance))
-            simulations = sum(len(grid["slew_ns"]) * len(grid["load_pf"]) if kind == "table" else 0
-                              for kind, *_ in jobs)
-            simulations += sum(len(plan[2]) for plan in plans if plan[1] is None)
             runs[corner.name] = CornerRun(len(jobs), simulations, time.monotonic() - started)
             progress(f"{corner.name}: {len(jobs)} decks, {simulations} simulations, "
                      f"{runs[corner.name].seconds:.0f} s")

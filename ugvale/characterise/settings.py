@@ -1,9 +1,26 @@
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from ugvale.params import ROOT, ParamsError, _number, _read, load_corners
 
 GRID_KEYS = ("slew_ns", "load_pf")
+
+
+@dataclass(frozen=True)
+class Nominal:
+    slew: float         # ns
+    load: float         # pF
+
+
+def load_nominal(path=ROOT / "params" / "characterise.toml"):
+    """Input slew and output load at which the Verilog models take their delays."""
+    table = _read(path)
+    where = f"{path}: [nominal]"
+    nominal = table.get("nominal")
+    if not isinstance(nominal, dict):
+        raise ParamsError(f"{where} table is missing")
+    return Nominal(slew=_number(nominal, "slew_ns", where), load=_number(nominal, "load_pf", where))
 
 
 def _index(table, key, where):

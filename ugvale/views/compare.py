@@ -1,4 +1,4 @@
-from ugvale.views.verilog import ViewError, _rows, _single, _text, read_liberty, table_value
+from ugvale.views.verilog import ViewError, _delay, _rows, _single, _templates, _text, read_liberty, table_value
 
 COLUMNS = ("area (um2)", "input (fF)", "rise (ps)", "fall (ps)", "energy (fJ)", "leakage (pW)")
 
@@ -10,7 +10,7 @@ def _cell(library, name):
     raise ViewError(f"Liberty {_text(library.args[0])} has no cell {name}")
 
 
-def _at(group, name, slew, load, where):
+def _energy(group, name, slew, load, where):
     table = group.get_groups(name)
     if len(table) != 1:
         raise ViewError(f"{where}: expected one {name} table, found {len(table)}")
@@ -22,15 +22,16 @@ def _at(group, name, slew, load, where):
 def figures(library, name, slew, load):
     """Area, largest input capacitance, slowest delays, mean internal energy and mean leakage of a cell."""
     cell = _cell(library, name)
+    templates = _templates(library)
     pins = cell.get_groups("pin")
     capacitances = [float(pin["capacitance"]) for pin in pins if _text(pin["direction"]) == "input"]
     timings = [timing for pin in pins for timing in pin.get_groups("timing")]
     powers = [power for pin in pins for power in pin.get_groups("internal_power")]
     if not capacitances or not timings or not powers:
         raise ViewError(f"{name}: the Liberty lacks input capacitance, timing or internal power")
-    rise = max(_at(timing, "cell_rise", slew, load, name) for timing in timings)
-    fall = max(_at(timing, "cell_fall", slew, load, name) for timing in timings)
-    energy = sum(_at(power, "rise_power", slew, load, name) + _at(power, "fall_power", slew, load, name)
+    rise = max(_delay(timing, "cell_rise", templates, slew, load, name) for timing in timings)
+    fall = max(_delay(timing, "cell_fall", templates, slew, load, name) for timing in timings)
+    energy = sum(_energy(power, "rise_power", slew, load, name) + _energy(power, "fall_power", slew, load, name)
                  for power in powers) / len(powers)
     return (float(cell["area"]), max(capacitances) * 1e3, rise * 1e3, fall * 1e3, energy * 1e3,
             float(cell["cell_leakage_power"]))
