@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := ug_inv_1 ug_bufclk_1
+CELLS := ug_inv_1 ug_bufclk_1 ug_dfrq_1
 CORNERS := tt ss ff
 GLUE_CELLS := sg13g2_inv_1 sg13g2_buf_1
 GLUE_CORNERS := typ tt
@@ -15,7 +15,7 @@ GLUE_EXTRACTED := $(patsubst %,build/extracted/%.spice,$(GLUE_CELLS))
 LIBS := $(patsubst %,build/lib/ugvale_%.lib,$(CORNERS))
 GLUE_LIBS := $(patsubst %,build/lib/glue_%.lib,$(GLUE_CORNERS))
 
-.PHONY: all venv explore explore-check cells site extract lib glue verilog update-views test crosscheck signoff check clean
+.PHONY: all venv explore explore-check canvas-study rail-current cells site extract lib glue verilog update-views test crosscheck signoff check clean
 
 all: cells site lib verilog
 
@@ -49,6 +49,14 @@ cell-%: venv
 site: build/lef/ugvale_site.lef
 build/lef/ugvale_site.lef: $(SOURCES) | venv
 	$(PY) -m ugvale site
+
+# The canvas study draws the central cells on every candidate row and rail, outside CI
+canvas-study: venv
+	$(PY) -m ugvale canvas-study
+
+# Peak supply current of the flip-flop for the rail check of the canvas study
+rail-current: extract | venv
+	$(PY) -m ugvale rail-current
 
 # CHARACTERISATION
 # Liberty comes from the very netlists that signoff simulates again, so signoff extracts them

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import pytest
@@ -173,10 +174,20 @@ def test_best_balanced_pair_in_either_order(ratios, best):
 
 
 def test_bounds_take_the_tightest_room_of_the_users():
-    limits = bounds("inv", load_canvas())
-    assert limits.room == {"nmos": 1.14, "pmos": 1.14}
+    canvas = load_canvas()
+    limits = bounds("inv", canvas)
+    assert limits.room == {"nmos": 0.90, "pmos": 0.90}
+    assert limits.cells == ("ug_bufclk_1", "ug_dfrq_1", "ug_inv_1", "ug_mux2_1", "ug_xor2_1")
     assert not limits.fingers
-    assert bounds("nor2", load_canvas()).cells == ("ug_inv_1",)
+    assert bounds("nor2", canvas).cells == ("ug_dfrq_1", "ug_mux2_1", "ug_xor2_1")
+
+
+@pytest.mark.parametrize("tight", ["ug_dfrq_1", "ug_xor2_1"])
+def test_bounds_follow_whichever_room_is_tightest(tight):
+    canvas = load_canvas()
+    rooms = {**canvas.room, tight: {"nmos": 0.85, "pmos": 0.80}}
+    limits = bounds("nand2", dataclasses.replace(canvas, room=rooms))
+    assert limits.room == {"nmos": 0.85, "pmos": 0.80}
 
 
 # INPUTS

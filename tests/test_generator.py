@@ -3,7 +3,7 @@ import pytest
 
 from conftest import set_value
 from ugvale.cells.generate import generate
-from ugvale.cells.table import CELLS, CellError, finger_capable, lookup
+from ugvale.cells.table import CELLS, STUDY_CELLS, CellError, finger_capable, lookup
 from ugvale.params import load_canvas, load_sizing
 
 PIN_LAYER = (8, 25)
@@ -100,11 +100,43 @@ def test_width_below_minimum_stops(params, tmp_path, kind, key):
     assert not any(tmp_path.glob("*.gds"))
 
 
-def test_stated_room_must_match_drawn(params, tmp_path):
+def test_stated_room_above_offer_fails(params, tmp_path):
     set_value(params / "canvas.toml", "room.ug_inv_1", "pmos_um", "1.60")
-    with pytest.raises(CellError, match="params/canvas.toml states 1.600"):
+    with pytest.raises(CellError, match="states a pmos room of 1.600 um, but flexcell offers only 1.530"):
         generate(lookup("ug_inv_1"), load_canvas(params / "canvas.toml"), load_sizing(),
                  tmp_path / "inv.gds")
+
+
+def test_cell_without_stated_room_fails(params, tmp_path):
+    text = (params / "canvas.toml").read_text()
+    (params / "canvas.toml").write_text(text.split("[room.ug_dfrq_1]")[0] + text.split("[room.ug_mux2_1]")[1].join(["[room.ug_mux2_1]", ""]))
+    with pytest.raises(CellError, match="ug_dfrq_1: params/canvas.toml states no room"):
+        generate(lookup("ug_dfrq_1"), load_canvas(params / "canvas.toml"), load_sizing(), tmp_path / "dff.gds")
+
+
+# FLIP-FLOP ROOM
+@pytest.mark.parametrize("circuit, key, kind", [("nand2", "wn_um", "nmos"), ("nor2", "wp_um", "pmos")])
+def test_flip_flop_past_room_stops(params, tmp_path, circuit, key, kind):
+    room = load_canvas().room["ug_dfrq_1"][kind]
+    canvas, sizing = _sized(params, circuit, key, f"{room + 0.01:.3f}")
+    with pytest.raises(CellError, match=f"ug_dfrq_1: {kind} .* more than the cell's room of {room:.3f} um"):
+        generate(lookup("ug_dfrq_1"), canvas, sizing, tmp_path / "dff.gds")
+    assert not any(tmp_path.glob("*.gds"))
+
+
+def test_flip_flop_at_room_is_drawn(params, tmp_path):
+    room = load_canvas().room["ug_dfrq_1"]["nmos"]
+    canvas, sizing = _sized(params, "nand2", "wn_um", f"{room:.3f}")
+    generate(lookup("ug_dfrq_1"), canvas, sizing, tmp_path / "dff.gds")
+    assert room in gate_widths(tmp_path / "dff.gds")["nmos"]
+
+
+def test_flip_flop_below_minimum_stops(params, tmp_path):
+    minimum = load_canvas().min_width
+    canvas, sizing = _sized(params, "inv", "wp_um", f"{minimum - 0.01:.3f}")
+    with pytest.raises(CellError, match="ug_dfrq_1: pmos .* below the drawable minimum of 0.780 um"):
+        generate(lookup("ug_dfrq_1"), canvas, sizing, tmp_path / "dff.gds")
+    assert not any(tmp_path.glob("*.gds"))
 
 
 def test_unknown_cell_fails():
@@ -150,3 +182,16 @@ def test_finger_capable():
     assert finger_capable("inv") is False
     with pytest.raises(CellError, match="unknown test circuit 'nand3'"):
         finger_capable("nand3")
+
+
+# CANVAS STUDY CELLS
+@pytest.mark.parametrize("name", sorted(STUDY_CELLS))
+def test_study_cells_follow_cell_table(name, tmp_path):
+    cell = STUDY_CELLS[name]
+    sizing = load_sizing()
+    generate(cell, load_canvas(), sizing, tmp_path / f"{name}.gds")
+    expected = {kind: sorted(round(sizing.widths[device.circuit][kind], 3)
+                             for device in cell.devices if device.kind == kind)
+                for kind in ("nmos", "pmos")}
+    assert gate_widths(tmp_path / f"{name}.gds") == expected
+    assert labels(tmp_path / f"{name}.gds")[1] == {(pin.name, PIN_LAYER) for pin in cell.pins}

@@ -180,3 +180,28 @@ def test_kit_comparison_of_a_missing_cell_fails(tmp_path):
     with pytest.raises(ViewError, match="has no cell sg13g2_nand2_1"):
         write_comparison(ROOT / "lib" / "ugvale_tt.lib", ROOT / "lib" / "glue_tt.lib",
                          {"ug_inv_1": "sg13g2_nand2_1"}, 0.18, 0.006)
+
+
+def test_icarus_flip_flop_model(tmp_path):
+    (tmp_path / "ugvale.v").write_text(write_verilog(LIBERTY, 0.1, 0.005))
+    (tmp_path / "bench.v").write_text("""`timescale 1ns/1ps
+module bench;
+  reg d = 1, clk = 0, reset_b = 0;
+  wire q;
+  ug_dfrq_1 flop (.D(d), .CLK(clk), .RESET_B(reset_b), .Q(q));
+  always #5 clk = ~clk;
+  always @(q) $display("Q %0d %b", $time, q);
+  initial begin
+    #12 reset_b = 1;
+    #10 d = 0;
+    #10 d = 1;
+    #5 reset_b = 0;
+    #4 $finish;
+  end
+endmodule
+""")
+    subprocess.run(["iverilog", "-g2012", "-o", "bench.vvp", "ugvale.v", "bench.v"], cwd=tmp_path, check=True)
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    # Cleared at the first edge, D captured at 15, 25 and 35 ns, cleared at 37 ns without an edge
+    changes = [line for line in run.stdout.splitlines() if line.startswith("Q ")]
+    assert changes == ["Q 5 0", "Q 15 1", "Q 25 0", "Q 35 1", "Q 37 0"]

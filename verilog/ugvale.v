@@ -16,3 +16,11 @@ module ug_bufclk_1 (input A, output X);
     (A => X) = (0.4749, 0.4934);
   endspecify
 endmodule
+
+module ug_dfrq_1 (input D, input CLK, input RESET_B, output reg Q);
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B)
+      Q <= 1'b0;
+    else
+      Q <= D;
+endmodule

@@ -14,32 +14,32 @@ def _flexcell():
     return factory, activecolumnscell, pdkmaster
 
 
-def _explicit_classes(cell, fingers, canvas, room, drawn_fingers):
+FLEXCELL_CLASSES = {"inv": "_Inv", "buf": "_Buf", "dffnr": "_DFFnR", "mux2": "_Mux2", "xor2": "_Xor2"}
+
+
+def _arguments(cell, drive):
+    return {"inv": {"drive": drive}, "buf": {"drive_first": 1, "drive_second": drive},
+            "dffnr": {"drive": drive}, "mux2": {}, "xor2": {"inverted": False, "drive": 0}}[cell.flexcell]
+
+
+def _explicit_classes(cell, width_of, room, drawn_fingers, fingers):
+    """flexcell's class for the cell, with every device drawn at width_of(name, kind, offered)."""
     factory, columns, _ = _flexcell()
 
-    def checked(name, kind, offered):
+    def chosen(name, kind, offered):
         offered = math.floor(offered / GRID + 1e-6) * GRID
         room.setdefault(kind, offered)
-        width = fingers[finger_of(name)[0]][1]
-        if width > offered + GRID / 2:
-            raise CellError(
-                f"{cell.name}: {kind} '{name}' is {width:.3f} um wide, "
-                f"more than the cell's room of {offered:.3f} um")
-        if width < canvas.min_width - GRID / 2:
-            raise CellError(
-                f"{cell.name}: {kind} '{name}' is {width:.3f} um wide, "
-                f"below the drawable minimum of {canvas.min_width:.3f} um")
-        return width
+        return width_of(name, kind, offered)
 
     # flexcell offers each "max" device the room left in its cell, and the
-    # check above replaces that offer with the width from the cell table
+    # width chooser replaces that offer
     class ExplicitNMOS(columns._NMOS):
         def _set_w(self, *, w):
-            super()._set_w(w=checked(self.name, "nmos", w))
+            super()._set_w(w=chosen(self.name, "nmos", w))
 
     class ExplicitPMOS(columns._PMOS):
         def _set_w(self, *, w):
-            super()._set_w(w=checked(self.name, "pmos", w))
+            super()._set_w(w=chosen(self.name, "pmos", w))
 
     def table_device(name):
         device, index = finger_of(name)
@@ -47,7 +47,126 @@ def _explicit_classes(cell, fingers, canvas, room, drawn_fingers):
             raise CellError(f"{cell.name}: flexcell device '{name}' is not in the cell table")
         drawn_fingers.setdefault(device, set()).add(index)
 
+    # SOURCE AND DRAIN STEPS
+    # flexcell draws the inner devices of its flip-flop, MUX2 and XOR2 at one width and
+    # fails the kit's DRC where neighbouring widths differ. Three changes keep a step clean:
+    # a region beside a device of another width gets the spacing that flexcell gives a step
+    # from a "max" to a "min" device, an uncontacted region there is drawn at the contacted
+    # width so that this spacing clears the gate, and every contact stops at the height that
+    # the cell's narrowest device gives, where flexcell's Metal1 rows and pads expect it.
+    contacts = {"nmos": [], "pmos": []}
+    m1_short_of_active = 0.02   # Cont.c active enclosure less the Metal1 end cap
+
+    def narrowest(kind):
+        return min(fingers[device.name][1] or math.inf for device in cell.devices if device.kind == kind)
+
+    def mixed(kind):
+        return len({fingers[device.name][1] for device in cell.devices if device.kind == kind}) > 1
+
+    def column_of(region):
+        return getattr(region, "_ugvale_column", None)
+
+    def steps(column, kind):
+        region = column._nsd if kind == "nmos" else column._psd
+        if region is None or region._active_bottom is None or region._active_top is None:
+            return False
+        height = region._active_top - region._active_bottom
+        sides = [getattr(side, f"_{kind}") for side in (column._prev, column._next) if side is not None]
+        return any(device is not None and device._w is not None and abs(device._w - height) > 1e-6
+                   for device in sides)
+
+    def narrow_rect(region, kind):
+        """flexcell's uncontacted region, at the contacted width where it steps."""
+        column = column_of(region)
+        if region.with_contact or region._has_contact or region._active_bottom is None \
+                or region._active_top is None or column is None or not steps(column, kind):
+            return False
+        from pdkmaster.technology import geometry
+        layouter = region.cell.fab.layoutfab.new_circuitlayouter(circuit=region.cell.circuit, boundary=None)
+        width = region.cell.ac_canvas._actcont_width
+        shape = geometry.Rect(left=-0.5 * width, bottom=region._active_bottom,
+                              right=0.5 * width, top=region._active_top)
+        layouter.add_wire(net=region.net, wire=region.cell.canvas._active, well_net=region._well_net,
+                          implant=region._implant, well=region._well,
+                          implant_enclosure=region._bottom_implant_enclosure, shape=shape)
+        region._unplaced = layouter.layout
+        return True
+
+    def clamp(limit):
+        return math.floor(limit / GRID + 1e-6) * GRID
+
+    class AlignedNSD(columns._SignalNSD):
+        def _native_y(self):
+            return columns._SignalNSD._get_y(self)
+
+        def _get_y(self):
+            if not self.with_contact:
+                return self._native_y()
+            return min(sd._native_y() for sd in contacts["nmos"])
+        _y = property(_get_y)
+
+        def _set_m1_top(self, *, v):
+            if mixed("nmos"):
+                limit = clamp(self._active_bottom + narrowest("nmos") - m1_short_of_active)
+                v = limit if v == "max" else min(v, limit)
+            super()._set_m1_top(v=v)
+
+        def _try_unplaced(self):
+            if not narrow_rect(self, "nmos"):
+                super()._try_unplaced()
+
+    class AlignedPSD(columns._SignalPSD):
+        def _native_y(self):
+            return columns._SignalPSD._get_y(self)
+
+        def _get_y(self):
+            if not self.with_contact:
+                return self._native_y()
+            return max(sd._native_y() for sd in contacts["pmos"])
+        _y = property(_get_y)
+
+        def _set_m1_bottom(self, *, v):
+            if mixed("pmos"):
+                limit = -clamp(-(self._active_top - narrowest("pmos") + m1_short_of_active))
+                v = limit if v == "max" else max(v, limit)
+            super()._set_m1_bottom(v=v)
+
+        def _try_unplaced(self):
+            if not narrow_rect(self, "pmos"):
+                super()._try_unplaced()
+
+    class SteppedColumn(columns._ActiveColumn):
+        def __init__(self, **arguments):
+            super().__init__(**arguments)
+            for region in (self._nsd, self._psd):
+                if region is not None:
+                    region._ugvale_column = self
+
+        def _get_jog(self, side):
+            stepped = steps(self, "nmos") or steps(self, "pmos")
+            return self.__dict__.get(side, False) or stepped
+
+        _leftjog = property(lambda self: self._get_jog("left"),
+                            lambda self, value: self.__dict__.__setitem__("left", value))
+        _rightjog = property(lambda self: self._get_jog("right"),
+                             lambda self, value: self.__dict__.__setitem__("right", value))
+
     class Explicit:
+        def activecolumn(self, *, name, connect, elements, left=()):
+            return SteppedColumn(cell=self, name=name, connect=connect, elements=elements, left=left)
+
+        def signal_nsd(self, *, name, net, with_contact):
+            sd = AlignedNSD(cell=self, name=name, net=net, with_contact=with_contact)
+            if with_contact:
+                contacts["nmos"].append(sd)
+            return sd
+
+        def signal_psd(self, *, name, net, with_contact):
+            sd = AlignedPSD(cell=self, name=name, net=net, with_contact=with_contact)
+            if with_contact:
+                contacts["pmos"].append(sd)
+            return sd
+
         def nmos(self, *, name, net, w_size):
             table_device(name)
             return ExplicitNMOS(cell=self, name=name, net=net, w_size="max")
@@ -61,13 +180,28 @@ def _explicit_classes(cell, fingers, canvas, room, drawn_fingers):
     if len(drives) > 1:
         raise CellError(f"{cell.name}: devices that share flexcell's drive ask for "
                         f"{' and '.join(map(str, sorted(drives)))} fingers")
-    drive = drives.pop()
-    bases = {"inv": factory._Inv, "buf": factory._Buf}
-    arguments = {"inv": {"drive": drive}, "buf": {"drive_first": 1, "drive_second": drive}}
-    if cell.flexcell not in bases:
+    if cell.flexcell not in FLEXCELL_CLASSES:
         raise CellError(f"{cell.name}: no flexcell class '{cell.flexcell}'")
-    drawn = type(f"Ugvale_{cell.flexcell}", (Explicit, bases[cell.flexcell]), {})
-    return drawn, arguments[cell.flexcell]
+    base = getattr(factory, FLEXCELL_CLASSES[cell.flexcell])
+    drawn = type(f"Ugvale_{cell.flexcell}", (Explicit, base), {})
+    return drawn, _arguments(cell, drives.pop())
+
+
+def _table_widths(cell, fingers, canvas):
+    room = _stated_room(cell, canvas)
+
+    def width_of(name, kind, offered):
+        width = fingers[finger_of(name)[0]][1]
+        if width > room[kind] + GRID / 2:
+            raise CellError(
+                f"{cell.name}: {kind} '{name}' is {width:.3f} um wide, "
+                f"more than the cell's room of {room[kind]:.3f} um")
+        if width < canvas.min_width - GRID / 2:
+            raise CellError(
+                f"{cell.name}: {kind} '{name}' is {width:.3f} um wide, "
+                f"below the drawable minimum of {canvas.min_width:.3f} um")
+        return width
+    return width_of
 
 
 def _check_fingers(cell, fingers, drawn_fingers):
@@ -79,14 +213,14 @@ def _check_fingers(cell, fingers, drawn_fingers):
                             f"flexcell drew {found or 'none'}")
 
 
-def _canvas(canvas, sizing):
+def _canvas(canvas, length):
     factory, _, pdkmaster = _flexcell()
     primitives = pdkmaster.tech.primitives
     return factory.StdCellCanvas(
         tech=pdkmaster.tech,
         nmos=primitives["sg13g2_lv_nmos"], nmos_min_w=canvas.min_width,
         pmos=primitives["sg13g2_lv_pmos"], pmos_min_w=canvas.min_width,
-        l=sizing.l,
+        l=length,
         cell_height=canvas.row_height,
         cell_horplacement_grid=canvas.site,
         m1_vssrail_width=canvas.rail_width, m1_vddrail_width=canvas.rail_width,
@@ -94,40 +228,68 @@ def _canvas(canvas, sizing):
     )
 
 
-def draw(cell, canvas, sizing):
-    """Draw one cell and return its klayout.db layout, its width and the room it offered."""
+def _factory(canvas, length):
     factory, _, pdkmaster = _flexcell()
     from pdkmaster.design import library
-    from pdkmaster.io.klayout import export2db, merge
 
-    fingers = device_fingers(cell, sizing)
-    flex_canvas = _canvas(canvas, sizing)
+    flex_canvas = _canvas(canvas, length)
     lib = library.RoutingGaugeLibrary(name="ugvale", tech=pdkmaster.tech,
                                       routinggauge=flex_canvas.routinggauge)
     fab = factory.StdCellFactory(lib=lib, cktfab=pdkmaster.cktfab,
                                  layoutfab=pdkmaster.layoutfab, canvas=flex_canvas)
+    return lib, fab
+
+
+def _export(lib):
+    _, _, pdkmaster = _flexcell()
+    from pdkmaster.io.klayout import export2db, merge
+
+    merge(lib)
+    return export2db(lib, gds_layers=pdkmaster.gds_layers,
+                     textgds_layers=pdkmaster.textgds_layers,
+                     merge=False, add_pin_label=True)
+
+
+def draw(cell, canvas, sizing):
+    """Draw one cell and return its klayout.db layout, its width and the room it offered."""
+    fingers = device_fingers(cell, sizing)
+    lib, fab = _factory(canvas, sizing.l)
     room = {}
     drawn_fingers = {}
-    drawn, arguments = _explicit_classes(cell, fingers, canvas, room, drawn_fingers)
+    drawn, arguments = _explicit_classes(cell, _table_widths(cell, fingers, canvas), room,
+                                         drawn_fingers, fingers)
     flex_cell = fab.getcreate_cell(name=cell.name, cell_class=drawn, **arguments)
     _check_fingers(cell, fingers, drawn_fingers)
     boundary = flex_cell.layout.boundary
-    merge(lib)
-    layout = export2db(lib, gds_layers=pdkmaster.gds_layers,
-                       textgds_layers=pdkmaster.textgds_layers,
-                       merge=False, add_pin_label=True)
+    layout = _export(lib)
     return layout, (boundary.right - boundary.left, boundary.top - boundary.bottom), room
 
 
-def _check_room(cell, canvas, room):
+def survey_room(cell, canvas, length):
+    """Room that the cell offers its devices on a canvas, drawn at flexcell's own widths."""
+    fingers = {device.name: (1, None) for device in cell.devices}
+    room = {}
+    drawn, arguments = _explicit_classes(cell, lambda name, kind, offered: offered, room, {}, fingers)
+    _, fab = _factory(canvas, length)
+    flex_cell = fab.getcreate_cell(name=cell.name, cell_class=drawn, **arguments)
+    boundary = flex_cell.layout.boundary
+    return room, boundary.right - boundary.left
+
+
+def _stated_room(cell, canvas):
     stated = canvas.room.get(cell.name)
     if stated is None:
-        raise CellError(f"{cell.name}: params/canvas.toml states no room for this cell "
-                        f"(the generator found nmos {room.get('nmos')} um, pmos {room.get('pmos')} um)")
+        raise CellError(f"{cell.name}: params/canvas.toml states no room for this cell")
+    return stated
+
+
+def _check_room(cell, canvas, room):
+    """The stated room is the widest device that passed the kit's DRC, never more than flexcell offers."""
+    stated = _stated_room(cell, canvas)
     for kind, value in room.items():
-        if abs(stated[kind] - value) > GRID / 2:
-            raise CellError(f"{cell.name}: {kind} room is {value:.3f} um as drawn, "
-                            f"but params/canvas.toml states {stated[kind]:.3f} um")
+        if stated[kind] > value + GRID / 2:
+            raise CellError(f"{cell.name}: params/canvas.toml states a {kind} room of {stated[kind]:.3f} um, "
+                            f"but flexcell offers only {value:.3f} um")
 
 
 def _finish(layout, cell, size):

@@ -28,17 +28,30 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Register:
+    clock: str          # rising edge
+    data: str
+    clear: str          # active low, asynchronous
+    output: str
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     flexcell: str       # flexcell class that draws it
     pin_map: dict       # flexcell net: ugvale pin
     pins: tuple
-    function: dict      # output pin: Liberty function
+    function: dict      # output pin: Liberty function, for combinational outputs
     devices: tuple
+    register: Register = None
 
     @property
     def ports(self):
         return tuple(pin.name for pin in self.pins)
+
+    @property
+    def combinational(self):
+        return self.register is None
 
 
 SUPPLY = (Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground"))
@@ -70,7 +83,110 @@ CELLS = {cell.name: cell for cell in (
             Device("pmos", "pmos", "X", "A_N", "VDD", "inv", fingers=True),
         ),
     ),
+    # Clocked inverters carry NAND2 widths in their NMOS stack and NOR2 widths in their
+    # PMOS stack. The slave takes M_N through a transmission gate while CLK is high.
+    Cell(
+        name="ug_dfrq_1",
+        flexcell="dffnr",
+        pin_map={"i": "D", "clk": "CLK", "nrst": "RESET_B", "q": "Q", **SUPPLY_MAP},
+        pins=(Pin("D", "input", "signal"), Pin("CLK", "input", "signal"),
+              Pin("RESET_B", "input", "signal"), Pin("Q", "output", "signal"), *SUPPLY),
+        function={},
+        register=Register(clock="CLK", data="D", clear="RESET_B", output="Q"),
+        devices=(
+            # clock inverters
+            Device("clk_nmos", "nmos", "CLK_N", "CLK", "VSS", "inv"),
+            Device("clk_pmos", "pmos", "CLK_N", "CLK", "VDD", "inv"),
+            Device("clk_n_nmos0", "nmos", "CLK_P", "CLK_N", "VSS", "inv"),
+            Device("clk_n_pmos0", "pmos", "CLK_P", "CLK_N", "VDD", "inv"),
+            # data inverter
+            Device("i_nmos", "nmos", "D_N", "D", "VSS", "inv"),
+            Device("i_pmos", "pmos", "D_N", "D", "VDD", "inv"),
+            # master input, open while CLK is low
+            Device("u_nmos", "nmos", "n0", "D_N", "VSS", "nand2"),
+            Device("clk_n_nmos1", "nmos", "M", "CLK_N", "n0", "nand2"),
+            Device("u_pmos", "pmos", "n1", "D_N", "VDD", "nor2"),
+            Device("clk_buf_pmos0", "pmos", "M", "CLK_P", "n1", "nor2"),
+            # master NAND with the reset
+            Device("dff_m_nmos", "nmos", "n6", "M", "VSS", "nand2"),
+            Device("nrst_nmos0", "nmos", "M_N", "RESET_B", "n6", "nand2"),
+            Device("dff_m_pmos", "pmos", "M_N", "M", "VDD", "nand2"),
+            Device("nrst_pmos0", "pmos", "M_N", "RESET_B", "VDD", "nand2"),
+            # master feedback, closed while CLK is high
+            Device("y_nmos", "nmos", "n2", "M_N", "VSS", "nand2"),
+            Device("clk_buf_nmos0", "nmos", "M", "CLK_P", "n2", "nand2"),
+            Device("y_pmos", "pmos", "n3", "M_N", "VDD", "nor2"),
+            Device("clk_n_pmos1", "pmos", "M", "CLK_N", "n3", "nor2"),
+            # slave transmission gate
+            Device("clk_buf_nmos1", "nmos", "S", "CLK_P", "M_N", "inv"),
+            Device("clk_n_pmos2", "pmos", "S", "CLK_N", "M_N", "inv"),
+            # slave feedback NAND with the reset, closed while CLK is low
+            Device("clk_n_nmos2", "nmos", "S", "CLK_N", "n7", "nand2"),
+            Device("nrst_nmos1", "nmos", "n7", "RESET_B", "n4", "nand2"),
+            Device("q_nmos", "nmos", "n4", "Q", "VSS", "nand2"),
+            Device("clk_buf_pmos1", "pmos", "S", "CLK_P", "n5", "nor2"),
+            Device("q_pmos", "pmos", "n5", "Q", "VDD", "nor2"),
+            Device("nrst_pmos1", "pmos", "n5", "RESET_B", "VDD", "nor2"),
+            # output inverter
+            Device("dff_s_nmos", "nmos", "Q", "S", "VSS", "inv"),
+            Device("dff_s_pmos", "pmos", "Q", "S", "VDD", "inv"),
+        ),
+    ),
 )}
+
+
+# CANVAS STUDY CELLS
+# Drawn by the canvas study before they are library cells, so that their rooms
+# bound the widths like those of every other central cell
+STUDY_CELLS = {cell.name: cell for cell in (
+    # select inverter, two clocked inverters onto X_N, output inverter
+    Cell(
+        name="ug_mux2_1",
+        flexcell="mux2",
+        pin_map={"i0": "A0", "i1": "A1", "cmd": "S", "q": "X", **SUPPLY_MAP},
+        pins=(Pin("A0", "input", "signal"), Pin("A1", "input", "signal"),
+              Pin("S", "input", "signal"), Pin("X", "output", "signal"), *SUPPLY),
+        function={"X": "(A0&!S)|(A1&S)"},
+        devices=(
+            Device("cmd_inv_nmos", "nmos", "S_N", "S", "VSS", "inv"),
+            Device("cmd_inv_pmos", "pmos", "S_N", "S", "VDD", "inv"),
+            Device("i0_nmos", "nmos", "n0", "A0", "VSS", "nand2"),
+            Device("i0_pmos", "pmos", "n1", "A0", "VDD", "nor2"),
+            Device("cmd_n_npass", "nmos", "X_N", "S_N", "n0", "nand2"),
+            Device("cmd_ppass", "pmos", "X_N", "S", "n1", "nor2"),
+            Device("cmd_npass", "nmos", "X_N", "S", "n2", "nand2"),
+            Device("cmd_n_ppass", "pmos", "X_N", "S_N", "n3", "nor2"),
+            Device("i1_nmos", "nmos", "n2", "A1", "VSS", "nand2"),
+            Device("i1_pmos", "pmos", "n3", "A1", "VDD", "nor2"),
+            Device("q_n_inv_nmos", "nmos", "X", "X_N", "VSS", "inv"),
+            Device("q_n_inv_pmos", "pmos", "X", "X_N", "VDD", "inv"),
+        ),
+    ),
+    # input inverters and a two-high complex gate onto X, sized like clocked inverters
+    Cell(
+        name="ug_xor2_1",
+        flexcell="xor2",
+        pin_map={"i0": "A", "i1": "B", "q": "X", **SUPPLY_MAP},
+        pins=(Pin("A", "input", "signal"), Pin("B", "input", "signal"),
+              Pin("X", "output", "signal"), *SUPPLY),
+        function={"X": "A^B"},
+        devices=(
+            Device("i0_nmos0", "nmos", "A_N", "A", "VSS", "inv"),
+            Device("i0_pmos0", "pmos", "A_N", "A", "VDD", "inv"),
+            Device("i0_nmos1", "nmos", "n0", "A", "VSS", "nand2"),
+            Device("i0_pmos1", "pmos", "n1", "A", "VDD", "nor2"),
+            Device("i1_nmos0", "nmos", "X", "B", "n0", "nand2"),
+            Device("i1_n_pmos", "pmos", "X", "B_N", "n1", "nor2"),
+            Device("i0_n_nmos", "nmos", "X", "A_N", "n2", "nand2"),
+            Device("i0_n_pmos", "pmos", "X", "A_N", "n1", "nor2"),
+            Device("i1_n_nmos", "nmos", "n2", "B_N", "VSS", "nand2"),
+            Device("i1_pmos0", "pmos", "n1", "B", "VDD", "nor2"),
+            Device("i1_nmos1", "nmos", "B_N", "B", "VSS", "inv"),
+            Device("i1_pmos1", "pmos", "B_N", "B", "VDD", "inv"),
+        ),
+    ),
+)}
+CENTRAL_CELLS = {**CELLS, **STUDY_CELLS}
 
 
 def lookup(name):
@@ -83,7 +199,7 @@ def finger_capable(circuit):
     """True when every device sized from the circuit's pair can be drawn as two fingers."""
     if circuit not in CIRCUITS:
         raise CellError(f"unknown test circuit '{circuit}'; the sizing has {', '.join(CIRCUITS)}")
-    return all(device.fingers for cell in CELLS.values() for device in cell.devices
+    return all(device.fingers for cell in CENTRAL_CELLS.values() for device in cell.devices
                if device.circuit == circuit)
 
 

@@ -36,7 +36,8 @@ def characterise_command(params, build, glue=False, names=None):
         areas = {cell.name: lef_area(lef, cell.name) for cell in cells}
         stem = "glue"
     else:
-        cells = list(CELLS.values())
+        # Registers wait for the sequential characterisation
+        cells = [cell for cell in CELLS.values() if cell.combinational]
         corners = dict(sizing.corners)
         grids = load_grids(corners, settings)
         areas = {cell.name: lef_area(build / "lef" / f"{cell.name}.lef", cell.name) for cell in cells}
@@ -63,6 +64,10 @@ def characterise_command(params, build, glue=False, names=None):
     total = sum(run.simulations for run in runs.values())
     print(f"{stem}: {len(cells)} cells at {', '.join(corners)}, {total} simulations in "
           f"{time.monotonic() - started:.0f} s on {len(os.sched_getaffinity(0))} cores")
+    if not glue:
+        waiting = [cell.name for cell in CELLS.values() if not cell.combinational]
+        if waiting:
+            print(f"{stem}: no Liberty yet for the registers {', '.join(waiting)}")
     return 0
 
 

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from ugvale.cells.table import CELLS, GRID, finger_capable
+from ugvale.cells.table import CENTRAL_CELLS, GRID, finger_capable
 from ugvale.explore.gates import Pair
 
 STAND_IN = "ug_inv_1"   # sizes the rooms of a pair that no drawn cell uses yet
@@ -58,7 +58,7 @@ def _on_grid(width, fingers):
 
 
 def bounds(circuit, canvas):
-    users = sorted({cell.name for cell in CELLS.values()
+    users = sorted({cell.name for cell in CENTRAL_CELLS.values()
                     for device in cell.devices if device.circuit == circuit}) or [STAND_IN]
     missing = [name for name in users if name not in canvas.room]
     if missing:

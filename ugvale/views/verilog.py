@@ -205,10 +205,18 @@ def _ns(value):
 
 def module(cell, arcs=()):
     signals = [pin for pin in cell.pins if pin.use == "signal"]
-    ports = ", ".join(f"{pin.direction} {pin.name}" for pin in signals)
+    register = cell.register
+    ports = ", ".join(f"{pin.direction}{' reg' if register and pin.name == register.output else ''} {pin.name}"
+                      for pin in signals)
     lines = [f"module {cell.name} ({ports});"]
     for output, function in cell.function.items():
         lines.append(f"  assign {output} = {verilog_expression(function)};")
+    if register:
+        lines += [f"  always @(posedge {register.clock} or negedge {register.clear})",
+                  f"    if (!{register.clear})",
+                  f"      {register.output} <= 1'b0;",
+                  "    else",
+                  f"      {register.output} <= {register.data};"]
     if arcs:
         lines += ["", "  specify"]
         lines += [f"    ({source} => {output}) = ({_ns(rise)}, {_ns(fall)});"
@@ -226,6 +234,8 @@ def write_verilog(liberty_path, slew_ns, load_pf, cells=None):
              f"delays of Liberty {name} at the nominal slew of {slew_ns:g} ns and load of "
              f"{load_pf:g} pF",
              "`timescale 1ns/1ps", ""]
+    # Registers get their specify block with the sequential characterisation
     for cell in [lookup(cell_name) for cell_name in (cells or CELLS)]:
-        parts += [module(cell, cell_arcs(library, cell, slew_ns, load_pf, templates)), ""]
+        arcs = cell_arcs(library, cell, slew_ns, load_pf, templates) if cell.combinational else ()
+        parts += [module(cell, arcs), ""]
     return "\n".join(parts)

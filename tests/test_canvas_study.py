@@ -1,0 +1,185 @@
+import dataclasses
+
+import pytest
+
+from conftest import ROOT
+from ugvale.cells.study import (StudyError, choose, load_study, lower_rooms, on_step, rail_current,
+                                read_report, verdict)
+from ugvale.params import Corner, ParamsError, load_sizing
+
+INPUTS = load_study(ROOT / "params" / "canvas_study.toml")
+CELLS = ["ug_inv_1", "ug_dfrq_1"]
+
+
+def _inputs(**changes):
+    return dataclasses.replace(INPUTS, **changes)
+
+
+# RAIL CURRENT
+FF = Corner("ff", "ff", 0.715, 125)
+LENGTH = 76.8
+
+
+def test_rail_current_just_past_the_limit_fails():
+    rail = 1.12
+    limit = INPUTS.amps_per_um * rail
+    under = rail_current(rail, FF, LENGTH, _inputs(peak_a=limit / INPUTS.flip_flops * 0.999))
+    over = rail_current(rail, FF, LENGTH, _inputs(peak_a=limit / INPUTS.flip_flops * 1.001))
+    assert under["passes"] and not over["passes"]
+    assert over["density_ma_per_um"] == pytest.approx(over["current_ma"] / rail)
+
+
+def test_narrow_rail_takes_the_fixed_limit():
+    narrow = rail_current(0.30, FF, LENGTH, INPUTS)
+    wide = rail_current(0.40, FF, LENGTH, INPUTS)
+    assert narrow["limit_ma"] == pytest.approx(0.36)
+    assert wide["limit_ma"] == pytest.approx(0.40)
+
+
+def test_drop_just_past_the_allowance_fails():
+    found = rail_current(1.12, FF, LENGTH, INPUTS)
+    allowance = found["drop_mv"] / found["allowance_mv"] * INPUTS.drop_allowance
+    assert rail_current(1.12, FF, LENGTH, _inputs(drop_allowance=allowance * 1.001))["passes"]
+    assert not rail_current(1.12, FF, LENGTH, _inputs(drop_allowance=allowance * 0.999))["passes"]
+
+
+def test_drop_by_hand():
+    # 0.135 ohm/sq raised by 3400 ppm/K over 98 K, 76.8 um over 1.056 um, half the eight peaks
+    found = rail_current(1.12, FF, LENGTH, INPUTS)
+    resistance = 0.135 * (1 + 3400e-6 * 98) * 76.8 / 1.056
+    assert found["drop_mv"] == pytest.approx(INPUTS.flip_flops * INPUTS.peak_a * resistance / 2 * 1e3)
+
+
+def test_rail_without_width_left_fails():
+    with pytest.raises(StudyError, match="no width left"):
+        rail_current(0.06, FF, LENGTH, INPUTS)
+
+
+# STUDY INPUTS
+def test_study_inputs_missing_key_fails(params):
+    text = (params / "canvas_study.toml").read_text()
+    (params / "canvas_study.toml").write_text(text.replace("peak_ua", "peak_current"))
+    with pytest.raises(ParamsError, match="'peak_ua' is missing"):
+        load_study(params / "canvas_study.toml")
+
+
+def test_study_lowest_track_must_be_a_candidate(params):
+    text = (params / "canvas_study.toml").read_text()
+    (params / "canvas_study.toml").write_text(text.replace("lowest_track = 10", "lowest_track = 14"))
+    with pytest.raises(ParamsError, match="'lowest_track' 14 is not among the tracks"):
+        load_study(params / "canvas_study.toml")
+
+
+def test_room_step_floors():
+    assert on_step(0.899, 0.01) == 0.89
+    assert on_step(0.9, 0.01) == 0.9
+
+
+# SIGNOFF REPORT
+def _report(drc_items, abutment_items=None):
+    checks = {"drc": {"status": "fail", "items": drc_items}}
+    if abutment_items is not None:
+        checks["abutment"] = {"status": "fail", "items": abutment_items}
+    return {"checks": checks}
+
+
+def test_report_gives_each_cell_its_rules():
+    report = _report([{"name": "ug_inv_1", "status": "pass"},
+                      {"name": "ug_dfrq_1/Gat.d", "status": "fail"},
+                      {"name": "ug_dfrq_1/M1.b", "status": "fail"}],
+                     [{"name": "rows_5.46um/M1.b", "status": "fail"}])
+    rules, rows = read_report(report, CELLS, ("drc", "abutment"), "case")
+    assert rules == {"ug_inv_1": [], "ug_dfrq_1": ["drc Gat.d", "drc M1.b"]}
+    assert rows == ["M1.b"]
+
+
+def test_report_error_item_counts_as_failure():
+    report = _report([{"name": "ug_inv_1", "status": "error"}, {"name": "ug_dfrq_1", "status": "pass"}])
+    assert read_report(report, CELLS, ("drc",), "case")[0]["ug_inv_1"] == ["drc error"]
+
+
+@pytest.mark.parametrize("report, message", [
+    ({}, "has no checks"),
+    (_report([{"name": "ug_inv_1", "status": "pass"}]), "has no abutment check"),
+    (_report([{"name": "ug_inv_1", "status": "pass"}], []), "abutment check lists no items"),
+    (_report([{"name": "ug_inv_1", "status": "maybe"}], [{"name": "rows_5.46um", "status": "pass"}]),
+     "has status 'maybe'"),
+    (_report([{"name": "ug_nand9_1/M1.b", "status": "fail"}], [{"name": "rows_5.46um", "status": "pass"}]),
+     "names no drawn cell"),
+])
+def test_garbled_report_fails(report, message):
+    with pytest.raises(StudyError, match=message):
+        read_report(report, CELLS, ("drc", "abutment"), "case")
+
+
+# CHOICE
+def _candidate(row, rail, passes=True, inv=(1.0, "balanced"), nand2=(1.0, "balanced")):
+    entry = {"row": row, "rail": rail, "tag": f"{row}_{rail}", "room_failures": {} if passes else {"ug_dfrq_1": "x"},
+             "rail_current": {"passes": True},
+             "search": {"inv": {"ratio": inv[0], "end": inv[1]}, "nand2": {"ratio": nand2[0], "end": nand2[1]},
+                        "nor2": {"ratio": 1.5, "end": "count"}},
+             "final": {"refused": {}, "rules": {}, "abutment": []}}
+    entry["verdict"] = verdict(entry, INPUTS)
+    return entry
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_row_then_narrowest_rail_wins(order):
+    low = _candidate(4.62, 1.12)
+    narrow = _candidate(5.04, 0.96)
+    wide = _candidate(5.04, 1.12)
+    assert choose([low, narrow, wide][::order], INPUTS) == (low, True)
+    assert choose([narrow, wide][::order], INPUTS) == (narrow, True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_balanced_wins_without_balance(order):
+    worse = _candidate(4.62, 1.12, nand2=(0.80, "bound"))
+    better = _candidate(5.46, 1.12, nand2=(0.85, "bound"))
+    winner, balanced = choose([worse, better][::order], INPUTS)
+    assert winner is better and not balanced
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_failing_or_low_canvas_never_wins(order):
+    failing = _candidate(4.62, 1.12, passes=False)
+    below = _candidate(INPUTS.track * (INPUTS.lowest_track - 1), 1.12)
+    passing = _candidate(5.46, 1.12, inv=(1.2, "bound"))
+    assert choose([failing, below, passing][::order], INPUTS)[0] is passing
+
+
+def test_no_passing_canvas_fails():
+    with pytest.raises(StudyError, match="no candidate canvas passes"):
+        choose([_candidate(4.62, 1.12, passes=False)], INPUTS)
+
+
+def test_rail_current_failure_fails_the_canvas():
+    entry = _candidate(5.46, 1.12)
+    entry["rail_current"] = {"passes": False}
+    assert verdict(entry, INPUTS)["reasons"] == ["rail current"]
+
+
+# ROOM LOWERING
+def _widths(inv, nand2, nor2):
+    sizing = load_sizing()
+    return dataclasses.replace(sizing, widths={"inv": {"nmos": inv[0], "pmos": inv[1]},
+                                               "nand2": {"nmos": nand2[0], "pmos": nand2[1]},
+                                               "nor2": {"nmos": nor2[0], "pmos": nor2[1]}})
+
+
+ROOMS = {"ug_inv_1": 1.53, "ug_dfrq_1": 0.90}
+
+
+@pytest.mark.parametrize("nand2, nor2", [((0.86, 0.78), (0.78, 0.84)), ((0.78, 0.84), (0.78, 0.86))])
+def test_failing_cell_loses_room_below_its_widest_device(nand2, nor2):
+    lowered = lower_rooms(ROOMS, {"ug_dfrq_1": "drc M1.b"}, _widths((0.78, 0.80), nand2, nor2), 0.78, 0.01)
+    assert lowered == {"ug_inv_1": 1.53, "ug_dfrq_1": 0.85}
+
+
+def test_room_never_drops_below_the_minimum():
+    sizing = _widths((0.78, 0.78), (0.78, 0.78), (0.78, 0.78))
+    assert lower_rooms(ROOMS, {"ug_dfrq_1": "drc M1.b"}, sizing, 0.78, 0.01) is None
+    sizing = _widths((0.78, 0.785), (0.78, 0.78), (0.78, 0.78))
+    assert lower_rooms(ROOMS, {"ug_dfrq_1": "drc M1.b"}, sizing, 0.78, 0.01) is None
+    sizing = _widths((0.78, 0.79), (0.78, 0.78), (0.78, 0.78))
+    assert lower_rooms(ROOMS, {"ug_dfrq_1": "drc M1.b"}, sizing, 0.78, 0.01) == {"ug_inv_1": 1.53, "ug_dfrq_1": 0.78}
