@@ -37,9 +37,11 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        The 5.46 um row is fixed only after the DFF passes DRC at the sized widths, and the PMOS search is bounded by the smallest room.
      - Generator tests with a device 0.01 um wider than its room and one 0.01 um below the drawable minimum, both of which must stop the build.
        ``signoff run --only drc,lvs`` on ug_dfrq_1 and ug_inv_1.
-     - Partly in place.
-       Explicit widths and both generator tests are built, and CI runs drc and lvs on ug_inv_1.
-       The DFF room test, drc and lvs on ug_dfrq_1 and the row height land with that cell (``plan:cell:ug_dfrq_1``, ``plan:canvas:row_height``).
+     - Built.
+       Explicit widths and both generator tests are built for ug_inv_1 and for ug_dfrq_1, whose tests take a NAND2 NMOS and a NOR2 PMOS 0.01 um past its room of 0.90 um and an INV PMOS 0.01 um below the minimum.
+       CI runs drc and lvs on both cells.
+       The 5.46 um row and 1.12 um rails were kept by the canvas study, on which ug_dfrq_1 passes DRC at the searched widths (Row canvas note).
+       The room of a cell is now the largest width that flexcell offers and the kit's DRC accepts at the searched widths, and the generator stops on a stated room above flexcell's offer.
    * - DR-3
      - The demonstrator is a block, and its corners check needs a slow corner with max RC and a fast one with min RC.
        There was no fast Liberty at V_C, so the demonstrator could never pass.
@@ -174,9 +176,11 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        The NOR2's residual is shown for each candidate and listed.
      - Canvas study table with the balance of every test circuit on every candidate.
        CI width check failing when params/sizing.toml would differ.
-     - Partly in place.
-       The width search reads the rooms from params/canvas.toml when it runs, and the CI check re-runs it at V_C and fails on any difference.
-       The canvas study lands with ug_dfrq_1 (``plan:canvas:row_height``, ``plan:canvas:central_rooms``).
+     - Built.
+       The width search reads the rooms of all five central cells from params/canvas.toml, and the CI check re-runs it at V_C and fails on any difference.
+       The canvas study runs the search on 65 candidate canvases, and its table shows every test circuit's balance (Row canvas note).
+       No passing canvas balances the NAND2, which is listed (``canvas:nand2_balance``).
+       A cross-check runs the CI width check on the skeleton's rooms and requires it to fail.
    * - R2-2
      - A struck MUX2 output did not flip at 2 pC with CLK high, nor at 1 pC struck 2 to 30 ns before the edge with CLK low, while the flip-flop's master flips near 20 fC.
        A combinational node stores nothing, so a bench that waits for its stored value to differ fails on every landing.
@@ -213,7 +217,10 @@ Each row gives the failing case, the fix and the test or run that must show it, 
      - ug_xor2_1 and ug_xnor2_1 are sized through the same explicit-width classes as every other cell, and the XOR2 has a row in the canvas study.
      - Generator test of the XOR2's drawn widths against the cell table.
        The XOR2 in the canvas study's table.
-     - Not built yet (``plan:review:R2-5``).
+     - Partly in place.
+       The XOR2 is drawn through the explicit-width classes, has its row in the canvas study and a generator test of its widths against the cell table.
+       Its room equals the flip-flop's, 0.90 um, on the chosen canvas.
+       ug_xor2_1 and ug_xnor2_1 as library cells are not built yet (``plan:review:R2-5``).
    * - EX-1
      - The plan lets a pair draw a PMOS as two fingers beside a one-finger NMOS (0.78 um NMOS and 1.56 um PMOS).
        flexcell's drive fingers both devices of a transistor column, so ug_inv_1 at drive 2 draws two NMOS fingers as well, and a 0.78 um NMOS would need two 0.39 um fingers, below the drawable minimum.

@@ -11,9 +11,10 @@ Cells are drawn by c4m-flexcell on PDKMaster and c4m-pdk-ihpsg13g2 (all three in
 make          # virtual environment, every cell with its schematic and LEF, Liberty at tt, ss and ff, Verilog
 make check    # unit tests, the exploration check, the build, the cross-checks, then signoff run on every configuration
 make explore  # the whole supply and sizing exploration (about 10 minutes on 8 cores, outside CI)
+make canvas-study  # every candidate row and rail through drawing, width search, DRC and abutment (outside CI)
 ```
 
-`make cell-ug_inv_1` rebuilds one cell alone. `make lib` extracts the cells with `signoff extract` and characterises them (doc/characterisation.rst), and `make glue` does the same for the kit cells that the glue configuration compares with the kit's own Liberty. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change.
+`make cell-ug_inv_1` rebuilds one cell alone. `make lib` extracts the cells with `signoff extract` and characterises them (doc/characterisation.rst), and `make glue` does the same for the kit cells that the glue configuration compares with the kit's own Liberty. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change. `make rail-current` prints the flip-flop's peak supply current at ff, which the rail check of the canvas study reads from params/canvas_study.toml (doc/canvas.rst).
 
 ## Tools
 
@@ -28,21 +29,23 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 
 | path | holds |
 |---|---|
-| params/canvas.toml | row canvas (site, row height, rails, well edge, drawable minimum) and each cell's room |
+| params/canvas.toml | row canvas (site, row height, rails, well edge, drawable minimum) and each central cell's room, chosen by the canvas study |
+| params/canvas_study.toml | candidate rows and rails of the canvas study, and the Metal1 figures and peak current of its rail check |
 | params/explore.toml | inputs of the exploration (grid, path budget, floor margin, lengths, width step, iteration count, sweep sizes), edited by hand |
 | params/sizing.toml | supply, gate length, test-circuit widths and corners with the figures that chose them, written by `make explore` |
 | params/characterise.toml | slew and load grid of each corner, settling windows, the nominal point of the Verilog delays and the kit cells of the glue |
 | benches/explore | INV, NAND2 and NOR2 test circuits at fanout of 4 and the kit register path bench |
+| benches/rail_*.sp | supply current of one flip-flop on a clock edge, and eight flip-flops on a resistive rail |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
-| ugvale/cells | cell table, generator, schematic writer, LEF writer |
+| ugvale/cells | cell table, generator, schematic writer, LEF writer, canvas study, rail benches |
 | ugvale/characterise | characteriser: decks, arcs and side states, Liberty writer |
 | ugvale/views | Verilog models with specify delays, the comparison with the kit's cells |
 | cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
 | signoff/ugvale.toml | sign-off configuration of the cell library |
 | signoff/glue.toml | sign-off configuration of the kit cells characterised by ugvale's code, with the reference check against the kit's Liberty |
-| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage and energy, run after `make lib` |
+| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy and rail current, and the width check on the skeleton's rooms, run after `make lib` |
 | signoff/pending | every unmet figure and every part of the plan not built yet |
-| doc/ | supply and sizing note with its sweep figures, characterisation note with the kit comparison, design review table and CI stage times |
+| doc/ | supply and sizing note with its sweep figures, row canvas note with the canvas study, characterisation note with the kit comparison, design review table and CI stage times |
 
 ## Cells
 
@@ -50,6 +53,10 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 |---|---|---|---|
 | ug_inv_1 | Y = !A | A Y | 3 sites |
 | ug_bufclk_1 | X = A | A X | 4 sites |
+| ug_dfrq_1 | Q = D on the rising CLK edge, cleared while RESET_B is low | D CLK RESET_B Q | 20 sites |
 
-Both take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
-Liberty at tt, ss and ff is in lib/, and doc/kit_comparison.rst sets each cell's area, input capacitance, delay, energy and leakage beside its kit counterpart's at V_C.
+ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
+ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
+Liberty at tt, ss and ff is in lib/ for the two combinational cells, and doc/kit_comparison.rst sets their area, input capacitance, delay, energy and leakage beside their kit counterparts' at V_C.
+The flip-flop's Liberty and specify block come with its sequential characterisation, so its Verilog model is functional only.
+ug_mux2_1 and ug_xor2_1 are drawn by the canvas study alone for now.
