@@ -105,14 +105,14 @@ The widths are searched at V_C, tt and the chosen length for each test circuit.
 - The search stops after 60 measured pairs, or when the NMOS leaves the drawable set.
   It then writes the best-balanced pair that it measured with its ratio, and the miss is listed on signoff/pending.
 
-The INV pair sizes ug_inv_1 and both stages of ug_bufclk_1.
-The buffer's first stage cannot be fingered, so that pair is held to one device of the buffer's room (1.14 um).
-The NAND2 and NOR2 pairs size no drawn cell yet and take the inverter's room.
+The INV pair sizes ug_inv_1, both stages of ug_bufclk_1 and the inverting stages of ug_dfrq_1, ug_mux2_1 and ug_xor2_1.
+The NAND2 and NOR2 pairs size the series stacks of the last three.
+None of these inner devices can be fingered, so every pair is held to one device of the tightest room, the flip-flop's and the XOR2's 0.90 um (Row canvas note).
 
 Results
 -------
 
-The figures below come from ``make explore`` at revision 6f18e63 (1847 ngspice runs in 558 s on 8 cores), and the tables that follow this section are written by that run.
+The figures below come from ``make explore`` at revision 7fe9daf (1791 ngspice runs in 910 s on 8 cores, shared with a canvas study), and the tables that follow this section are written by that run.
 
 - Every test circuit still works at the slow corner at 0.20 V (ss at 0.18 V), so the floor margin would allow V_C from 0.30 V up.
   The register path sets V_C instead.
@@ -124,11 +124,12 @@ The figures below come from ``make explore`` at revision 6f18e63 (1847 ngspice r
   Note that the kit's register path at ss and −40 °C gets faster with longer gates (32.2 ns at 0.13 um, 11.5 ns at 0.26 um), so a longer gate would pass the path budget at a lower supply.
   The flow fixes V_C before the length, and we keep that order.
 - INV balances at 0.78 um NMOS and 0.88 um PMOS (rise over fall 1.089) after three steps.
-- NAND2 is faster rising than falling even with its PMOS at the minimum, so its NMOS is raised to 1.04 um (ratio 0.925).
+- NAND2 does not balance.
+  It is faster rising than falling even with its PMOS at the minimum, and its NMOS stops at 0.86 um (ratio 0.846), because the next step of 0.945 um is wider than the room.
+  An earlier run on the inverter's room alone (make explore at 6f18e63) balanced it at 1.04 um (ratio 0.925).
 - NOR2 does not balance.
-  With a one-finger NMOS its PMOS can reach only 1.53 um, where the ratio is 1.25, and each 10% on the NMOS moves it away from balance.
-  The search stopped at its count of 60 pairs and wrote its best pair (0.78 um and 1.53 um).
-  The miss is listed on signoff/pending. The NOR2 pair sizes no drawn cell yet.
+  Its PMOS can reach only 0.88 um, where the ratio is 1.527, and the search stopped when the NMOS left the drawable set, with its best pair at 0.78 um and 0.88 um.
+- Both misses are listed on signoff/pending.
 
 Two figures that ``signoff`` does not simulate are compared with another calculation in tests/test_explore_spice.py.
 The rising-output energy of the inverter into a 20 fF capacitor is 9.81 fJ, 3.2% above C V² = 9.51 fJ with 22.5 fF of capacitance (20 fF, and 2.5 fF of the inverter's own junction and overlap capacitance taken from the kit's model cards), while the falling edge draws almost nothing from the supply.

@@ -1,9 +1,9 @@
-.. Written by ugvale explore (make explore) at revision 6f18e63, do not edit
+.. Written by ugvale explore (make explore) at revision 7fe9daf, do not edit
 
 Sweep figures
 -------------
 
-These figures come from one run of ``make explore`` at revision 6f18e63, 1847 ngspice runs in 558 s on 8 cores.
+These figures come from one run of ``make explore`` at revision 7fe9daf, 1791 ngspice runs in 910 s on 8 cores.
 Energy and delay are the worst over inputs and edges at tt and 25 °C with the sweep sizes and L = 0.13 um.
 The path columns are the register path at the ss process and 0.9 times the grid point.
 
@@ -297,7 +297,7 @@ Width searches
 INV
 ^^^
 
-Rooms from ug_bufclk_1, ug_inv_1: NMOS 1.14 um, PMOS 1.14 um, two fingers not allowed.
+Rooms from ug_bufclk_1, ug_dfrq_1, ug_inv_1, ug_mux2_1, ug_xor2_1: NMOS 0.90 um, PMOS 0.90 um, two fingers not allowed.
 The pair balanced after 3 steps.
 
 .. list-table::
@@ -339,8 +339,8 @@ The pair balanced after 3 steps.
 NAND2
 ^^^^^
 
-Rooms from ug_inv_1: NMOS 1.53 um, PMOS 1.53 um, two fingers allowed.
-The pair balanced after 4 steps.
+Rooms from ug_dfrq_1, ug_mux2_1, ug_xor2_1: NMOS 0.90 um, PMOS 0.90 um, two fingers not allowed.
+The search stopped at the edge of the drawable set (the NMOS left the drawable set at 0.945 um).
 
 .. list-table::
    :header-rows: 1
@@ -369,28 +369,12 @@ The pair balanced after 4 steps.
      - 533 ps
      - 0.846
      - rise faster than fall, so the NMOS steps up
-   * - 3
-     - 0.945
-     - 0.780
-     - 1
-     - 459 ps
-     - 519 ps
-     - 0.884
-     - rise faster than fall, so the NMOS steps up
-   * - 4
-     - 1.040
-     - 0.780
-     - 1
-     - 469 ps
-     - 508 ps
-     - 0.925
-     - 
 
 NOR2
 ^^^^
 
-Rooms from ug_inv_1: NMOS 1.53 um, PMOS 1.53 um, two fingers allowed.
-The search stopped at its count (the iteration limit of 60 was reached).
+Rooms from ug_dfrq_1, ug_mux2_1, ug_xor2_1: NMOS 0.90 um, PMOS 0.90 um, two fingers not allowed.
+The search stopped at the edge of the drawable set (the NMOS left the drawable set at 0.945 um).
 
 .. list-table::
    :header-rows: 1
@@ -426,120 +410,16 @@ The search stopped at its count (the iteration limit of 60 was reached).
      - 684 ps
      - 448 ps
      - 1.527
-     - 
-   * - 4
-     - 0.780
-     - 0.930
-     - 1
-     - 669 ps
-     - 447 ps
-     - 1.498
-     - 
-   * - 5
-     - 0.780
-     - 0.980
-     - 1
-     - 656 ps
-     - 446 ps
-     - 1.471
-     - 
-   * - 6
-     - 0.780
-     - 1.030
-     - 1
-     - 644 ps
-     - 446 ps
-     - 1.445
-     - 
-   * - 7
-     - 0.780
-     - 1.080
-     - 1
-     - 634 ps
-     - 446 ps
-     - 1.421
-     - 
-   * - 8
-     - 0.780
-     - 1.130
-     - 1
-     - 625 ps
-     - 447 ps
-     - 1.399
-     - 
-   * - 9
-     - 0.780
-     - 1.180
-     - 1
-     - 617 ps
-     - 448 ps
-     - 1.377
-     - 
-   * - 10
-     - 0.780
-     - 1.230
-     - 1
-     - 610 ps
-     - 449 ps
-     - 1.357
-     - 
-   * - 11
-     - 0.780
-     - 1.280
-     - 1
-     - 603 ps
-     - 451 ps
-     - 1.337
-     - 
-   * - 12
-     - 0.780
-     - 1.330
-     - 1
-     - 598 ps
-     - 453 ps
-     - 1.319
-     - 
-   * - 13
-     - 0.780
-     - 1.380
-     - 1
-     - 593 ps
-     - 456 ps
-     - 1.301
-     - 
-   * - 14
-     - 0.780
-     - 1.430
-     - 1
-     - 588 ps
-     - 458 ps
-     - 1.283
-     - 
-   * - 15
-     - 0.780
-     - 1.480
-     - 1
-     - 584 ps
-     - 461 ps
-     - 1.266
-     - 
-   * - 16
-     - 0.780
-     - 1.530
-     - 1
-     - 580 ps
-     - 464 ps
-     - 1.250
      - PMOS at its bound, so the NMOS steps up
-   * - 17
+   * - 4
      - 0.860
      - 0.780
      - 1
      - 750 ps
-     - 455 ps
+     - 456 ps
      - 1.646
      - 
-   * - 18
+   * - 5
      - 0.860
      - 0.830
      - 1
@@ -547,342 +427,14 @@ The search stopped at its count (the iteration limit of 60 was reached).
      - 451 ps
      - 1.613
      - 
-   * - 19
+   * - 6
      - 0.860
      - 0.880
      - 1
      - 708 ps
      - 447 ps
      - 1.583
-     - 
-   * - 20
-     - 0.860
-     - 0.930
-     - 1
-     - 691 ps
-     - 444 ps
-     - 1.556
-     - 
-   * - 21
-     - 0.860
-     - 0.980
-     - 1
-     - 677 ps
-     - 443 ps
-     - 1.529
-     - 
-   * - 22
-     - 0.860
-     - 1.030
-     - 1
-     - 663 ps
-     - 441 ps
-     - 1.503
-     - 
-   * - 23
-     - 0.860
-     - 1.080
-     - 1
-     - 652 ps
-     - 441 ps
-     - 1.478
-     - 
-   * - 24
-     - 0.860
-     - 1.130
-     - 1
-     - 641 ps
-     - 440 ps
-     - 1.455
-     - 
-   * - 25
-     - 0.860
-     - 1.180
-     - 1
-     - 632 ps
-     - 441 ps
-     - 1.434
-     - 
-   * - 26
-     - 0.860
-     - 1.230
-     - 1
-     - 623 ps
-     - 441 ps
-     - 1.413
-     - 
-   * - 27
-     - 0.860
-     - 1.280
-     - 1
-     - 616 ps
-     - 442 ps
-     - 1.393
-     - 
-   * - 28
-     - 0.860
-     - 1.330
-     - 1
-     - 609 ps
-     - 443 ps
-     - 1.374
-     - 
-   * - 29
-     - 0.860
-     - 1.380
-     - 1
-     - 603 ps
-     - 445 ps
-     - 1.356
-     - 
-   * - 30
-     - 0.860
-     - 1.430
-     - 1
-     - 598 ps
-     - 447 ps
-     - 1.339
-     - 
-   * - 31
-     - 0.860
-     - 1.480
-     - 1
-     - 593 ps
-     - 449 ps
-     - 1.323
-     - 
-   * - 32
-     - 0.860
-     - 1.530
-     - 1
-     - 589 ps
-     - 451 ps
-     - 1.306
      - PMOS at its bound, so the NMOS steps up
-   * - 33
-     - 0.945
-     - 0.780
-     - 1
-     - 781 ps
-     - 459 ps
-     - 1.702
-     - 
-   * - 34
-     - 0.945
-     - 0.830
-     - 1
-     - 757 ps
-     - 453 ps
-     - 1.670
-     - 
-   * - 35
-     - 0.945
-     - 0.880
-     - 1
-     - 735 ps
-     - 448 ps
-     - 1.639
-     - 
-   * - 36
-     - 0.945
-     - 0.930
-     - 1
-     - 716 ps
-     - 445 ps
-     - 1.610
-     - 
-   * - 37
-     - 0.945
-     - 0.980
-     - 1
-     - 699 ps
-     - 442 ps
-     - 1.584
-     - 
-   * - 38
-     - 0.945
-     - 1.030
-     - 1
-     - 685 ps
-     - 439 ps
-     - 1.559
-     - 
-   * - 39
-     - 0.945
-     - 1.080
-     - 1
-     - 672 ps
-     - 438 ps
-     - 1.535
-     - 
-   * - 40
-     - 0.945
-     - 1.130
-     - 1
-     - 660 ps
-     - 437 ps
-     - 1.512
-     - 
-   * - 41
-     - 0.945
-     - 1.180
-     - 1
-     - 649 ps
-     - 436 ps
-     - 1.489
-     - 
-   * - 42
-     - 0.945
-     - 1.230
-     - 1
-     - 640 ps
-     - 436 ps
-     - 1.468
-     - 
-   * - 43
-     - 0.945
-     - 1.280
-     - 1
-     - 631 ps
-     - 436 ps
-     - 1.448
-     - 
-   * - 44
-     - 0.945
-     - 1.330
-     - 1
-     - 623 ps
-     - 436 ps
-     - 1.429
-     - 
-   * - 45
-     - 0.945
-     - 1.380
-     - 1
-     - 616 ps
-     - 437 ps
-     - 1.411
-     - 
-   * - 46
-     - 0.945
-     - 1.430
-     - 1
-     - 610 ps
-     - 438 ps
-     - 1.393
-     - 
-   * - 47
-     - 0.945
-     - 1.480
-     - 1
-     - 604 ps
-     - 439 ps
-     - 1.376
-     - 
-   * - 48
-     - 0.945
-     - 1.530
-     - 1
-     - 599 ps
-     - 440 ps
-     - 1.360
-     - PMOS at its bound, so the NMOS steps up
-   * - 49
-     - 1.040
-     - 0.780
-     - 1
-     - 817 ps
-     - 464 ps
-     - 1.759
-     - 
-   * - 50
-     - 1.040
-     - 0.830
-     - 1
-     - 790 ps
-     - 457 ps
-     - 1.727
-     - 
-   * - 51
-     - 1.040
-     - 0.880
-     - 1
-     - 766 ps
-     - 451 ps
-     - 1.696
-     - 
-   * - 52
-     - 1.040
-     - 0.930
-     - 1
-     - 745 ps
-     - 447 ps
-     - 1.667
-     - 
-   * - 53
-     - 1.040
-     - 0.980
-     - 1
-     - 726 ps
-     - 443 ps
-     - 1.640
-     - 
-   * - 54
-     - 1.040
-     - 1.030
-     - 1
-     - 709 ps
-     - 439 ps
-     - 1.614
-     - 
-   * - 55
-     - 1.040
-     - 1.080
-     - 1
-     - 694 ps
-     - 437 ps
-     - 1.591
-     - 
-   * - 56
-     - 1.040
-     - 1.130
-     - 1
-     - 681 ps
-     - 435 ps
-     - 1.568
-     - 
-   * - 57
-     - 1.040
-     - 1.180
-     - 1
-     - 670 ps
-     - 433 ps
-     - 1.547
-     - 
-   * - 58
-     - 1.040
-     - 1.230
-     - 1
-     - 659 ps
-     - 432 ps
-     - 1.526
-     - 
-   * - 59
-     - 1.040
-     - 1.280
-     - 1
-     - 649 ps
-     - 431 ps
-     - 1.506
-     - 
-   * - 60
-     - 1.040
-     - 1.330
-     - 1
-     - 640 ps
-     - 431 ps
-     - 1.486
-     - 
 
 Chosen values
 ~~~~~~~~~~~~~
@@ -903,17 +455,17 @@ Chosen values
      - 1.089
      - balanced
    * - NAND2
-     - 1.040
+     - 0.860
      - 0.780
      - 1
-     - 0.924
-     - balanced
+     - 0.846
+     - bound
    * - NOR2
      - 0.780
-     - 1.530
+     - 0.880
      - 1
-     - 1.250
-     - count
+     - 1.527
+     - bound
 
 .. list-table::
    :header-rows: 1

@@ -183,3 +183,16 @@ def test_room_never_drops_below_the_minimum():
     assert lower_rooms(ROOMS, {"ug_dfrq_1": "drc M1.b"}, sizing, 0.78, 0.01) is None
     sizing = _widths((0.78, 0.79), (0.78, 0.78), (0.78, 0.78))
     assert lower_rooms(ROOMS, {"ug_dfrq_1": "drc M1.b"}, sizing, 0.78, 0.01) == {"ug_inv_1": 1.53, "ug_dfrq_1": 0.78}
+
+
+def test_reasons_are_summed_over_cells():
+    entry = _candidate(5.46, 0.96)
+    entry["offers"] = {"ug_inv_1": 1.69, "ug_dfrq_1": 0.70, "ug_xor2_1": 0.72}
+    entry["room_failures"] = {"ug_inv_1": "at the minimum width: drc pSD.d, drc pSD.j",
+                              "ug_mux2_1": "at the minimum width: drc pSD.j, drc M1.b",
+                              "ug_dfrq_1": "flexcell offers 0.70 um, below the minimum",
+                              "ug_xor2_1": "flexcell offers 0.72 um, below the minimum",
+                              "ug_bufclk_1": "flexcell cannot draw it (ValueError)"}
+    assert verdict(entry, INPUTS)["reasons"] == [
+        "flexcell cannot draw ug_bufclk_1", "ug_dfrq_1, ug_xor2_1 offered 0.70 um",
+        "DRC at the minimum width: M1.b, pSD.d, pSD.j"]

@@ -327,10 +327,23 @@ def flip_flop_width(entry):
 
 
 def verdict(candidate, inputs):
-    """Whether the canvas passes, and how far INV and NAND2 are from balance."""
+    """Whether the canvas passes, why not in short, and how far INV and NAND2 are from balance."""
     reasons = []
-    if candidate["room_failures"]:
-        reasons += [f"{name} {reason}" for name, reason in candidate["room_failures"].items()]
+    failures = candidate["room_failures"]
+    undrawn = sorted(name for name, reason in failures.items() if reason.startswith("flexcell cannot"))
+    if undrawn:
+        reasons.append(f"flexcell cannot draw {', '.join(undrawn)}")
+    narrow = sorted(name for name, reason in failures.items() if reason.startswith("flexcell offers"))
+    if narrow:
+        least = min(candidate["offers"][name] for name in narrow)
+        reasons.append(f"{', '.join(narrow)} offered {least:.2f} um")
+    rules = sorted({rule for reason in failures.values() if reason.startswith("at the minimum width: ")
+                    for rule in reason.removeprefix("at the minimum width: ").removeprefix("drc ").split(", drc ")})
+    if rules:
+        reasons.append(f"DRC at the minimum width: {', '.join(rules)}")
+    others = sorted(name for name, reason in failures.items()
+                    if not reason.startswith(("flexcell cannot", "flexcell offers", "at the minimum width: drc")))
+    reasons += [f"{name}: {failures[name]}" for name in others]
     if "search_error" in candidate:
         reasons.append(candidate["search_error"])
     final = candidate.get("final")
