@@ -69,6 +69,8 @@ class Explorer:
         self.canvas = canvas
         self.pool = pool
         self.runs = 0
+        # The rooms are read before any run, so a canvas without them fails at once
+        self.limits = {circuit: bounds(circuit, canvas) for circuit in CIRCUITS}
 
     def slow(self):
         return [("ss", self.inputs.slow_factor, temp) for temp in self.inputs.temperatures]
@@ -156,7 +158,7 @@ class Explorer:
     def submit_widths(self, vdd, length, phases):
         condition = Condition("tt", vdd, REFERENCE_TEMP)
         return {circuit: self.pool.submit(_search, circuit, condition, length,
-                                          bounds(circuit, self.canvas), self.inputs, phases[circuit])
+                                          self.limits[circuit], self.inputs, phases[circuit])
                 for circuit in CIRCUITS}
 
     def collect_widths(self, futures):
