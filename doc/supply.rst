@@ -98,7 +98,7 @@ The widths are searched at V_C, tt and the chosen length for each test circuit.
 - Where the PMOS reaches its bound first, the NMOS is raised 10% and the PMOS starts again from the bottom.
   Where the rise is already more than 10% faster than the fall, a wider PMOS cannot help, so the NMOS is raised at once.
 - The drawable widths come only from the rooms in params/canvas.toml.
-  A pair may use the tightest room of every cell that sizes devices from it (the inverter's room where no drawn cell uses it yet).
+  A pair may use the tightest room of every central cell that sizes devices from it.
   Where every such cell can draw its devices as two fingers, the pair may also use two fingers of the minimum up to that room each.
 - flexcell's drive fingers both devices of a transistor column together, so a pair takes one finger count for both devices.
   An NMOS that outgrows one room steps over the gap to two fingers of the minimum, and the PMOS restarts from two fingers of the minimum.

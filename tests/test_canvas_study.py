@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from conftest import ROOT
-from ugvale.cells.study import (StudyError, choose, load_study, lower_rooms, on_step, rail_current,
+from ugvale.cells.study import (StudyError, choose, load_study, lower_rooms, on_step, rail_check,
                                 read_report, verdict)
 from ugvale.params import Corner, ParamsError, load_sizing
 
@@ -23,36 +23,36 @@ LENGTH = 76.8
 def test_rail_current_just_past_the_limit_fails():
     rail = 1.12
     limit = INPUTS.amps_per_um * rail
-    under = rail_current(rail, FF, LENGTH, _inputs(peak_a=limit / INPUTS.flip_flops * 0.999))
-    over = rail_current(rail, FF, LENGTH, _inputs(peak_a=limit / INPUTS.flip_flops * 1.001))
+    under = rail_check(rail, FF, LENGTH, _inputs(peak_a=limit / INPUTS.flip_flops * 0.999))
+    over = rail_check(rail, FF, LENGTH, _inputs(peak_a=limit / INPUTS.flip_flops * 1.001))
     assert under["passes"] and not over["passes"]
     assert over["density_ma_per_um"] == pytest.approx(over["current_ma"] / rail)
 
 
 def test_narrow_rail_takes_the_fixed_limit():
-    narrow = rail_current(0.30, FF, LENGTH, INPUTS)
-    wide = rail_current(0.40, FF, LENGTH, INPUTS)
+    narrow = rail_check(0.30, FF, LENGTH, INPUTS)
+    wide = rail_check(0.40, FF, LENGTH, INPUTS)
     assert narrow["limit_ma"] == pytest.approx(0.36)
     assert wide["limit_ma"] == pytest.approx(0.40)
 
 
 def test_drop_just_past_the_allowance_fails():
-    found = rail_current(1.12, FF, LENGTH, INPUTS)
+    found = rail_check(1.12, FF, LENGTH, INPUTS)
     allowance = found["drop_mv"] / found["allowance_mv"] * INPUTS.drop_allowance
-    assert rail_current(1.12, FF, LENGTH, _inputs(drop_allowance=allowance * 1.001))["passes"]
-    assert not rail_current(1.12, FF, LENGTH, _inputs(drop_allowance=allowance * 0.999))["passes"]
+    assert rail_check(1.12, FF, LENGTH, _inputs(drop_allowance=allowance * 1.001))["passes"]
+    assert not rail_check(1.12, FF, LENGTH, _inputs(drop_allowance=allowance * 0.999))["passes"]
 
 
 def test_drop_by_hand():
     # 0.135 ohm/sq raised by 3400 ppm/K over 98 K, 76.8 um over 1.056 um, half the eight peaks
-    found = rail_current(1.12, FF, LENGTH, INPUTS)
+    found = rail_check(1.12, FF, LENGTH, INPUTS)
     resistance = 0.135 * (1 + 3400e-6 * 98) * 76.8 / 1.056
     assert found["drop_mv"] == pytest.approx(INPUTS.flip_flops * INPUTS.peak_a * resistance / 2 * 1e3)
 
 
 def test_rail_without_width_left_fails():
     with pytest.raises(StudyError, match="no width left"):
-        rail_current(0.06, FF, LENGTH, INPUTS)
+        rail_check(0.06, FF, LENGTH, INPUTS)
 
 
 # STUDY INPUTS
@@ -115,11 +115,11 @@ def test_garbled_report_fails(report, message):
 # CHOICE
 def _candidate(row, rail, passes=True, inv=(1.0, "balanced"), nand2=(1.0, "balanced")):
     entry = {"row": row, "rail": rail, "tag": f"{row}_{rail}", "room_failures": {} if passes else {"ug_dfrq_1": "x"},
-             "rail_current": {"passes": True},
+             "rail_check": {"passes": True},
              "search": {"inv": {"ratio": inv[0], "end": inv[1]}, "nand2": {"ratio": nand2[0], "end": nand2[1]},
                         "nor2": {"ratio": 1.5, "end": "count"}},
              "final": {"refused": {}, "rules": {}, "abutment": []}}
-    entry["verdict"] = verdict(entry, INPUTS)
+    entry["verdict"] = verdict(entry)
     return entry
 
 
@@ -155,8 +155,8 @@ def test_no_passing_canvas_fails():
 
 def test_rail_current_failure_fails_the_canvas():
     entry = _candidate(5.46, 1.12)
-    entry["rail_current"] = {"passes": False}
-    assert verdict(entry, INPUTS)["reasons"] == ["rail current"]
+    entry["rail_check"] = {"passes": False}
+    assert verdict(entry)["reasons"] == ["rail current"]
 
 
 # ROOM LOWERING
@@ -193,6 +193,12 @@ def test_reasons_are_summed_over_cells():
                               "ug_dfrq_1": "flexcell offers 0.70 um, below the minimum",
                               "ug_xor2_1": "flexcell offers 0.72 um, below the minimum",
                               "ug_bufclk_1": "flexcell cannot draw it (ValueError)"}
-    assert verdict(entry, INPUTS)["reasons"] == [
+    assert verdict(entry)["reasons"] == [
         "flexcell cannot draw ug_bufclk_1", "ug_dfrq_1, ug_xor2_1 offered 0.70 um",
         "DRC at the minimum width: M1.b, pSD.d, pSD.j"]
+
+
+def test_canvas_without_a_flip_flop_fails_the_rail_check():
+    entry = _candidate(5.46, 1.12)
+    entry["rail_check"] = None
+    assert verdict(entry)["reasons"] == ["no flip-flop for the rail check"]

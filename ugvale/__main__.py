@@ -79,37 +79,11 @@ def main(argv=None):
                          write_comparison(folder / "ugvale_tt.lib", folder / "glue_tt.lib", COUNTERPARTS,
                                           nominal.slew, nominal.load))
         elif arguments.command == "canvas-study":
-            from ugvale.cells.study import StudyError, run_study, write_report
-            try:
-                record, winner, balanced, inputs = run_study(ROOT, arguments.params, arguments.jobs)
-            except StudyError as error:
-                print(f"ugvale: canvas-study: {error}", file=sys.stderr)
-                return 2
-            from ugvale.characterise.main import KIT_LEF
-            from ugvale.params import check_kit
-            write_atomic(arguments.doc / "canvas_study.rst",
-                         write_report(record, winner, balanced, inputs, check_kit("ihp-sg13g2") / KIT_LEF))
-            print(f"canvas-study: {len(record['candidates'])} canvases, {record['signoff_runs']} signoff runs, "
-                  f"{record['ngspice_runs']} ngspice runs; chosen {winner['row']:.2f} um row, "
-                  f"{winner['rail']:.2f} um rails, rooms {winner['rooms']}")
+            from ugvale.cells.study import study_command
+            return study_command(ROOT, arguments.params, arguments.doc, arguments.jobs)
         elif arguments.command == "rail-current":
-            from ugvale.cells.rail import RailError, rail_current
-            from ugvale.spice import SpiceError
-            netlist = arguments.build / "extracted" / "ug_dfrq_1.spice"
-            if not netlist.is_file():
-                print(f"ugvale: no extracted netlist {netlist}; run make extract first", file=sys.stderr)
-                return 2
-            corner = load_sizing(arguments.params / "sizing.toml").corners["ff"]
-            try:
-                figures = rail_current(netlist.read_text(), corner)
-            except (RailError, SpiceError) as error:
-                print(f"ugvale: rail-current: {error}", file=sys.stderr)
-                return 2
-            for edge, stored in (("qrise", 1), ("qfall", 0)):
-                print(f"rail-current: edge storing {stored} at {corner.name}: peak VDD "
-                      f"{figures[f'ipeak_vdd_{edge}'] * 1e6:.2f} uA, VSS {figures[f'ipeak_vss_{edge}'] * 1e6:.2f} uA, "
-                      f"charge from VDD {figures[f'qedge_vdd_{edge}'] * 1e15:.2f} fC")
-            print(f"rail-current: worst peak {figures['ipeak_worst'] * 1e6:.2f} uA")
+            from ugvale.cells.rail import rail_command
+            return rail_command(arguments.params, arguments.build)
         elif arguments.command == "explore":
             from ugvale.explore.main import explore_command
             return explore_command(arguments.params, arguments.build, arguments.doc, arguments.check)

@@ -64,6 +64,13 @@ def _number(table, key, where, positive=True):
     return float(value)
 
 
+def _numbers(table, key, where, positive=True):
+    values = table.get(key)
+    if not isinstance(values, list) or not values:
+        raise ParamsError(f"{where}: '{key}' must be a list of numbers")
+    return tuple(_number({key: value}, key, where, positive) for value in values)
+
+
 def check_kit(kit, where="kit"):
     if kit not in KITS:
         raise ParamsError(f"{where}: unknown kit '{kit}'; ugvale supports {', '.join(KITS)}")

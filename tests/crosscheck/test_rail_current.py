@@ -1,9 +1,10 @@
+import dataclasses
 import time
 
 import pytest
 
 from ugvale.cells.rail import EDGES, FLIP_FLOPS, rail_current, rail_eight
-from ugvale.cells.study import load_study
+from ugvale.cells.study import load_study, rail_check
 from ugvale.characterise.settings import lef_area
 from ugvale.params import load_canvas, load_sizing
 
@@ -67,8 +68,13 @@ def test_eight_flip_flops_draw_eight_times_the_peak(single, eight):
     assert abs(eight["ipeak_worst"] - expected) <= PEAK_TOLERANCE * expected
 
 
-def test_rail_drop_matches_the_hand_figure(eight):
-    # Evenly tapped rail fed at one end
-    hand = eight["ipeak_worst"] * eight["r_total"] / 2
+def test_rail_drop_matches_the_hand_figure(eight, ff):
+    # The canvas study's own hand figure, at the peak that the eight flip-flops drew
+    canvas = load_canvas()
+    inputs = load_study(ROOT / "params" / "canvas_study.toml")
+    length = FLIP_FLOPS * lef_area(LEF, "ug_dfrq_1") / canvas.row_height
+    check = rail_check(canvas.rail_width, ff, length,
+                       dataclasses.replace(inputs, peak_a=eight["ipeak_worst"] / FLIP_FLOPS))
+    hand = check["drop_mv"] * 1e-3
     print(f"worst far-end drop mV: simulated {eight['drop_worst'] * 1e3:.3f}, hand I * R / 2 {hand * 1e3:.3f}")
     assert abs(eight["drop_worst"] - hand) <= DROP_TOLERANCE * hand

@@ -14,12 +14,14 @@ def _flexcell():
     return factory, activecolumnscell, pdkmaster
 
 
-FLEXCELL_CLASSES = {"inv": "_Inv", "buf": "_Buf", "dffnr": "_DFFnR", "mux2": "_Mux2", "xor2": "_Xor2"}
-
-
-def _arguments(cell, drive):
-    return {"inv": {"drive": drive}, "buf": {"drive_first": 1, "drive_second": drive},
-            "dffnr": {"drive": drive}, "mux2": {}, "xor2": {"inverted": False, "drive": 0}}[cell.flexcell]
+# flexcell class of each cell table entry, and its arguments for a drive
+FLEXCELL_CLASSES = {
+    "inv": ("_Inv", lambda drive: {"drive": drive}),
+    "buf": ("_Buf", lambda drive: {"drive_first": 1, "drive_second": drive}),
+    "dffnr": ("_DFFnR", lambda drive: {"drive": drive}),
+    "mux2": ("_Mux2", lambda drive: {}),
+    "xor2": ("_Xor2", lambda drive: {"inverted": False, "drive": 0}),
+}
 
 
 def _explicit_classes(cell, width_of, room, drawn_fingers, fingers):
@@ -54,7 +56,6 @@ def _explicit_classes(cell, width_of, room, drawn_fingers, fingers):
     # from a "max" to a "min" device, an uncontacted region there is drawn at the contacted
     # width so that this spacing clears the gate, and every contact stops at the height that
     # the cell's narrowest device gives, where flexcell's Metal1 rows and pads expect it.
-    contacts = {"nmos": [], "pmos": []}
     m1_short_of_active = 0.02   # Cont.c active enclosure less the Metal1 end cap
 
     def narrowest(kind):
@@ -95,16 +96,7 @@ def _explicit_classes(cell, width_of, room, drawn_fingers, fingers):
     def clamp(limit):
         return math.floor(limit / GRID + 1e-6) * GRID
 
-    class AlignedNSD(columns._SignalNSD):
-        def _native_y(self):
-            return columns._SignalNSD._get_y(self)
-
-        def _get_y(self):
-            if not self.with_contact:
-                return self._native_y()
-            return min(sd._native_y() for sd in contacts["nmos"])
-        _y = property(_get_y)
-
+    class SteppedNSD(columns._SignalNSD):
         def _set_m1_top(self, *, v):
             if mixed("nmos"):
                 limit = clamp(self._active_bottom + narrowest("nmos") - m1_short_of_active)
@@ -115,16 +107,7 @@ def _explicit_classes(cell, width_of, room, drawn_fingers, fingers):
             if not narrow_rect(self, "nmos"):
                 super()._try_unplaced()
 
-    class AlignedPSD(columns._SignalPSD):
-        def _native_y(self):
-            return columns._SignalPSD._get_y(self)
-
-        def _get_y(self):
-            if not self.with_contact:
-                return self._native_y()
-            return max(sd._native_y() for sd in contacts["pmos"])
-        _y = property(_get_y)
-
+    class SteppedPSD(columns._SignalPSD):
         def _set_m1_bottom(self, *, v):
             if mixed("pmos"):
                 limit = -clamp(-(self._active_top - narrowest("pmos") + m1_short_of_active))
@@ -156,16 +139,10 @@ def _explicit_classes(cell, width_of, room, drawn_fingers, fingers):
             return SteppedColumn(cell=self, name=name, connect=connect, elements=elements, left=left)
 
         def signal_nsd(self, *, name, net, with_contact):
-            sd = AlignedNSD(cell=self, name=name, net=net, with_contact=with_contact)
-            if with_contact:
-                contacts["nmos"].append(sd)
-            return sd
+            return SteppedNSD(cell=self, name=name, net=net, with_contact=with_contact)
 
         def signal_psd(self, *, name, net, with_contact):
-            sd = AlignedPSD(cell=self, name=name, net=net, with_contact=with_contact)
-            if with_contact:
-                contacts["pmos"].append(sd)
-            return sd
+            return SteppedPSD(cell=self, name=name, net=net, with_contact=with_contact)
 
         def nmos(self, *, name, net, w_size):
             table_device(name)
@@ -182,9 +159,9 @@ def _explicit_classes(cell, width_of, room, drawn_fingers, fingers):
                         f"{' and '.join(map(str, sorted(drives)))} fingers")
     if cell.flexcell not in FLEXCELL_CLASSES:
         raise CellError(f"{cell.name}: no flexcell class '{cell.flexcell}'")
-    base = getattr(factory, FLEXCELL_CLASSES[cell.flexcell])
-    drawn = type(f"Ugvale_{cell.flexcell}", (Explicit, base), {})
-    return drawn, _arguments(cell, drives.pop())
+    base, arguments = FLEXCELL_CLASSES[cell.flexcell]
+    drawn = type(f"Ugvale_{cell.flexcell}", (Explicit, getattr(factory, base)), {})
+    return drawn, arguments(drives.pop())
 
 
 def _table_widths(cell, fingers, canvas):

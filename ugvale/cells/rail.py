@@ -1,8 +1,9 @@
 import re
+import sys
 
 from ugvale.cells.study import StudyError
-from ugvale.params import ROOT
-from ugvale.spice import simulate
+from ugvale.params import ROOT, load_sizing
+from ugvale.spice import SpiceError, simulate
 
 BENCHES = ROOT / "benches"
 FAILED = ROOT / "build" / "rail" / "failed"
@@ -186,3 +187,22 @@ def rail_eight(netlist_text, corner, rail_width_um, segment_um, metal1, failed=F
     figures["r_segment"] = segment
     figures["r_total"] = FLIP_FLOPS * segment
     return figures
+
+
+def rail_command(params, build):
+    netlist = build / "extracted" / f"{CELL}.spice"
+    if not netlist.is_file():
+        print(f"ugvale: no extracted netlist {netlist}; run make extract first", file=sys.stderr)
+        return 2
+    corner = load_sizing(params / "sizing.toml").corners["ff"]
+    try:
+        figures = rail_current(netlist.read_text(), corner)
+    except (RailError, SpiceError) as error:
+        print(f"ugvale: rail-current: {error}", file=sys.stderr)
+        return 2
+    for edge, stored in (("qrise", 1), ("qfall", 0)):
+        print(f"rail-current: edge storing {stored} at {corner.name}: peak VDD "
+              f"{figures[f'ipeak_vdd_{edge}'] * 1e6:.2f} uA, VSS {figures[f'ipeak_vss_{edge}'] * 1e6:.2f} uA, "
+              f"charge from VDD {figures[f'qedge_vdd_{edge}'] * 1e15:.2f} fC")
+    print(f"rail-current: worst peak {figures['ipeak_worst'] * 1e6:.2f} uA")
+    return 0

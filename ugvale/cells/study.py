@@ -2,20 +2,22 @@ import dataclasses
 import json
 import math
 import subprocess
+import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from ugvale.cells.generate import generate, survey_room
 from ugvale.cells.lef import LefError, site_lef, write_lef
 from ugvale.cells.table import CENTRAL_CELLS, GRID, CellError
-from ugvale.params import CIRCUITS, ParamsError, _number, _read, write_atomic
+from ugvale.explore.search import bounds
+from ugvale.params import CIRCUITS, ParamsError, _number, _numbers, _read, write_atomic
 
 BALANCED = ("inv", "nand2")     # the specification's test circuits, which choose the canvas
 KIT_CELLS = {"ug_inv_1": "sg13g2_inv_1", "ug_bufclk_1": "sg13g2_buf_1", "ug_dfrq_1": "sg13g2_dfrbp_1",
              "ug_mux2_1": "sg13g2_mux2_1", "ug_xor2_1": "sg13g2_xor2_1"}
 SIGNOFF_TIMEOUT_S = 900
 METAL1_REFERENCE_C = 27.0       # the kit states sheet resistance and its coefficient at 300 K
-SKELETON_FLIP_FLOP_UM = 9.12    # flexcell's own flip-flop, 19 sites, where ours cannot be drawn
+FIRST_DELAY_S = 0.3e-9          # about the INV's fanout-of-4 delay at V_C, which sets the first phase
 # flexcell stops with these when a cell does not fit a canvas
 FLEXCELL_FAILURES = (AssertionError, ValueError, RuntimeError, NotImplementedError)
 
@@ -52,13 +54,6 @@ class StudyInputs:
         return self.sheet(temp) * length / effective
 
 
-def _numbers(table, key, where):
-    values = table.get(key)
-    if not isinstance(values, list) or not values:
-        raise ParamsError(f"{where}: '{key}' must be a list of numbers")
-    return tuple(_number({key: value}, key, where) for value in values)
-
-
 def load_study(path):
     table = _read(path)
     where = str(path)
@@ -93,7 +88,7 @@ def load_study(path):
 
 
 # RAIL CURRENT
-def rail_current(rail, corner, length, inputs):
+def rail_check(rail, corner, length, inputs):
     """Peak current density and drop of a rail of the given length feeding every flip-flop on one edge."""
     current = inputs.flip_flops * inputs.peak_a
     limit = inputs.narrow_max_a if rail <= inputs.narrow_top else inputs.amps_per_um * rail
@@ -105,9 +100,9 @@ def rail_current(rail, corner, length, inputs):
 
 
 # SIGN-OFF OF A SCRATCH LIBRARY
-def _config(name, folder, cells, checks):
+def _config(name, folder, cells):
     lines = ['kind = "cells"', 'kit = "ihp-sg13g2"', f'name = "{name}"', "", "[library]",
-             f"cells = [{', '.join(chr(34) + cell + chr(34) for cell in cells)}]",
+             f"cells = {json.dumps(list(cells))}",
              f'layout = "{folder}/gds/{{cell}}.gds"',
              f'schematic = "{folder}/cells/{{cell}}.spice"',
              f'lef = ["{folder}/lef/{{cell}}.lef", "{folder}/lef/ugvale_site.lef"]', ""]
@@ -119,7 +114,7 @@ def _config(name, folder, cells, checks):
 def judge(name, folder, cells, checks, root):
     """Run signoff on the drawn cells and return each cell's failed rules, and the abutment's."""
     config = Path(folder) / f"{name}.toml"
-    write_atomic(config, _config(name, Path(folder).relative_to(root), cells, checks))
+    write_atomic(config, _config(name, Path(folder).relative_to(root), cells))
     report = root / "build" / "signoff" / name / "report.json"
     report.unlink(missing_ok=True)
     result = subprocess.run(["signoff", "run", str(config.relative_to(root)), "--only", ",".join(checks)],
@@ -229,7 +224,7 @@ def _canvas(base, row, rail, rooms):
                                room={name: {"nmos": room, "pmos": room} for name, room in rooms.items()})
 
 
-def study_canvas(row, rail, base, sizing, inputs, explore_path, root):
+def study_canvas(row, rail, base, sizing, inputs, explore, root):
     """One candidate canvas: offers, the minimum-width check, then searches and DRC until every
     cell passes at the widths that the search gives for its room, or a room falls below the minimum."""
     tag = _tag(row, rail)
@@ -270,7 +265,7 @@ def study_canvas(row, rail, base, sizing, inputs, explore_path, root):
         candidate = _canvas(base, row, rail, rooms)
         search = {}
         for circuit in CIRCUITS:
-            search[circuit] = search_widths(search_key(circuit, candidate), explore_path, sizing)
+            search[circuit] = search_widths(circuit, bounds(circuit, candidate), explore, sizing)
             entry["ngspice_runs"] += search[circuit]["runs"]
         sized = _sizing(sizing, {circuit: {"nmos": found["nmos"], "pmos": found["pmos"]}
                                  for circuit, found in search.items()})
@@ -293,40 +288,28 @@ def study_canvas(row, rail, base, sizing, inputs, explore_path, root):
             return entry
 
 
-def search_widths(key, inputs_path, sizing):
-    """Width search of one test circuit on one set of bounds, at V_C and tt."""
+def search_widths(circuit, limits, explore, sizing):
+    """Width search of one test circuit within its bounds, at V_C and tt."""
     from ugvale.explore.gates import Condition
-    from ugvale.explore.inputs import load_inputs
     from ugvale.explore.run import PHASE_PER_DELAY, REFERENCE_TEMP, _search
-    from ugvale.explore.search import Bounds
 
-    circuit, minimum, nmos, pmos, fingers, users = key
-    explore = load_inputs(inputs_path)
-    limits = Bounds(minimum, {"nmos": nmos, "pmos": pmos}, fingers, users)
     found, runs = _search(circuit, Condition("tt", sizing.vdd, REFERENCE_TEMP), sizing.l, limits,
-                          explore, PHASE_PER_DELAY * 0.3e-9)
+                          explore, PHASE_PER_DELAY * FIRST_DELAY_S)
     chosen = found.chosen
     return {"circuit": circuit, "end": found.end, "reason": found.reason, "runs": runs,
             "nmos": chosen.pair.nmos, "pmos": chosen.pair.pmos, "ratio": round(chosen.ratio, 4),
             "steps": len(found.steps)}
 
 
-def search_key(circuit, canvas):
-    from ugvale.explore.search import bounds
-
-    limits = bounds(circuit, canvas)
-    return (circuit, limits.minimum, limits.room["nmos"], limits.room["pmos"], limits.fingers, limits.cells)
-
-
 def flip_flop_width(entry):
-    """The flip-flop's width as drawn at the searched widths, else as flexcell draws it, else the skeleton's."""
+    """The flip-flop's width as drawn at the searched widths, else as flexcell draws it, or None."""
     drawn = entry.get("final", {}).get("areas", {})
     if "ug_dfrq_1" in drawn:
         return drawn["ug_dfrq_1"] / entry["row"]
-    return entry["survey_widths"].get("ug_dfrq_1", SKELETON_FLIP_FLOP_UM)
+    return entry["survey_widths"].get("ug_dfrq_1")
 
 
-def verdict(candidate, inputs):
+def verdict(candidate):
     """Whether the canvas passes, why not in short, and how far INV and NAND2 are from balance."""
     reasons = []
     failures = candidate["room_failures"]
@@ -344,15 +327,15 @@ def verdict(candidate, inputs):
     others = sorted(name for name, reason in failures.items()
                     if not reason.startswith(("flexcell cannot", "flexcell offers", "at the minimum width: drc")))
     reasons += [f"{name}: {failures[name]}" for name in others]
-    if "search_error" in candidate:
-        reasons.append(candidate["search_error"])
     final = candidate.get("final")
     if final:
         reasons += [f"{name} {reason}" for name, reason in final["refused"].items()]
         reasons += [f"{name} {', '.join(rules)}" for name, rules in final["rules"].items() if rules]
         if final["abutment"]:
             reasons.append(f"abutment {', '.join(final['abutment'])}")
-    if not candidate["rail_current"]["passes"]:
+    if candidate["rail_check"] is None:
+        reasons.append("no flip-flop for the rail check")
+    elif not candidate["rail_check"]["passes"]:
         reasons.append("rail current")
     residual = max((abs(candidate["search"][circuit]["ratio"] - 1) for circuit in BALANCED),
                    default=math.inf) if "search" in candidate else math.inf
@@ -381,7 +364,7 @@ def _rooms_text(entry):
     return " ".join(f"{rooms[name]:.2f}" if name in rooms else "--" for name in CENTRAL_CELLS)
 
 
-def table(candidates, winner, inputs):
+def table(candidates, winner):
     names = ", ".join(CENTRAL_CELLS)
     header = ("row (um)", "rail (um)", "rooms (um)", "INV", "NAND2", "NOR2", "rail (mA/um)", "result")
     rows = []
@@ -391,8 +374,9 @@ def table(candidates, winner, inputs):
                   if circuit in search else "--" for circuit in CIRCUITS]
         result = "chosen" if entry is winner else ("passes" if entry["verdict"]["passes"]
                                                    else "; ".join(entry["verdict"]["reasons"]))
+        check = entry["rail_check"]
         rows.append((f"{entry['row']:.2f}", f"{entry['rail']:.2f}", _rooms_text(entry), *ratios,
-                     f"{entry['rail_current']['density_ma_per_um']:.2f}", result))
+                     f"{check['density_ma_per_um']:.2f}" if check else "--", result))
     widths = [max(len(text) for text in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
@@ -416,11 +400,11 @@ def areas(winner, kit_lef):
     return lines
 
 
-def write_report(record, winner, balanced, inputs, kit_lef):
+def write_report(record, winner, balanced, kit_lef):
     lines = [f".. Written by ugvale canvas-study at revision {record['revision']} "
              f"({len(record['candidates'])} canvases, {record['signoff_runs']} signoff runs, "
              f"{record['ngspice_runs']} ngspice runs), do not edit", "",
-             *table(record["candidates"], winner, inputs), ""]
+             *table(record["candidates"], winner), ""]
     lines.append(f"The chosen canvas is a {winner['row']:.2f} um row with {winner['rail']:.2f} um rails"
                  + ("." if balanced else ", the best-balanced passing canvas, because no passing canvas "
                     "balances both INV and NAND2."))
@@ -431,25 +415,44 @@ def write_report(record, winner, balanced, inputs, kit_lef):
 
 # STUDY
 def run_study(root, params, jobs):
-    from ugvale.params import load_canvas, load_sizing
+    from ugvale.explore.inputs import load_inputs
     from ugvale.explore.report import revision
+    from ugvale.params import load_canvas, load_sizing
 
     inputs = load_study(params / "canvas_study.toml")
+    explore = load_inputs(params / "explore.toml")
     base = load_canvas(params / "canvas.toml")
     sizing = load_sizing(params / "sizing.toml")
     rows = [round(count * inputs.track, 4) for count in inputs.tracks]
     pairs = [(row, rail) for row in rows for rail in inputs.rails]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(study_canvas, row, rail, base, sizing, inputs, params / "explore.toml", root)
+        futures = [pool.submit(study_canvas, row, rail, base, sizing, inputs, explore, root)
                    for row, rail in pairs]
         candidates = [future.result() for future in futures]
     for entry in candidates:
-        entry["rail_current"] = rail_current(entry["rail"], sizing.corners["ff"],
-                                             inputs.flip_flops * flip_flop_width(entry), inputs)
-        entry["verdict"] = verdict(entry, inputs)
+        width = flip_flop_width(entry)
+        entry["rail_check"] = rail_check(entry["rail"], sizing.corners["ff"], inputs.flip_flops * width,
+                                         inputs) if width else None
+        entry["verdict"] = verdict(entry)
     record = {"revision": revision(), "candidates": candidates,
               "signoff_runs": sum(entry["signoff_runs"] for entry in candidates),
               "ngspice_runs": sum(entry["ngspice_runs"] for entry in candidates)}
     write_atomic(root / "build" / "canvas_study" / "study.json", json.dumps(record, indent=1, default=str))
     winner, balanced = choose(candidates, inputs)
     return record, winner, balanced, inputs
+
+
+def study_command(root, params, doc, jobs):
+    from ugvale.characterise.main import KIT_LEF
+    from ugvale.params import check_kit
+
+    try:
+        record, winner, balanced, _ = run_study(root, params, jobs)
+    except StudyError as error:
+        print(f"ugvale: canvas-study: {error}", file=sys.stderr)
+        return 2
+    write_atomic(doc / "canvas_study.rst", write_report(record, winner, balanced, check_kit("ihp-sg13g2") / KIT_LEF))
+    print(f"canvas-study: {len(record['candidates'])} canvases, {record['signoff_runs']} signoff runs, "
+          f"{record['ngspice_runs']} ngspice runs; chosen {winner['row']:.2f} um row, "
+          f"{winner['rail']:.2f} um rails, rooms {winner['rooms']}")
+    return 0

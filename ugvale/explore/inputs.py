@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ugvale.explore.choose import on_grid
 from ugvale.explore.gates import Pair
-from ugvale.params import CIRCUITS, ParamsError, _number, _read
+from ugvale.params import CIRCUITS, ParamsError, _number, _numbers, _read
 
 
 @dataclass(frozen=True)
@@ -29,13 +29,6 @@ class Inputs:
         return [round(self.top_v - index * self.step_v, 6) for index in range(count)]
 
 
-def _list(table, key, where):
-    values = table.get(key)
-    if not isinstance(values, list) or not values:
-        raise ParamsError(f"{where}: '{key}' must be a list of numbers")
-    return tuple(_number({key: value}, key, where, positive=False) for value in values)
-
-
 def load_inputs(path):
     table = _read(path)
     where = str(path)
@@ -49,7 +42,7 @@ def load_inputs(path):
         path_floor_v = _number(table, "path_floor_v", where)
         if not on_grid(path_floor_v, top_v, step_v):
             raise ParamsError(f"{where}: 'path_floor_v' {path_floor_v} V is not a point of the grid")
-    lengths = _list(table, "lengths_um", where)
+    lengths = _numbers(table, "lengths_um", where, positive=False)
     if min(lengths) <= 0 or list(lengths) != sorted(lengths):
         raise ParamsError(f"{where}: 'lengths_um' must rise from a positive first length")
     sweep = {}
@@ -69,7 +62,7 @@ def load_inputs(path):
         margin_v=_number(table, "floor_margin_v", where, positive=False),
         slow_factor=_number(table, "slow_factor", where),
         fast_factor=_number(table, "fast_factor", where),
-        temperatures=_list(table, "temperatures", where),
+        temperatures=_numbers(table, "temperatures", where, positive=False),
         lengths=lengths,
         width_step=_number(table, "width_step_um", where),
         nmos_factor=_number(table, "nmos_factor", where),

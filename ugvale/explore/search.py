@@ -3,8 +3,6 @@ from dataclasses import dataclass, field
 from ugvale.cells.table import CENTRAL_CELLS, GRID, finger_capable
 from ugvale.explore.gates import Pair
 
-STAND_IN = "ug_inv_1"   # sizes the rooms of a pair that no drawn cell uses yet
-
 
 class SearchError(Exception):
     pass
@@ -59,7 +57,9 @@ def _on_grid(width, fingers):
 
 def bounds(circuit, canvas):
     users = sorted({cell.name for cell in CENTRAL_CELLS.values()
-                    for device in cell.devices if device.circuit == circuit}) or [STAND_IN]
+                    for device in cell.devices if device.circuit == circuit})
+    if not users:
+        raise SearchError(f"{circuit}: no central cell sizes a device from this pair")
     missing = [name for name in users if name not in canvas.room]
     if missing:
         raise SearchError(f"{circuit}: params/canvas.toml states no room for {', '.join(missing)}")
