@@ -1,4 +1,4 @@
-.. Written by ugvale canvas-study at revision edfab60 (65 canvases, 44 signoff runs, 11 ngspice runs), do not edit
+.. Written by ugvale canvas-study at revision a1b2efa (65 canvases, 44 signoff runs, 11 ngspice runs), do not edit
 
 Rooms are given in the order ug_inv_1, ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1, as flexcell offers them where the canvas failed before the width search. A ratio is the test circuit's rise over fall delay at the searched widths, and a star marks a search that ended without balance.
 
@@ -11,13 +11,13 @@ row (um)  rail (um)  rooms (um)                INV    NAND2   NOR2    rail (mA/u
 3.78      0.40       1.41 1.02 0.78 1.02 0.78  --     --      --      0.88          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.j, CntB.a, CntB.a1, CntB.b2, CntB.d, CntB.f, CntB.h1, CntB.j, Gat.c, LU.a, M1.b, M1.c1, M1.e, pSD.i
 3.78      0.48       1.33 0.94 0.70 0.94 0.70  --     --      --      0.73          ug_dfrq_1, ug_xor2_1 offered 0.70 um
 3.78      0.56       1.25 0.86 0.62 0.86 0.62  --     --      --      0.63          ug_dfrq_1, ug_xor2_1 offered 0.62 um
-3.78      0.64       1.17 0.78 -- 0.78 --      --     --      --      0.55          flexcell cannot draw ug_dfrq_1, ug_xor2_1
-3.78      0.72       1.09 0.70 -- 0.70 --      --     --      --      0.49          flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.70 um
-3.78      0.80       1.01 0.62 -- 0.62 --      --     --      --      0.44          flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.62 um
-3.78      0.88       0.93 -- -- -- --          --     --      --      0.40          flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1
-3.78      0.96       0.85 -- -- -- --          --     --      --      0.36          flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1
-3.78      1.04       0.77 -- -- -- --          --     --      --      0.34          flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1; ug_inv_1 offered 0.77 um
-3.78      1.12       0.69 -- -- -- --          --     --      --      0.31          flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1; ug_inv_1 offered 0.69 um
+3.78      0.64       1.17 0.78 -- 0.78 --      --     --      --      --            flexcell cannot draw ug_dfrq_1, ug_xor2_1; no flip-flop for the rail check
+3.78      0.72       1.09 0.70 -- 0.70 --      --     --      --      --            flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.70 um; no flip-flop for the rail check
+3.78      0.80       1.01 0.62 -- 0.62 --      --     --      --      --            flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.62 um; no flip-flop for the rail check
+3.78      0.88       0.93 -- -- -- --          --     --      --      --            flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1; no flip-flop for the rail check
+3.78      0.96       0.85 -- -- -- --          --     --      --      --            flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1; no flip-flop for the rail check
+3.78      1.04       0.77 -- -- -- --          --     --      --      --            flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1; ug_inv_1 offered 0.77 um; no flip-flop for the rail check
+3.78      1.12       0.69 -- -- -- --          --     --      --      --            flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1; ug_inv_1 offered 0.69 um; no flip-flop for the rail check
 4.20      0.16       1.86 1.47 1.23 1.47 1.23  --     --      --      2.19          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.g2, Cnt.j, LU.a, M1.a, M1.b, pSD.c1
 4.20      0.24       1.78 1.39 1.15 1.39 1.15  --     --      --      1.46          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.g2, Cnt.j, CntB.a, CntB.a1, CntB.b2, CntB.d, CntB.f, CntB.h1, CntB.j, LU.a, M1.b, M1.c1, M1.e
 4.20      0.32       1.70 1.31 1.07 1.31 1.07  --     --      --      1.09          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.j, CntB.a, CntB.a1, CntB.b2, CntB.d, CntB.f, CntB.h1, CntB.j, LU.a, M1.b, M1.c1, M1.e
@@ -27,10 +27,10 @@ row (um)  rail (um)  rooms (um)                INV    NAND2   NOR2    rail (mA/u
 4.20      0.64       1.38 0.99 0.75 0.99 0.75  --     --      --      0.55          ug_dfrq_1, ug_xor2_1 offered 0.75 um
 4.20      0.72       1.30 0.91 0.67 0.91 0.67  --     --      --      0.49          ug_dfrq_1, ug_xor2_1 offered 0.67 um
 4.20      0.80       1.22 0.83 0.59 0.83 0.59  --     --      --      0.44          ug_dfrq_1, ug_xor2_1 offered 0.59 um
-4.20      0.88       1.14 0.75 -- 0.75 --      --     --      --      0.40          flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.75 um
-4.20      0.96       1.06 0.67 -- 0.67 --      --     --      --      0.36          flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.67 um
-4.20      1.04       0.98 0.59 -- 0.59 --      --     --      --      0.34          flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.59 um
-4.20      1.12       0.90 -- -- -- --          --     --      --      0.31          flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1
+4.20      0.88       1.14 0.75 -- 0.75 --      --     --      --      --            flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.75 um; no flip-flop for the rail check
+4.20      0.96       1.06 0.67 -- 0.67 --      --     --      --      --            flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.67 um; no flip-flop for the rail check
+4.20      1.04       0.98 0.59 -- 0.59 --      --     --      --      --            flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.59 um; no flip-flop for the rail check
+4.20      1.12       0.90 -- -- -- --          --     --      --      --            flexcell cannot draw ug_bufclk_1, ug_dfrq_1, ug_mux2_1, ug_xor2_1; no flip-flop for the rail check
 4.62      0.16       2.07 1.68 1.44 1.68 1.44  --     --      --      2.19          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.g2, Cnt.j, LU.a, M1.a, M1.b, pSD.c1
 4.62      0.24       1.99 1.60 1.36 1.60 1.36  --     --      --      1.46          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.g2, Cnt.j, CntB.a, CntB.a1, CntB.b2, CntB.d, CntB.f, CntB.h1, CntB.j, LU.a, M1.b, M1.c1, M1.e
 4.62      0.32       1.91 1.52 1.28 1.52 1.28  --     --      --      1.09          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.j, CntB.a, CntB.a1, CntB.b2, CntB.d, CntB.f, CntB.h1, CntB.j, LU.a, M1.b, M1.c1, M1.e
@@ -43,7 +43,7 @@ row (um)  rail (um)  rooms (um)                INV    NAND2   NOR2    rail (mA/u
 4.62      0.88       1.35 0.96 0.72 0.96 0.72  --     --      --      0.40          ug_dfrq_1, ug_xor2_1 offered 0.72 um
 4.62      0.96       1.27 0.88 0.64 0.88 0.64  --     --      --      0.36          ug_dfrq_1, ug_xor2_1 offered 0.64 um
 4.62      1.04       1.19 0.80 0.56 0.80 0.56  --     --      --      0.34          ug_dfrq_1, ug_xor2_1 offered 0.56 um
-4.62      1.12       1.11 0.72 -- 0.72 --      --     --      --      0.31          flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.72 um
+4.62      1.12       1.11 0.72 -- 0.72 --      --     --      --      --            flexcell cannot draw ug_dfrq_1, ug_xor2_1; ug_bufclk_1, ug_mux2_1 offered 0.72 um; no flip-flop for the rail check
 5.04      0.16       2.28 1.89 1.65 1.89 1.65  --     --      --      2.19          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.g2, Cnt.j, LU.a, M1.a, M1.b, pSD.c1
 5.04      0.24       2.20 1.81 1.57 1.81 1.57  --     --      --      1.46          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.g2, Cnt.j, CntB.a, CntB.a1, CntB.b2, CntB.d, CntB.f, CntB.h1, CntB.j, LU.a, M1.b, M1.c1, M1.e
 5.04      0.32       2.12 1.73 1.49 1.73 1.49  --     --      --      1.09          DRC at the minimum width: Cnt.b, Cnt.d, Cnt.f, Cnt.g1, Cnt.j, CntB.a, CntB.a1, CntB.b2, CntB.d, CntB.f, CntB.h1, CntB.j, LU.a, M1.b, M1.c1, M1.e

@@ -61,4 +61,4 @@ ug_dfrq_1 is drawn and signed off as layout but not yet characterised.
 .ci/run prints the count and time of each corner under the stage table.
 
 ``make explore`` and ``make canvas-study`` run outside CI.
-At revision 7fe9daf the exploration took 1791 ngspice runs in 910 s on 8 cores, shared with a canvas study, and at revision edfab60 the canvas study took 44 signoff runs and 11 ngspice runs for 65 canvases.
+At revision 7fe9daf the exploration took 1791 ngspice runs in 910 s on 8 cores, shared with a canvas study, and at revision a1b2efa the canvas study took 44 signoff runs and 11 ngspice runs for 65 canvases.
