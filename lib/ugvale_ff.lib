@@ -235,4 +235,288 @@ library (ugvale_ff_0p715V_125C) {
       }
     }
   }
+  cell (ug_mux2_1) {
+    area : 20.9664;
+    cell_leakage_power : 16365.5;
+    leakage_power () {
+      value : 12379.4;
+      when : "!A0 & !A1 & !S";
+    }
+    leakage_power () {
+      value : 16184.2;
+      when : "!A0 & !A1 & S";
+    }
+    leakage_power () {
+      value : 14397.4;
+      when : "!A0 & A1 & !S";
+    }
+    leakage_power () {
+      value : 21271.2;
+      when : "!A0 & A1 & S";
+    }
+    leakage_power () {
+      value : 17468.3;
+      when : "A0 & !A1 & !S";
+    }
+    leakage_power () {
+      value : 18203.4;
+      when : "A0 & !A1 & S";
+    }
+    leakage_power () {
+      value : 13607.8;
+      when : "A0 & A1 & !S";
+    }
+    leakage_power () {
+      value : 17412.1;
+      when : "A0 & A1 & S";
+    }
+    pin (A0) {
+      direction : "input";
+      capacitance : 0.003579;
+      rise_capacitance : 0.00360585;
+      fall_capacitance : 0.00355215;
+      max_transition : 0.55;
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.00356067;
+      rise_capacitance : 0.00358789;
+      fall_capacitance : 0.00353345;
+      max_transition : 0.55;
+    }
+    pin (S) {
+      direction : "input";
+      capacitance : 0.00773144;
+      rise_capacitance : 0.00773098;
+      fall_capacitance : 0.0077319;
+      max_transition : 0.55;
+    }
+    pin (X) {
+      direction : "output";
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.177068, 0.194502, 0.231702, 0.310521, 0.488777", \
+            "0.184808, 0.202238, 0.23944, 0.318275, 0.49654", \
+            "0.205388, 0.222823, 0.259989, 0.338826, 0.517117", \
+            "0.25742, 0.274754, 0.31177, 0.39057, 0.569026", \
+            "0.38074, 0.399471, 0.437974, 0.517398, 0.695998" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.0492097, 0.0634476, 0.101232, 0.199693, 0.444628", \
+            "0.0492316, 0.0634719, 0.101243, 0.199697, 0.444628", \
+            "0.049234, 0.0634694, 0.101267, 0.199706, 0.444666", \
+            "0.0493165, 0.0635951, 0.101395, 0.199799, 0.444717", \
+            "0.0581692, 0.0714416, 0.106794, 0.201939, 0.445118" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.227918, 0.246449, 0.283331, 0.352606, 0.493892", \
+            "0.23438, 0.252912, 0.289796, 0.359079, 0.500366", \
+            "0.252412, 0.270988, 0.307967, 0.37729, 0.518681", \
+            "0.297893, 0.316398, 0.353242, 0.42265, 0.564236", \
+            "0.408983, 0.428466, 0.466583, 0.536802, 0.678892" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.059157, 0.0712629, 0.100661, 0.172221, 0.349973", \
+            "0.0591375, 0.0712778, 0.100673, 0.172219, 0.349972", \
+            "0.0591523, 0.0712872, 0.100687, 0.172271, 0.349976", \
+            "0.0592099, 0.0713594, 0.100838, 0.172352, 0.35004", \
+            "0.0671586, 0.0785966, 0.106275, 0.17529, 0.351059" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.0021906, 0.00222824, 0.00229512, 0.00236667, 0.00241357", \
+            "0.00217447, 0.00221262, 0.00227969, 0.00235198, 0.00239926", \
+            "0.0021528, 0.00219062, 0.00225736, 0.00233026, 0.00237926", \
+            "0.00212681, 0.00216058, 0.00222004, 0.00229076, 0.00234631", \
+            "0.00214742, 0.00216758, 0.0022092, 0.00227007, 0.0023321" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00381356, 0.00388396, 0.00396741, 0.00406147, 0.00413557", \
+            "0.0037964, 0.00386246, 0.00394757, 0.00404202, 0.00411642", \
+            "0.00377835, 0.0038388, 0.00392047, 0.00401698, 0.0040903", \
+            "0.0037644, 0.003811, 0.00388415, 0.00397598, 0.00405296", \
+            "0.00381047, 0.00383284, 0.00388239, 0.00395895, 0.00403933" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.177492, 0.194735, 0.23173, 0.310428, 0.488611", \
+            "0.184674, 0.201912, 0.238912, 0.317639, 0.495837", \
+            "0.205208, 0.222443, 0.25941, 0.338133, 0.51638", \
+            "0.258219, 0.275335, 0.312072, 0.390702, 0.569148", \
+            "0.382948, 0.401578, 0.44002, 0.519485, 0.69808" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.0481549, 0.062445, 0.100405, 0.199248, 0.444532", \
+            "0.0481682, 0.0624565, 0.100416, 0.199249, 0.444533", \
+            "0.0481673, 0.0624662, 0.100431, 0.19927, 0.444544", \
+            "0.0482536, 0.0626005, 0.100574, 0.199346, 0.444593", \
+            "0.0576916, 0.0709652, 0.10659, 0.201863, 0.445022" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.242104, 0.260716, 0.297725, 0.367157, 0.508495", \
+            "0.247996, 0.266598, 0.30361, 0.373043, 0.514382", \
+            "0.264356, 0.282988, 0.32006, 0.389606, 0.531068", \
+            "0.30747, 0.326027, 0.362972, 0.432491, 0.574103", \
+            "0.416484, 0.436098, 0.474478, 0.544893, 0.68699" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.0594208, 0.0715225, 0.100871, 0.172334, 0.350017", \
+            "0.0594272, 0.0715349, 0.10088, 0.172334, 0.350016", \
+            "0.0594243, 0.0715429, 0.100895, 0.172392, 0.350029", \
+            "0.0594624, 0.0716049, 0.101034, 0.172454, 0.350045", \
+            "0.0675821, 0.0791545, 0.106798, 0.175501, 0.351135" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00167232, 0.00171092, 0.00178133, 0.00185592, 0.00189985", \
+            "0.00164813, 0.0016875, 0.00175826, 0.00183395, 0.00187854", \
+            "0.00160697, 0.00164562, 0.00171563, 0.00179189, 0.00183951", \
+            "0.00154951, 0.00158352, 0.00164391, 0.0017163, 0.00177236", \
+            "0.00154677, 0.00156673, 0.0016082, 0.00166915, 0.00173114" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00441309, 0.00451274, 0.0046115, 0.00472067, 0.00480706", \
+            "0.00438812, 0.00448121, 0.0045817, 0.00469136, 0.0047781", \
+            "0.00435251, 0.00443536, 0.00453158, 0.00464375, 0.0047297", \
+            "0.00431778, 0.00437867, 0.00446532, 0.00457117, 0.00466085", \
+            "0.00434868, 0.00437995, 0.00444224, 0.00453234, 0.0046258" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.238152, 0.255774, 0.292885, 0.371632, 0.550507", \
+            "0.244577, 0.262128, 0.299233, 0.37798, 0.556833", \
+            "0.265335, 0.282791, 0.319887, 0.398617, 0.577386", \
+            "0.324612, 0.342001, 0.379082, 0.457865, 0.636456", \
+            "0.435391, 0.452688, 0.489643, 0.568574, 0.74722" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.0493051, 0.0635648, 0.101385, 0.19979, 0.444674", \
+            "0.0493194, 0.0635798, 0.101388, 0.199793, 0.444675", \
+            "0.0493177, 0.0635732, 0.101386, 0.199812, 0.444678", \
+            "0.0493301, 0.0635864, 0.101398, 0.199814, 0.444693", \
+            "0.0497171, 0.0638596, 0.101712, 0.200147, 0.444853" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.275664, 0.294021, 0.330506, 0.399228, 0.540108", \
+            "0.283832, 0.302186, 0.338699, 0.407447, 0.548328", \
+            "0.305889, 0.324225, 0.360738, 0.4295, 0.570379", \
+            "0.363492, 0.38181, 0.418311, 0.487129, 0.628049", \
+            "0.474356, 0.492696, 0.529237, 0.598172, 0.739271" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.0594351, 0.071551, 0.100966, 0.17246, 0.350099", \
+            "0.0594394, 0.0715578, 0.100965, 0.172457, 0.350099", \
+            "0.0594309, 0.0715649, 0.100982, 0.172499, 0.350104", \
+            "0.0594656, 0.0715808, 0.101002, 0.172477, 0.350186", \
+            "0.0591826, 0.0715338, 0.101256, 0.172724, 0.350345" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00375973, 0.003805, 0.00387414, 0.00393493, 0.00397654", \
+            "0.00368661, 0.0037292, 0.00379992, 0.00386166, 0.00390325", \
+            "0.0035935, 0.00363299, 0.0036982, 0.00376267, 0.00380465", \
+            "0.00354713, 0.0035805, 0.00363797, 0.00370261, 0.00375141", \
+            "0.00372028, 0.00374309, 0.00378764, 0.00384632, 0.00389662" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00457713, 0.00467131, 0.00475261, 0.00482784, 0.00488231", \
+            "0.00450673, 0.00459668, 0.00467994, 0.00475604, 0.00481062", \
+            "0.00440596, 0.0044878, 0.00456628, 0.00464501, 0.00469943", \
+            "0.00433589, 0.00439507, 0.0044649, 0.0045438, 0.0046063", \
+            "0.00449673, 0.00452363, 0.00457695, 0.00464923, 0.00471598" \
+          );
+        }
+      }
+    }
+  }
 }

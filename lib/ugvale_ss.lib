@@ -52,9 +52,9 @@ library (ugvale_ss_0p585V_m40C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00339798;
-      rise_capacitance : 0.00339694;
-      fall_capacitance : 0.00339903;
+      capacitance : 0.00339369;
+      rise_capacitance : 0.00339627;
+      fall_capacitance : 0.00339111;
       max_transition : 10;
     }
     pin (Y) {
@@ -69,11 +69,11 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.674891, 0.909051, 1.50952, 2.98987, 6.53109", \
-            "0.866222, 1.10312, 1.70577, 3.18779, 6.7298", \
-            "1.4124, 1.65063, 2.25721, 3.74098, 7.28353", \
-            "3.04933, 3.28462, 3.89116, 5.37946, 8.92373", \
-            "7.46431, 7.85812, 8.53804, 10.0205, 13.5679" \
+            "0.674916, 0.909076, 1.50952, 2.98987, 6.53109", \
+            "0.865292, 1.10251, 1.70577, 3.18779, 6.7298", \
+            "1.41195, 1.65023, 2.25637, 3.7397, 7.28353", \
+            "3.0491, 3.28452, 3.89095, 5.37905, 8.92269", \
+            "7.46399, 7.85769, 8.53814, 10.0205, 13.5675" \
           );
         }
         rise_transition (delay_5x5) {
@@ -81,10 +81,10 @@ library (ugvale_ss_0p585V_m40C) {
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
             "0.501323, 0.818852, 1.66556, 3.78233, 8.86255", \
-            "0.501316, 0.818801, 1.66552, 3.7823, 8.86254", \
-            "0.501338, 0.818828, 1.66544, 3.78213, 8.86251", \
-            "0.517973, 0.818908, 1.6654, 3.7822, 8.86244", \
-            "1.056, 1.24453, 1.83043, 3.78198, 8.86226" \
+            "0.50143, 0.818714, 1.66552, 3.7823, 8.86254", \
+            "0.501293, 0.818948, 1.6653, 3.78205, 8.86251", \
+            "0.518426, 0.819211, 1.66524, 3.78203, 8.86227", \
+            "1.05661, 1.24517, 1.83141, 3.78222, 8.86202" \
           );
         }
         cell_fall (delay_5x5) {
@@ -92,10 +92,10 @@ library (ugvale_ss_0p585V_m40C) {
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
             "0.554341, 0.736931, 1.2067, 2.36659, 5.14206", \
-            "0.746547, 0.931376, 1.40284, 2.56395, 5.34", \
-            "1.29155, 1.47822, 1.95321, 3.11531, 5.89094", \
-            "2.92388, 3.10719, 3.58215, 4.74825, 7.52513", \
-            "7.17336, 7.55829, 8.20953, 9.37299, 12.1502" \
+            "0.745708, 0.930713, 1.40284, 2.56395, 5.34", \
+            "1.2911, 1.47771, 1.95233, 3.11354, 5.89094", \
+            "2.92383, 3.10718, 3.58196, 4.74764, 7.52394", \
+            "7.1733, 7.55807, 8.2093, 9.37254, 12.1499" \
           );
         }
         fall_transition (delay_5x5) {
@@ -103,10 +103,10 @@ library (ugvale_ss_0p585V_m40C) {
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
             "0.394791, 0.645109, 1.31261, 2.98137, 6.9864", \
-            "0.394799, 0.645119, 1.31266, 2.98136, 6.98641", \
-            "0.39478, 0.645032, 1.3126, 2.98135, 6.98631", \
-            "0.447032, 0.661104, 1.31268, 2.98127, 6.98648", \
-            "1.06964, 1.24476, 1.62254, 3.01817, 6.98649" \
+            "0.394763, 0.64521, 1.31266, 2.98136, 6.98641", \
+            "0.394672, 0.64517, 1.31269, 2.98149, 6.98631", \
+            "0.447757, 0.661808, 1.31267, 2.98151, 6.9867", \
+            "1.0699, 1.24502, 1.62267, 3.0174, 6.98635" \
           );
         }
       }
@@ -116,22 +116,22 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00103454, 0.00104089, 0.00104391, 0.00104528, 0.00104586", \
-            "0.0010215, 0.00103114, 0.00103755, 0.00104223, 0.00104387", \
-            "0.0010028, 0.0010161, 0.00102953, 0.00103597, 0.00103749", \
-            "0.000983039, 0.000996172, 0.00101236, 0.00102655, 0.00103299", \
-            "0.000965804, 0.000977696, 0.000992637, 0.00100895, 0.00102281" \
+            "0.00103568, 0.00104088, 0.00104292, 0.00104527, 0.00104586", \
+            "0.00101983, 0.00103017, 0.00103856, 0.0010413, 0.00104387", \
+            "0.00100176, 0.00101524, 0.00102769, 0.00103439, 0.00103749", \
+            "0.000982622, 0.000996019, 0.00101202, 0.00102579, 0.00102948", \
+            "0.000965914, 0.000977421, 0.000992449, 0.00100848, 0.00102169" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "-6.31719e-05, -5.78379e-05, -5.48954e-05, -5.36421e-05, -5.3164e-05", \
-            "-7.57482e-05, -6.48742e-05, -5.73099e-05, -5.38551e-05, -5.23977e-05", \
-            "-9.64016e-05, -8.10161e-05, -6.73476e-05, -5.91952e-05, -5.50156e-05", \
-            "-0.000117689, -0.000102813, -8.49942e-05, -6.95871e-05, -6.06649e-05", \
-            "-0.00013721, -0.000123657, -0.000106702, -8.81411e-05, -7.21029e-05" \
+            "-6.3172e-05, -5.78344e-05, -5.48954e-05, -5.36422e-05, -5.31643e-05", \
+            "-7.53891e-05, -6.45525e-05, -5.731e-05, -5.38581e-05, -5.23958e-05", \
+            "-9.62753e-05, -8.11946e-05, -6.74448e-05, -5.89285e-05, -5.50156e-05", \
+            "-0.000117772, -0.00010294, -8.50662e-05, -6.97422e-05, -6.07241e-05", \
+            "-0.000137229, -0.000123659, -0.000106742, -8.81674e-05, -7.212e-05" \
           );
         }
       }
@@ -150,9 +150,9 @@ library (ugvale_ss_0p585V_m40C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00404685;
-      rise_capacitance : 0.00404573;
-      fall_capacitance : 0.00404798;
+      capacitance : 0.00404133;
+      rise_capacitance : 0.00404373;
+      fall_capacitance : 0.00403894;
       max_transition : 10;
     }
     pin (X) {
@@ -168,10 +168,10 @@ library (ugvale_ss_0p585V_m40C) {
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
             "2.06063, 2.30055, 2.91227, 4.4048, 7.93817", \
-            "2.25338, 2.49284, 3.10383, 4.59834, 8.14077", \
-            "2.79666, 3.03625, 3.6466, 5.13717, 8.68377", \
-            "4.41574, 4.65317, 5.26021, 6.74923, 10.2969", \
-            "9.056, 9.29197, 9.89718, 11.3851, 14.9354" \
+            "2.25225, 2.49209, 3.10383, 4.59834, 8.14077", \
+            "2.79605, 3.03559, 3.64554, 5.13537, 8.68377", \
+            "4.41575, 4.6531, 5.2599, 6.74879, 10.2956", \
+            "9.05629, 9.29221, 9.89719, 11.3853, 14.9343" \
           );
         }
         rise_transition (delay_5x5) {
@@ -179,21 +179,21 @@ library (ugvale_ss_0p585V_m40C) {
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
             "0.615029, 0.925302, 1.76578, 3.87951, 8.9584", \
-            "0.615027, 0.925233, 1.76568, 3.87947, 8.95839", \
-            "0.615015, 0.925176, 1.76569, 3.8793, 8.95836", \
-            "0.61522, 0.925264, 1.76565, 3.87932, 8.9581", \
-            "0.615834, 0.925776, 1.76569, 3.87917, 8.95816" \
+            "0.615167, 0.925236, 1.76568, 3.87947, 8.95839", \
+            "0.6152, 0.92532, 1.76564, 3.87929, 8.95836", \
+            "0.615438, 0.925349, 1.76538, 3.87914, 8.95807", \
+            "0.616173, 0.925892, 1.76599, 3.87916, 8.95782" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "2.34858, 2.54656, 3.03437, 4.20454, 6.96975", \
-            "2.54005, 2.73785, 3.22581, 4.39936, 7.17047", \
-            "3.08361, 3.28134, 3.76859, 4.94118, 7.71831", \
-            "4.71053, 4.90653, 5.39097, 6.5626, 9.34337", \
-            "9.35429, 9.5497, 10.0329, 11.204, 13.989" \
+            "2.3486, 2.54658, 3.03437, 4.20454, 6.96975", \
+            "2.5391, 2.73703, 3.22581, 4.39936, 7.17047", \
+            "3.08296, 3.28053, 3.7674, 4.93948, 7.71831", \
+            "4.71012, 4.90625, 5.39084, 6.56205, 9.34215", \
+            "9.35442, 9.54996, 10.033, 11.2039, 13.9893" \
           );
         }
         fall_transition (delay_5x5) {
@@ -201,10 +201,10 @@ library (ugvale_ss_0p585V_m40C) {
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
             "0.58307, 0.821237, 1.47428, 3.13491, 7.13709", \
-            "0.583025, 0.821221, 1.47423, 3.13489, 7.13708", \
-            "0.583023, 0.821195, 1.47422, 3.13483, 7.13708", \
-            "0.583249, 0.821455, 1.47431, 3.1348, 7.13695", \
-            "0.584348, 0.822365, 1.47458, 3.13459, 7.13663" \
+            "0.582991, 0.821275, 1.47423, 3.13489, 7.13708", \
+            "0.583179, 0.821173, 1.47435, 3.1349, 7.13708", \
+            "0.583403, 0.821576, 1.47447, 3.13475, 7.13649", \
+            "0.584053, 0.822368, 1.47463, 3.13508, 7.13681" \
           );
         }
       }
@@ -214,22 +214,306 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.000816542, 0.000828599, 0.000847055, 0.000865153, 0.000854854", \
-            "0.000805901, 0.000818016, 0.00083663, 0.000857139, 0.000859241", \
-            "0.000783004, 0.000795295, 0.000811931, 0.000828883, 0.000838766", \
-            "0.00074688, 0.000755731, 0.000767641, 0.000781264, 0.000797933", \
-            "0.000700956, 0.00070914, 0.00071967, 0.000732883, 0.000746744" \
+            "0.000816541, 0.000828598, 0.000847054, 0.000865153, 0.000854853", \
+            "0.000806058, 0.000818325, 0.000836629, 0.000857138, 0.00085924", \
+            "0.000782845, 0.000795007, 0.000811451, 0.00082859, 0.000838765", \
+            "0.000746581, 0.000755584, 0.000767476, 0.00078138, 0.00079255", \
+            "0.000701347, 0.000708589, 0.00072078, 0.000734696, 0.000746626" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00220929, 0.00222406, 0.0022437, 0.00225542, 0.00223478", \
-            "0.0021975, 0.00220969, 0.00222916, 0.00224807, 0.00223764", \
-            "0.00217553, 0.00218817, 0.00220721, 0.00222397, 0.0022238", \
-            "0.00214516, 0.00215497, 0.00216864, 0.00218248, 0.00219077", \
-            "0.00210226, 0.00211051, 0.00212181, 0.00213483, 0.00214583" \
+            "0.00221083, 0.00222406, 0.00224227, 0.00225542, 0.00223478", \
+            "0.00219674, 0.00220844, 0.0022306, 0.00224666, 0.00223763", \
+            "0.00217492, 0.00218699, 0.00220512, 0.00222226, 0.0022238", \
+            "0.00214455, 0.00215468, 0.00216813, 0.00218179, 0.00218914", \
+            "0.00210174, 0.00211013, 0.00212146, 0.00213435, 0.00214353" \
+          );
+        }
+      }
+    }
+  }
+  cell (ug_mux2_1) {
+    area : 20.9664;
+    cell_leakage_power : 0.315698;
+    leakage_power () {
+      value : 0.407223;
+      when : "!A0 & !A1 & !S";
+    }
+    leakage_power () {
+      value : 0.34813;
+      when : "!A0 & !A1 & S";
+    }
+    leakage_power () {
+      value : 0.340583;
+      when : "!A0 & A1 & !S";
+    }
+    leakage_power () {
+      value : 0.293347;
+      when : "!A0 & A1 & S";
+    }
+    leakage_power () {
+      value : 0.352443;
+      when : "A0 & !A1 & !S";
+    }
+    leakage_power () {
+      value : 0.281497;
+      when : "A0 & !A1 & S";
+    }
+    leakage_power () {
+      value : 0.280732;
+      when : "A0 & A1 & !S";
+    }
+    leakage_power () {
+      value : 0.221628;
+      when : "A0 & A1 & S";
+    }
+    pin (A0) {
+      direction : "input";
+      capacitance : 0.00313338;
+      rise_capacitance : 0.00322696;
+      fall_capacitance : 0.00303979;
+      max_transition : 10;
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.00311703;
+      rise_capacitance : 0.00321022;
+      fall_capacitance : 0.00302383;
+      max_transition : 10;
+    }
+    pin (S) {
+      direction : "input";
+      capacitance : 0.00720333;
+      rise_capacitance : 0.007208;
+      fall_capacitance : 0.00719867;
+      max_transition : 10;
+    }
+    pin (X) {
+      direction : "output";
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "4.71683, 4.99427, 5.64569, 7.16577, 10.7324", \
+            "4.91587, 5.19329, 5.84461, 7.36497, 10.9322", \
+            "5.4679, 5.7451, 6.39568, 7.914, 11.4822", \
+            "7.09625, 7.37373, 8.02487, 9.54555, 13.1145", \
+            "11.6533, 11.9294, 12.5791, 14.099, 17.6695" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.977635, 1.27393, 2.09175, 4.18837, 9.2636", \
+            "0.977728, 1.27399, 2.09167, 4.18832, 9.26359", \
+            "0.977742, 1.27403, 2.09161, 4.1881, 9.26346", \
+            "0.977838, 1.27406, 2.09174, 4.18811, 9.26322", \
+            "0.978019, 1.27432, 2.09216, 4.18803, 9.26323" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "6.14559, 6.41309, 6.99253, 8.24277, 11.0775", \
+            "6.33855, 6.60611, 7.18556, 8.43611, 11.2711", \
+            "6.89256, 7.1598, 7.73856, 8.98754, 11.8231", \
+            "8.52249, 8.79007, 9.36972, 10.6209, 13.4571", \
+            "13.0371, 13.3043, 13.8832, 15.1351, 17.9755" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "1.17352, 1.40065, 2.02552, 3.64272, 7.62122", \
+            "1.17354, 1.40069, 2.02551, 3.64271, 7.62121", \
+            "1.17355, 1.40074, 2.02552, 3.64261, 7.62109", \
+            "1.17356, 1.40075, 2.0257, 3.64246, 7.62106", \
+            "1.17369, 1.40113, 2.02612, 3.64276, 7.62054" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00146029, 0.00147678, 0.00149814, 0.0015185, 0.00152979", \
+            "0.00145918, 0.00147568, 0.00149705, 0.00151783, 0.00152993", \
+            "0.00145421, 0.00147079, 0.00149234, 0.00151397, 0.00152753", \
+            "0.00144784, 0.00146484, 0.00148631, 0.00150698, 0.00152148", \
+            "0.00143546, 0.00145078, 0.00147063, 0.00149242, 0.00150969" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00238987, 0.00241003, 0.00243733, 0.0024697, 0.00249291", \
+            "0.00238551, 0.00240451, 0.0024342, 0.00246486, 0.00248994", \
+            "0.00238056, 0.00240006, 0.00242806, 0.00245996, 0.00248479", \
+            "0.00237214, 0.00239265, 0.0024217, 0.00245464, 0.00248076", \
+            "0.00235744, 0.00237786, 0.00240552, 0.00243784, 0.00246831" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "4.67892, 4.95596, 5.60826, 7.13274, 10.7029", \
+            "4.87226, 5.14932, 5.80163, 7.32628, 10.8975", \
+            "5.42164, 5.69848, 6.35005, 7.87272, 11.4455", \
+            "7.05966, 7.33665, 7.98873, 9.51282, 13.086", \
+            "11.6403, 11.9161, 12.5661, 14.088, 17.6615" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.972026, 1.26894, 2.08853, 4.18684, 9.26259", \
+            "0.972113, 1.26895, 2.08846, 4.18681, 9.26257", \
+            "0.972129, 1.26905, 2.08846, 4.18662, 9.26248", \
+            "0.97213, 1.26896, 2.08854, 4.18638, 9.26212", \
+            "0.972434, 1.26935, 2.08883, 4.1865, 9.26224" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "6.52804, 6.79666, 7.37703, 8.62936, 11.4661", \
+            "6.7199, 6.98849, 7.56879, 8.82124, 11.6587", \
+            "7.26493, 7.53331, 8.11307, 9.364, 12.2025", \
+            "8.87327, 9.14202, 9.72279, 10.9758, 13.8149", \
+            "13.3623, 13.6309, 14.2111, 15.4635, 18.3052" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "1.17632, 1.40317, 2.02688, 3.64243, 7.62033", \
+            "1.17636, 1.40316, 2.02687, 3.64241, 7.62033", \
+            "1.17639, 1.40318, 2.02695, 3.64224, 7.62023", \
+            "1.17642, 1.4033, 2.0269, 3.64226, 7.62002", \
+            "1.17647, 1.40337, 2.02706, 3.64228, 7.62005" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00116527, 0.0011819, 0.00120452, 0.00123024, 0.00124588", \
+            "0.00116339, 0.00118006, 0.00120271, 0.00122866, 0.00124588", \
+            "0.00115522, 0.00117194, 0.00119559, 0.00122355, 0.00124287", \
+            "0.00114213, 0.00115941, 0.00118195, 0.00120652, 0.0012277", \
+            "0.00112198, 0.00113769, 0.00115811, 0.00118181, 0.00120285" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.0027279, 0.00274935, 0.00277938, 0.00281934, 0.00285125", \
+            "0.00272219, 0.0027425, 0.00277493, 0.00281304, 0.00284755", \
+            "0.00271282, 0.00273366, 0.00276486, 0.00280448, 0.00283958", \
+            "0.0026953, 0.00271748, 0.00275005, 0.00279075, 0.00282636", \
+            "0.00266926, 0.00269251, 0.0027252, 0.00276471, 0.00280431" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "6.08662, 6.36313, 7.01084, 8.52431, 12.0894", \
+            "6.35988, 6.63686, 7.28649, 8.80267, 12.3668", \
+            "6.97545, 7.25215, 7.90188, 9.4184, 12.9836", \
+            "8.63611, 8.91311, 9.56363, 11.0821, 14.6435", \
+            "13.3084, 13.5857, 14.2368, 15.7571, 19.3257" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.977698, 1.27407, 2.09198, 4.18847, 9.26363", \
+            "0.977727, 1.27406, 2.09183, 4.18838, 9.26362", \
+            "0.977777, 1.27406, 2.09182, 4.18818, 9.26355", \
+            "0.977746, 1.27414, 2.09169, 4.18792, 9.26314", \
+            "0.977995, 1.27395, 2.09182, 4.18798, 9.26291" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "7.51477, 7.78194, 8.35779, 9.60019, 12.4251", \
+            "7.81572, 8.08298, 8.65993, 9.9048, 12.7315", \
+            "8.40387, 8.67046, 9.24675, 10.4902, 13.3178", \
+            "10.0113, 10.278, 10.8541, 12.0982, 14.9211", \
+            "14.6002, 14.8669, 15.4434, 16.6889, 19.5183" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "1.17635, 1.40319, 2.02697, 3.64261, 7.62039", \
+            "1.17639, 1.40318, 2.02688, 3.64251, 7.62036", \
+            "1.17638, 1.40317, 2.02684, 3.6423, 7.62032", \
+            "1.17643, 1.40329, 2.02701, 3.64236, 7.62003", \
+            "1.17653, 1.40344, 2.02702, 3.64221, 7.61987" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00251187, 0.00252865, 0.00254829, 0.00256747, 0.00257612", \
+            "0.00253014, 0.00254626, 0.00256933, 0.0025892, 0.00260025", \
+            "0.0025305, 0.00254692, 0.00256832, 0.0025896, 0.00260189", \
+            "0.00250482, 0.00252095, 0.00254127, 0.00256151, 0.00257207", \
+            "0.00246828, 0.00248377, 0.00250364, 0.0025244, 0.00254239" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00305552, 0.00307595, 0.00310226, 0.00313039, 0.00314405", \
+            "0.00306851, 0.00308794, 0.00311696, 0.00314571, 0.00316313", \
+            "0.00305082, 0.00307055, 0.00309774, 0.00312757, 0.00314625", \
+            "0.00300794, 0.00302821, 0.0030548, 0.0030832, 0.00310148", \
+            "0.00294843, 0.00296788, 0.00299413, 0.00302311, 0.00304356" \
           );
         }
       }

@@ -235,4 +235,288 @@ library (ugvale_tt_0p65V_25C) {
       }
     }
   }
+  cell (ug_mux2_1) {
+    area : 20.9664;
+    cell_leakage_power : 42.1684;
+    leakage_power () {
+      value : 34.5797;
+      when : "!A0 & !A1 & !S";
+    }
+    leakage_power () {
+      value : 41.62;
+      when : "!A0 & !A1 & S";
+    }
+    leakage_power () {
+      value : 39.7311;
+      when : "!A0 & A1 & !S";
+    }
+    leakage_power () {
+      value : 52.0294;
+      when : "!A0 & A1 & S";
+    }
+    leakage_power () {
+      value : 44.9892;
+      when : "A0 & !A1 & !S";
+    }
+    leakage_power () {
+      value : 46.7714;
+      when : "A0 & !A1 & S";
+    }
+    leakage_power () {
+      value : 35.2928;
+      when : "A0 & A1 & !S";
+    }
+    leakage_power () {
+      value : 42.3332;
+      when : "A0 & A1 & S";
+    }
+    pin (A0) {
+      direction : "input";
+      capacitance : 0.00334511;
+      rise_capacitance : 0.00341086;
+      fall_capacitance : 0.00327935;
+      max_transition : 1.4;
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.00332787;
+      rise_capacitance : 0.00339395;
+      fall_capacitance : 0.00326178;
+      max_transition : 1.4;
+    }
+    pin (S) {
+      direction : "input";
+      capacitance : 0.00745832;
+      rise_capacitance : 0.00745814;
+      fall_capacitance : 0.00745849;
+      max_transition : 1.4;
+    }
+    pin (X) {
+      direction : "output";
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.5516, 0.595092, 0.69125, 0.906144, 1.40429", \
+            "0.57612, 0.619562, 0.715684, 0.930639, 1.42883", \
+            "0.648423, 0.691899, 0.788026, 1.0029, 1.50119", \
+            "0.832305, 0.875744, 0.971737, 1.18668, 1.68511", \
+            "1.33854, 1.3817, 1.47732, 1.69226, 2.19148" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.123156, 0.162434, 0.268972, 0.544723, 1.21935", \
+            "0.123151, 0.162452, 0.26899, 0.544726, 1.21935", \
+            "0.123161, 0.162468, 0.268996, 0.54475, 1.21936", \
+            "0.123205, 0.162507, 0.26905, 0.544792, 1.21941", \
+            "0.123841, 0.163136, 0.269454, 0.544949, 1.21949" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.712803, 0.75933, 0.852868, 1.03713, 1.43247", \
+            "0.735193, 0.781738, 0.875116, 1.05937, 1.45468", \
+            "0.804315, 0.850804, 0.944217, 1.12853, 1.52391", \
+            "0.978497, 1.02498, 1.11864, 1.30336, 1.69933", \
+            "1.45707, 1.50321, 1.5964, 1.78111, 2.17786" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.153493, 0.186244, 0.269164, 0.474867, 0.982991", \
+            "0.15348, 0.186254, 0.269174, 0.474869, 0.982991", \
+            "0.15348, 0.186258, 0.269196, 0.474897, 0.983005", \
+            "0.153478, 0.186285, 0.269258, 0.47494, 0.983053", \
+            "0.154062, 0.186988, 0.269959, 0.475347, 0.983189" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00178558, 0.00182286, 0.00187024, 0.00191393, 0.00193989", \
+            "0.00177696, 0.0018145, 0.00186235, 0.00190682, 0.00193335", \
+            "0.00176579, 0.00180299, 0.00185085, 0.00189614, 0.00192429", \
+            "0.0017508, 0.00178707, 0.00183388, 0.00187913, 0.0019086", \
+            "0.00171971, 0.00175119, 0.00179342, 0.00183957, 0.00188016" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00280249, 0.00303984, 0.00311992, 0.00318964, 0.00323834", \
+            "0.00279902, 0.00303098, 0.00311018, 0.00317921, 0.00322823", \
+            "0.00280772, 0.00301894, 0.00309766, 0.00316836, 0.00321636", \
+            "0.00285182, 0.00300382, 0.00307877, 0.00314832, 0.00320133", \
+            "0.00291023, 0.00297631, 0.00304115, 0.00311016, 0.00316999" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.54754, 0.590732, 0.686743, 0.901976, 1.40015", \
+            "0.570723, 0.613898, 0.709875, 0.925189, 1.42346", \
+            "0.642711, 0.685898, 0.781812, 0.997066, 1.49557", \
+            "0.829142, 0.872282, 0.968043, 1.1832, 1.68194", \
+            "1.34142, 1.38418, 1.4794, 1.69428, 2.19375" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.121072, 0.160551, 0.26764, 0.544166, 1.21921", \
+            "0.121079, 0.16057, 0.267646, 0.54417, 1.21921", \
+            "0.121088, 0.16057, 0.267659, 0.544202, 1.21923", \
+            "0.121114, 0.160596, 0.267722, 0.54423, 1.21929", \
+            "0.12167, 0.161164, 0.268114, 0.544389, 1.21935" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.756378, 0.803085, 0.896911, 1.08155, 1.47699", \
+            "0.777986, 0.824645, 0.918429, 1.10309, 1.49852", \
+            "0.844233, 0.890916, 0.9848, 1.1696, 1.56517", \
+            "1.01392, 1.06062, 1.15455, 1.33959, 1.73573", \
+            "1.48732, 1.53364, 1.62704, 1.81194, 2.20878" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.154185, 0.186886, 0.269611, 0.47502, 0.983", \
+            "0.154182, 0.186892, 0.26962, 0.475009, 0.982997", \
+            "0.154179, 0.18689, 0.269636, 0.475049, 0.982996", \
+            "0.154203, 0.186902, 0.2697, 0.47506, 0.982978", \
+            "0.154674, 0.187487, 0.270293, 0.475466, 0.983163" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00139289, 0.00142851, 0.00147801, 0.00152629, 0.00155162", \
+            "0.00138108, 0.00141716, 0.0014673, 0.00151668, 0.00154316", \
+            "0.00136083, 0.00139663, 0.00144646, 0.00149711, 0.00152719", \
+            "0.0013291, 0.00136461, 0.00141245, 0.00146129, 0.0014933", \
+            "0.00127869, 0.00130961, 0.00135168, 0.00139909, 0.00144228" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00306214, 0.00348944, 0.00359142, 0.00367412, 0.00373186", \
+            "0.00306117, 0.00347645, 0.00357718, 0.00365957, 0.00371801", \
+            "0.00308567, 0.003454, 0.00355329, 0.00363791, 0.00369649", \
+            "0.0031754, 0.00342472, 0.00351726, 0.00360068, 0.0036647", \
+            "0.00329027, 0.00338228, 0.00346155, 0.00354389, 0.00361524" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.723959, 0.775285, 0.871252, 1.08519, 1.58326", \
+            "0.75268, 0.801106, 0.896987, 1.11103, 1.60897", \
+            "0.829818, 0.874651, 0.970472, 1.1846, 1.6824", \
+            "1.02272, 1.06621, 1.16205, 1.37643, 1.87416", \
+            "1.53778, 1.58112, 1.67694, 1.8917, 2.39014" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.123202, 0.162518, 0.269109, 0.544792, 1.21936", \
+            "0.12319, 0.162529, 0.269109, 0.544789, 1.21936", \
+            "0.123183, 0.162513, 0.269088, 0.544796, 1.21936", \
+            "0.123214, 0.162532, 0.269077, 0.544819, 1.21946", \
+            "0.123333, 0.162651, 0.269172, 0.544809, 1.21943" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.873486, 0.919465, 1.01188, 1.19446, 1.58814", \
+            "0.903419, 0.949387, 1.04191, 1.22469, 1.61839", \
+            "0.978106, 1.024, 1.1165, 1.29921, 1.6929", \
+            "1.16561, 1.21148, 1.30395, 1.48681, 1.88076", \
+            "1.67132, 1.71719, 1.8096, 1.99253, 2.3866" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.154187, 0.1869, 0.269695, 0.475145, 0.983035", \
+            "0.154184, 0.186897, 0.269685, 0.475124, 0.98303", \
+            "0.154186, 0.186899, 0.269687, 0.475126, 0.983046", \
+            "0.154204, 0.186913, 0.269711, 0.475132, 0.983054", \
+            "0.154237, 0.186975, 0.269764, 0.47518, 0.983002" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00307147, 0.00312577, 0.00317363, 0.00321158, 0.00323163", \
+            "0.00305891, 0.00310338, 0.00315138, 0.00319034, 0.00321036", \
+            "0.00302212, 0.00305553, 0.00310185, 0.00314258, 0.00316364", \
+            "0.00295579, 0.00298682, 0.00303046, 0.00307131, 0.0030978", \
+            "0.00287468, 0.0029067, 0.00294931, 0.00299283, 0.00302668" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00317948, 0.00377397, 0.00387408, 0.00392823, 0.00395805", \
+            "0.0031361, 0.00374962, 0.0038515, 0.00390667, 0.00393676", \
+            "0.00309897, 0.00368952, 0.00378848, 0.00384511, 0.00387504", \
+            "0.00314381, 0.00360234, 0.00368811, 0.00374488, 0.00378117", \
+            "0.0033545, 0.00350752, 0.00357474, 0.00363466, 0.00367859" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -184,6 +184,44 @@ def test_finger_capable():
         finger_capable("nand3")
 
 
+# MUX2 SELECT
+def test_flexcell_select_high_passes_i1(tmp_path):
+    from c4m.flexcell import factory
+    from c4m.pdk.ihpsg13g2.spice import netlistfab
+
+    from ugvale.cells.generate import _factory
+    from ugvale.spice import simulate
+
+    sizing = load_sizing()
+    _, fab = _factory(load_canvas(), sizing.l)
+    flexcell_mux = fab.getcreate_cell(name="flexcell_mux2", cell_class=factory._Mux2)
+    vdd = sizing.vdd
+    deck = "\n".join([
+        "* flexcell mux2 select",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".include mux2.spice",
+        f"vvdd vdd 0 {vdd}",
+        f"vcmd cmd 0 {vdd}",
+        "vi0 i0 0 0",
+        f"vi1 i1 0 {vdd}",
+        "xmux vdd 0 i0 i1 cmd q flexcell_mux2",
+        ".control",
+        "op",
+        "echo SELECT_HIGH $&v(q)",
+        "alter vcmd dc = 0",
+        "op",
+        "echo SELECT_LOW $&v(q)",
+        ".endc",
+        ".end",
+    ])
+    log = simulate(deck, {"mux2.spice": netlistfab.export_circuit(flexcell_mux.circuit)},
+                   tmp_path / "failed", "mux2_select")
+    levels = dict(line.split()[:2] for line in log.splitlines() if line.startswith("SELECT_"))
+    assert float(levels["SELECT_HIGH"]) > 0.9 * vdd
+    assert float(levels["SELECT_LOW"]) < 0.1 * vdd
+    assert lookup("ug_mux2_1").pin_map == {"i0": "A0", "i1": "A1", "cmd": "S", "q": "X", "vdd": "VDD", "vss": "VSS"}
+
+
 # CANVAS STUDY CELLS
 @pytest.mark.parametrize("name", sorted(STUDY_CELLS))
 def test_study_cells_follow_cell_table(name, tmp_path):

@@ -53,8 +53,11 @@ def test_verilog_expressions():
 
 
 def delays(text):
-    return {(cell, path): (float(rise), float(fall)) for cell, path, rise, fall in re.findall(
-        r"module (\w+) .*?\((\w+ => \w+)\) = \(([\d.e-]+), ([\d.e-]+)\);", text, re.S)}
+    found = {}
+    for cell, body in re.findall(r"module (\w+) (.*?)endmodule", text, re.S):
+        for path, rise, fall in re.findall(r"\((\w+ => \w+)\) = \(([\d.e-]+), ([\d.e-]+)\);", body):
+            found[cell, path] = (float(rise), float(fall))
+    return found
 
 
 def test_verilog_has_every_cell():
@@ -63,6 +66,12 @@ def test_verilog_has_every_cell():
                                          "and load of 0.005 pF")
     for name in CELLS:
         assert f"module {name} (" in text
+
+
+def test_non_unate_select_takes_its_own_delays():
+    text = write_verilog(LIBERTY, 0.05, 0.005)
+    assert "(S => X) = (0.11, 0.125);" in text
+    assert "(A0 => X) = (0.09, 0.098);" in text
 
 
 def test_table_value_between_indexes():
@@ -82,7 +91,9 @@ def test_table_value_of_wrong_size_fails():
 
 def test_rise_and_fall_keep_their_tables():
     found = delays(write_verilog(LIBERTY, 0.1, 0.005))
-    assert found == {("ug_inv_1", "A => Y"): (0.052, 0.040), ("ug_bufclk_1", "A => X"): (0.078, 0.084)}
+    assert found == {("ug_inv_1", "A => Y"): (0.052, 0.040), ("ug_bufclk_1", "A => X"): (0.078, 0.084),
+                     ("ug_mux2_1", "A0 => X"): (0.1, 0.108), ("ug_mux2_1", "A1 => X"): (0.101, 0.11),
+                     ("ug_mux2_1", "S => X"): (0.121, 0.136)}
 
 
 @pytest.mark.parametrize("slew, load", [(0.2001, 0.005), (0.1, 0.000999)])

@@ -24,3 +24,13 @@ module ug_dfrq_1 (input D, input CLK, input RESET_B, output reg Q);
     else
       Q <= D;
 endmodule
+
+module ug_mux2_1 (input A0, input A1, input S, output X);
+  assign X = (A0&~S)|(A1&S);
+
+  specify
+    (A0 => X) = (0.788, 0.9442);
+    (A1 => X) = (0.7818, 0.9848);
+    (S => X) = (0.9705, 1.117);
+  endspecify
+endmodule

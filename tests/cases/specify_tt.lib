@@ -116,4 +116,92 @@ library (specify_tt) {
       }
     }
   }
+  cell (ug_mux2_1) {
+    area : 20.966;
+    pin (A0) {
+      direction : "input";
+      capacitance : 0.0021;
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.0021;
+    }
+    pin (S) {
+      direction : "input";
+      capacitance : 0.0034;
+    }
+    pin (X) {
+      direction : "output";
+      function : "(A0&!S)|(A1&S)";
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.070, 0.090, 0.150", \
+            "0.080, 0.100, 0.162", \
+            "0.096, 0.118, 0.183" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.080, 0.098, 0.160", \
+            "0.090, 0.108, 0.171", \
+            "0.107, 0.126, 0.192" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.071, 0.091, 0.151", \
+            "0.081, 0.101, 0.163", \
+            "0.097, 0.119, 0.184" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.082, 0.100, 0.162", \
+            "0.092, 0.110, 0.173", \
+            "0.109, 0.128, 0.194" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.090, 0.110, 0.172", \
+            "0.101, 0.121, 0.184", \
+            "0.118, 0.140, 0.205" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.105, 0.125, 0.188", \
+            "0.116, 0.136, 0.200", \
+            "0.133, 0.155, 0.221" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -132,14 +132,8 @@ CELLS = {cell.name: cell for cell in (
             Device("dff_s_pmos", "pmos", "Q", "S", "VDD", "inv"),
         ),
     ),
-)}
-
-
-# CANVAS STUDY CELLS
-# Drawn by the canvas study before they are library cells, so that their rooms
-# bound the widths like those of every other central cell
-STUDY_CELLS = {cell.name: cell for cell in (
-    # select inverter, two clocked inverters onto X_N, output inverter
+    # Select inverter, two clocked inverters onto X_N and the output inverter. flexcell's
+    # cmd passes i1 when high, which a generator test checks in ngspice.
     Cell(
         name="ug_mux2_1",
         flexcell="mux2",
@@ -162,6 +156,13 @@ STUDY_CELLS = {cell.name: cell for cell in (
             Device("q_n_inv_pmos", "pmos", "X", "X_N", "VDD", "inv"),
         ),
     ),
+)}
+
+
+# CANVAS STUDY CELLS
+# Drawn by the canvas study before they are library cells, so that their rooms
+# bound the widths like those of every other central cell
+STUDY_CELLS = {cell.name: cell for cell in (
     # input inverters and a two-high complex gate onto X, sized like clocked inverters
     Cell(
         name="ug_xor2_1",
