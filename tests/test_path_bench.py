@@ -1,0 +1,99 @@
+import re
+
+import pytest
+
+from conftest import CASES, ROOT
+from ugvale.cells.schematic import write_schematic
+from ugvale.cells.table import lookup
+from ugvale.params import load_sizing
+from ugvale.spice import SpiceError, simulate
+
+BENCH = ROOT / "benches" / "path_dff_mux2.sp"
+CELLS = ("ug_dfrq_1", "ug_mux2_1", "ug_bufclk_1")
+FIGURES = ("path_ns", "launch_ns", "mux_ns", "setup_ns", "capture_ns")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def bench_deck(corner, cells, extra=()):
+    """The bench at one corner on the given cell netlists, with extra lines ahead of its .end."""
+    lines = BENCH.read_text().splitlines()
+    header = [lines[0], f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
+              f".param vdd={corner.vdd:g}", *(f".include {cell}.spice" for cell in cells)]
+    return "\n".join([*header, *lines[1:lines.index(".end")], *extra, ".end", ""])
+
+
+def printed(log):
+    """Every value printed under one of the bench's figure names."""
+    found = {}
+    for name, value in FIGURE.findall(log):
+        if name in FIGURES:
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def default(name):
+    return float(re.search(rf"^\.param {name}=(\S+)$", BENCH.read_text(), re.MULTILINE).group(1))
+
+
+@pytest.fixture(scope="module")
+def ff():
+    return load_sizing().corners["ff"]
+
+
+@pytest.fixture(scope="module")
+def schematics():
+    sizing = load_sizing()
+    return {f"{cell}.spice": write_schematic(lookup(cell), sizing) for cell in CELLS}
+
+
+def run(corner, netlists, folder, label, extra=()):
+    return simulate(bench_deck(corner, CELLS, extra), netlists, folder, label)
+
+
+# NORMAL RUN
+def test_normal_run_prints_each_figure_once(ff, schematics, tmp_path):
+    # One bisection step is enough to show the figures, and the cross-check runs the full count
+    log = run(ff, schematics, tmp_path, "normal", [".param bisection_steps=1"])
+    figures = printed(log)
+    print(f"\nbench at {ff.name} on the schematics: "
+          + ", ".join(f"{name} {values[0]:.4g}" for name, values in figures.items()))
+
+    assert sorted(figures) == sorted(FIGURES)
+    assert all(len(values) == 1 for values in figures.values())
+    path, launch, mux, setup, capture = (figures[name][0] for name in FIGURES)
+    arrival = launch + mux
+    assert arrival < path < default("high_multiple") * arrival
+    assert setup == pytest.approx(path - arrival, rel=1e-4)
+    # Both registers drive the same load from the same clock buffer
+    assert capture == pytest.approx(launch, rel=0.02)
+    assert "unmeasured" not in log
+
+
+# BRACKET
+def test_bracket_that_does_not_hold_leaves_the_path_unprinted(ff, schematics, tmp_path):
+    log = run(ff, schematics, tmp_path, "short_bracket", [".param high_multiple=1.05"])
+    assert "missed the push-out at the high end of the bracket" in log
+    assert printed(log) == {}
+    assert "path_ns" not in log
+
+
+# BROKEN INPUTS
+def test_mux_with_swapped_data_inputs_leaves_the_path_unprinted(ff, schematics, tmp_path):
+    swapped = re.sub(r"^\.subckt ug_mux2_1 A0 A1 ", ".subckt ug_mux2_1 A1 A0 ", schematics["ug_mux2_1.spice"],
+                     flags=re.MULTILINE)
+    assert swapped != schematics["ug_mux2_1.spice"]
+    log = run(ff, schematics | {"ug_mux2_1.spice": swapped}, tmp_path, "swapped_mux")
+    assert "unmeasured: no capture" in log
+    assert printed(log) == {}
+
+
+def test_garbled_mux_netlist_fails(ff, schematics, tmp_path):
+    garbled = schematics | {"ug_mux2_1.spice": (CASES / "garbled_mux2.spice").read_text()}
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        run(ff, garbled, tmp_path, "garbled_mux")
+
+
+def test_missing_mux_netlist_fails(ff, schematics, tmp_path):
+    deck = bench_deck(ff, ("ug_dfrq_1", "ug_bufclk_1"))
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        simulate(deck, schematics, tmp_path, "missing_mux")
