@@ -133,8 +133,8 @@ The simulated drop is higher because each flip-flop taps the far end of its own 
 Areas against the kit
 ---------------------
 
-``signoff run signoff/ugvale.toml`` at revision edfab60 gave the areas of the library cells on this canvas (figure CELL.area_um2).
-The study's table above gives those of the MUX2 and the XOR2 from their drawn width, 1.16 and 1.44 times the kit's sg13g2_mux2_1 and sg13g2_xor2_1.
+``signoff run signoff/ugvale.toml`` at revision edfab60 gave the areas of the library cells on this canvas (figure CELL.area_um2), and at 74c13b8 that of ug_mux2_1.
+The study's table above gives that of the XOR2 from its drawn width, 1.44 times the kit's sg13g2_xor2_1.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +159,11 @@ The study's table above gives those of the MUX2 and the XOR2 from their drawn wi
      - sg13g2_dfrbp_1
      - 52.618
      - 1.00
+   * - ug_mux2_1
+     - 20.966
+     - sg13g2_mux2_1
+     - 18.144
+     - 1.16
 
 The row is 1.44 times the kit's 3.78 um row, so every cell of equal width is 1.44 times larger.
 ug_dfrq_1 is 20 sites against the kit's 29, but the kit's flip-flop also drives Q_N.

@@ -25,7 +25,10 @@ Each edge has a window of the input ramp plus ``settle_ns`` plus ``settle_ns_per
   ``cell_leakage_power`` is the mean over the states.
 
 Output slews at the largest load must stay inside the slew index, so that a cell driving another stays inside its tables, and the characteriser stops when one does not.
-The largest output slew is 1.19 ns at tt against an index that ends at 1.4 ns, 8.96 ns at ss against 10 ns and 0.45 ns at ff against 0.55 ns.
+At 74c13b8 the largest output slew is 1.22 ns at tt against an index that ends at 1.4 ns, 9.26 ns at ss against 10 ns and 0.45 ns at ff against 0.55 ns, each from ug_mux2_1 but the last.
+
+The ss window settles for 15 ns, not 6 ns.
+The falling output of ug_mux2_1 from A1 (A0 low, S high) goes through the two series PMOS of the NOR2 pair onto X_N and then the output inverter, and took 6.5 ns at 0.5 fF, so with 6 ns it ended the window at 0.19 V and the run stopped.
 
 Grids
 -----
@@ -128,5 +131,6 @@ Runs
 
 Each table is one ngspice process with 25 transients, and each cell has one more process for the operating points of its input states.
 The pool takes one worker for each core that the process may use (``os.sched_getaffinity``), with one thread a run.
-At 82dcba8 the two cells took 4 decks and 54 simulations a corner, about 4 s each on 8 cores, and the two kit cells 102 simulations a corner.
+At 74c13b8 the three cells took 11 decks and 212 simulations a corner, about 15 s each on 8 cores, and the two kit cells 102 simulations a corner.
+ug_mux2_1 alone takes 7 decks a corner, two table decks for each of A0, A1 and S (one for each side state that lets the pin switch X) and one for its eight leakage states.
 .ci/run prints these counts and times for every corner beside the architecture's row of about 1,500 runs a corner, and doc/ci_times.rst keeps a measured run.

@@ -23,9 +23,10 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        Once ug_dfrq_1 and ug_mux2_1 exist, a spec row holds their extracted path to 50 ns at ss, and a miss moves V_C up one grid step.
      - Unit test of the supply picker with 49.9 ns, 50.4 ns and a missing path figure.
        Spec row on the extracted path.
-     - Partly in place.
+     - Built.
        The path bench and the supply picker are built, and the picker's tests take 49.9 ns, 50.4 ns and a missing figure (tests/test_explore.py).
-       The spec row waits for ug_dfrq_1 and ug_mux2_1 (``plan:spec:path_dff_mux2_ss``).
+       The spec row ``path_dff_mux2`` holds the extracted ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 path to 50 ns at tt, ss and ff, and takes 28.98 ns at ss, so no path floor is set.
+       A bracket that does not hold leaves the figure unprinted (tests/test_path_bench.py), and the three parts measured apart add up to the bench's figure within 10% (tests/crosscheck/test_path_parts.py).
    * - DR-2
      - flexcell sizes to the room of each cell, not of the row.
        On a 5.04 um row its DFF had 0.69 um of room against a 0.78 um minimum and failed Act.c, Cnt.e, Gat.d, Gat.f, M1.b and M1.e.
@@ -97,8 +98,9 @@ Each row gives the failing case, the fix and the test or run that must show it, 
      - Unit test that runs ``make -n`` for each fault's build in a patched copy and fails if an ngspice, characterisation or upset step appears.
        CI logs each fault's time.
      - Partly in place.
-       Each cell has its own make target (``make cell-ug_inv_1``, ``make cell-ug_bufclk_1``).
-       The slice parameters, the ``make -n`` test and the fault times land with the first fault (``plan:params:slice``, ``plan:test:fault_builds``, ``plan:ci:fault_times``).
+       Each cell has its own make target, and the first fault, mux2_select_data_swapped, rebuilds with ``make cell-ug_mux2_1`` alone.
+       tests/test_fault_builds.py applies each fault's patch to a copy of the tracked files and fails when ``make -n`` of its build shows ngspice, characterisation, upset, exploration or canvas-study steps, and .ci/run prints each fault's time, build and check apart, from the fault folders beside report.json.
+       The slice parameters wait for the slice template (``plan:params:slice``).
    * - DR-8
      - With XNOR feedback from the all-zero reset and Q from stage 7 the PRBS emits 0000000111111011..., the complement of y[n] = y[n−6] ⊕ y[n−7] from all ones (1111111000000100...).
        A standard self-synchronising checker counts every bit as an error.
@@ -148,10 +150,10 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        Store the extracted path's lowest passing supply as a lower bound that both ``ugvale explore`` and the CI sweep check apply.
      - Unit test of the supply picker with the stored bound above and below the sweep's choice, and with a garbled bound, which must fail.
        CI sweep check with a 0.65 V bound over a 0.60 V sweep choice, which must pick 0.65 V.
-     - Built, but for the extracted path that sets the floor.
+     - Built.
        ``path_floor_v`` in params/explore.toml is read by ``ugvale explore`` and by its CI check, and the picker's tests take a floor above, below, garbled, negative and off the grid.
        The CI check picks again on its own sweep with a floor one point above V_C and fails unless the floor wins.
-       The gate-length step runs the kit's flip-flop and MUX2 netlists at each candidate length, and our own widths enter through the extracted path row (``plan:spec:path_dff_mux2_ss``).
+       The gate-length step runs the kit's flip-flop and MUX2 netlists at each candidate length, and our own widths enter through the extracted path row ``path_dff_mux2``, which passes at V_C with 21 ns to spare at ss, so no floor is set yet.
    * - SR-3
      - The width search cannot converge when the PMOS is limited by cell room.
        A NOR2 with a 0.78 um NMOS needs series PMOS of about 3.1 um each at a strength ratio of 2, and the row has 2.73 um above the well edge.

@@ -131,6 +131,25 @@ The figures below come from ``make explore`` at revision 7fe9daf (1791 ngspice r
   Its PMOS can reach only 0.88 um, where the ratio is 1.527, and the search stopped when the NMOS left the drawable set, with its best pair at 0.78 um and 0.88 um.
 - Both misses are listed on signoff/pending.
 
+Our own register path
+---------------------
+
+The kit's path chooses V_C, but our cells must meet the same budget.
+benches/path_dff_mux2.sp times ug_dfrq_1, ug_mux2_1 (A0 to X, S low, as in the PISO shift path) and ug_dfrq_1 on the netlists that ``signoff`` extracts, with both clocks through ug_bufclk_1 and the capturing register loaded by a MUX2 input.
+The path delay has the same definition as the kit's, and the deck finds it by itself in its ``.control`` loop.
+A reference run far from setup gives the launch CLK to Q and the MUX2 delay, the bracket runs from their sum (which must miss the push-out) to three times it (which must meet it), and ten bisection steps follow.
+Where the bracket does not hold, the deck prints no path figure, so the spec row fails instead of taking the bracket's edge.
+The spec row ``path_dff_mux2`` in signoff/ugvale.toml holds the path to 50 ns at tt, ss and ff.
+
+In ``signoff run signoff/ugvale.toml`` at ca62859 the path took 3.38 ns at tt, 28.98 ns at ss and 1.07 ns at ff, each with the data rising, which is the slower edge.
+At ss that is 13.67 ns of CLK to Q, 7.31 ns of MUX2 and 7.99 ns of setup, 21.0 ns (42%) inside the budget, and faster than the kit's path at the same point (32.2 ns), so ``path_floor_v`` stays unset and V_C stays at 0.65 V.
+
+``make crosscheck`` measures the three parts apart at ss, each in a deck of its own (tests/crosscheck/test_path_parts.py).
+The flip-flop's CLK to Q is timed into a MUX2 input, the MUX2 is driven by a ramp with the flip-flop's output slew into a flip-flop's D, and the setup of a lone flip-flop is bisected with D driven by a ramp with the MUX2's output slew.
+At ca62859 the parts add up to 27.51 ns with the data rising and 27.41 ns with it falling, against the bench's 28.98 and 28.31 ns, within the test's 10%.
+The launch CLK to Q of each edge agrees within 0.1% (13.68 against 13.67 ns rising, 10.02 against 10.02 ns falling), and the two edges differ by 27%, so a swapped edge fails.
+The MUX2 alone is 12% faster rising than in the path, because a straight ramp is not the flip-flop's real output edge.
+
 Two figures that ``signoff`` does not simulate are compared with another calculation in tests/test_explore_spice.py.
 The rising-output energy of the inverter into a 20 fF capacitor is 9.81 fJ, 3.2% above C V² = 9.51 fJ with 22.5 fF of capacitance (20 fF, and 2.5 fF of the inverter's own junction and overlap capacitance taken from the kit's model cards), while the falling edge draws almost nothing from the supply.
 The inverter's fanout-of-4 delay at V_C is 287.2 ps rising and falling in the bench, and 287.4 ps in a second deck written apart from it.

@@ -36,6 +36,7 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | params/characterise.toml | slew and load grid of each corner, settling windows, the nominal point of the Verilog delays and the kit cells of the glue |
 | benches/explore | INV, NAND2 and NOR2 test circuits at fanout of 4 and the kit register path bench |
 | benches/rail_*.sp | supply current of one flip-flop on a clock edge, and eight flip-flops on a resistive rail |
+| benches/path_dff_mux2.sp | register path ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 on the extracted cells, held to half the bit period by a spec row |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
 | ugvale/cells | cell table, generator, schematic writer, LEF writer, canvas study, rail benches |
 | ugvale/characterise | characteriser: decks, arcs and side states, Liberty writer |
@@ -43,8 +44,9 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
 | signoff/ugvale.toml | sign-off configuration of the cell library |
 | signoff/glue.toml | sign-off configuration of the kit cells characterised by ugvale's code, with the reference check against the kit's Liberty |
-| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy and rail current, and the width check on the skeleton's rooms, run after `make lib` |
+| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy, rail current and the register path's three parts, and the width check on the skeleton's rooms, run after `make lib` |
 | signoff/pending | every unmet figure and every part of the plan not built yet |
+| tests/faults | planted bugs, each a patch that `signoff run` applies to a copy of the project and rebuilds with the narrowest make target |
 | doc/ | supply and sizing note with its sweep figures, row canvas note with the canvas study, characterisation note with the kit comparison, design review table and CI stage times |
 
 ## Cells
@@ -54,9 +56,11 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | ug_inv_1 | Y = !A | A Y | 3 sites |
 | ug_bufclk_1 | X = A | A X | 4 sites |
 | ug_dfrq_1 | Q = D on the rising CLK edge, cleared while RESET_B is low | D CLK RESET_B Q | 20 sites |
+| ug_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 8 sites |
 
 ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
 ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
-Liberty at tt, ss and ff is in lib/ for the two combinational cells, and doc/kit_comparison.rst sets their area, input capacitance, delay, energy and leakage beside their kit counterparts' at V_C.
+Liberty at tt, ss and ff is in lib/ for the three combinational cells, and doc/kit_comparison.rst sets the area, input capacitance, delay, energy and leakage of the inverter and the buffer beside their kit counterparts' at V_C.
 The flip-flop's Liberty and specify block come with its sequential characterisation, so its Verilog model is functional only.
-ug_mux2_1 and ug_xor2_1 are drawn by the canvas study alone for now.
+ug_mux2_1 is flexcell's MUX2 with the INV pair in its select and output inverters, the NAND2 pair in its NMOS stacks and the NOR2 pair in its PMOS stacks. flexcell's select net passes its second data input when high, which a generator test checks in ngspice before the pin map names them A1 and S.
+ug_xor2_1 is drawn by the canvas study alone for now.
