@@ -88,10 +88,24 @@ def unit(bench):
     return UNITS_PER_CLK2Q * bench["launch_ns"] * 1e-9
 
 
+def edge_measures(name, source, output, vdd, starts, source_edge=None):
+    """Delay from the source to the output and the output's slew, for each output edge after its start."""
+    lines = []
+    for edge, start in starts.items():
+        first, last = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+        after = f"td={start:.6g}"
+        lines += [f".meas tran {name}_{edge} trig v({source}) val={vdd / 2:g} {source_edge or edge}=1 {after} "
+                  f"targ v({output}) val={vdd / 2:g} {edge}=1 {after}",
+                  f".meas tran slew_{edge} trig v({output}) val={first:g} {edge}=1 {after} "
+                  f"targ v({output}) val={last:g} {edge}=1 {after}"]
+    return lines
+
+
 # CLOCK TO Q
-def clock_to_q(corner, netlists, unit):
+@pytest.fixture(scope="module")
+def flip_flop(ss, netlists, unit):
     """CLK to Q and the Q slew of both edges, with a MUX2 A0 input as the load."""
-    vdd, ramp = corner.vdd, RAMP_SHARE * unit
+    vdd, ramp = ss.vdd, RAMP_SHARE * unit
     lines = [
         f"vrst rst 0 {pwl([(0, 0), (0.5 * unit, 0), (0.5 * unit + ramp, vdd)])}",
         f"vd d 0 {pwl([(0, 0), (1.5 * unit, 0), (1.5 * unit + ramp, vdd), (2.6 * unit, vdd), (2.6 * unit + ramp, 0)])}",
@@ -100,19 +114,9 @@ def clock_to_q(corner, netlists, unit):
         "xdut d c rst q vdd 0 ug_dfrq_1",
         "xload q 0 0 y vdd 0 ug_mux2_1",
     ]
-    for edge, start in (("rise", 1.9 * unit), ("fall", 2.9 * unit)):
-        first, last = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
-        lines += [f".meas tran clk2q_{edge} trig v(c) val={vdd / 2:g} rise=1 td={start:.6g} "
-                  f"targ v(q) val={vdd / 2:g} {edge}=1 td={start:.6g}",
-                  f".meas tran slew_{edge} trig v(q) val={first:g} {edge}=1 td={start:.6g} "
-                  f"targ v(q) val={last:g} {edge}=1 td={start:.6g}"]
-    figures = run(corner, "ug_dfrq_1 CLK to Q into a MUX2 A0 input", lines, 4 * unit, netlists, "path_clk2q", unit)
+    lines += edge_measures("clk2q", "c", "q", vdd, {"rise": 1.9 * unit, "fall": 2.9 * unit}, "rise")
+    figures = run(ss, "ug_dfrq_1 CLK to Q into a MUX2 A0 input", lines, 4 * unit, netlists, "path_clk2q", unit)
     return {edge: {name: figures[f"{name}_{edge}"] for name in ("clk2q", "slew")} for edge in EDGES}
-
-
-@pytest.fixture(scope="module")
-def flip_flop(ss, netlists, unit):
-    return clock_to_q(ss, netlists, unit)
 
 
 # MUX2
@@ -127,12 +131,7 @@ def mux(ss, netlists, unit, flip_flop):
         f"vrst rst 0 {vdd:g}",
         "xload x 0 rst q vdd 0 ug_dfrq_1",
     ]
-    for edge, start in (("rise", 0.9 * unit), ("fall", 1.9 * unit)):
-        first, last = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
-        lines += [f".meas tran delay_{edge} trig v(a) val={vdd / 2:g} {edge}=1 td={start:.6g} "
-                  f"targ v(x) val={vdd / 2:g} {edge}=1 td={start:.6g}",
-                  f".meas tran slew_{edge} trig v(x) val={first:g} {edge}=1 td={start:.6g} "
-                  f"targ v(x) val={last:g} {edge}=1 td={start:.6g}"]
+    lines += edge_measures("delay", "a", "x", vdd, {"rise": 0.9 * unit, "fall": 1.9 * unit})
     figures = run(ss, "ug_mux2_1 A0 to X into a flip-flop's D input", lines, 3 * unit, netlists, "path_mux", unit)
     return {edge: {name: figures[f"{name}_{edge}"] for name in ("delay", "slew")} for edge in EDGES}
 
