@@ -1,4 +1,6 @@
+import multiprocessing
 import re
+from concurrent.futures import ProcessPoolExecutor
 
 import pytest
 
@@ -50,10 +52,29 @@ def run(corner, netlists, folder, label, extra=()):
     return simulate(bench_deck(corner, CELLS, extra), netlists, folder, label)
 
 
-# NORMAL RUN
-def test_normal_run_prints_each_figure_once(ff, schematics, tmp_path):
+@pytest.fixture(scope="module")
+def runs(ff, schematics, tmp_path_factory):
+    """The three whole runs of the bench, each in a process of its own, started together."""
+    folder = tmp_path_factory.mktemp("path_bench")
+    swapped = re.sub(r"^\.subckt ug_mux2_1 A0 A1 ", ".subckt ug_mux2_1 A1 A0 ", schematics["ug_mux2_1.spice"],
+                     flags=re.MULTILINE)
+    assert swapped != schematics["ug_mux2_1.spice"]
     # One bisection step is enough to show the figures, and the cross-check runs the full count
-    log = run(ff, schematics, tmp_path, "normal", [".param bisection_steps=1"])
+    cases = {
+        "normal": (schematics, [".param bisection_steps=1"]),
+        "short_bracket": (schematics, [".param high_multiple=1.05"]),
+        "swapped_mux": (schematics | {"ug_mux2_1.spice": swapped}, []),
+    }
+    # A spawned process starts with a run folder of its own
+    with ProcessPoolExecutor(max_workers=len(cases), mp_context=multiprocessing.get_context("spawn")) as pool:
+        jobs = {label: pool.submit(simulate, bench_deck(ff, CELLS, extra), netlists, folder, label)
+                for label, (netlists, extra) in cases.items()}
+        return {label: job.result() for label, job in jobs.items()}
+
+
+# NORMAL RUN
+def test_normal_run_prints_each_figure_once(ff, runs):
+    log = runs["normal"]
     figures = printed(log)
     print(f"\nbench at {ff.name} on the schematics: "
           + ", ".join(f"{name} {values[0]:.4g}" for name, values in figures.items()))
@@ -70,19 +91,16 @@ def test_normal_run_prints_each_figure_once(ff, schematics, tmp_path):
 
 
 # BRACKET
-def test_bracket_that_does_not_hold_leaves_the_path_unprinted(ff, schematics, tmp_path):
-    log = run(ff, schematics, tmp_path, "short_bracket", [".param high_multiple=1.05"])
+def test_bracket_that_does_not_hold_leaves_the_path_unprinted(runs):
+    log = runs["short_bracket"]
     assert "missed the push-out at the high end of the bracket" in log
     assert printed(log) == {}
     assert "path_ns" not in log
 
 
 # BROKEN INPUTS
-def test_mux_with_swapped_data_inputs_leaves_the_path_unprinted(ff, schematics, tmp_path):
-    swapped = re.sub(r"^\.subckt ug_mux2_1 A0 A1 ", ".subckt ug_mux2_1 A1 A0 ", schematics["ug_mux2_1.spice"],
-                     flags=re.MULTILINE)
-    assert swapped != schematics["ug_mux2_1.spice"]
-    log = run(ff, schematics | {"ug_mux2_1.spice": swapped}, tmp_path, "swapped_mux")
+def test_mux_with_swapped_data_inputs_leaves_the_path_unprinted(runs):
+    log = runs["swapped_mux"]
     assert "unmeasured: no capture" in log
     assert printed(log) == {}
 
