@@ -51,10 +51,13 @@ Each budget is the architecture's row for that stage on 8 cores.
 The whole run took 6 min 15 s on 8 cores and 12 min 30 s on 2, far inside the 60-minute limit.
 Install is mostly the download of the pinned Python packages, which varies with the registry rather than the cores.
 
-The tests and the cross-checks together took 119.7 s on 8 cores, at the edge of their 2-minute row.
+The tests and the cross-checks together took 119.7 s on 8 cores in the run above, at the edge of their 2-minute row.
+Two more runs on 8 cores gave 139.6 s (tests 70.5 s, cross-checks 69.1 s, at 6582298) and 146.2 s (45.6 s and 100.6 s, at 0e082b6), over the row.
+The same ngspice deck took 36.6 s in one pytest run and 52.6 s in another on the idle machine, so these times vary by about half with the host.
 The register path accounts for most of the growth since the last measured run.
-In separate pytest runs on 8 cores its bench tests took 24.6 s and its cross-check 51.6 s, where the bench runs once at ss with its ten bisection steps before the three parts are measured apart.
-Both stages run pytest on one core, so they take about as long on 2 cores.
+Its bench at ss runs once in the cross-checks, with its ten bisection steps, before the three parts are measured apart, and it cannot run beside them because they take its time unit.
+To keep the stage near its row, the bench tests start their three whole runs together (0e082b6), and the cross-check bisects the setup of both data edges side by side (ecc6c25).
+Both stages are otherwise serial, so they take about as long on 2 cores.
 
 The exploration check holds the sweep at 0.60, 0.65 and 0.70 V (tt and both ss temperatures for the three test circuits, then the register path at ss on each point), the width search at V_C and the register path at ff.
 It grows by 3.6 times on 2 cores.
