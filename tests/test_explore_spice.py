@@ -1,6 +1,8 @@
+import multiprocessing
 import os
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 
 import pytest
 
@@ -8,7 +10,7 @@ from conftest import CASES
 from ugvale.explore import gates, spice
 from ugvale.explore.gates import Condition, Pair
 from ugvale.explore.spice import kit_cells, parse
-from ugvale.spice import SpiceError
+from ugvale.spice import SpiceError, run_folder
 from ugvale.params import ParamsError
 
 TT = Condition("tt", 0.65, 25)
@@ -138,3 +140,16 @@ def test_delay_against_a_second_simulation(tmp_path):
     result = gates.measure("inv", TT, 0.13, SWEEP_PAIR, 5e-9)
     assert result.delays["a_fall"] == pytest.approx(second["fall"], rel=0.03)
     assert result.delays["a_rise"] == pytest.approx(second["rise"], rel=0.03)
+
+
+# RUN FOLDERS
+def _child_folder():
+    return str(run_folder())
+
+
+def test_forked_worker_gets_a_run_folder_of_its_own():
+    parent = run_folder()
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
+        child = pool.submit(_child_folder).result()
+    assert child != str(parent)
+    assert run_folder() == parent

@@ -1,4 +1,3 @@
-import multiprocessing
 import re
 from concurrent.futures import ProcessPoolExecutor
 
@@ -65,8 +64,7 @@ def runs(ff, schematics, tmp_path_factory):
         "short_bracket": (schematics, [".param high_multiple=1.05"]),
         "swapped_mux": (schematics | {"ug_mux2_1.spice": swapped}, []),
     }
-    # A spawned process starts with a run folder of its own
-    with ProcessPoolExecutor(max_workers=len(cases), mp_context=multiprocessing.get_context("spawn")) as pool:
+    with ProcessPoolExecutor(max_workers=len(cases)) as pool:
         jobs = {label: pool.submit(simulate, bench_deck(ff, CELLS, extra), netlists, folder, label)
                 for label, (netlists, extra) in cases.items()}
         return {label: job.result() for label, job in jobs.items()}

@@ -24,13 +24,16 @@ def workers():
 
 
 _folder = None
+_owner = None       # process that made the folder
 
 
 def run_folder():
     """One scratch folder for each worker process, outside the repository."""
-    global _folder
-    if _folder is None or not _folder.is_dir():
+    global _folder, _owner
+    # A forked worker inherits its parent's folder, and the two would overwrite each other's decks
+    if _folder is None or _owner != os.getpid() or not _folder.is_dir():
         _folder = Path(tempfile.mkdtemp(prefix="ugvale-spice-"))
+        _owner = os.getpid()
         atexit.register(shutil.rmtree, _folder, True)
     return _folder
 

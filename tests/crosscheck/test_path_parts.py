@@ -1,4 +1,3 @@
-import multiprocessing
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -205,8 +204,8 @@ def setup_time(corner, netlists, unit, edge, ramp):
 
 @pytest.fixture(scope="module")
 def setup(ss, netlists, unit, mux):
-    # The two edges are bisected side by side, each in a spawned process with a run folder of its own
-    with ProcessPoolExecutor(max_workers=len(EDGES), mp_context=multiprocessing.get_context("spawn")) as pool:
+    # The two edges are bisected side by side
+    with ProcessPoolExecutor(max_workers=len(EDGES)) as pool:
         jobs = {edge: pool.submit(setup_time, ss, netlists, unit, edge, mux[edge]["slew"] / SLEW_SHARE)
                 for edge in EDGES}
         return {edge: job.result() for edge, job in jobs.items()}
