@@ -1,6 +1,6 @@
 /* ugvale at ff_0p715V_125C, written by ugvale.characterise from ngspice runs on the netlists that signoff extract writes */
 library (ugvale_ff_0p715V_125C) {
-  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by a straight ramp from rail to rail in the slew over 0.6. Internal energy is the supply energy less leakage and, on a rising output, the load charge.";
+  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by a straight ramp from rail to rail in the slew over 0.6. Internal energy is the supply energy less leakage and, on a rising output, the load charge. Setup, hold, recovery and pulse widths are the least margins at which the clock-to-Q delay stays within 10% of its delay at a wide margin, found by bisection; removal is the least at which Q stays within 10% of the supply of its cleared level. Internal energy of Q from CLK is that of the capturing edge less the energy of the same clock edge with D equal to Q, which pin CLK carries, and from RESET_B likewise.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -38,6 +38,20 @@ library (ugvale_ff_0p715V_125C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
     index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.008, 0.07, 0.55");
+    index_2 ("0.008, 0.07, 0.55");
+  }
+  lu_table_template (width_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.008, 0.07, 0.55");
+  }
+  power_lut_template (energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
   }
   cell (ug_inv_1) {
     area : 7.8624;
@@ -230,6 +244,359 @@ library (ugvale_ff_0p715V_125C) {
             "0.00316858, 0.00319587, 0.00322631, 0.0032318, 0.00321502", \
             "0.00309552, 0.00311265, 0.00314026, 0.00316432, 0.00316919", \
             "0.00320146, 0.00320441, 0.00321847, 0.00324271, 0.00326238" \
+          );
+        }
+      }
+    }
+  }
+  cell (ug_dfrq_1) {
+    area : 52.416;
+    cell_leakage_power : 35893.1;
+    leakage_power () {
+      value : 28086.5;
+      when : "!D & !CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 31415;
+      when : "!D & !CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 45591.5;
+      when : "!D & !CLK & RESET_B & Q";
+    }
+    leakage_power () {
+      value : 27758.4;
+      when : "!D & CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 29795;
+      when : "!D & CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 34883.7;
+      when : "!D & CLK & RESET_B & Q";
+    }
+    leakage_power () {
+      value : 30888.8;
+      when : "D & !CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 48172.8;
+      when : "D & !CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 44574.2;
+      when : "D & !CLK & RESET_B & Q";
+    }
+    leakage_power () {
+      value : 35422.1;
+      when : "D & CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 37459.7;
+      when : "D & CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 36669.7;
+      when : "D & CLK & RESET_B & Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.00352898;
+      rise_capacitance : 0.00352424;
+      fall_capacitance : 0.00353372;
+      max_transition : 0.55;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.008, 0.07, 0.55");
+          index_2 ("0.008, 0.07, 0.55");
+          values ( \
+            "0.307615, 0.276315, 0.0372061", \
+            "0.336207, 0.304909, 0.0651167", \
+            "0.50403, 0.472252, 0.232517" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.008, 0.07, 0.55");
+          index_2 ("0.008, 0.07, 0.55");
+          values ( \
+            "0.356384, 0.323419, 0.156897", \
+            "0.3827, 0.349367, 0.182855", \
+            "0.545265, 0.511592, 0.344548" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.008, 0.07, 0.55");
+          index_2 ("0.008, 0.07, 0.55");
+          values ( \
+            "0.00172991, 0.0279235, 0.217776", \
+            "-0.0283664, -0.00180167, 0.189217", \
+            "-0.189789, -0.166234, 0.0206488" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.008, 0.07, 0.55");
+          index_2 ("0.008, 0.07, 0.55");
+          values ( \
+            "-0.153073, -0.129117, -0.0380092", \
+            "-0.178891, -0.154936, -0.0638295", \
+            "-0.339763, -0.315812, -0.225413" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          values ( \
+            "0.00562339, 0.00554605, 0.00544457, 0.00538524, 0.00549265" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          values ( \
+            "0.00832223, 0.00829808, 0.0082388, 0.00821142, 0.00832771" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (energy_5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          values ( \
+            "0.000444559, 0.000431819, 0.000317631, 0.000299411, 0.000430516" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          values ( \
+            "0.0023699, 0.00231081, 0.00224761, 0.0022382, 0.00236203" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00428601;
+      rise_capacitance : 0.00430105;
+      fall_capacitance : 0.00427097;
+      max_transition : 0.55;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.008, 0.07, 0.55");
+          values ( \
+            "0.269528, 0.273436, 0.588316" \
+          );
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.008, 0.07, 0.55");
+          values ( \
+            "0.506334, 0.500955, 0.573141" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          values ( \
+            "0.00465026, 0.00458667, 0.00450029, 0.00438981, 0.00438704" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          values ( \
+            "0.00682152, 0.00682055, 0.0067338, 0.00662387, 0.00660133" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.0067531;
+      rise_capacitance : 0.00622172;
+      fall_capacitance : 0.00728449;
+      max_transition : 0.55;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.008, 0.07, 0.55");
+          index_2 ("0.008, 0.07, 0.55");
+          values ( \
+            "-0.00368601, -0.0364212, -0.282991", \
+            "0.0175085, -0.0157152, -0.262289", \
+            "0.202261, 0.169527, -0.0714534" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.008, 0.07, 0.55");
+          index_2 ("0.008, 0.07, 0.55");
+          values ( \
+            "0.163281, 0.191406, 0.410156", \
+            "0.141406, 0.170313, 0.388281", \
+            "-0.0242187, 0.00390625, 0.219531" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (width_3) {
+          index_1 ("0.008, 0.07, 0.55");
+          values ( \
+            "0.274626, 0.316717, 0.765652" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          values ( \
+            "-0.000770686, -0.000866672, -0.000882527, -0.000911391, -0.000913274" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          values ( \
+            "0.00220797, 0.00225824, 0.0022272, 0.00221252, 0.00221895" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.414624, 0.431878, 0.472069, 0.557855, 0.741905", \
+            "0.420569, 0.437823, 0.478026, 0.563804, 0.74785", \
+            "0.443111, 0.460365, 0.500571, 0.586344, 0.770389", \
+            "0.505976, 0.523233, 0.563491, 0.649247, 0.8333", \
+            "0.660105, 0.677397, 0.71763, 0.803361, 0.987441" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.0995177, 0.1147, 0.153954, 0.251156, 0.488253", \
+            "0.0994805, 0.114717, 0.153975, 0.251148, 0.488242", \
+            "0.099456, 0.114711, 0.15397, 0.251149, 0.488236", \
+            "0.0992439, 0.114694, 0.153955, 0.251203, 0.488241", \
+            "0.099367, 0.114197, 0.153687, 0.251126, 0.488256" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.306881, 0.321244, 0.35429, 0.422968, 0.565263", \
+            "0.312941, 0.327308, 0.360365, 0.428975, 0.571368", \
+            "0.33569, 0.350065, 0.383127, 0.451779, 0.5942", \
+            "0.398879, 0.413269, 0.446426, 0.515216, 0.657749", \
+            "0.552587, 0.566881, 0.59994, 0.668855, 0.811727" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.0799944, 0.0924905, 0.124095, 0.198578, 0.373932", \
+            "0.0800229, 0.0924161, 0.124083, 0.198584, 0.373936", \
+            "0.0800231, 0.092367, 0.124087, 0.198607, 0.373951", \
+            "0.0801467, 0.0923686, 0.124171, 0.198748, 0.374001", \
+            "0.0796196, 0.0928732, 0.124676, 0.198893, 0.374064" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00402772, 0.00405737, 0.0040867, 0.00413971, 0.00425069", \
+            "0.00400705, 0.00406042, 0.00414372, 0.00419489, 0.00425927", \
+            "0.0039865, 0.00406777, 0.00413436, 0.00418682, 0.00424057", \
+            "0.00398891, 0.00406495, 0.00411982, 0.00418067, 0.00423087", \
+            "0.00409238, 0.00413401, 0.00418623, 0.00424873, 0.00430535" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00342603, 0.0034778, 0.00345358, 0.00350053, 0.00362929", \
+            "0.00338798, 0.00344489, 0.00351302, 0.00356057, 0.00361984", \
+            "0.00340677, 0.00343741, 0.00350626, 0.00358612, 0.003633", \
+            "0.00337786, 0.00342045, 0.00349085, 0.00356281, 0.00361075", \
+            "0.00333744, 0.00336962, 0.00343412, 0.00351225, 0.00357069" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.347226, 0.364198, 0.402327, 0.475833, 0.617556", \
+            "0.35189, 0.368854, 0.406978, 0.480513, 0.622198", \
+            "0.371751, 0.388686, 0.426758, 0.500303, 0.641945", \
+            "0.429508, 0.446402, 0.48432, 0.557774, 0.699436", \
+            "0.585746, 0.602517, 0.640279, 0.713426, 0.855064" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.098726, 0.111385, 0.140184, 0.205285, 0.370764", \
+            "0.0985673, 0.111343, 0.140151, 0.205267, 0.370689", \
+            "0.0983658, 0.111319, 0.140131, 0.205223, 0.37052", \
+            "0.0985647, 0.111232, 0.140308, 0.205161, 0.370306", \
+            "0.100132, 0.112331, 0.141162, 0.205608, 0.370435" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (energy_5x5) {
+          index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00616585, 0.00625282, 0.00618993, 0.00641709, 0.00647171", \
+            "0.00607363, 0.00617885, 0.00622591, 0.00631015, 0.00645777", \
+            "0.00606176, 0.00609717, 0.00617294, 0.0062772, 0.00639027", \
+            "0.0059868, 0.00602439, 0.00608542, 0.00619194, 0.00629985", \
+            "0.00595245, 0.00597409, 0.0060215, 0.00610208, 0.00620867" \
           );
         }
       }

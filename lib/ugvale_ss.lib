@@ -1,6 +1,6 @@
 /* ugvale at ss_0p585V_m40C, written by ugvale.characterise from ngspice runs on the netlists that signoff extract writes */
 library (ugvale_ss_0p585V_m40C) {
-  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by a straight ramp from rail to rail in the slew over 0.6. Internal energy is the supply energy less leakage and, on a rising output, the load charge.";
+  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by a straight ramp from rail to rail in the slew over 0.6. Internal energy is the supply energy less leakage and, on a rising output, the load charge. Setup, hold, recovery and pulse widths are the least margins at which the clock-to-Q delay stays within 10% of its delay at a wide margin, found by bisection; removal is the least at which Q stays within 10% of the supply of its cleared level. Internal energy of Q from CLK is that of the capturing edge less the energy of the same clock edge with D equal to Q, which pin CLK carries, and from RESET_B likewise.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -38,6 +38,20 @@ library (ugvale_ss_0p585V_m40C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.14, 0.42, 1.2, 3.5, 10");
     index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.14, 1.2, 10");
+    index_2 ("0.14, 1.2, 10");
+  }
+  lu_table_template (width_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.14, 1.2, 10");
+  }
+  power_lut_template (energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.14, 0.42, 1.2, 3.5, 10");
   }
   cell (ug_inv_1) {
     area : 7.8624;
@@ -230,6 +244,359 @@ library (ugvale_ss_0p585V_m40C) {
             "0.00217492, 0.00218699, 0.00220512, 0.00222226, 0.0022238", \
             "0.00214455, 0.00215468, 0.00216813, 0.00218179, 0.00218914", \
             "0.00210174, 0.00211013, 0.00212146, 0.00213435, 0.00214353" \
+          );
+        }
+      }
+    }
+  }
+  cell (ug_dfrq_1) {
+    area : 52.416;
+    cell_leakage_power : 0.706427;
+    leakage_power () {
+      value : 0.787433;
+      when : "!D & !CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 0.621551;
+      when : "!D & !CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 0.60352;
+      when : "!D & !CLK & RESET_B & Q";
+    }
+    leakage_power () {
+      value : 0.782619;
+      when : "!D & CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 0.616667;
+      when : "!D & CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 0.679794;
+      when : "!D & CLK & RESET_B & Q";
+    }
+    leakage_power () {
+      value : 0.793557;
+      when : "D & !CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 0.757177;
+      when : "D & !CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 0.72291;
+      when : "D & !CLK & RESET_B & Q";
+    }
+    leakage_power () {
+      value : 0.795246;
+      when : "D & CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 0.629304;
+      when : "D & CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 0.687347;
+      when : "D & CLK & RESET_B & Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.00324643;
+      rise_capacitance : 0.00322834;
+      fall_capacitance : 0.00326451;
+      max_transition : 10;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.14, 1.2, 10");
+          index_2 ("0.14, 1.2, 10");
+          values ( \
+            "7.8868, 7.11443, 0.313505", \
+            "8.60491, 7.83254, 1.03188", \
+            "14.8821, 14.1097, 7.30959" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.14, 1.2, 10");
+          index_2 ("0.14, 1.2, 10");
+          values ( \
+            "9.72857, 8.86745, 2.98618", \
+            "10.4802, 9.61913, 3.72253", \
+            "16.7999, 15.93, 9.73895" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.14, 1.2, 10");
+          index_2 ("0.14, 1.2, 10");
+          values ( \
+            "1.35498, 2.06558, 8.23813", \
+            "0.707742, 1.42765, 7.53774", \
+            "-5.61548, -4.92383, 1.27903" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.14, 1.2, 10");
+          index_2 ("0.14, 1.2, 10");
+          values ( \
+            "-3.02095, -2.27479, 3.18038", \
+            "-3.73904, -3.00598, 2.46838", \
+            "-10.078, -9.33188, -3.83841" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          values ( \
+            "0.00363331, 0.00364409, 0.00361124, 0.00358, 0.0035396" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          values ( \
+            "0.00509499, 0.00510009, 0.00508196, 0.00507778, 0.00505154" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (energy_5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          values ( \
+            "0.000302662, 0.000331442, 0.000297514, 0.000247234, 0.000238057" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          values ( \
+            "0.00146806, 0.00144937, 0.00143424, 0.00141154, 0.00140227" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00401038;
+      rise_capacitance : 0.0040368;
+      fall_capacitance : 0.00398395;
+      max_transition : 10;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.14, 1.2, 10");
+          values ( \
+            "8.98682, 8.82976, 17.6055" \
+          );
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.14, 1.2, 10");
+          values ( \
+            "12.9263, 12.887, 17.9392" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          values ( \
+            "0.00310958, 0.00308069, 0.00306865, 0.00304687, 0.00299476" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          values ( \
+            "0.00440292, 0.00440496, 0.00438022, 0.00435837, 0.00430057" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.00610238;
+      rise_capacitance : 0.00574453;
+      fall_capacitance : 0.00646022;
+      max_transition : 10;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.14, 1.2, 10");
+          index_2 ("0.14, 1.2, 10");
+          values ( \
+            "-0.185675, -0.970921, -7.57716", \
+            "0.581781, -0.229643, -7.04714", \
+            "6.04064, 5.2423, -1.61364" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.14, 1.2, 10");
+          index_2 ("0.14, 1.2, 10");
+          values ( \
+            "5.23438, 5.95703, 12.1094", \
+            "4.45313, 5.17578, 11.3477", \
+            "-1.19141, -0.449219, 5.80078" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (width_3) {
+          index_1 ("0.14, 1.2, 10");
+          values ( \
+            "7.55211, 9.24355, 22.7768" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          values ( \
+            "-0.000502373, -0.000516141, -0.000531857, -0.000541347, -0.000555892" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          values ( \
+            "0.00136927, 0.00139039, 0.00139446, 0.00139113, 0.00138751" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "11.708, 11.9936, 12.678, 14.2368, 17.8222", \
+            "11.8951, 12.1797, 12.8661, 14.4245, 18.0096", \
+            "12.4317, 12.7182, 13.4046, 14.9623, 18.5473", \
+            "14.0751, 14.3598, 15.0458, 16.604, 20.1888", \
+            "18.6985, 18.9834, 19.6692, 21.2276, 24.8127" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "1.78092, 2.08225, 2.89281, 4.93826, 9.96752", \
+            "1.78461, 2.08685, 2.89475, 4.93836, 9.96749", \
+            "1.78764, 2.09083, 2.89468, 4.93706, 9.9669", \
+            "1.78402, 2.08612, 2.89453, 4.93844, 9.96758", \
+            "1.78375, 2.08575, 2.89443, 4.93853, 9.9677" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "8.03274, 8.27493, 8.84546, 10.0982, 12.9224", \
+            "8.22189, 8.4655, 9.03511, 10.2887, 13.1134", \
+            "8.7666, 9.01206, 9.58055, 10.8349, 13.6607", \
+            "10.4144, 10.6585, 11.2307, 12.4863, 15.3122", \
+            "15.1437, 15.3886, 15.9622, 17.2186, 20.0449" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "1.71288, 1.94241, 2.55383, 4.13109, 8.05894", \
+            "1.71214, 1.94125, 2.55363, 4.13029, 8.05913", \
+            "1.70969, 1.93572, 2.55271, 4.13183, 8.05906", \
+            "1.71124, 1.94107, 2.55347, 4.13021, 8.05887", \
+            "1.71541, 1.94361, 2.55377, 4.13181, 8.05796" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00254474, 0.00254655, 0.00257365, 0.00260149, 0.00258727", \
+            "0.00258972, 0.00256976, 0.00259346, 0.00260138, 0.00263912", \
+            "0.00256263, 0.00256834, 0.00258607, 0.00260317, 0.00263339", \
+            "0.00255882, 0.00256065, 0.00258389, 0.00260684, 0.00263099", \
+            "0.0025375, 0.00253997, 0.00255977, 0.00258269, 0.00261267" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00218856, 0.00223166, 0.00221901, 0.00230417, 0.00225319", \
+            "0.00220715, 0.00219375, 0.0022557, 0.00224447, 0.00230911", \
+            "0.0021944, 0.00222697, 0.00225143, 0.00227517, 0.00229904", \
+            "0.00217735, 0.00221482, 0.00223509, 0.00227247, 0.00229713", \
+            "0.00218236, 0.00217454, 0.00220712, 0.00223958, 0.00227052" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "9.87112, 10.1524, 10.815, 12.1785, 14.9569", \
+            "10.0637, 10.344, 11.0058, 12.3704, 15.15", \
+            "10.6047, 10.8834, 11.5459, 12.9111, 15.6924", \
+            "12.2493, 12.5296, 13.1908, 14.5549, 17.3386", \
+            "16.8956, 17.1756, 17.835, 19.1937, 21.976" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "1.9149, 2.18525, 2.81076, 4.2306, 7.92729", \
+            "1.91445, 2.18635, 2.81193, 4.22984, 7.92728", \
+            "1.90973, 2.18608, 2.81277, 4.23092, 7.92561", \
+            "1.91473, 2.18582, 2.81141, 4.22882, 7.92598", \
+            "1.91438, 2.18389, 2.80794, 4.22612, 7.92407" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (energy_5x5) {
+          index_1 ("0.14, 0.42, 1.2, 3.5, 10");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00392534, 0.00394107, 0.00388233, 0.00396587, 0.00399721", \
+            "0.00388907, 0.00389691, 0.003928, 0.00395525, 0.00398861", \
+            "0.00388498, 0.00390142, 0.00392075, 0.00394429, 0.00398077", \
+            "0.00386525, 0.00387215, 0.00389734, 0.00393152, 0.00397141", \
+            "0.00383428, 0.00385138, 0.00387031, 0.00390267, 0.00393814" \
           );
         }
       }

@@ -1,6 +1,6 @@
 /* ugvale at tt_0p65V_25C, written by ugvale.characterise from ngspice runs on the netlists that signoff extract writes */
 library (ugvale_tt_0p65V_25C) {
-  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by a straight ramp from rail to rail in the slew over 0.6. Internal energy is the supply energy less leakage and, on a rising output, the load charge.";
+  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by a straight ramp from rail to rail in the slew over 0.6. Internal energy is the supply energy less leakage and, on a rising output, the load charge. Setup, hold, recovery and pulse widths are the least margins at which the clock-to-Q delay stays within 10% of its delay at a wide margin, found by bisection; removal is the least at which Q stays within 10% of the supply of its cleared level. Internal energy of Q from CLK is that of the capturing edge less the energy of the same clock edge with D equal to Q, which pin CLK carries, and from RESET_B likewise.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -38,6 +38,20 @@ library (ugvale_tt_0p65V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
     index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.18, 1.4");
+    index_2 ("0.02, 0.18, 1.4");
+  }
+  lu_table_template (width_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.02, 0.18, 1.4");
+  }
+  power_lut_template (energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
   }
   cell (ug_inv_1) {
     area : 7.8624;
@@ -230,6 +244,359 @@ library (ugvale_tt_0p65V_25C) {
             "0.00264482, 0.00267038, 0.0026982, 0.0027045, 0.0026798", \
             "0.00257312, 0.00259113, 0.00261478, 0.00263216, 0.00262765", \
             "0.00249733, 0.00251259, 0.00253432, 0.00255763, 0.00257329" \
+          );
+        }
+      }
+    }
+  }
+  cell (ug_dfrq_1) {
+    area : 52.416;
+    cell_leakage_power : 91.9826;
+    leakage_power () {
+      value : 73.6379;
+      when : "!D & !CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 81.4367;
+      when : "!D & !CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 114.203;
+      when : "!D & !CLK & RESET_B & Q";
+    }
+    leakage_power () {
+      value : 72.7051;
+      when : "!D & CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 76.8621;
+      when : "!D & CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 91.6153;
+      when : "!D & CLK & RESET_B & Q";
+    }
+    leakage_power () {
+      value : 83.3411;
+      when : "D & !CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 121.823;
+      when : "D & !CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 111.622;
+      when : "D & !CLK & RESET_B & Q";
+    }
+    leakage_power () {
+      value : 89.442;
+      when : "D & CLK & !RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 93.5989;
+      when : "D & CLK & RESET_B & !Q";
+    }
+    leakage_power () {
+      value : 93.5042;
+      when : "D & CLK & RESET_B & Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.00340903;
+      rise_capacitance : 0.00340414;
+      fall_capacitance : 0.00341392;
+      max_transition : 1.4;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.18, 1.4");
+          index_2 ("0.02, 0.18, 1.4");
+          values ( \
+            "0.955404, 0.853512, 0.0383231", \
+            "1.04837, 0.946478, 0.12907", \
+            "1.752, 1.65012, 0.832797" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.18, 1.4");
+          index_2 ("0.02, 0.18, 1.4");
+          values ( \
+            "1.08977, 0.978202, 0.370091", \
+            "1.17759, 1.06602, 0.452282", \
+            "1.87681, 1.76526, 1.15918" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.18, 1.4");
+          index_2 ("0.02, 0.18, 1.4");
+          values ( \
+            "0.142713, 0.231242, 0.94062", \
+            "0.0549301, 0.144594, 0.850173", \
+            "-0.676391, -0.593635, 0.134389" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.18, 1.4");
+          index_2 ("0.02, 0.18, 1.4");
+          values ( \
+            "-0.440327, -0.35213, 0.141823", \
+            "-0.528996, -0.440809, 0.0508873", \
+            "-1.22518, -1.13699, -0.640813" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          values ( \
+            "0.00455924, 0.00455555, 0.00448671, 0.00441636, 0.00437087" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          values ( \
+            "0.00659764, 0.0065725, 0.00652595, 0.00648524, 0.00643642" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          values ( \
+            "0.000399328, 0.000392594, 0.000321852, 0.00023905, 0.00023436" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          values ( \
+            "0.00183056, 0.00184602, 0.00179552, 0.0017472, 0.00173892" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00412037;
+      rise_capacitance : 0.00412242;
+      fall_capacitance : 0.00411832;
+      max_transition : 1.4;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.02, 0.18, 1.4");
+          values ( \
+            "0.88641, 0.878809, 2.08193" \
+          );
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.02, 0.18, 1.4");
+          values ( \
+            "1.58053, 1.56989, 2.0549" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          values ( \
+            "0.0038435, 0.00380706, 0.00376349, 0.00367666, 0.00356962" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          values ( \
+            "0.00554072, 0.00551892, 0.00549077, 0.0054183, 0.00531333" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.00634923;
+      rise_capacitance : 0.00593328;
+      fall_capacitance : 0.00676518;
+      max_transition : 1.4;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.18, 1.4");
+          index_2 ("0.02, 0.18, 1.4");
+          values ( \
+            "-0.00571911, -0.110614, -0.929918", \
+            "0.0772083, -0.0276874, -0.855974", \
+            "0.680546, 0.574134, -0.258633" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.18, 1.4");
+          index_2 ("0.02, 0.18, 1.4");
+          values ( \
+            "0.576172, 0.666504, 1.40137", \
+            "0.480957, 0.57373, 1.31104", \
+            "-0.114746, -0.0219727, 0.722656" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (width_3) {
+          index_1 ("0.02, 0.18, 1.4");
+          values ( \
+            "0.868674, 1.04728, 2.56002" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          values ( \
+            "-0.000610671, -0.00065071, -0.000686946, -0.000714256, -0.000735407" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          values ( \
+            "0.00177676, 0.0017919, 0.00177783, 0.00177466, 0.00175818" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "1.31746, 1.36136, 1.46445, 1.69022, 2.19425", \
+            "1.33824, 1.3821, 1.48521, 1.71102, 2.21506", \
+            "1.41005, 1.454, 1.5571, 1.78288, 2.28693", \
+            "1.60338, 1.64723, 1.75032, 1.97613, 2.48013", \
+            "2.15204, 2.19588, 2.29901, 2.52492, 3.02892" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.239279, 0.28205, 0.3912, 0.660674, 1.32185", \
+            "0.239659, 0.281472, 0.39107, 0.660803, 1.32184", \
+            "0.240287, 0.282502, 0.390676, 0.660748, 1.32182", \
+            "0.239966, 0.281336, 0.391081, 0.660921, 1.32188", \
+            "0.240245, 0.281235, 0.391127, 0.661075, 1.322" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.955371, 0.994374, 1.08351, 1.26917, 1.66467", \
+            "0.976566, 1.01566, 1.1048, 1.29045, 1.68596", \
+            "1.04966, 1.08868, 1.17769, 1.36339, 1.75898", \
+            "1.24524, 1.28431, 1.37349, 1.5592, 1.95478", \
+            "1.79808, 1.83726, 1.92666, 2.11263, 2.50872" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.218251, 0.253061, 0.338758, 0.544667, 1.04461", \
+            "0.21826, 0.253038, 0.338458, 0.544449, 1.0446", \
+            "0.218239, 0.252265, 0.339126, 0.545176, 1.04443", \
+            "0.218882, 0.25366, 0.339131, 0.54486, 1.04469", \
+            "0.220624, 0.255316, 0.340749, 0.545853, 1.04492" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00320823, 0.00320425, 0.00328523, 0.00335257, 0.00339477", \
+            "0.00321705, 0.00325054, 0.00328184, 0.00333659, 0.00336645", \
+            "0.00322304, 0.00324393, 0.00327588, 0.0033199, 0.00336096", \
+            "0.00321419, 0.00323152, 0.00327187, 0.00330838, 0.00335325", \
+            "0.00320316, 0.00322203, 0.00326089, 0.00330598, 0.0033526" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00277392, 0.00273171, 0.00282937, 0.00285708, 0.00289116", \
+            "0.00276378, 0.00275806, 0.00280577, 0.00289651, 0.00291843", \
+            "0.00275445, 0.00277195, 0.00283088, 0.00288644, 0.00292138", \
+            "0.00274368, 0.00277738, 0.00282808, 0.00287644, 0.0029121", \
+            "0.00269904, 0.00273634, 0.00278478, 0.00283584, 0.00287196" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "1.11902, 1.16374, 1.26565, 1.46445, 1.8568", \
+            "1.13882, 1.18352, 1.28546, 1.48431, 1.87653", \
+            "1.20822, 1.25294, 1.35486, 1.55384, 1.94628", \
+            "1.39546, 1.44007, 1.54192, 1.74069, 2.13325", \
+            "1.92541, 1.96982, 2.07099, 2.26898, 2.66161" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.256027, 0.29366, 0.376529, 0.559269, 1.0288", \
+            "0.256343, 0.293152, 0.376558, 0.559227, 1.02853", \
+            "0.256322, 0.293744, 0.376876, 0.55862, 1.02851", \
+            "0.256728, 0.292656, 0.37656, 0.559017, 1.02824", \
+            "0.256431, 0.293772, 0.37672, 0.558205, 1.02805" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
+          index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
+          values ( \
+            "0.00490442, 0.00491194, 0.0049999, 0.00506827, 0.00512812", \
+            "0.00486584, 0.00492142, 0.00496014, 0.00503646, 0.00509786", \
+            "0.00487331, 0.00489578, 0.00493729, 0.00501165, 0.00507378", \
+            "0.00483171, 0.00485826, 0.0049031, 0.00496895, 0.0050373", \
+            "0.00476379, 0.00478543, 0.00482377, 0.00488197, 0.00494793" \
           );
         }
       }

@@ -253,3 +253,29 @@ def test_glue_configuration_corners_match_the_parameters():
         assert (found[name]["process"], found[name]["vdd"], found[name]["temp"]) == \
             (corner.process, pytest.approx(corner.vdd), pytest.approx(corner.temp))
         assert found[name]["lib"] == [f"build/lib/glue_{name}.lib"]
+
+
+def test_garbled_register_netlist_leaves_no_liberty(build, capsys):
+    path = build / "extracted" / "ug_dfrq_1.spice"
+    path.write_text(path.read_text().replace(" l=0.13u", " l=", 1))
+    characterise_fails(build, capsys, "ngspice failed")
+
+
+def test_crashed_constraint_search_leaves_no_liberty(build, capsys, tmp_path, monkeypatch):
+    # ngspice runs every deck but the constraint searches, which crash as a segmentation fault would
+    real = shutil.which("ngspice")
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\nif grep -q UNMEASURED \"$2\"; then echo 'segmentation fault'; exit 139; fi\n"
+                    f"exec {real} \"$@\"\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    characterise_fails(build, capsys, "exit 139")
+
+
+def test_register_without_its_settle_time_fails(build, params, capsys):
+    path = params / "characterise.toml"
+    path.write_text(path.read_text().replace("register_settle_ns = 2.5\n", ""))
+    assert main(["--params", str(params), "--build", str(build), "characterise", "--corner", "tt"]) == 2
+    assert "registers need register_settle_ns" in capsys.readouterr().err
+    assert sorted(path.name for path in (build / "lib").iterdir()) == []

@@ -216,3 +216,79 @@ endmodule
     # Cleared at the first edge, D captured at 15, 25 and 35 ns, cleared at 37 ns without an edge
     changes = [line for line in run.stdout.splitlines() if line.startswith("Q ")]
     assert changes == ["Q 5 0", "Q 15 1", "Q 25 0", "Q 35 1", "Q 37 0"]
+
+
+# REGISTER MODEL
+def specify(text, cell):
+    body = re.search(rf"module {cell} .*?endmodule", text, re.S).group(0)
+    found = {}
+    for check, arguments in re.findall(r"\$(setuphold|recrem|width)\(([^;]*)\);", body):
+        fields = [field.strip() for field in arguments.split(",")]
+        if check == "width":
+            found[check, fields[0]] = float(fields[1])
+        else:
+            found[check, fields[0], fields[1]] = [float(fields[2]), float(fields[3])]
+    for source, rise, fall in re.findall(r"\((\w+ \w+) => \(Q \+: [^)]*\)\) = \(([\d.e-]+), ([\d.e-]+)\);", body):
+        found[source] = (float(rise), float(fall))
+    return found
+
+
+def test_register_checks_take_their_table_entries():
+    # At the nominal slew of 0.1 ns between index points 0.05 and 0.2, each constraint is a third of
+    # the way along both axes: 4/9, 2/9, 2/9 and 1/9 of the four corners of its table
+    found = specify(write_verilog(LIBERTY, 0.1, 0.005), "ug_dfrq_1")
+    assert found["posedge CLK"] == (1.35, 1.05)
+    assert found["negedge RESET_B"] == (1.25, 1.25)
+    assert found["setuphold", "posedge CLK", "posedge D"] == pytest.approx([0.4, 0.02], abs=1e-4)
+    assert found["setuphold", "posedge CLK", "negedge D"] == pytest.approx([0.43, -0.4667], abs=1e-4)
+    assert found["recrem", "posedge RESET_B", "posedge CLK"] == pytest.approx([0.17, 0.5467], abs=1e-4)
+    assert found["width", "posedge CLK"] == 0.85
+    assert found["width", "negedge CLK"] == 1.54
+    assert found["width", "negedge RESET_B"] == 0.92
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : hold_rising;", "timing_type : hold_falling;", "one hold_rising timing of pin D"),
+    ("constraint_2x2) {\n          index_1 (\"0.05, 0.2\");\n          index_2 (\"0.05, 0.2\");\n"
+     "          values ( \\\n            \"0.55, 0.70\"", "constraint_2x2) {\n          index_1 (\"0.05, 0.2\");\n"
+     "          index_2 (\"0.05, 0.2\");\n          values ( \\\n            \"0.55, 0.70, 0.9\"",
+     "do not match the index"),
+])
+def test_register_without_a_check_fails(tmp_path, old, new, message):
+    text = LIBERTY.read_text()
+    assert old in text
+    damaged = tmp_path / "damaged.lib"
+    damaged.write_text(text.replace(old, new, 1))
+    with pytest.raises(ViewError, match=message):
+        write_verilog(damaged, 0.1, 0.005)
+
+
+def test_icarus_flip_flop_setup_violation_gives_x(tmp_path):
+    """The committed model: D rises half its setup before CLK, then, after a reset, one and a half."""
+    model = (ROOT / "verilog" / "ugvale.v").read_text()
+    setup = specify(model, "ug_dfrq_1")["setuphold", "posedge CLK", "posedge D"][0]
+    assert setup > 0
+    (tmp_path / "bench.v").write_text(f"""`timescale 1ns/1ps
+module bench;
+  reg d = 0, clk = 0, reset_b = 0;
+  wire q;
+  ug_dfrq_1 flop (.D(d), .CLK(clk), .RESET_B(reset_b), .Q(q));
+  initial begin
+    #10 reset_b = 1;
+    #20 d = 1;
+    #{0.5 * setup:.4f} clk = 1;
+    #20 $display("violated %b", q);
+    clk = 0; d = 0; reset_b = 0;
+    #10 reset_b = 1;
+    #20 d = 1;
+    #{1.5 * setup:.4f} clk = 1;
+    #20 $display("met %b", q);
+    $finish;
+  end
+endmodule
+""")
+    (tmp_path / "ugvale.v").write_text(model)
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "ugvale.v", "bench.v"],
+                   cwd=tmp_path, check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    assert [line for line in run.stdout.splitlines() if line[:4] in ("viol", "met ")] == ["violated x", "met 1"]

@@ -2,8 +2,10 @@ import atexit
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 from ugvale.params import check_kit
@@ -23,19 +25,36 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-_folder = None
-_owner = None       # process that made the folder
+_local = threading.local()     # folder and the process that made it, for each thread
+_running = set()                # ngspice processes of this process, which stop_all ends
+_lock = threading.Lock()
+_stopped = threading.Event()
 
 
 def run_folder():
-    """One scratch folder for each worker process, outside the repository."""
-    global _folder, _owner
+    """One scratch folder for each worker process or thread, outside the repository."""
+    folder = getattr(_local, "folder", None)
     # A forked worker inherits its parent's folder, and the two would overwrite each other's decks
-    if _folder is None or _owner != os.getpid() or not _folder.is_dir():
-        _folder = Path(tempfile.mkdtemp(prefix="ugvale-spice-"))
-        _owner = os.getpid()
-        atexit.register(shutil.rmtree, _folder, True)
-    return _folder
+    if folder is None or _local.owner != os.getpid() or not folder.is_dir():
+        folder = Path(tempfile.mkdtemp(prefix="ugvale-spice-"))
+        _local.folder, _local.owner = folder, os.getpid()
+        atexit.register(shutil.rmtree, folder, True)
+    return folder
+
+
+def stop_all():
+    """End every ngspice run of this process, and refuse new ones until resume."""
+    _stopped.set()
+    with _lock:
+        for process in _running:
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+
+def resume():
+    _stopped.clear()
 
 
 def fatal_lines(log_text):
@@ -71,14 +90,27 @@ def simulate(deck_text, files, failed, label):
     log = folder / "run.log"
     try:
         with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                    stdout=handle, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=SAFETY_TIMEOUT_S)
-        status = result.returncode
+            with _lock:
+                if _stopped.is_set():
+                    raise SpiceError(f"{label}: not run, another run failed first")
+                # Its own process group, so that stop_all ends it with whatever it started
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                           stdout=handle, stderr=subprocess.STDOUT,
+                                           stdin=subprocess.DEVNULL, start_new_session=True)
+                _running.add(process)
+            try:
+                status = process.wait(timeout=SAFETY_TIMEOUT_S)
+            except subprocess.TimeoutExpired:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+                status = "timed out"
+            finally:
+                with _lock:
+                    _running.discard(process)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        status = "timed out"
+    if _stopped.is_set():
+        raise SpiceError(f"{label}: stopped, another run failed first")
     text = log.read_text(errors="replace")
     fatal = fatal_lines(text)
     if status != 0 or fatal:

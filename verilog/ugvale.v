@@ -1,4 +1,4 @@
-// ugvale cell models, written by ugvale.views.verilog from the cell table, with the delays of Liberty ugvale_tt_0p65V_25C at the nominal slew of 0.18 ns and load of 0.006 pF
+// ugvale cell models, written by ugvale.views.verilog from the cell table, with the delays and checks of Liberty ugvale_tt_0p65V_25C at the nominal slew of 0.18 ns and load of 0.006 pF
 `timescale 1ns/1ps
 
 module ug_inv_1 (input A, output Y);
@@ -18,11 +18,71 @@ module ug_bufclk_1 (input A, output X);
 endmodule
 
 module ug_dfrq_1 (input D, input CLK, input RESET_B, output reg Q);
-  always @(posedge CLK or negedge RESET_B)
-    if (!RESET_B)
+  reg notifier;
+  wire D_d, CLK_d, RESET_B_d;
+  always @(posedge CLK_d or negedge RESET_B_d)
+    if (!RESET_B_d)
       Q <= 1'b0;
     else
-      Q <= D;
+      Q <= D_d;
+  // A violated check leaves the stored bit unknown
+  always @(notifier)
+    Q <= 1'bx;
+
+  specify
+    (posedge CLK => (Q +: D)) = (1.557, 1.178);
+    (negedge RESET_B => (Q +: 1'b0)) = (1.355, 1.355);
+    $setuphold(posedge CLK, posedge D, 0.9465, 0.1446, notifier,,, CLK_d, D_d);
+    $setuphold(posedge CLK, negedge D, 1.066, -0.4408, notifier,,, CLK_d, D_d);
+    $recrem(posedge RESET_B, posedge CLK, -0.02769, 0.5737, notifier,,, RESET_B_d, CLK_d);
+    $width(posedge CLK, 0.8788, 0, notifier);
+    $width(negedge CLK, 1.57, 0, notifier);
+    $width(negedge RESET_B, 1.047, 0, notifier);
+  endspecify
+
+`ifdef __ICARUS__
+  // Icarus reads the timing checks above without running them, so the same limits are
+  // checked here. An offset is a data or reset edge's time less the clock edge's, and a
+  // check is violated when the offset lies between minus the setup (lead) and the hold (lag).
+  realtime clock_rise = -1.0e9, clock_fall = -1.0e9, data_rise = -1.0e9, data_fall = -1.0e9;
+  realtime clear_rise = -1.0e9, clear_fall = -1.0e9;
+  function in_window(input real offset, input real lead, input real lag);
+    in_window = offset > -lead && offset < lag;
+  endfunction
+  task violated;
+    notifier = notifier === 1'b0;
+  endtask
+  always @(posedge CLK) begin
+    if (RESET_B && (in_window(data_rise - $realtime, 0.9465, 0.1446)
+        || in_window(data_fall - $realtime, 1.066, -0.4408)))
+      violated;
+    if (in_window(clear_rise - $realtime, -0.02769, 0.5737) || $realtime - clock_fall < 1.57)
+      violated;
+    clock_rise = $realtime;
+  end
+  always @(negedge CLK) begin
+    if ($realtime - clock_rise < 0.8788)
+      violated;
+    clock_fall = $realtime;
+  end
+  always @(posedge D) begin
+    if (RESET_B && in_window($realtime - clock_rise, 0.9465, 0.1446))
+      violated;
+    data_rise = $realtime;
+  end
+  always @(negedge D) begin
+    if (RESET_B && in_window($realtime - clock_rise, 1.066, -0.4408))
+      violated;
+    data_fall = $realtime;
+  end
+  always @(posedge RESET_B) begin
+    if (in_window($realtime - clock_rise, -0.02769, 0.5737) || $realtime - clear_fall < 1.047)
+      violated;
+    clear_rise = $realtime;
+  end
+  always @(negedge RESET_B)
+    clear_fall = $realtime;
+`endif
 endmodule
 
 module ug_mux2_1 (input A0, input A1, input S, output X);

@@ -12,6 +12,16 @@ library (specify_tt) {
     index_1 ("0.05, 0.1, 0.2");
     index_2 ("0.001, 0.005, 0.021");
   }
+  lu_table_template (constraint_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.05, 0.2");
+    index_2 ("0.05, 0.2");
+  }
+  lu_table_template (width_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.2");
+  }
   cell (ug_inv_1) {
     area : 4.368;
     pin (A) {
@@ -199,6 +209,158 @@ library (specify_tt) {
             "0.105, 0.125, 0.188", \
             "0.116, 0.136, 0.200", \
             "0.133, 0.155, 0.221" \
+          );
+        }
+      }
+    }
+  }
+  cell (ug_dfrq_1) {
+    area : 52.416;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.0034;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.30, 0.40", \
+            "0.50, 0.60" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.33, 0.42", \
+            "0.54, 0.63" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.10, 0.13", \
+            "-0.20, -0.08" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "-0.40, -0.31", \
+            "-0.70, -0.58" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.0041;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_2) {
+          index_1 ("0.05, 0.2");
+          values ( \
+            "0.80, 0.95" \
+          );
+        }
+        fall_constraint (width_2) {
+          index_1 ("0.05, 0.2");
+          values ( \
+            "1.50, 1.62" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.0063;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.02, -0.10", \
+            "0.60, 0.45" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.55, 0.70", \
+            "0.40, 0.52" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (width_2) {
+          index_1 ("0.05, 0.2");
+          values ( \
+            "0.86, 1.04" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "1.20, 1.30, 1.60", \
+            "1.25, 1.35, 1.65", \
+            "1.35, 1.45, 1.75" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.90, 1.00, 1.30", \
+            "0.95, 1.05, 1.35", \
+            "1.05, 1.15, 1.45" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "1.10, 1.20, 1.50", \
+            "1.15, 1.25, 1.55", \
+            "1.25, 1.35, 1.65" \
           );
         }
       }

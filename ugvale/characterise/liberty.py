@@ -1,5 +1,7 @@
 from ugvale.characterise.arcs import when
+from ugvale.characterise.constraints import GLITCH_SHARE, PUSH_OUT
 from ugvale.characterise.decks import DELAY_PCT, RAMP_SHARE, SLEW_HIGH_PCT, SLEW_LOW_PCT
+from ugvale.characterise.register import CONSTRAINT_POINTS, RegisterResult
 
 
 def corner_tag(corner):
@@ -14,12 +16,14 @@ def _numbers(values):
 
 
 def _table(name, template, table, indent):
+    """A table of one row of values for each index_1 entry, or of one row alone without index_2."""
     pad = " " * indent
     rows = ", \\\n".join(f'{pad}    "{_numbers(row)}"' for row in table.values)
+    second = [f'{pad}  index_2 ("{_numbers(table.loads)}");'] if table.loads is not None else []
     return [
         f"{pad}{name} ({template}) {{",
         f'{pad}  index_1 ("{_numbers(table.slews)}");',
-        f'{pad}  index_2 ("{_numbers(table.loads)}");',
+        *second,
         f"{pad}  values ( \\",
         f"{rows} \\",
         f"{pad}  );",
@@ -41,6 +45,76 @@ def _templates(grid):
             "  }",
         ]
     return f"delay_{size}", f"energy_{size}", lines
+
+
+def _register_templates(grid):
+    """Templates of constraint, pulse-width and pin-energy tables, named by their size."""
+    picked = [grid["slew_ns"][index] for index in CONSTRAINT_POINTS]
+    size, slews = len(picked), len(grid["slew_ns"])
+    names = {"constraint": f"constraint_{size}x{size}", "width": f"width_{size}", "energy_1d": f"energy_{slews}"}
+    lines = [
+        f"  lu_table_template ({names['constraint']}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{_numbers(picked)}");',
+        f'    index_2 ("{_numbers(picked)}");',
+        "  }",
+        f"  lu_table_template ({names['width']}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{_numbers(picked)}");',
+        "  }",
+        f"  power_lut_template ({names['energy_1d']}) {{",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{_numbers(grid["slew_ns"])}");',
+        "  }",
+    ]
+    return names, lines
+
+
+def register_group(result, grid, templates):
+    """A register's cell group: leakage of every state, its ff group, and each pin's groups."""
+    cell = result.cell
+    register = cell.register
+    powers = [power for _, power in result.leakage]
+    lines = [
+        f"  cell ({cell.name}) {{",
+        f"    area : {result.area:.6g};",
+        f"    cell_leakage_power : {sum(powers) / len(powers):.6g};",
+    ]
+    for state, power in result.leakage:
+        lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{when(state)}";', "    }"]
+    lines += [
+        "    ff (IQ, IQN) {",
+        f'      clocked_on : "{register.clock}";',
+        f'      next_state : "{register.data}";',
+        f'      clear : "!{register.clear}";',
+        "    }",
+    ]
+    for pin in cell.pins:
+        if pin.use != "signal":
+            continue
+        lines += [f"    pin ({pin.name}) {{", f'      direction : "{pin.direction}";']
+        if pin.direction == "input":
+            rise, fall = result.capacitance[pin.name]
+            if pin.name == register.clock:
+                lines.append("      clock : true;")
+            lines += [
+                f"      capacitance : {(rise + fall) / 2:.6g};",
+                f"      rise_capacitance : {rise:.6g};",
+                f"      fall_capacitance : {fall:.6g};",
+                f"      max_transition : {grid['slew_ns'][-1]:.6g};",
+            ]
+        else:
+            lines += ['      function : "IQ";', f"      max_capacitance : {grid['load_pf'][-1]:.6g};"]
+        for group in result.groups[pin.name]:
+            lines.append(f"      {group.kind} () {{")
+            lines += [f"        {key} : {value};" for key, value in group.attributes]
+            for name, template, table in group.tables:
+                lines += _table(name, templates[template], table, 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
 
 
 def cell_group(result, grid, delay, energy):
@@ -92,13 +166,25 @@ def cell_group(result, grid, delay, energy):
 
 def library(name, corner, grid, results, generator):
     delay, energy, templates = _templates(grid)
+    registers = any(isinstance(result, RegisterResult) for result in results)
+    comment = (f"Delays at {DELAY_PCT}% of the supply, slews from {SLEW_LOW_PCT}% to {SLEW_HIGH_PCT}%, "
+               f"each input driven by a straight ramp from rail to rail in the slew over {RAMP_SHARE:g}. "
+               f"Internal energy is the supply energy less leakage and, on a rising output, the load charge.")
+    if registers:
+        names, more = _register_templates(grid)
+        names.update(delay=delay, energy=energy)
+        templates += more
+        comment += (f" Setup, hold, recovery and pulse widths are the least margins at which the clock-to-Q "
+                    f"delay stays within {PUSH_OUT:.0%} of its delay at a wide margin, found by bisection; "
+                    f"removal is the least at which Q stays within {GLITCH_SHARE:.0%} of the supply of its "
+                    f"cleared level. Internal energy of Q from CLK is that of the capturing edge less the "
+                    f"energy of the same clock edge with D equal to Q, which pin CLK carries, and from "
+                    f"RESET_B likewise.")
     tag = corner_tag(corner)
     lines = [
         f"/* {name} at {tag}, written by {generator} */",
         f"library ({name}_{tag}) {{",
-        f'  comment : "Delays at {DELAY_PCT}% of the supply, slews from {SLEW_LOW_PCT}% to {SLEW_HIGH_PCT}%, '
-        f'each input driven by a straight ramp from rail to rail in the slew over {RAMP_SHARE:g}. '
-        f'Internal energy is the supply energy less leakage and, on a rising output, the load charge.";',
+        f'  comment : "{comment}";',
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1,pf);",
         '  current_unit : "1uA";',
@@ -124,6 +210,9 @@ def library(name, corner, grid, results, generator):
         *templates,
     ]
     for result in results:
-        lines += cell_group(result, grid, delay, energy)
+        if isinstance(result, RegisterResult):
+            lines += register_group(result, grid, names)
+        else:
+            lines += cell_group(result, grid, delay, energy)
     lines += ["}", ""]
     return "\n".join(lines)

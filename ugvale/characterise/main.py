@@ -7,7 +7,7 @@ from ugvale.cells.table import CELLS
 from ugvale.characterise.glue import kit_cell
 from ugvale.characterise.liberty import library
 from ugvale.characterise.measure import CharacteriseError, characterise
-from ugvale.characterise.settings import lef_area, load_glue, load_grids
+from ugvale.characterise.settings import lef_area, load_glue, load_grids, load_nominal
 from ugvale.params import ParamsError, check_kit, load_sizing, write_atomic
 
 KIT_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
@@ -36,8 +36,7 @@ def characterise_command(params, build, glue=False, names=None):
         areas = {cell.name: lef_area(lef, cell.name) for cell in cells}
         stem = "glue"
     else:
-        # Registers wait for the sequential characterisation
-        cells = [cell for cell in CELLS.values() if cell.combinational]
+        cells = list(CELLS.values())
         corners = dict(sizing.corners)
         grids = load_grids(corners, settings)
         areas = {cell.name: lef_area(build / "lef" / f"{cell.name}.lef", cell.name) for cell in cells}
@@ -54,7 +53,8 @@ def characterise_command(params, build, glue=False, names=None):
         path.unlink(missing_ok=True)
     netlists = _netlists(cells, build)
     started = time.monotonic()
-    results, runs = characterise(cells, list(corners.values()), grids, netlists, areas)
+    nominal = load_nominal(settings)
+    results, runs = characterise(cells, list(corners.values()), grids, netlists, areas, nominal_load=nominal.load)
 
     for name, corner in corners.items():
         text = library(stem, corner, grids[name], [results[name, cell.name] for cell in cells], GENERATOR)
@@ -64,10 +64,6 @@ def characterise_command(params, build, glue=False, names=None):
     total = sum(run.simulations for run in runs.values())
     print(f"{stem}: {len(cells)} cells at {', '.join(corners)}, {total} simulations in "
           f"{time.monotonic() - started:.0f} s on {len(os.sched_getaffinity(0))} cores")
-    if not glue:
-        waiting = [cell.name for cell in CELLS.values() if not cell.combinational]
-        if waiting:
-            print(f"{stem}: no Liberty yet for the registers {', '.join(waiting)}")
     return 0
 
 

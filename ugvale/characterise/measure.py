@@ -1,12 +1,14 @@
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 
+from ugvale.characterise import register
 from ugvale.characterise.arcs import ArcError, arcs, input_states, inputs_of, worst
-from ugvale.characterise.decks import (POINT_FIGURES, DeckError, leakage_deck, subckt_ports,
+from ugvale.characterise.constraints import ConstraintError, parse_search, search_deck
+from ugvale.characterise.decks import (POINT_FIGURES, DeckError, header, leakage_deck, subckt_ports,
                                        table_deck, window_ns)
 from ugvale.params import ROOT
-from ugvale.spice import SpiceError, simulate, workers
+from ugvale.spice import SpiceError, resume, simulate, stop_all, workers
 
 FAILED = ROOT / "build" / "characterise" / "failed"
 SETTLED_SHARE = 0.02    # an output within this share of the supply of its rail has settled
@@ -148,14 +150,63 @@ def _run_job(job):
     return simulate(deck, {"cell.spice": netlist}, FAILED, label)
 
 
-def characterise(cells, corners, grids, netlists, areas, progress=print):
+def _register_job(cell, text, ports, plan, corner, grid, nominal_load):
+    """Deck of one register plan."""
+    if plan.what == "windows":
+        return register.window_deck(cell.name, ports, plan.name, plan.windows, plan.slews, plan.loads,
+                                    corner, grid, "cell.spice")
+    if plan.what == "leakage":
+        return register.leakage_deck(cell.name, ports, text, plan.states, corner, "cell.spice")
+    return search_deck(cell.name, ports, plan.kind, corner, plan.points, grid["slew_ns"][0],
+                       grid["register_settle_ns"], nominal_load, "cell.spice")
+
+
+def _register_figures(plan, log, grid, vdd, label):
+    """Parsed figures of one register plan and its count of simulations."""
+    if plan.what == "windows":
+        return (register.parse_windows(log, plan.windows, plan.slews, plan.loads, grid, vdd, label),
+                len(plan.slews) * len(plan.loads))
+    if plan.what == "leakage":
+        powers = register.parse_leakage(log, plan.states, vdd, label)
+        return {"states": list(plan.states), "powers": [powers[index] for index in range(len(plan.states))]}, 1
+    found = parse_search(log, plan.points, label)
+    return found, sum(runs for _, _, runs in found.values())
+
+
+def _runs_expected(arc, points):
+    """Rough count of the transients of a job, to start the longest first."""
+    if isinstance(arc, register.Plan):
+        if arc.what == "search":
+            return 13 * len(arc.points)
+        return len(arc.slews) * len(arc.loads)
+    return points if arc is not None else 1
+
+
+def characterise(cells, corners, grids, netlists, areas, progress=print, nominal_load=None):
     """Liberty figures of every cell at every corner, with the run counts of each corner.
 
     Nothing is returned unless every run of every corner succeeded.
     """
     results = {}
     runs = {}
-    with ProcessPoolExecutor(max_workers=workers()) as pool:
+    resume()
+    # Threads, each waiting on one ngspice process, so that the first failure can end the others
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        # Every netlist is read once at the first corner before the long decks start, so that a netlist
+        # ngspice cannot read fails at once rather than behind them
+        checks = []
+        for cell in cells:
+            try:
+                ports = subckt_ports(netlists[cell.name], cell.name)
+            except DeckError as error:
+                raise CharacteriseError(f"{cell.name}: {error}") from None
+            deck = "\n".join([f"* {cell.name} netlist read", *header(cell.name, ports, corners[0], "cell.spice"),
+                              *(f"v{name} {name} 0 0" for name in inputs_of(cell)), ".op", ".end", ""])
+            checks.append((deck, netlists[cell.name], f"{corners[0].name}/{cell.name}/netlist"))
+        try:
+            list(pool.map(_run_job, checks))
+        except SpiceError as error:
+            raise CharacteriseError(str(error)) from None
         for corner in corners:
             grid = grids[corner.name]
             points = len(grid["slew_ns"]) * len(grid["load_pf"])
@@ -165,6 +216,19 @@ def characterise(cells, corners, grids, netlists, areas, progress=print):
             simulations = 0
             for cell in cells:
                 text = netlists[cell.name]
+                if not cell.combinational:
+                    if "register_settle_ns" not in grid or nominal_load is None:
+                        raise CharacteriseError(f"{corner.name}: registers need register_settle_ns in the "
+                                                f"grid and a nominal load")
+                    try:
+                        ports = subckt_ports(text, cell.name)
+                        for plan in register.plans(cell, grid, nominal_load):
+                            deck = _register_job(cell, text, ports, plan, corner, grid, nominal_load)
+                            jobs.append((deck, text, f"{corner.name}/{cell.name}/{plan.name}"))
+                            plans.append((cell, plan, None))
+                    except (DeckError, register.RegisterError) as error:
+                        raise CharacteriseError(f"{cell.name}: {error}") from None
+                    continue
                 try:
                     ports = subckt_ports(text, cell.name)
                     states = input_states(cell)
@@ -182,13 +246,35 @@ def characterise(cells, corners, grids, netlists, areas, progress=print):
                     simulations += len(states)
                 except (DeckError, ArcError) as error:
                     raise CharacteriseError(f"{cell.name}: {error}") from None
-            try:
-                logs = list(pool.map(_run_job, jobs))
-            except SpiceError as error:
-                raise CharacteriseError(str(error)) from None
+            # The searches run first, so that no long deck is left to run alone at the end
+            order = sorted(range(len(jobs)), key=lambda index: -_runs_expected(plans[index][1], points))
+            futures = {pool.submit(_run_job, jobs[index]): index for index in order}
+            wait(futures, return_when=FIRST_EXCEPTION)
+            failed = [future for future in futures if future.done() and future.exception()]
+            if failed:
+                stop_all()
+                for future in futures:
+                    future.cancel()
+                wait(futures)
+                resume()
+                first = min(failed, key=lambda future: 0 if "another run failed" not in str(future.exception())
+                            else 1)
+                raise CharacteriseError(str(first.exception())) from None
+            logs = [None] * len(jobs)
+            for future, index in futures.items():
+                logs[index] = future.result()
 
             tables = {}
+            parsed = {}
             for (_, _, label), (cell, arc, state), log in zip(jobs, plans, logs):
+                if isinstance(arc, register.Plan):
+                    try:
+                        figures, count = _register_figures(arc, log, grid, corner.vdd, label)
+                    except (register.RegisterError, ConstraintError) as error:
+                        raise CharacteriseError(str(error)) from None
+                    parsed.setdefault(cell.name, {})[arc.name] = figures
+                    simulations += count
+                    continue
                 result = results.setdefault((corner.name, cell.name), CellResult(cell, areas[cell.name]))
                 if arc is None:
                     powers = parse_states(log, state, corner.vdd, label)
@@ -203,6 +289,17 @@ def characterise(cells, corners, grids, netlists, areas, progress=print):
                 result.arcs.append(arc_result)
                 previous = result.capacitance.get(arc.pin, (0.0, 0.0))
                 result.capacitance[arc.pin] = tuple(max(a, b) for a, b in zip(previous, capacitance))
+            for cell in cells:
+                if cell.name in parsed:
+                    try:
+                        results[corner.name, cell.name] = register.assemble_register(
+                            cell, areas[cell.name], parsed[cell.name], grid, Table)
+                    except (KeyError, register.RegisterError, ArcError) as error:
+                        raise CharacteriseError(f"{corner.name}/{cell.name}: figures missing ({error})") from None
+            # The first corner also counts the operating points that read each netlist
+            if corner is corners[0]:
+                jobs += checks
+                simulations += len(checks)
             runs[corner.name] = CornerRun(len(jobs), simulations, time.monotonic() - started)
             progress(f"{corner.name}: {len(jobs)} decks, {simulations} simulations, "
                      f"{runs[corner.name].seconds:.0f} s")

@@ -39,6 +39,9 @@ def _grid(table, where):
     grid = {key: _index(table, key, where) for key in GRID_KEYS}
     grid["settle_ns"] = _number(table, "settle_ns", where)
     grid["settle_ns_per_pf"] = _number(table, "settle_ns_per_pf", where)
+    # Only registers need it, and the glue library has none
+    if "register_settle_ns" in table:
+        grid["register_settle_ns"] = _number(table, "register_settle_ns", where)
     return grid
 
 

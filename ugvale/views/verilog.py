@@ -6,6 +6,8 @@ from pathlib import Path
 from ugvale.cells.table import CELLS, lookup
 
 AXES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_AXES = ("constrained_pin_transition", "related_pin_transition")
+WIDTH_AXES = ("constrained_pin_transition", "")
 
 
 class ViewError(Exception):
@@ -125,7 +127,8 @@ def read_liberty(path):
     return library
 
 
-def _delay(timing, name, templates, slew, load, where):
+def _lookup(timing, name, templates, x1, x2, where, expected=AXES):
+    """A table's value at a point, interpolated; a table without index_2 is read along index_1."""
     tables = timing.get_groups(name)
     if len(tables) != 1:
         raise ViewError(f"{where}: expected one {name} table, found {len(tables)}")
@@ -135,18 +138,27 @@ def _delay(timing, name, templates, slew, load, where):
     if template_name not in templates:
         raise ViewError(f"{where}: no lu_table_template '{template_name}'")
     template, axes = templates[template_name]
-    if axes != AXES:
+    if axes != expected:
         raise ViewError(f"{where}: template '{template_name}' has variables {axes}, "
-                        f"ugvale needs {AXES}")
+                        f"ugvale needs {expected}")
     index_1 = _index(table, template, "index_1", where)
-    index_2 = _index(table, template, "index_2", where)
     values = _rows(_single(table, "values", where), f"{where} values")
+    if expected[1]:
+        index_2 = _index(table, template, "index_2", where)
+    else:
+        if len(values) != 1:
+            raise ViewError(f"{where}: a table along index_1 alone must hold one row, not {len(values)}")
+        index_2, x2, values = [0.0], 0.0, [[value] for value in values[0]]
     try:
-        value = table_value(index_1, index_2, values, slew, load)
+        return table_value(index_1, index_2, values, x1, x2)
     except ViewError as error:
         raise ViewError(f"{where}: {error}") from None
+
+
+def _delay(timing, name, templates, slew, load, where):
+    value = _lookup(timing, name, templates, slew, load, where)
     if value <= 0:
-        raise ViewError(f"{where}: delay of {value:g} ns at the nominal point is not positive")
+        raise ViewError(f"{where} {name}: delay of {value:g} ns at the nominal point is not positive")
     return value
 
 
@@ -198,12 +210,165 @@ def cell_arcs(library, cell, slew, load, templates):
     return arcs
 
 
+def _cell_group(library, cell):
+    groups = [group for group in library.get_groups("cell")
+              if group.args and _text(group.args[0]) == cell.name]
+    if len(groups) != 1:
+        raise ViewError(f"Liberty {_text(library.args[0])} has {len(groups)} cells {cell.name}, not one")
+    return groups[0]
+
+
+def _timings(cell_group, pin, related, timing_type, where):
+    pins = [group for group in cell_group.get_groups("pin") if pin in (_text(arg) for arg in group.args)]
+    if len(pins) != 1:
+        raise ViewError(f"{where}: expected one pin group {pin} in the Liberty, found {len(pins)}")
+    found = [timing for timing in pins[0].get_groups("timing")
+             if _text(_optional(timing, "related_pin", where)) == related
+             and _text(_optional(timing, "timing_type", where, "combinational")) == timing_type]
+    if len(found) != 1:
+        raise ViewError(f"{where}: expected one {timing_type} timing of pin {pin} from {related}, "
+                        f"found {len(found)}")
+    return found[0]
+
+
+def register_timing(library, cell, slew, load, templates):
+    """Delays, constraints and pulse widths of a register in ns, at the nominal slew and load.
+
+    A constraint is read with the constrained and the related pin both at the nominal slew."""
+    register = cell.register
+    clock, data, clear, output = register.clock, register.data, register.clear, register.output
+    group = _cell_group(library, cell)
+    where = f"{cell.name}"
+
+    def timing(pin, related, timing_type):
+        return _timings(group, pin, related, timing_type, f"{where} {timing_type} of {pin}")
+
+    capture = timing(output, clock, "rising_edge")
+    cleared = timing(output, clear, "clear")
+    setup = timing(data, clock, "setup_rising")
+    hold = timing(data, clock, "hold_rising")
+    recovery = timing(clear, clock, "recovery_rising")
+    removal = timing(clear, clock, "removal_rising")
+    clock_width = timing(clock, clock, "min_pulse_width")
+    clear_width = timing(clear, clear, "min_pulse_width")
+
+    def constraint(item, name, label):
+        return _lookup(item, name, templates, slew, slew, f"{where} {label}", CONSTRAINT_AXES)
+
+    def width(item, name, label):
+        value = _lookup(item, name, templates, slew, None, f"{where} {label}", WIDTH_AXES)
+        if value <= 0:
+            raise ViewError(f"{where} {label} {name}: pulse width of {value:g} ns is not positive")
+        return value
+
+    return {
+        "capture": (_delay(capture, "cell_rise", templates, slew, load, f"{where} {clock} to {output}"),
+                    _delay(capture, "cell_fall", templates, slew, load, f"{where} {clock} to {output}")),
+        "clear": _delay(cleared, "cell_fall", templates, slew, load, f"{where} {clear} to {output}"),
+        "setup": (constraint(setup, "rise_constraint", "setup"), constraint(setup, "fall_constraint", "setup")),
+        "hold": (constraint(hold, "rise_constraint", "hold"), constraint(hold, "fall_constraint", "hold")),
+        "recovery": constraint(recovery, "rise_constraint", "recovery"),
+        "removal": constraint(removal, "rise_constraint", "removal"),
+        "width": (width(clock_width, "rise_constraint", f"{clock} width"),
+                  width(clock_width, "fall_constraint", f"{clock} width"),
+                  width(clear_width, "fall_constraint", f"{clear} width")),
+    }
+
+
 # VERILOG WRITING
 def _ns(value):
     return f"{value:.4g}"
 
 
-def module(cell, arcs=()):
+def _register_body(register, timing):
+    """Storage, specify block and the same checks in procedural code for Icarus, which runs no timing check."""
+    clock, data, clear, q = register.clock, register.data, register.clear, register.output
+    lines = [
+        "  reg notifier;",
+        f"  wire {data}_d, {clock}_d, {clear}_d;",
+        f"  always @(posedge {clock}_d or negedge {clear}_d)",
+        f"    if (!{clear}_d)",
+        f"      {q} <= 1'b0;",
+        "    else",
+        f"      {q} <= {data}_d;",
+        "  // A violated check leaves the stored bit unknown",
+        "  always @(notifier)",
+        f"    {q} <= 1'bx;",
+    ]
+    if timing is None:
+        return lines + [f"  assign {data}_d = {data};", f"  assign {clock}_d = {clock};",
+                        f"  assign {clear}_d = {clear};"]
+    rise, fall = timing["capture"]
+    setup_rise, setup_fall = timing["setup"]
+    hold_rise, hold_fall = timing["hold"]
+    high, low, cleared = timing["width"]
+    recovery, removal = timing["recovery"], timing["removal"]
+    lines += [
+        "",
+        "  specify",
+        f"    (posedge {clock} => ({q} +: {data})) = ({_ns(rise)}, {_ns(fall)});",
+        f"    (negedge {clear} => ({q} +: 1'b0)) = ({_ns(timing['clear'])}, {_ns(timing['clear'])});",
+        f"    $setuphold(posedge {clock}, posedge {data}, {_ns(setup_rise)}, {_ns(hold_rise)}, notifier,,, "
+        f"{clock}_d, {data}_d);",
+        f"    $setuphold(posedge {clock}, negedge {data}, {_ns(setup_fall)}, {_ns(hold_fall)}, notifier,,, "
+        f"{clock}_d, {data}_d);",
+        f"    $recrem(posedge {clear}, posedge {clock}, {_ns(recovery)}, {_ns(removal)}, notifier,,, "
+        f"{clear}_d, {clock}_d);",
+        f"    $width(posedge {clock}, {_ns(high)}, 0, notifier);",
+        f"    $width(negedge {clock}, {_ns(low)}, 0, notifier);",
+        f"    $width(negedge {clear}, {_ns(cleared)}, 0, notifier);",
+        "  endspecify",
+        "",
+        "`ifdef __ICARUS__",
+        "  // Icarus reads the timing checks above without running them, so the same limits are",
+        "  // checked here. An offset is a data or reset edge's time less the clock edge's, and a",
+        "  // check is violated when the offset lies between minus the setup (lead) and the hold (lag).",
+        "  realtime clock_rise = -1.0e9, clock_fall = -1.0e9, data_rise = -1.0e9, data_fall = -1.0e9;",
+        "  realtime clear_rise = -1.0e9, clear_fall = -1.0e9;",
+        "  function in_window(input real offset, input real lead, input real lag);",
+        "    in_window = offset > -lead && offset < lag;",
+        "  endfunction",
+        "  task violated;",
+        "    notifier = notifier === 1'b0;",
+        "  endtask",
+        f"  always @(posedge {clock}) begin",
+        f"    if ({clear} && (in_window(data_rise - $realtime, {_ns(setup_rise)}, {_ns(hold_rise)})",
+        f"        || in_window(data_fall - $realtime, {_ns(setup_fall)}, {_ns(hold_fall)})))",
+        "      violated;",
+        f"    if (in_window(clear_rise - $realtime, {_ns(recovery)}, {_ns(removal)})"
+        f" || $realtime - clock_fall < {_ns(low)})",
+        "      violated;",
+        "    clock_rise = $realtime;",
+        "  end",
+        f"  always @(negedge {clock}) begin",
+        f"    if ($realtime - clock_rise < {_ns(high)})",
+        "      violated;",
+        "    clock_fall = $realtime;",
+        "  end",
+        f"  always @(posedge {data}) begin",
+        f"    if ({clear} && in_window($realtime - clock_rise, {_ns(setup_rise)}, {_ns(hold_rise)}))",
+        "      violated;",
+        "    data_rise = $realtime;",
+        "  end",
+        f"  always @(negedge {data}) begin",
+        f"    if ({clear} && in_window($realtime - clock_rise, {_ns(setup_fall)}, {_ns(hold_fall)}))",
+        "      violated;",
+        "    data_fall = $realtime;",
+        "  end",
+        f"  always @(posedge {clear}) begin",
+        f"    if (in_window($realtime - clock_rise, {_ns(recovery)}, {_ns(removal)})"
+        f" || $realtime - clear_fall < {_ns(cleared)})",
+        "      violated;",
+        "    clear_rise = $realtime;",
+        "  end",
+        f"  always @(negedge {clear})",
+        "    clear_fall = $realtime;",
+        "`endif",
+    ]
+    return lines
+
+
+def module(cell, arcs=(), timing=None):
     signals = [pin for pin in cell.pins if pin.use == "signal"]
     register = cell.register
     ports = ", ".join(f"{pin.direction}{' reg' if register and pin.name == register.output else ''} {pin.name}"
@@ -212,11 +377,7 @@ def module(cell, arcs=()):
     for output, function in cell.function.items():
         lines.append(f"  assign {output} = {verilog_expression(function)};")
     if register:
-        lines += [f"  always @(posedge {register.clock} or negedge {register.clear})",
-                  f"    if (!{register.clear})",
-                  f"      {register.output} <= 1'b0;",
-                  "    else",
-                  f"      {register.output} <= {register.data};"]
+        lines += _register_body(register, timing)
     if arcs:
         lines += ["", "  specify"]
         lines += [f"    ({source} => {output}) = ({_ns(rise)}, {_ns(fall)});"
@@ -231,11 +392,12 @@ def write_verilog(liberty_path, slew_ns, load_pf, cells=None):
     templates = _templates(library)
     name = _text(library.args[0])
     parts = [f"// ugvale cell models, written by ugvale.views.verilog from the cell table, with the "
-             f"delays of Liberty {name} at the nominal slew of {slew_ns:g} ns and load of "
+             f"delays and checks of Liberty {name} at the nominal slew of {slew_ns:g} ns and load of "
              f"{load_pf:g} pF",
              "`timescale 1ns/1ps", ""]
-    # Registers get their specify block with the sequential characterisation
     for cell in [lookup(cell_name) for cell_name in (cells or CELLS)]:
-        arcs = cell_arcs(library, cell, slew_ns, load_pf, templates) if cell.combinational else ()
-        parts += [module(cell, arcs), ""]
+        if cell.combinational:
+            parts += [module(cell, cell_arcs(library, cell, slew_ns, load_pf, templates)), ""]
+        else:
+            parts += [module(cell, timing=register_timing(library, cell, slew_ns, load_pf, templates)), ""]
     return "\n".join(parts)
