@@ -292,3 +292,51 @@ endmodule
                    cwd=tmp_path, check=True, capture_output=True)
     run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
     assert [line for line in run.stdout.splitlines() if line[:4] in ("viol", "met ")] == ["violated x", "met 1"]
+
+
+def test_yosys_maps_an_asynchronous_clear_register_onto_the_flip_flop(tmp_path):
+    (tmp_path / "register.v").write_text("""module register (input clk, input rst_n, input d, output reg q);
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) q <= 1'b0; else q <= d;
+endmodule
+""")
+    script = (f"read_verilog register.v; synth -top register; dfflibmap -liberty {ROOT / 'lib' / 'ugvale_tt.lib'}; "
+              "stat")
+    run = subprocess.run(["yosys", "-p", script], cwd=tmp_path, check=True, capture_output=True, text=True)
+    assert re.search(r"^\s*1\s+ug_dfrq_1\s*$", run.stdout, re.MULTILINE), run.stdout
+
+
+def test_opensta_takes_setup_and_recovery_from_the_tables(tmp_path):
+    """Two registers in a row: OpenSTA's setup must be the table's entry at the slews it reports."""
+    (tmp_path / "pair.v").write_text("""module pair (clk, rst_n, d, q);
+  input clk, rst_n, d;
+  output q;
+  wire m;
+  ug_dfrq_1 first (.D(d), .CLK(clk), .RESET_B(rst_n), .Q(m));
+  ug_dfrq_1 second (.D(m), .CLK(clk), .RESET_B(rst_n), .Q(q));
+endmodule
+""")
+    (tmp_path / "pair.tcl").write_text(f"""read_liberty {ROOT / 'lib' / 'ugvale_tt.lib'}
+read_verilog pair.v
+link_design pair
+create_clock -name clk -period 20 [get_ports clk]
+set_clock_transition 0.18 [get_clocks clk]
+set_input_transition 0.18 [all_inputs]
+set_input_delay 0 -clock clk [get_ports {{d rst_n}}]
+report_checks -from [get_pins first/CLK] -to [get_pins second/D] -digits 5 -fields {{slew}}
+report_checks -to [get_pins second/RESET_B] -digits 5
+""")
+    run = subprocess.run(["sta", "-no_init", "-exit", "pair.tcl"], cwd=tmp_path, check=True, capture_output=True,
+                         text=True)
+    assert "Endpoint: second (rising edge-triggered flip-flop clocked by clk)" in run.stdout, run.stdout
+    assert "recovery check against rising-edge clock clk" in run.stdout, run.stdout
+    slew = float(re.search(r"^\s*([\d.]+)\s+[\d.]+\s+[\d.]+ \^ second/D", run.stdout, re.MULTILINE).group(1))
+    setup = float(re.search(r"-([\d.]+)\s+[\d.]+\s+library setup time", run.stdout).group(1))
+
+    # The committed table of D rising, D's slew along index_1 and CLK's along index_2
+    cell = re.search(r"cell \(ug_dfrq_1\) \{.*?\n  \}\n", (ROOT / "lib" / "ugvale_tt.lib").read_text(), re.S).group(0)
+    table = re.search(r"timing_type : setup_rising;\s*rise_constraint \(\w+\) \{\s*index_1 \(\"([^\"]+)\"\);\s*"
+                      r"index_2 \(\"([^\"]+)\"\);\s*values \( \\\s*(.*?)\);", cell, re.S)
+    index_1, index_2 = ([float(value) for value in table.group(group).split(",")] for group in (1, 2))
+    values = [[float(value) for value in row.split(",")] for row in re.findall(r"\"([^\"]+)\"", table.group(3))]
+    assert setup == pytest.approx(table_value(index_1, index_2, values, slew, 0.18), abs=2e-5)
