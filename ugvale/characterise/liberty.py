@@ -71,18 +71,24 @@ def _register_templates(grid):
     return names, lines
 
 
-def register_group(result, grid, templates):
-    """A register's cell group: leakage of every state, its ff group, and each pin's groups."""
-    cell = result.cell
-    register = cell.register
+def _cell_head(result):
+    """The cell group's opening: area, mean leakage and the leakage of each state."""
     powers = [power for _, power in result.leakage]
     lines = [
-        f"  cell ({cell.name}) {{",
+        f"  cell ({result.cell.name}) {{",
         f"    area : {result.area:.6g};",
         f"    cell_leakage_power : {sum(powers) / len(powers):.6g};",
     ]
     for state, power in result.leakage:
         lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{when(state)}";', "    }"]
+    return lines
+
+
+def register_group(result, grid, templates):
+    """A register's cell group: leakage of every state, its ff group, and each pin's groups."""
+    cell = result.cell
+    register = cell.register
+    lines = _cell_head(result)
     lines += [
         "    ff (IQ, IQN) {",
         f'      clocked_on : "{register.clock}";',
@@ -119,14 +125,7 @@ def register_group(result, grid, templates):
 
 def cell_group(result, grid, delay, energy):
     cell = result.cell
-    powers = [power for _, power in result.leakage]
-    lines = [
-        f"  cell ({cell.name}) {{",
-        f"    area : {result.area:.6g};",
-        f"    cell_leakage_power : {sum(powers) / len(powers):.6g};",
-    ]
-    for state, power in result.leakage:
-        lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{when(state)}";', "    }"]
+    lines = _cell_head(result)
 
     for pin in cell.pins:
         if pin.use != "signal":
