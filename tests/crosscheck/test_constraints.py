@@ -1,4 +1,5 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -109,11 +110,14 @@ def test_constraint_holds_on_one_side_and_fails_on_the_other(library, corner, fl
                                                              constrained_ns, related_ns):
     tabled = constraint(library, pin, timing_type, "rise_constraint", constrained_ns, related_ns)
     assert tabled > 0, f"the chosen point's {kind} of {tabled} ns is not positive"
-    reference = capture(corner, kind, WIDE_NS, constrained_ns, related_ns, flop, f"{kind}_reference")
+    # The three runs share nothing, so they run side by side, each waiting on its own ngspice process
+    margins = {"reference": WIDE_NS, "wider": (1 + SHARE) * tabled, "narrower": (1 - SHARE) * tabled}
+    with ThreadPoolExecutor(max_workers=len(margins)) as pool:
+        futures = {name: pool.submit(capture, corner, kind, margin, constrained_ns, related_ns, flop, f"{kind}_{name}")
+                   for name, margin in margins.items()}
+    reference, wider, narrower = (futures[name].result() for name in margins)
     assert reference is not None, f"the {kind} reference run at {WIDE_NS} ns does not work"
     limit = (1 + PUSH_OUT) * reference
-    wider = capture(corner, kind, (1 + SHARE) * tabled, constrained_ns, related_ns, flop, f"{kind}_wider")
-    narrower = capture(corner, kind, (1 - SHARE) * tabled, constrained_ns, related_ns, flop, f"{kind}_narrower")
     print(f"{kind} at {pin} {constrained_ns} ns, CLK {related_ns} ns: table {tabled:.4f} ns, reference "
           f"CLK to Q {reference:.4f} ns, limit {limit:.4f} ns; at {(1 + SHARE) * tabled:.4f} ns "
           f"{'no capture' if wider is None else f'{wider:.4f} ns'}, at {(1 - SHARE) * tabled:.4f} ns "
