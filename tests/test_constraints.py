@@ -106,8 +106,12 @@ def test_clock_windows_are_read_and_unsettled_q_fails():
     settled = [window.q for window in clock_windows()]
     points = parse_windows(window_line(settled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
     assert points[0, 0]["capture_rise"]["delay"] == pytest.approx(1.0)
+    # Q within 2% of the supply of its rail has settled, and just past it has not
+    inside = list(settled)
+    inside[2] = 1 - 0.019
+    parse_windows(window_line(inside, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
     unsettled = list(settled)
-    unsettled[2] = 0.5
+    unsettled[2] = 1 - 0.021
     with pytest.raises(RegisterError, match="not settled"):
         parse_windows(window_line(unsettled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
     with pytest.raises(RegisterError, match="unparsed line"):
@@ -124,7 +128,10 @@ def test_leakage_of_a_state_that_lost_its_bit_fails():
     powers = parse_leakage("\n".join(lines), states, vdd, "leakage")
     assert powers[0] == pytest.approx(vdd * 1e-9 * 1e12)
     stored = next(index for index, state in enumerate(states) if dict(state)["Q"] == 1)
-    lines[stored] = f"STATE {stored} 0 -1e-9 0 0 0"
+    # Q within 2% of the supply of its stored level holds the bit, and just past it does not
+    lines[stored] = f"STATE {stored} {vdd * (1 - 0.019):g} -1e-9 0 0 0"
+    parse_leakage("\n".join(lines), states, vdd, "leakage")
+    lines[stored] = f"STATE {stored} {vdd * (1 - 0.021):g} -1e-9 0 0 0"
     with pytest.raises(RegisterError, match="not at its stored bit"):
         parse_leakage("\n".join(lines), states, vdd, "leakage")
     with pytest.raises(RegisterError, match="11 states have no supply current"):
