@@ -81,7 +81,7 @@ def _released():
 
 
 def stimulus(item):
-    """PWL points of D, CLK and RESET_B, the expected Q before and after te, and the related edge."""
+    """PWL points of D, CLK and RESET_B, and the stored bit before te and after it."""
     te = "te"
     low = [("0", "0")]
     high = [("0", "v")]

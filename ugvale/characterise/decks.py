@@ -19,6 +19,23 @@ class DeckError(Exception):
     pass
 
 
+def state_lines(log_text, label, error):
+    """Index and numbers of every STATE line of a log, each with its line, raising error on a garbled one."""
+    for line in log_text.splitlines():
+        if not line.startswith("STATE"):
+            continue
+        fields = line.split()
+        try:
+            yield int(fields[1]), [float(value) for value in fields[2:]], line.strip()
+        except (IndexError, ValueError):
+            raise error(f"{label}: unparsed line '{line.strip()}'") from None
+
+
+def leakage_pw(levels, currents):
+    """Power of every source at its level, in pW, from the currents that ngspice gives its branches."""
+    return -sum(volts * amps for volts, amps in zip(levels, currents)) * 1e12
+
+
 def subckt_ports(netlist_text, cell):
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist_text, re.MULTILINE | re.IGNORECASE)
     if not match:

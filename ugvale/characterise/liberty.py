@@ -84,6 +84,16 @@ def _cell_head(result):
     return lines
 
 
+def _input_pin(capacitance, grid):
+    rise, fall = capacitance
+    return [
+        f"      capacitance : {(rise + fall) / 2:.6g};",
+        f"      rise_capacitance : {rise:.6g};",
+        f"      fall_capacitance : {fall:.6g};",
+        f"      max_transition : {grid['slew_ns'][-1]:.6g};",
+    ]
+
+
 def register_group(result, grid, templates):
     """A register's cell group: leakage of every state, its ff group, and each pin's groups."""
     cell = result.cell
@@ -101,15 +111,9 @@ def register_group(result, grid, templates):
             continue
         lines += [f"    pin ({pin.name}) {{", f'      direction : "{pin.direction}";']
         if pin.direction == "input":
-            rise, fall = result.capacitance[pin.name]
             if pin.name == register.clock:
                 lines.append("      clock : true;")
-            lines += [
-                f"      capacitance : {(rise + fall) / 2:.6g};",
-                f"      rise_capacitance : {rise:.6g};",
-                f"      fall_capacitance : {fall:.6g};",
-                f"      max_transition : {grid['slew_ns'][-1]:.6g};",
-            ]
+            lines += _input_pin(result.capacitance[pin.name], grid)
         else:
             lines += ['      function : "IQ";', f"      max_capacitance : {grid['load_pf'][-1]:.6g};"]
         for group in result.groups[pin.name]:
@@ -133,13 +137,7 @@ def cell_group(result, grid, delay, energy):
         lines.append(f"    pin ({pin.name}) {{")
         lines.append(f'      direction : "{pin.direction}";')
         if pin.direction == "input":
-            rise, fall = result.capacitance[pin.name]
-            lines += [
-                f"      capacitance : {(rise + fall) / 2:.6g};",
-                f"      rise_capacitance : {rise:.6g};",
-                f"      fall_capacitance : {fall:.6g};",
-                f"      max_transition : {grid['slew_ns'][-1]:.6g};",
-            ]
+            lines += _input_pin(result.capacitance[pin.name], grid)
         else:
             lines += [
                 f'      function : "{cell.function[pin.name]}";',

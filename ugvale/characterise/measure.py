@@ -5,8 +5,8 @@ from dataclasses import dataclass, field
 from ugvale.characterise import register
 from ugvale.characterise.arcs import ArcError, arcs, input_states, inputs_of, worst
 from ugvale.characterise.constraints import ConstraintError, parse_search, search_deck
-from ugvale.characterise.decks import (POINT_FIGURES, DeckError, header, leakage_deck, subckt_ports,
-                                       table_deck, window_ns)
+from ugvale.characterise.decks import (POINT_FIGURES, DeckError, header, leakage_deck, leakage_pw, state_lines,
+                                       subckt_ports, table_deck, window_ns)
 from ugvale.params import ROOT
 from ugvale.spice import SpiceError, resume, simulate, stop_all, workers
 
@@ -75,20 +75,11 @@ def parse_points(log_text, grid, label):
 def parse_states(log_text, states, vdd, label):
     """Leakage power of each input state, summed over the supply and the input sources."""
     powers = {}
-    for line in log_text.splitlines():
-        if not line.startswith("STATE"):
-            continue
-        fields = line.split()
-        try:
-            index = int(fields[1])
-            currents = [float(value) for value in fields[2:]]
-            state = states[index]
-        except (IndexError, ValueError):
-            raise CharacteriseError(f"{label}: unparsed line '{line.strip()}'") from None
-        if len(currents) != 1 + len(state):
-            raise CharacteriseError(f"{label}: unparsed line '{line.strip()}'")
-        levels = [vdd, *(vdd * level for _, level in state)]
-        powers[index] = -sum(volts * amps for volts, amps in zip(levels, currents)) * 1e12
+    for index, currents, line in state_lines(log_text, label, CharacteriseError):
+        if not 0 <= index < len(states) or len(currents) != 1 + len(states[index]):
+            raise CharacteriseError(f"{label}: unparsed line '{line}'")
+        state = states[index]
+        powers[index] = leakage_pw([vdd, *(vdd * level for _, level in state)], currents)
         if powers[index] <= 0:
             raise CharacteriseError(f"{label}: leakage of {dict(state)} is {powers[index]:.4g} pW, not positive")
     if set(powers) != set(range(len(states))):

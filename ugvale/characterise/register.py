@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
-from ugvale.characterise.decks import (DELAY_PCT, LEAD_NS, SLEW_HIGH_PCT, SLEW_LOW_PCT, TAIL_SHARE,
-                                       END_MARGIN_SHARE, header, ramp_ns)
+from ugvale.characterise.decks import (DELAY_PCT, END_MARGIN_SHARE, LEAD_NS, SLEW_HIGH_PCT, SLEW_LOW_PCT,
+                                       TAIL_SHARE, header, leakage_pw, ramp_ns, state_lines)
 
 STEP_SHARE = 1 / 50     # largest time step, as a share of the register's settle time
 
@@ -276,23 +276,14 @@ def leakage_deck(cell, ports, netlist_text, states, corner, netlist):
 def parse_leakage(log_text, states, vdd, label):
     """Leakage power of each state in pW, summed over the supply and the inputs, with Q checked."""
     powers = {}
-    for line in log_text.splitlines():
-        if not line.startswith("STATE"):
-            continue
-        fields = line.split()
-        try:
-            index = int(fields[1])
-            q_level = float(fields[2])
-            currents = [float(value) for value in fields[3:]]
-            state = dict(states[index])
-        except (IndexError, ValueError):
-            raise RegisterError(f"{label}: unparsed line '{line.strip()}'") from None
-        if len(currents) != 4:
-            raise RegisterError(f"{label}: unparsed line '{line.strip()}'")
+    for index, numbers, line in state_lines(log_text, label, RegisterError):
+        if not 0 <= index < len(states) or len(numbers) != 5:
+            raise RegisterError(f"{label}: unparsed line '{line}'")
+        q_level, currents = numbers[0], numbers[1:]
+        state = dict(states[index])
         if abs(q_level - vdd * state["Q"]) > 0.02 * vdd:
             raise RegisterError(f"{label}: state {index} settled with Q at {q_level:.4g} V, not at its stored bit")
-        levels = [vdd, *(vdd * state[pin] for pin in ("D", "CLK", "RESET_B"))]
-        powers[index] = -sum(volts * amps for volts, amps in zip(levels, currents)) * 1e12
+        powers[index] = leakage_pw([vdd, *(vdd * state[pin] for pin in ("D", "CLK", "RESET_B"))], currents)
         if powers[index] <= 0:
             raise RegisterError(f"{label}: leakage of state {index} is {powers[index]:.4g} pW, not positive")
     if set(powers) != set(range(len(states))):
