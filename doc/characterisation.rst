@@ -30,6 +30,82 @@ At 74c13b8 the largest output slew is 1.22 ns at tt against an index that ends a
 The ss window settles for 15 ns, not 6 ns.
 The falling output of ug_mux2_1 from A1 (A0 low, S high) goes through the two series PMOS of the NOR2 pair onto X_N and then the output inverter, and took 6.5 ns at 0.5 fF, so with 6 ns it ended the window at 0.19 V and the run stopped.
 
+Registers
+---------
+
+ug_dfrq_1 is characterised by the same command on its extracted netlist, with decks of its own (ugvale/characterise/register.py and constraints.py).
+Every run starts from RESET_B low, so the stored bit is known, and brings the register to each test's start state with clock and data edges of the corner's fastest slew.
+
+- CLK to Q delay and slew are 5 by 5 tables of clock slew and Q load.
+  One transient at each grid point stores 1 and then 0, and runs clock edges with D equal to Q, which store nothing.
+  Each window lasts the clock ramp plus ``register_settle_ns`` plus ``settle_ns_per_pf`` times the load (2.5 ns at tt, 20 ns at ss, 0.8 ns at ff), and Q must end it within 2% of the supply of its rail.
+- RESET_B to Q is the ``clear`` arc, a 5 by 5 table of reset slew and load, run with a stored 1 at all four levels of CLK and D, each grid point taking the slowest.
+- Setup and hold for both data edges, recovery and removal of RESET_B are 3 by 3 tables of the constrained and the clock slew, at the first, middle and last points of the slew index.
+  Minimum pulse widths of CLK high, CLK low and RESET_B low are tables of three points of their own slew; the RESET_B pulse is run with CLK low and with CLK high, and each point takes the wider.
+- A constraint is the least margin at which the clock-to-Q delay stays within 10% of its delay at a wide margin (the settle time plus the constrained ramp), and Q ends at the stored value.
+  Removal is the least margin at which Q stays within 10% of the supply of its cleared level.
+  The library header states both criteria.
+- Internal energy of Q from CLK is that of the capturing clock edge less the energy of the same edge with D equal to Q, and pin CLK carries that clock-only energy, so a tool that adds the clock pin's energy on every edge does not count it twice.
+  The clear arc and pin RESET_B are split the same way, and pin D carries the energy of D's edges with CLK low and with CLK high, under ``when`` conditions.
+- Leakage is taken for each of the twelve reachable states of D, CLK, RESET_B and the stored bit (RESET_B low holds the bit at 0), each state a copy of the cell in one deck with a nodeset on its latch nodes, and each operating point checked to hold its bit.
+
+Each constraint table is one deck whose ``.control`` loop runs every point in turn.
+A point first runs its reference at the wide margin, which sets the criterion, and then a bracket of half a reference delay either side of its seed, the previous point of its row or, for the first of a row, the first of the row before.
+A bracket whose low end still works or whose high end still fails is doubled on that side, at most four times and never past the wide margin, and a search that finds no crossing stops the characterisation with the point and the reason.
+Bisection then runs until the bracket is a thousandth of the reference delay wide, at most 16 steps, and the table takes the bracket's working end.
+The largest time step is a fiftieth of the register settle time, about a thirtieth of the clock-to-Q delay at each corner.
+
+Figures of ug_dfrq_1 from ``ugvale characterise`` at 5562fdb (lib/ugvale_*.lib), at the middle slew of each corner and 6 fF, in ns (constraints at the middle slew of both pins):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CLK to Q rise, fall
+     - RESET_B to Q
+     - setup D rise, fall
+     - hold D rise, fall
+     - recovery, removal
+     - width CLK high, low, RESET_B low
+     - leakage (pW)
+   * - tt, 0.18 ns
+     - 1.557, 1.178
+     - 1.355
+     - 0.946, 1.066
+     - 0.145, −0.441
+     - −0.028, 0.574
+     - 0.879, 1.570, 1.047
+     - 92.0
+   * - ss, 1.2 ns
+     - 13.41, 9.58
+     - 11.55
+     - 7.83, 9.62
+     - 1.43, −3.01
+     - −0.23, 5.18
+     - 8.83, 12.89, 9.24
+     - 0.71
+   * - ff, 0.07 ns
+     - 0.501, 0.383
+     - 0.427
+     - 0.305, 0.349
+     - −0.002, −0.155
+     - −0.016, 0.170
+     - 0.273, 0.501, 0.317
+     - 35,900
+
+Pin capacitances at tt are 3.41 fF on D, 4.12 fF on CLK and 6.35 fF on RESET_B.
+RESET_B drives the two NAND stacks of the master and the slave, so it is the heaviest pin.
+The CLK low width is the longest of the widths, because the master must take D through its clocked inverter while CLK is low.
+The CLK high width is shorter than the clock-to-Q delay, since the slave's node S must pass its loop's threshold before CLK falls, and Q comes an inverter later.
+The area is 52.416 um² against 48.989 um² for the kit's sg13g2_dfrbpq_1 (1.07 times), from the two LEF and Liberty areas.
+The kit flip-flop's delays, energy and leakage at V_C wait for the kit comparison bench, which characterises it with this code (``plan:bench:kit_comparison`` in signoff/pending); the kit's own Liberty is at 1.2 V and is not set beside these figures.
+
+Each corner takes 18 register decks: the clock table, four clear tables (one for each level of CLK and D), two D energy decks, one leakage deck and ten searches (six 3 by 3 tables, four pulse kinds of three points).
+
+In ``signoff run signoff/ugvale.toml`` in the CI run at 5562fdb the arcs check simulated ug_dfrq_1 again at each corner and found every delay and slew within its 5% or 2 ps, the cell working just wide of each tabled setup, hold, recovery, removal and pulse width (5% over a positive figure) and disturbed 30% short of it, and the pin capacitances, energies and leakage within its factor of 1.35.
+It noted that it compared leakage only in the states that its own operating point keeps, since a DC operating point can lose a latch's stored bit.
+Its energy item for pin Q at tt, 20 ps and 0.5 fF prints 13.7 fJ from the supplies over the two capturing edges beside our 5.98 fJ for Q's rise and fall, and passes it; the clock-only energy of a rising CLK edge on pin CLK, 3.84 fJ, twice over, makes up the difference (5.98 + 7.69 = 13.67 fJ).
+
 Grids
 -----
 
@@ -58,6 +134,10 @@ Points are spaced about threefold, closer where the delay bends at small slews a
 In the CI run at 82dcba8 the bends it found lay on the second to fourth slew points at the smallest loads, and every item was within its 5% or 2 ps.
 
 The Verilog models (verilog/ugvale.v) take their ``specify`` delays from the tt tables at the nominal point of params/characterise.toml, 0.18 ns and 6 fF.
+The flip-flop's model takes its CLK to Q and RESET_B to Q paths there, and its ``$setuphold`` for each data edge, ``$recrem`` and ``$width`` checks from the constraint tables with both pins at 0.18 ns, with delayed signals as the kit's models have them and a notifier that sets Q to x.
+Icarus 13 reads timing checks without running them (it warns "Timing checks are not supported"), so under ``__ICARUS__`` the model checks the same limits in procedural code and toggles the same notifier.
+A unit test runs the committed model in Icarus with D rising half its setup before CLK, which gives x, and one and a half setups before, which stores 1.
+Two more read the committed tt library: Yosys's ``dfflibmap`` maps a register with an asynchronous active-low clear onto ug_dfrq_1, and OpenSTA times two flip-flops in a row as edge-triggered registers with a setup check equal to the table's entry at the slews it reports, and a recovery check on RESET_B.
 
 Kit cells
 ---------
@@ -113,6 +193,64 @@ The figures below are from ``make crosscheck`` at 82dcba8.
 
 The two leakage states differ by a factor of 1.9, so a swapped state fails the bound, and a factor of 2 in the load's C·V² moves the rising figure by 8.5 fJ.
 
+The flip-flop's constraints are compared at one point each with a transient written apart from the characteriser's decks (tests/crosscheck/test_constraints.py), with a time step of 5 ps, a tenth of the characteriser's at tt.
+D or RESET_B arrives 5% of the tabled figure wider and 5% narrower than it, and the wider run must keep the clock-to-Q delay within 10% of a reference run at a 3 ns margin while the narrower run must not.
+Each point is one where the figure is far from zero, so that 5% of it spans many bisection steps.
+The figures are from ``make crosscheck`` in the CI run at 5562fdb, at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check, slews (constrained, CLK)
+     - table
+     - reference CLK to Q, limit
+     - at 105%
+     - at 95%
+   * - setup, D rising (0.02, 0.02 ns)
+     - 0.9554 ns
+     - 1.4653 ns, 1.6118 ns
+     - 1.5750 ns
+     - 1.6531 ns
+   * - hold, D rising (0.02, 1.4 ns)
+     - 0.9406 ns
+     - 1.9274 ns, 2.1201 ns
+     - 2.0157 ns
+     - 2.2611 ns
+   * - recovery (1.4, 0.02 ns)
+     - 0.6805 ns
+     - 1.4647 ns, 1.6112 ns
+     - 1.5876 ns
+     - 1.6346 ns
+
+Halving or doubling a setup, or a setup taken from the other data edge, moves it well past 5%: the falling-D setup at the same point is 1.090 ns, 14% over the rising one.
+
+tests/crosscheck/test_register_power.py checks the flip-flop's leakage and its split of energy at tt by transients written apart from the characteriser.
+Leakage is read from a run that stores a bit with a clock edge, sets D and CLK low and holds the state for 200 us, since the stack nodes between two off devices keep the charge of the last clock edge for microseconds: at 50 ns the supply still drew 3 nA, against 0.18 nA settled.
+The energy of one capturing clock edge (slew 0.18 ns, 6 fF) is the supply energy over 10 ns less the settled current's share and C_L·V², 2.54 fJ by hand.
+Figures from ``make crosscheck`` at 5ad6325:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Liberty
+     - transient
+     - bound
+   * - leakage, !D & !CLK & RESET_B & Q
+     - 114.203 pW (operating point with a nodeset)
+     - 116.204 pW
+     - 10%
+   * - leakage, !D & !CLK & RESET_B & !Q
+     - 81.437 pW
+     - 81.435 pW
+     - 10%
+   * - capturing a 1, beyond leakage and load
+     - 3.276 fJ for Q plus 3.763 fJ for CLK, 7.039 fJ
+     - 7.052 fJ
+     - 5% + 0.2 fJ
+
+The two stored bits differ by a factor of 1.40, so a state read with the other bit fails, and Q's energy alone or with the clock counted twice lies outside the bound.
+
 The falling output returns a little charge to VDD, because the input's edge couples Y above the supply before it falls, so ``fall_power`` is slightly negative at fast slews.
 
 Limits
@@ -125,6 +263,10 @@ Limits
 - ``rise_capacitance`` equals ``fall_capacitance`` by this definition, since the charge of a settled swing depends only on its two end states.
 - ``signoff`` checks our own 5 by 5 tables only on grid points and bends, not between points.
   The kit inverter at V_C was 5.5% off between points on the same spacing, so interpolated delays and slews of our cells may be off by about as much.
+- The flip-flop's constraints are taken at a Q load of 6 fF alone, and its CLK to Q tables with D settled long before the edge.
+- The search assumes that a wider margin never fails where a narrower one works.
+  It tests that at the two ends of each bracket only, so a response that turned back inside a bracket would not be seen.
+- ``signoff`` compared the flip-flop's leakage only in the states that its operating point keeps, and our twelve states are each checked to hold their bit but have no second simulation.
 
 Runs
 ----
@@ -133,4 +275,7 @@ Each table is one ngspice process with 25 transients, and each cell has one more
 The pool takes one worker for each core that the process may use (``os.sched_getaffinity``), with one thread a run.
 At 74c13b8 the three cells took 11 decks and 212 simulations a corner, about 15 s each on 8 cores, and the two kit cells 102 simulations a corner.
 ug_mux2_1 alone takes 7 decks a corner, two table decks for each of A0, A1 and S (one for each side state that lets the pin switch X) and one for its eight leakage states.
+With ug_dfrq_1, in the CI run at 5562fdb, the four cells took 29 decks a corner, and tt four more that read each netlist before the long decks start, with 1,217, 1,213 and 1,210 simulations at tt, ss and ff in 74.2 s, 71.2 s and 77.9 s on 8 cores.
+The register's searches count every transient they run, 13 to 16 a point, and make up 865 of tt's 1,217; its table decks count one a grid point.
+The searches start first, because each runs 40 to 70 s alone and sets the corner's wall time.
 .ci/run prints these counts and times for every corner beside the architecture's row of about 1,500 runs a corner, and doc/ci_times.rst keeps a measured run.

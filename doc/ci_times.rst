@@ -1,7 +1,7 @@
 CI stage times
 ==============
 
-The figures below come from two runs of ``.ci/run`` on clean clones, each with an empty HOME, one on all 8 cores of the machine at commit 42b880a and one under ``taskset -c 0,1`` at commit 1dcb20c, which differs from it only in a cross-check's measure writer.
+The figures below come from two runs of ``.ci/run`` on clean clones, each with an empty HOME, one on all 8 cores of the machine at commit 5562fdb and one under ``taskset -c 0,1`` at commit 0564f08, which differs from it in the cross-checks (the constraint cross-check runs its three transients side by side) and in two unit tests that read the library with Yosys and OpenSTA.
 Each budget is the architecture's row for that stage on 8 cores.
 
 .. list-table::
@@ -14,61 +14,61 @@ Each budget is the architecture's row for that stage on 8 cores.
      - budget on 8 cores
    * - install
      - 1 environment
-     - 55.8
-     - 48.8
+     - 72.9
+     - 69.6
      - 3 min
    * - tests
      - pytest
-     - 52.9
-     - 45.6
+     - 47.2
+     - 48.9
      - 2 min, with the cross-checks
    * - explore
      - 261 ngspice runs
-     - 66.6
-     - 242.0
+     - 92.0
+     - 299.4
      - 3 min (exploration check, about 250 runs)
    * - cells
      - 4 cells and their extraction
-     - 14.6
-     - 18.6
+     - 18.9
+     - 18.7
      - 3 min (cells and extraction)
    * - characterise
-     - 840 ngspice simulations
-     - 61.4
-     - 168.7
+     - 3,846 ngspice simulations
+     - 245.5
+     - 803.7
      - 10 min (cell characterisation, about 1,500 runs a corner)
    * - crosscheck
      - pytest
-     - 66.8
-     - 79.0
+     - 92.4
+     - 97.0
      - within the tests' 2 min
    * - signoff
      - 2 configurations
-     - 56.5
-     - 146.5
+     - 78.0
+     - 187.6
      - 16 min (all configurations)
 
-The whole run took 6 min 15 s on 8 cores and 12 min 30 s on 2, far inside the 60-minute limit.
+The whole run took 10 min 48 s on 8 cores and 25 min 25 s on 2, inside the 60-minute limit.
 Install is mostly the download of the pinned Python packages, which varies with the registry rather than the cores.
 
-The tests and the cross-checks together took 119.7 s on 8 cores in the run above, at the edge of their 2-minute row.
-Two more runs on 8 cores gave 139.6 s (tests 70.5 s, cross-checks 69.1 s, at 6582298) and 146.2 s (45.6 s and 100.6 s, at 0e082b6), over the row.
-The same ngspice deck took 36.6 s in one pytest run and 52.6 s in another on the idle machine, so these times vary by about half with the host.
-The register path accounts for most of the growth since the last measured run.
-Its bench at ss runs once in the cross-checks, with its ten bisection steps, before the three parts are measured apart, and it cannot run beside them because they take its time unit.
-To keep the stage near its row, the bench tests start their three whole runs together (0e082b6), and the cross-check bisects the setup of both data edges side by side (ecc6c25).
+The tests and the cross-checks together took 139.6 s on 8 cores, over their 2-minute row, and the miss stands in signoff/pending as ``ci:tests_stage``.
+Earlier runs gave 119.7 s at 42b880a, 139.6 s at 6582298 and 146.2 s at 0e082b6, and the same ngspice deck took 36.6 s in one pytest run and 52.6 s in another on the idle machine, so these times vary by about half with the host.
+In a run of the cross-checks alone on 6 cores beside the 2-core CI run, the register path's parts took 70.2 s and the eight-flip-flop rail bench 14.8 s of 103 s; the flip-flop's constraint, leakage and energy cross-checks took about 14 s together.
+The register path's bench at ss runs once in the cross-checks, with its ten bisection steps, before the three parts are measured apart, and it cannot run beside them because they take its time unit.
 Both stages are otherwise serial, so they take about as long on 2 cores.
 
 The exploration check holds the sweep at 0.60, 0.65 and 0.70 V (tt and both ss temperatures for the three test circuits, then the register path at ss on each point), the width search at V_C and the register path at ff.
-It grows by 3.6 times on 2 cores.
+It grows by 3.3 times on 2 cores.
 
-The characterisation runs one ngspice process for each table and each side state, and one for each cell's leakage states.
-ug_mux2_1 brings seven decks a corner, so ugvale's three cells take 11 decks and 212 simulations a corner, 636 in all, and the kit cells 204 at 1.2 V and at V_C.
-With 11 decks a corner the stage now waits on the cores, and takes 2.7 times as long on 2 of them.
-The row's 1,500 runs a corner was set for the whole library with the flip-flop's constraint searches, which are not built yet.
+The characterisation runs one ngspice process for each table and each side state, one for each cell's leakage states, and for ug_dfrq_1 eighteen more a corner: its clock table, four clear tables, two energy decks of D, its leakage and ten constraint searches.
+With the flip-flop the four cells take 29 decks a corner, and tt four more, the operating points that read each netlist before the long decks start.
+The corners took 1,217, 1,213 and 1,210 simulations (tt, ss, ff) in 74.2 s, 71.2 s and 77.9 s on 8 cores and in 276.5 s, 254.2 s and 253.2 s on 2, and the kit cells 206 in all.
+Each corner stays under the row's 1,500 runs, and the stage under its 10 minutes on 8 cores.
+The searches count each transient and make up 865 of tt's runs, and one search deck runs 40 to 70 s alone, so the searches start first and a corner's wall time on 8 cores is about its longest search.
+On 2 cores the stage takes 3.3 times as long, since its CPU time (26 min of user time in a run of ``ugvale characterise`` alone on 8 cores) now waits on the cores.
 .ci/run prints the count and time of each corner under the stage table.
 
-The signoff stage holds the spec row of the register path, whose bench runs about 30 transients at each of the three corners, and the fault mux2_select_data_swapped, which took 5.0 s on 8 cores (3.3 s to rebuild ug_mux2_1 in the copy and 1.7 s for its lvs check) and 6.4 s on 2.
+The signoff stage holds the spec row of the register path, whose bench runs about 30 transients at each of the three corners, the arcs check of all four cells, and the fault mux2_select_data_swapped, which took 7.1 s on 8 cores (4.9 s to rebuild ug_mux2_1 in the copy and 2.2 s for its lvs check) and 8.3 s on 2.
 .ci/run prints each fault's time under the stage table.
 
 ``make explore`` and ``make canvas-study`` run outside CI.

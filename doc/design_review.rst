@@ -88,7 +88,7 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        CI prints each stage's wall time and run count beside its budget row, and the characterisation's count and time for every corner.
        The kit cells are characterised once, in signoff/glue.toml, and the characteriser's pool takes the cores from ``os.sched_getaffinity``.
        The 2-core time of every stage built so far, the characterisation included, is in the CI stage times note, and each later stage must be measured again.
-       The constraint grids wait for ug_dfrq_1.
+       The flip-flop's constraint tables are 3 by 3 (pulse widths three points), each one deck whose bisections are seeded from the neighbouring point and limited to four doublings of the bracket and 16 steps (Characterisation note, Registers).
    * - DR-7
      - Each fault is rebuilt in a copy.
        A bit-pitch patch in a file that also held the rails rebuilt every cell, the characterisation, the macros and the upset study, well over an hour.

@@ -21,7 +21,7 @@ make canvas-study  # every candidate row and rail through drawing, width search,
 The project needs these on the machine, and installs none of them itself:
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
-- Magic (LEF abstracts and the extraction inside `signoff`), KLayout, ngspice, Icarus Verilog (a test of the specify delays), and the IHP SG13G2 kit under `$PDK_ROOT`.
+- Magic (LEF abstracts and the extraction inside `signoff`), KLayout, ngspice, Icarus Verilog (tests of the specify delays and of the flip-flop's timing checks), Yosys and OpenSTA (tests that they read the flip-flop as a register with an asynchronous clear), and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic reads the GDS the same way as the extraction behind LVS, so the pins and obstructions are exactly the drawn Metal1, and the cell outline is fixed from the row canvas because NWell and pSD reach past the cell edge.
 
@@ -33,18 +33,18 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | params/canvas_study.toml | candidate rows and rails of the canvas study, and the Metal1 figures and peak current of its rail check |
 | params/explore.toml | inputs of the exploration (grid, path budget, floor margin, lengths, width step, iteration count, sweep sizes), edited by hand |
 | params/sizing.toml | supply, gate length, test-circuit widths and corners with the figures that chose them, written by `make explore` |
-| params/characterise.toml | slew and load grid of each corner, settling windows, the nominal point of the Verilog delays and the kit cells of the glue |
+| params/characterise.toml | slew and load grid of each corner, settling windows of gates and registers, the nominal point of the Verilog delays and the kit cells of the glue |
 | benches/explore | INV, NAND2 and NOR2 test circuits at fanout of 4 and the kit register path bench |
 | benches/rail_*.sp | supply current of one flip-flop on a clock edge, and eight flip-flops on a resistive rail |
 | benches/path_dff_mux2.sp | register path ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 on the extracted cells, held to half the bit period by a spec row |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
 | ugvale/cells | cell table, generator, schematic writer, LEF writer, canvas study, rail benches |
-| ugvale/characterise | characteriser: decks, arcs and side states, Liberty writer |
-| ugvale/views | Verilog models with specify delays, the comparison with the kit's cells |
+| ugvale/characterise | characteriser: decks, arcs and side states, the register's table decks and constraint searches, Liberty writer |
+| ugvale/views | Verilog models with specify delays and the flip-flop's timing checks, the comparison with the kit's cells |
 | cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
 | signoff/ugvale.toml | sign-off configuration of the cell library |
 | signoff/glue.toml | sign-off configuration of the kit cells characterised by ugvale's code, with the reference check against the kit's Liberty |
-| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy, rail current and the register path's three parts, and the width check on the skeleton's rooms, run after `make lib` |
+| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy, rail current, the register path's three parts and the flip-flop's setup, hold and recovery, and the width check on the skeleton's rooms, run after `make lib` |
 | signoff/pending | every unmet figure and every part of the plan not built yet |
 | tests/faults | planted bugs, each a patch that `signoff run` applies to a copy of the project and rebuilds with the narrowest make target |
 | doc/ | supply and sizing note with its sweep figures, row canvas note with the canvas study, characterisation note with the kit comparison, design review table and CI stage times |
@@ -60,7 +60,8 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 
 ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
 ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
-Liberty at tt, ss and ff is in lib/ for the three combinational cells, and doc/kit_comparison.rst sets the area, input capacitance, delay, energy and leakage of the inverter and the buffer beside their kit counterparts' at V_C.
-The flip-flop's Liberty and specify block come with its sequential characterisation, so its Verilog model is functional only.
+Liberty at tt, ss and ff is in lib/ for all four cells, and doc/kit_comparison.rst sets the area, input capacitance, delay, energy and leakage of the inverter and the buffer beside their kit counterparts' at V_C.
+The flip-flop's Liberty is a `ff` group with an asynchronous `clear`, CLK to Q and RESET_B to Q tables, and setup, hold, recovery, removal and pulse-width tables (doc/characterisation.rst, Registers). Its Verilog model has those checks in a specify block with a notifier that sets Q to x, and the same checks in procedural code for Icarus, which runs no timing check.
+Its area is 52.416 um² against 48.989 um² for sg13g2_dfrbpq_1; its delays and energy beside the kit flip-flop's at V_C wait for the kit comparison bench.
 ug_mux2_1 is flexcell's MUX2 with the INV pair in its select and output inverters, the NAND2 pair in its NMOS stacks and the NOR2 pair in its PMOS stacks. flexcell's select net passes its second data input when high, which a generator test checks in ngspice before the pin map names them A1 and S.
 ug_xor2_1 is drawn by the canvas study alone for now.
