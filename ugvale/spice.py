@@ -2,7 +2,6 @@ import atexit
 import os
 import re
 import shutil
-import signal
 import subprocess
 import tempfile
 import threading
@@ -47,10 +46,7 @@ def stop_all():
     _stopped.set()
     with _lock:
         for process in _running:
-            try:
-                os.killpg(process.pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
+            process.kill()
 
 
 def resume():
@@ -93,15 +89,13 @@ def simulate(deck_text, files, failed, label):
             with _lock:
                 if _stopped.is_set():
                     raise SpiceError(f"{label}: not run, another run failed first")
-                # Its own process group, so that stop_all ends it with whatever it started
                 process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                           stdout=handle, stderr=subprocess.STDOUT,
-                                           stdin=subprocess.DEVNULL, start_new_session=True)
+                                           stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
                 _running.add(process)
             try:
                 status = process.wait(timeout=SAFETY_TIMEOUT_S)
             except subprocess.TimeoutExpired:
-                os.killpg(process.pid, signal.SIGKILL)
+                process.kill()
                 process.wait()
                 status = "timed out"
             finally:
