@@ -20,6 +20,10 @@ class SpiceError(Exception):
     pass
 
 
+class SpiceStopped(SpiceError):
+    """A run that stop_all ended, or refused, because another run had failed."""
+
+
 def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
@@ -88,7 +92,7 @@ def simulate(deck_text, files, failed, label):
         with open(log, "w") as handle:
             with _lock:
                 if _stopped.is_set():
-                    raise SpiceError(f"{label}: not run, another run failed first")
+                    raise SpiceStopped(f"{label}: not run, another run failed first")
                 process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                                            stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
                 _running.add(process)
@@ -104,7 +108,7 @@ def simulate(deck_text, files, failed, label):
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     if _stopped.is_set():
-        raise SpiceError(f"{label}: stopped, another run failed first")
+        raise SpiceStopped(f"{label}: stopped, another run failed first")
     text = log.read_text(errors="replace")
     fatal = fatal_lines(text)
     if status != 0 or fatal:

@@ -8,7 +8,7 @@ from ugvale.characterise.constraints import ConstraintError, parse_search, searc
 from ugvale.characterise.decks import (POINT_FIGURES, DeckError, header, leakage_deck, leakage_pw, state_lines,
                                        subckt_ports, table_deck, window_ns)
 from ugvale.params import ROOT
-from ugvale.spice import SpiceError, resume, simulate, stop_all, workers
+from ugvale.spice import SpiceError, SpiceStopped, resume, simulate, stop_all, workers
 
 FAILED = ROOT / "build" / "characterise" / "failed"
 SETTLED_SHARE = 0.02    # an output within this share of the supply of its rail has settled
@@ -248,8 +248,8 @@ def characterise(cells, corners, grids, netlists, areas, progress=print, nominal
                     future.cancel()
                 wait(futures)
                 resume()
-                first = min(failed, key=lambda future: 0 if "another run failed" not in str(future.exception())
-                            else 1)
+                # A run that failed of its own, not one that the stop ended
+                first = min(failed, key=lambda future: isinstance(future.exception(), SpiceStopped))
                 raise CharacteriseError(str(first.exception())) from None
             logs = [None] * len(jobs)
             for future, index in futures.items():
