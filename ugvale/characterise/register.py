@@ -414,8 +414,8 @@ def assemble_register(cell, area, parsed, grid, table_class):
     groups[output].append(Group("internal_power", [("related_pin", f'"{clock}"')],
                                 [(name, "energy", _table(table_class, slews, loads, tables[name]))
                                  for name in ("rise_power", "fall_power")]))
-    rises = [name for name in ("capture_rise", "clock_rise_q1", "capture_fall", "clock_rise_q0")]
-    falls = [name for name in ("clock_fall_q1", "clock_fall_q1_again", "clock_fall_q0")]
+    rises = ("capture_rise", "clock_rise_q1", "capture_fall", "clock_rise_q0")
+    falls = ("clock_fall_q1", "clock_fall_q1_again", "clock_fall_q0")
     capacitance = {clock: (max(points[centre][name]["capacitance"] for name in rises),
                            max(points[centre][name]["capacitance"] for name in falls))}
     clock_power = {
