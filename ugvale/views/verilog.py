@@ -162,24 +162,32 @@ def _delay(timing, name, templates, slew, load, where):
     return value
 
 
-def cell_arcs(library, cell, slew, load, templates):
-    """Rise and fall delay of every timing arc of the cell's outputs, in ns."""
+def _cell_group(library, cell):
     groups = [group for group in library.get_groups("cell")
               if group.args and _text(group.args[0]) == cell.name]
     if not groups:
         raise ViewError(f"Liberty {_text(library.args[0])} has no cell {cell.name}")
     if len(groups) > 1:
         raise ViewError(f"Liberty {_text(library.args[0])} has {len(groups)} cells {cell.name}")
+    return groups[0]
+
+
+def _pin_group(cell_group, pin, where):
+    pins = [group for group in cell_group.get_groups("pin") if pin in (_text(arg) for arg in group.args)]
+    if len(pins) != 1:
+        raise ViewError(f"{where}: expected one pin group {pin} in the Liberty, found {len(pins)}")
+    return pins[0]
+
+
+def cell_arcs(library, cell, slew, load, templates):
+    """Rise and fall delay of every timing arc of the cell's outputs, in ns."""
+    group = _cell_group(library, cell)
     inputs = [pin.name for pin in cell.pins if pin.direction == "input" and pin.use == "signal"]
     arcs = []
     for output, function in cell.function.items():
         where = f"{cell.name} pin {output}"
-        pins = [group for group in groups[0].get_groups("pin")
-                if output in (_text(arg) for arg in group.args)]
-        if len(pins) != 1:
-            raise ViewError(f"{where}: expected one pin group in the Liberty, found {len(pins)}")
         related = []
-        for timing in pins[0].get_groups("timing"):
+        for timing in _pin_group(group, output, where).get_groups("timing"):
             names = _text(_optional(timing, "related_pin", where)).split()
             if not names:
                 raise ViewError(f"{where}: timing group without related_pin")
@@ -210,19 +218,8 @@ def cell_arcs(library, cell, slew, load, templates):
     return arcs
 
 
-def _cell_group(library, cell):
-    groups = [group for group in library.get_groups("cell")
-              if group.args and _text(group.args[0]) == cell.name]
-    if len(groups) != 1:
-        raise ViewError(f"Liberty {_text(library.args[0])} has {len(groups)} cells {cell.name}, not one")
-    return groups[0]
-
-
 def _timings(cell_group, pin, related, timing_type, where):
-    pins = [group for group in cell_group.get_groups("pin") if pin in (_text(arg) for arg in group.args)]
-    if len(pins) != 1:
-        raise ViewError(f"{where}: expected one pin group {pin} in the Liberty, found {len(pins)}")
-    found = [timing for timing in pins[0].get_groups("timing")
+    found = [timing for timing in _pin_group(cell_group, pin, where).get_groups("timing")
              if _text(_optional(timing, "related_pin", where)) == related
              and _text(_optional(timing, "timing_type", where, "combinational")) == timing_type]
     if len(found) != 1:
@@ -295,9 +292,6 @@ def _register_body(register, timing):
         "  always @(notifier)",
         f"    {q} <= 1'bx;",
     ]
-    if timing is None:
-        return lines + [f"  assign {data}_d = {data};", f"  assign {clock}_d = {clock};",
-                        f"  assign {clear}_d = {clear};"]
     rise, fall = timing["capture"]
     setup_rise, setup_fall = timing["setup"]
     hold_rise, hold_fall = timing["hold"]
@@ -369,6 +363,7 @@ def _register_body(register, timing):
 
 
 def module(cell, arcs=(), timing=None):
+    """A cell's model; a register needs its timing, whose checks drive the delayed signals."""
     signals = [pin for pin in cell.pins if pin.use == "signal"]
     register = cell.register
     ports = ", ".join(f"{pin.direction}{' reg' if register and pin.name == register.output else ''} {pin.name}"
@@ -377,6 +372,8 @@ def module(cell, arcs=(), timing=None):
     for output, function in cell.function.items():
         lines.append(f"  assign {output} = {verilog_expression(function)};")
     if register:
+        if timing is None:
+            raise ViewError(f"{cell.name}: a register's model needs its delays and checks")
         lines += _register_body(register, timing)
     if arcs:
         lines += ["", "  specify"]
