@@ -12,16 +12,22 @@ from ugvale.views.verilog import ViewError
 def build_cell(name, build, params):
     from ugvale.cells.generate import generate
     from ugvale.cells.lef import write_lef
-    from ugvale.cells.schematic import write_schematic
-    from ugvale.cells.table import lookup
+    from ugvale.cells.schematic import tap_schematic, write_schematic
+    from ugvale.cells.table import TAP, lookup
+    from ugvale.cells.tap import generate_tap
 
-    cell = lookup(name)
     canvas = load_canvas(params / "canvas.toml")
     sizing = load_sizing(params / "sizing.toml")
     gds = build / "gds" / f"{name}.gds"
-    size = generate(cell, canvas, sizing, gds)
-    write_atomic(build / "cells" / f"{name}.spice", write_schematic(cell, sizing))
-    write_lef(cell, canvas, size, gds, build / "lef" / f"{name}.lef", build / "work" / "lef")
+    if name == TAP.name:
+        size = generate_tap(canvas, sizing.l, gds)
+        write_atomic(build / "cells" / f"{name}.spice", tap_schematic())
+        write_lef(TAP, canvas, size, gds, build / "lef" / f"{name}.lef", build / "work" / "lef", "CORE WELLTAP")
+    else:
+        cell = lookup(name)
+        size = generate(cell, canvas, sizing, gds)
+        write_atomic(build / "cells" / f"{name}.spice", write_schematic(cell, sizing))
+        write_lef(cell, canvas, size, gds, build / "lef" / f"{name}.lef", build / "work" / "lef")
     print(f"{name}: {size[0]:.2f} x {size[1]:.2f} um, GDS, schematic and LEF in {build}")
 
 

@@ -4,6 +4,9 @@ from ugvale.params import ParamsError, write_atomic
 from ugvale.cells.table import GRID, CellError, device_fingers, finger_of
 
 PR_BOUNDARY = (189, 4)
+NWELL_PIN = (31, 2)
+SUBSTRATE = (40, 0)
+SUBSTRATE_TEXT = (40, 25)
 
 
 def _flexcell():
@@ -160,8 +163,35 @@ def _explicit_classes(cell, width_of, room, drawn_fingers, fingers):
     if cell.flexcell not in FLEXCELL_CLASSES:
         raise CellError(f"{cell.name}: no flexcell class '{cell.flexcell}'")
     base, arguments = FLEXCELL_CLASSES[cell.flexcell]
-    drawn = type(f"Ugvale_{cell.flexcell}", (Explicit, getattr(factory, base)), {})
+    drawn = type(f"Ugvale_{cell.flexcell}", (Explicit, _tapless_frame(), getattr(factory, base)), {})
     return drawn, arguments(drives.pop())
+
+
+def _tapless_frame():
+    """flexcell's frame with the rails, NWell and device implants, and no tap under either rail."""
+    from c4m.flexcell.cell import StdCellT
+    from pdkmaster.technology import geometry
+
+    class Tapless:
+        def set_width(self, **arguments):
+            width = StdCellT.set_width(self, **arguments)
+            canvas, columns = self.canvas, self.ac_canvas
+
+            # PMOS implant, as flexcell draws it
+            pimplant = canvas._pimplant
+            if pimplant is not None and self.draw_implants:
+                enclosure = canvas._min_active_pimplant_enc.first
+                side = 0.5 * canvas._min_active_space - enclosure
+                shape = geometry.Rect(left=min(0.0, side), bottom=canvas._well_edge_height,
+                                      right=max(width, width - side),
+                                      top=columns._pact_top + canvas._min_psd_enc.second)
+                self.layouter.add_portless(prim=pimplant, shape=shape)
+            if canvas._nimplant is not None:
+                raise CellError(f"{self.name}: the tapless frame draws no NMOS implant, "
+                                "and this technology has one")
+            return width
+
+    return Tapless
 
 
 def _table_widths(cell, fingers, canvas):
@@ -217,6 +247,17 @@ def _factory(canvas, length):
     return lib, fab
 
 
+def device_band(canvas, length):
+    """Where flexcell's devices start above the row bottom and end below its top, and the top of
+    their pSD, in um. Below and above these lies the band under each rail, which a tapless cell leaves empty."""
+    from c4m.flexcell.activecolumnscell import _ActiveColumnsCanvas
+
+    _, fab = _factory(canvas, length)
+    columns = _ActiveColumnsCanvas(fab=fab)
+    psd_top = columns._pact_top + fab.canvas._min_psd_enc.second
+    return round(columns._nact_bottom, 4), round(columns._pact_top, 4), round(psd_top, 4)
+
+
 def _export(lib):
     _, _, pdkmaster = _flexcell()
     from pdkmaster.io.klayout import export2db, merge
@@ -269,7 +310,7 @@ def _check_room(cell, canvas, room):
                             f"but flexcell offers only {value:.3f} um")
 
 
-def _finish(layout, cell, size):
+def _finish(layout, cell, size, canvas):
     import klayout.db as db
 
     top = layout.cell(cell.name)
@@ -291,6 +332,20 @@ def _finish(layout, cell, size):
     boundary = layout.layer(*PR_BOUNDARY)
     width, height = size
     top.shapes(boundary).insert(db.DBox(0, 0, width, height))
+    _body_labels(layout, top, width, canvas)
+
+
+def _body_labels(layout, top, width, canvas):
+    """NWell and substrate of a tapless cell, labelled as the rails' nets for LVS."""
+    import klayout.db as db
+
+    nwell = db.DBox(0, canvas.well_edge, width, canvas.row_height)
+    top.shapes(layout.layer(*NWELL_PIN)).insert(nwell)
+    top.shapes(layout.layer(*NWELL_PIN)).insert(db.DText("VDD", db.DTrans(nwell.center() - db.DPoint())))
+    substrate = db.DBox(0, 0, width, canvas.well_edge)
+    top.shapes(layout.layer(*SUBSTRATE)).insert(substrate)
+    top.shapes(layout.layer(*SUBSTRATE_TEXT)).insert(
+        db.DText("VSS", db.DTrans(substrate.center() - db.DPoint())))
 
 
 def generate(cell, canvas, sizing, gds_path):
@@ -302,6 +357,6 @@ def generate(cell, canvas, sizing, gds_path):
     if abs(size[0] / canvas.site - round(size[0] / canvas.site)) > 1e-6:
         raise CellError(f"{cell.name}: width {size[0]} um is not a whole number of sites")
     _check_room(cell, canvas, room)
-    _finish(layout, cell, size)
+    _finish(layout, cell, size, canvas)
     write_atomic(gds_path, lambda partial: layout.write(str(partial)))
     return size

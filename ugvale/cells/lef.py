@@ -26,7 +26,7 @@ def site_lef(canvas):
     ])
 
 
-def write_lef(cell, canvas, size, gds_path, lef_path, work):
+def write_lef(cell, canvas, size, gds_path, lef_path, work, lef_class="CORE"):
     """Abstract one cell with Magic's lef write and the kit's Magic set-up."""
     kit = check_kit(canvas.kit)
     if not Path(gds_path).is_file():
@@ -44,6 +44,7 @@ def write_lef(cell, canvas, size, gds_path, lef_path, work):
         "UGVALE_HEIGHT": f"{size[1]:.3f}",
         "UGVALE_PINS": " ".join(f"{pin.name} {pin.direction} {pin.use}" for pin in cell.pins),
         "UGVALE_SITE": SITE,
+        "UGVALE_CLASS": lef_class,
         "UGVALE_LEF": str(raw.resolve()),
     })
     log = work / f"{cell.name}.magic.log"

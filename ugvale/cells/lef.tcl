@@ -11,7 +11,7 @@ foreach {name direction use} $env(UGVALE_PINS) {
     port $name class $direction
     port $name use $use
 }
-property LEFclass CORE
+property LEFclass $env(UGVALE_CLASS)
 property LEFsite $env(UGVALE_SITE)
 property LEFsymmetry "X Y"
 lef write $env(UGVALE_LEF) -toplayer -pinonly

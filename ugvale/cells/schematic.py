@@ -18,3 +18,8 @@ def write_schematic(cell, sizing):
             f"{MODELS[device.kind]} w={round(width, 3):g}u l={sizing.l:g}u ng=1 m={count}")
     lines += [".ends", ""]
     return "\n".join(lines)
+
+
+def tap_schematic():
+    """ug_tap has no devices, because LVS takes its ties as wires."""
+    return "\n".join(["* ug_tap, written by ugvale.cells.schematic", ".subckt ug_tap VDD VSS", ".ends", ""])

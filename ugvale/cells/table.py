@@ -159,6 +159,11 @@ CELLS = {cell.name: cell for cell in (
 )}
 
 
+# TAP CELL
+# Ties the substrate and the NWell of its row, for the tapless cells on either side
+TAP = Cell(name="ug_tap", flexcell=None, pin_map=dict(SUPPLY_MAP), pins=SUPPLY, function={}, devices=())
+
+
 # CANVAS STUDY CELLS
 # Drawn by the canvas study before they are library cells, so that their rooms
 # bound the widths like those of every other central cell
