@@ -8,6 +8,7 @@ GLUE_CORNERS := typ tt
 CONFIGS := signoff/ugvale.toml signoff/glue.toml
 TIMED := scripts/timed
 
+# A cell's inputs: the generator and its parameters, not the canvas study in ugvale/canvas
 SOURCES := $(wildcard ugvale/*.py ugvale/cells/*.py ugvale/views/*.py ugvale/*/*.tcl) params/canvas.toml params/sizing.toml
 CHARACTERISER := $(wildcard ugvale/spice.py ugvale/characterise/*.py) params/characterise.toml params/sizing.toml
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))

@@ -3,8 +3,8 @@ import dataclasses
 import pytest
 
 from conftest import ROOT
-from ugvale.cells.study import (StudyError, choose, load_study, lower_rooms, on_step, rail_check,
-                                read_report, verdict)
+from ugvale.canvas.study import (StudyError, choose, load_study, lower_rooms, on_step, rail_check,
+                                 read_report, verdict)
 from ugvale.params import Corner, ParamsError, load_sizing
 
 INPUTS = load_study(ROOT / "params" / "canvas_study.toml")

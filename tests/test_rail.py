@@ -1,9 +1,9 @@
 import pytest
 
 from conftest import CASES, ROOT
-from ugvale.cells.study import load_study
-from ugvale.cells.rail import (EIGHT, RailError, corner_values, eight_figures, fill, read_bench, segment_resistance,
-                               single_figures)
+from ugvale.canvas.study import load_study
+from ugvale.canvas.rail import (EIGHT, RailError, corner_values, eight_figures, fill, read_bench, segment_resistance,
+                                single_figures)
 from ugvale.params import Corner
 
 FF = Corner("ff", "ff", 0.715, 125)

@@ -79,10 +79,10 @@ def main(argv=None):
                          write_comparison(folder / "ugvale_tt.lib", folder / "glue_tt.lib", COUNTERPARTS,
                                           nominal.slew, nominal.load))
         elif arguments.command == "canvas-study":
-            from ugvale.cells.study import study_command
+            from ugvale.canvas.study import study_command
             return study_command(ROOT, arguments.params, arguments.doc, arguments.jobs)
         elif arguments.command == "rail-current":
-            from ugvale.cells.rail import rail_command
+            from ugvale.canvas.rail import rail_command
             return rail_command(arguments.params, arguments.build)
         elif arguments.command == "explore":
             from ugvale.explore.main import explore_command

@@ -3,8 +3,8 @@ import time
 
 import pytest
 
-from ugvale.cells.rail import EDGES, FLIP_FLOPS, rail_current, rail_eight
-from ugvale.cells.study import load_study, rail_check
+from ugvale.canvas.rail import EDGES, FLIP_FLOPS, rail_current, rail_eight
+from ugvale.canvas.study import load_study, rail_check
 from ugvale.characterise.settings import lef_area
 from ugvale.params import load_canvas, load_sizing
 

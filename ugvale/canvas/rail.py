@@ -1,7 +1,7 @@
 import re
 import sys
 
-from ugvale.cells.study import StudyError
+from ugvale.canvas.study import StudyError
 from ugvale.params import ROOT, load_sizing
 from ugvale.spice import SpiceError, simulate
 

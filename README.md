@@ -38,7 +38,8 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | benches/rail_*.sp | supply current of one flip-flop on a clock edge, and eight flip-flops on a resistive rail |
 | benches/path_dff_mux2.sp | register path ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 on the extracted cells, held to half the bit period by a spec row |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
-| ugvale/cells | cell table, generator, schematic writer, LEF writer, canvas study, rail benches |
+| ugvale/cells | cell table, generator, schematic writer, LEF writer |
+| ugvale/canvas | canvas study and the runner of its rail-current benches |
 | ugvale/characterise | characteriser: decks, arcs and side states, the register's table decks and constraint searches, Liberty writer |
 | ugvale/views | Verilog models with specify delays and the flip-flop's timing checks, the comparison with the kit's cells |
 | cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
