@@ -42,7 +42,7 @@ class Sizing:
     corners: dict       # corner name: Corner
 
 
-def _read(path):
+def read_table(path):
     path = Path(path)
     try:
         with open(path, "rb") as handle:
@@ -53,7 +53,7 @@ def _read(path):
         raise ParamsError(f"{path}: not valid TOML ({error})") from None
 
 
-def _number(table, key, where, positive=True):
+def number(table, key, where, positive=True):
     if key not in table:
         raise ParamsError(f"{where}: '{key}' is missing")
     value = table[key]
@@ -64,11 +64,11 @@ def _number(table, key, where, positive=True):
     return float(value)
 
 
-def _numbers(table, key, where, positive=True):
+def numbers(table, key, where, positive=True):
     values = table.get(key)
     if not isinstance(values, list) or not values:
         raise ParamsError(f"{where}: '{key}' must be a list of numbers")
-    return tuple(_number({key: value}, key, where, positive) for value in values)
+    return tuple(number({key: value}, key, where, positive) for value in values)
 
 
 def check_kit(kit, where="kit"):
@@ -90,13 +90,13 @@ def load_corners(table, where):
         process = entry.get("process")
         if process not in PROCESSES:
             raise ParamsError(f"{place}: process must be one of {', '.join(PROCESSES)}, not {process!r}")
-        corners[name] = Corner(name, process, _number(entry, "vdd", place),
-                               _number(entry, "temp", place, positive=False))
+        corners[name] = Corner(name, process, number(entry, "vdd", place),
+                               number(entry, "temp", place, positive=False))
     return corners
 
 
 def load_canvas(path=ROOT / "params" / "canvas.toml"):
-    table = _read(path)
+    table = read_table(path)
     where = str(path)
     kit = table.get("kit")
     if not isinstance(kit, str):
@@ -106,21 +106,21 @@ def load_canvas(path=ROOT / "params" / "canvas.toml"):
     for cell, devices in table.get("room", {}).items():
         if not isinstance(devices, dict):
             raise ParamsError(f"{where}: room.{cell} must be a table")
-        room[cell] = {kind: _number(devices, f"{kind}_um", f"{where}: room.{cell}")
+        room[cell] = {kind: number(devices, f"{kind}_um", f"{where}: room.{cell}")
                       for kind in ("nmos", "pmos")}
     return Canvas(
         kit=kit,
-        site=_number(table, "site_um", where),
-        row_height=_number(table, "row_height_um", where),
-        rail_width=_number(table, "rail_width_um", where),
-        well_edge=_number(table, "well_edge_um", where),
-        min_width=_number(table, "min_width_um", where),
+        site=number(table, "site_um", where),
+        row_height=number(table, "row_height_um", where),
+        rail_width=number(table, "rail_width_um", where),
+        well_edge=number(table, "well_edge_um", where),
+        min_width=number(table, "min_width_um", where),
         room=room,
     )
 
 
 def load_sizing(path=ROOT / "params" / "sizing.toml"):
-    table = _read(path)
+    table = read_table(path)
     where = str(path)
     widths = {}
     fingers = {}
@@ -129,8 +129,8 @@ def load_sizing(path=ROOT / "params" / "sizing.toml"):
         if not isinstance(pair, dict):
             raise ParamsError(f"{where}: [{circuit}] widths are missing")
         widths[circuit] = {
-            "nmos": _number(pair, "wn_um", f"{where}: [{circuit}]"),
-            "pmos": _number(pair, "wp_um", f"{where}: [{circuit}]"),
+            "nmos": number(pair, "wn_um", f"{where}: [{circuit}]"),
+            "pmos": number(pair, "wp_um", f"{where}: [{circuit}]"),
         }
         count = pair.get("fingers")
         if count not in (1, 2) or isinstance(count, bool):
@@ -144,8 +144,8 @@ def load_sizing(path=ROOT / "params" / "sizing.toml"):
         raise ParamsError(f"{where}: 'provisional' must be true or false")
     return Sizing(
         provisional=provisional,
-        vdd=_number(table, "vdd", where),
-        l=_number(table, "l_um", where),
+        vdd=number(table, "vdd", where),
+        l=number(table, "l_um", where),
         widths=widths,
         fingers=fingers,
         corners=corners,

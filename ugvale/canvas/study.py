@@ -10,7 +10,7 @@ from ugvale.cells.generate import generate, survey_room
 from ugvale.cells.lef import LefError, site_lef, write_lef
 from ugvale.cells.table import CENTRAL_CELLS, GRID, CellError
 from ugvale.explore.search import bounds
-from ugvale.params import CIRCUITS, ParamsError, _number, _numbers, _read, write_atomic
+from ugvale.params import CIRCUITS, ParamsError, number, numbers, read_table, write_atomic
 
 BALANCED = ("inv", "nand2")     # the specification's test circuits, which choose the canvas
 KIT_CELLS = {"ug_inv_1": "sg13g2_inv_1", "ug_bufclk_1": "sg13g2_buf_1", "ug_dfrq_1": "sg13g2_dfrbp_1",
@@ -55,34 +55,34 @@ class StudyInputs:
 
 
 def load_study(path):
-    table = _read(path)
+    table = read_table(path)
     where = str(path)
-    tracks = _numbers(table, "tracks", where)
+    tracks = numbers(table, "tracks", where)
     if any(count != int(count) for count in tracks):
         raise ParamsError(f"{where}: 'tracks' must be whole numbers")
     flip_flops = table.get("flip_flops")
     if isinstance(flip_flops, bool) or not isinstance(flip_flops, int) or flip_flops < 1:
         raise ParamsError(f"{where}: 'flip_flops' must be a whole number above 0, not {flip_flops!r}")
-    lowest = _number(table, "lowest_track", where)
+    lowest = number(table, "lowest_track", where)
     if lowest not in tracks:
         raise ParamsError(f"{where}: 'lowest_track' {lowest:g} is not among the tracks")
-    allowance = _number(table, "drop_allowance", where)
+    allowance = number(table, "drop_allowance", where)
     if allowance >= 1:
         raise ParamsError(f"{where}: 'drop_allowance' must be a fraction below 1, not {allowance}")
     return StudyInputs(
-        track=_number(table, "track_um", where),
+        track=number(table, "track_um", where),
         tracks=tuple(int(count) for count in tracks),
         lowest_track=int(lowest),
-        rails=_numbers(table, "rails_um", where),
-        room_step=_number(table, "room_step_um", where),
+        rails=numbers(table, "rails_um", where),
+        room_step=number(table, "room_step_um", where),
         flip_flops=flip_flops,
-        peak_a=_number(table, "peak_ua", where) * 1e-6,
-        narrow_max_a=_number(table, "metal1_narrow_max_ma", where) * 1e-3,
-        narrow_top=_number(table, "metal1_narrow_top_um", where),
-        amps_per_um=_number(table, "metal1_ma_per_um", where) * 1e-3,
-        ohm_per_square=_number(table, "metal1_ohm_per_square", where),
-        tc1=_number(table, "metal1_tc1_per_k", where, positive=False),
-        width_loss=_number(table, "metal1_width_loss_um", where),
+        peak_a=number(table, "peak_ua", where) * 1e-6,
+        narrow_max_a=number(table, "metal1_narrow_max_ma", where) * 1e-3,
+        narrow_top=number(table, "metal1_narrow_top_um", where),
+        amps_per_um=number(table, "metal1_ma_per_um", where) * 1e-3,
+        ohm_per_square=number(table, "metal1_ohm_per_square", where),
+        tc1=number(table, "metal1_tc1_per_k", where, positive=False),
+        width_loss=number(table, "metal1_width_loss_um", where),
         drop_allowance=allowance,
     )
 
@@ -291,10 +291,10 @@ def study_canvas(row, rail, base, sizing, inputs, explore, root):
 def search_widths(circuit, limits, explore, sizing):
     """Width search of one test circuit within its bounds, at V_C and tt."""
     from ugvale.explore.gates import Condition
-    from ugvale.explore.run import PHASE_PER_DELAY, REFERENCE_TEMP, _search
+    from ugvale.explore.run import PHASE_PER_DELAY, REFERENCE_TEMP, search_circuit
 
-    found, runs = _search(circuit, Condition("tt", sizing.vdd, REFERENCE_TEMP), sizing.l, limits,
-                          explore, PHASE_PER_DELAY * FIRST_DELAY_S)
+    found, runs = search_circuit(circuit, Condition("tt", sizing.vdd, REFERENCE_TEMP), sizing.l, limits,
+                                   explore, PHASE_PER_DELAY * FIRST_DELAY_S)
     chosen = found.chosen
     return {"circuit": circuit, "end": found.end, "reason": found.reason, "runs": runs,
             "nmos": chosen.pair.nmos, "pmos": chosen.pair.pmos, "ratio": round(chosen.ratio, 4),

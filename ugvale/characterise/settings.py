@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ugvale.params import ROOT, ParamsError, _number, _read, load_corners
+from ugvale.params import ROOT, ParamsError, load_corners, number, read_table
 
 GRID_KEYS = ("slew_ns", "load_pf")
 
@@ -15,19 +15,19 @@ class Nominal:
 
 def load_nominal(path=ROOT / "params" / "characterise.toml"):
     """Input slew and output load at which the Verilog models take their delays."""
-    table = _read(path)
+    table = read_table(path)
     where = f"{path}: [nominal]"
     nominal = table.get("nominal")
     if not isinstance(nominal, dict):
         raise ParamsError(f"{where} table is missing")
-    return Nominal(slew=_number(nominal, "slew_ns", where), load=_number(nominal, "load_pf", where))
+    return Nominal(slew=number(nominal, "slew_ns", where), load=number(nominal, "load_pf", where))
 
 
 def _index(table, key, where):
     values = table.get(key)
     if not isinstance(values, list) or len(values) < 2:
         raise ParamsError(f"{where}: '{key}' must be a list of at least two numbers")
-    numbers = [_number({key: value}, key, where) for value in values]
+    numbers = [number({key: value}, key, where) for value in values]
     if any(later <= earlier for earlier, later in zip(numbers, numbers[1:])):
         raise ParamsError(f"{where}: '{key}' must rise from point to point, not {values}")
     return numbers
@@ -37,17 +37,17 @@ def _grid(table, where):
     if not isinstance(table, dict):
         raise ParamsError(f"{where} table is missing")
     grid = {key: _index(table, key, where) for key in GRID_KEYS}
-    grid["settle_ns"] = _number(table, "settle_ns", where)
-    grid["settle_ns_per_pf"] = _number(table, "settle_ns_per_pf", where)
+    grid["settle_ns"] = number(table, "settle_ns", where)
+    grid["settle_ns_per_pf"] = number(table, "settle_ns_per_pf", where)
     # Only registers need it, and the glue library has none
     if "register_settle_ns" in table:
-        grid["register_settle_ns"] = _number(table, "register_settle_ns", where)
+        grid["register_settle_ns"] = number(table, "register_settle_ns", where)
     return grid
 
 
 def load_grids(names, path=ROOT / "params" / "characterise.toml", section=None):
     """Grid of each named corner, from [grid.NAME] or [SECTION.grid.NAME]."""
-    table = _read(path)
+    table = read_table(path)
     if section:
         table = table.get(section, {})
     grids = table.get("grid", {})
@@ -57,7 +57,7 @@ def load_grids(names, path=ROOT / "params" / "characterise.toml", section=None):
 
 def load_glue(path=ROOT / "params" / "characterise.toml"):
     """Kit cells and extra corners of the glue characterisation."""
-    table = _read(path).get("glue")
+    table = read_table(path).get("glue")
     where = f"{path}: [glue]"
     if not isinstance(table, dict):
         raise ParamsError(f"{where} table is missing")

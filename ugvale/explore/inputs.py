@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ugvale.explore.choose import on_grid
 from ugvale.explore.gates import Pair
-from ugvale.params import CIRCUITS, ParamsError, _number, _numbers, _read
+from ugvale.params import CIRCUITS, ParamsError, number, numbers, read_table
 
 
 @dataclass(frozen=True)
@@ -30,19 +30,19 @@ class Inputs:
 
 
 def load_inputs(path):
-    table = _read(path)
+    table = read_table(path)
     where = str(path)
-    step_v = _number(table, "grid_step_v", where)
-    top_v = _number(table, "top_v", where)
+    step_v = number(table, "grid_step_v", where)
+    top_v = number(table, "top_v", where)
     iterations = table.get("iterations")
     if isinstance(iterations, bool) or not isinstance(iterations, int) or iterations < 1:
         raise ParamsError(f"{where}: 'iterations' must be a whole number above 0, not {iterations!r}")
     path_floor_v = None
     if "path_floor_v" in table:
-        path_floor_v = _number(table, "path_floor_v", where)
+        path_floor_v = number(table, "path_floor_v", where)
         if not on_grid(path_floor_v, top_v, step_v):
             raise ParamsError(f"{where}: 'path_floor_v' {path_floor_v} V is not a point of the grid")
-    lengths = _numbers(table, "lengths_um", where, positive=False)
+    lengths = numbers(table, "lengths_um", where, positive=False)
     if min(lengths) <= 0 or list(lengths) != sorted(lengths):
         raise ParamsError(f"{where}: 'lengths_um' must rise from a positive first length")
     sweep = {}
@@ -50,22 +50,22 @@ def load_inputs(path):
         entry = table.get("sweep", {}).get(circuit)
         if not isinstance(entry, dict):
             raise ParamsError(f"{where}: [sweep.{circuit}] is missing")
-        sweep[circuit] = Pair(_number(entry, "wn_um", f"{where}: [sweep.{circuit}]"),
-                              _number(entry, "wp_um", f"{where}: [sweep.{circuit}]"))
-    balance = _number(table, "balance", where)
+        sweep[circuit] = Pair(number(entry, "wn_um", f"{where}: [sweep.{circuit}]"),
+                              number(entry, "wp_um", f"{where}: [sweep.{circuit}]"))
+    balance = number(table, "balance", where)
     if balance >= 1:
         raise ParamsError(f"{where}: 'balance' must be a fraction below 1, not {balance}")
     return Inputs(
         top_v=top_v, step_v=step_v,
-        lowest_v=_number(table, "lowest_v", where),
-        budget_s=_number(table, "path_budget_ns", where) * 1e-9,
-        margin_v=_number(table, "floor_margin_v", where, positive=False),
-        slow_factor=_number(table, "slow_factor", where),
-        fast_factor=_number(table, "fast_factor", where),
-        temperatures=_numbers(table, "temperatures", where, positive=False),
+        lowest_v=number(table, "lowest_v", where),
+        budget_s=number(table, "path_budget_ns", where) * 1e-9,
+        margin_v=number(table, "floor_margin_v", where, positive=False),
+        slow_factor=number(table, "slow_factor", where),
+        fast_factor=number(table, "fast_factor", where),
+        temperatures=numbers(table, "temperatures", where, positive=False),
         lengths=lengths,
-        width_step=_number(table, "width_step_um", where),
-        nmos_factor=_number(table, "nmos_factor", where),
+        width_step=number(table, "width_step_um", where),
+        nmos_factor=number(table, "nmos_factor", where),
         balance=balance,
         iterations=iterations,
         path_floor_v=path_floor_v,

@@ -46,7 +46,7 @@ def _path_edge(condition, length, fo4_s, data_rises):
         return edge
 
 
-def _search(circuit, condition, length, limits, inputs, phase):
+def search_circuit(circuit, condition, length, limits, inputs, phase):
     state = {"phase": phase, "runs": 0}
 
     def measure(pair):
@@ -157,7 +157,7 @@ class Explorer:
 
     def submit_widths(self, vdd, length, phases):
         condition = Condition("tt", vdd, REFERENCE_TEMP)
-        return {circuit: self.pool.submit(_search, circuit, condition, length,
+        return {circuit: self.pool.submit(search_circuit, circuit, condition, length,
                                           self.limits[circuit], self.inputs, phases[circuit])
                 for circuit in CIRCUITS}
 

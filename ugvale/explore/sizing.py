@@ -1,6 +1,6 @@
 import math
 
-from ugvale.params import CIRCUITS, ParamsError, _read, load_sizing
+from ugvale.params import CIRCUITS, ParamsError, load_sizing, read_table
 
 HEADER = "# Written by ugvale explore from params/explore.toml and params/canvas.toml"
 CHOSEN = ("vdd", "l_um")
@@ -43,7 +43,7 @@ def render(choice):
 def read_committed(path):
     """The committed file as a table, with the figures that the check compares against."""
     load_sizing(path)
-    table = _read(path)
+    table = read_table(path)
     floor = table.get("supply", {}).get("functional_floor_v")
     if isinstance(floor, bool) or not isinstance(floor, (int, float)) or floor <= 0:
         raise ParamsError(f"{path}: [supply] functional_floor_v is missing or not a voltage")
