@@ -3,9 +3,10 @@ import dataclasses
 import pytest
 
 from conftest import ROOT
-from ugvale.canvas.study import (StudyError, choose, load_study, lower_rooms, on_step, rail_check,
-                                 read_report, verdict)
-from ugvale.params import Corner, ParamsError, load_sizing
+from ugvale.canvas.study import (StudyError, choose, draw_cells, load_study, lower_rooms, on_step, rail_check,
+                                 read_report, verdict, write_report)
+from ugvale.explore.report import revision
+from ugvale.params import CIRCUITS, Corner, ParamsError, load_canvas, load_sizing
 
 INPUTS = load_study(ROOT / "params" / "canvas_study.toml")
 CELLS = ["ug_inv_1", "ug_dfrq_1"]
@@ -202,3 +203,28 @@ def test_canvas_without_a_flip_flop_fails_the_rail_check():
     entry = _candidate(5.46, 1.12)
     entry["rail_check"] = None
     assert verdict(entry)["reasons"] == ["no flip-flop for the rail check"]
+
+
+# DRAWING
+def test_drawing_into_a_fresh_folder(tmp_path):
+    # A new candidate's folder holds no GDS yet, so clearing the old one must not stop the draw
+    base, sizing = load_canvas(), load_sizing()
+    minimum = base.min_width
+    canvas = dataclasses.replace(base, room={"ug_inv_1": {"nmos": minimum, "pmos": minimum}})
+    smallest = dataclasses.replace(sizing, widths={circuit: {"nmos": minimum, "pmos": minimum} for circuit in CIRCUITS},
+                                   fingers={circuit: 1 for circuit in CIRCUITS})
+    drawn, refused, _ = draw_cells(tmp_path / "fresh", canvas, {"ug_inv_1": smallest})
+    assert (drawn, refused) == (["ug_inv_1"], {})
+    assert (tmp_path / "fresh" / "gds" / "ug_inv_1.gds").is_file()
+
+
+# REPORT
+def test_report_names_the_revision_as_text():
+    entry = _candidate(5.46, 1.12)
+    entry.update({"rail_check": None, "offers": {}})
+    entry["final"]["areas"] = {}
+    record = {"revision": revision(), "candidates": [entry], "signoff_runs": 1, "ngspice_runs": 2}
+    first = write_report(record, entry, True, None).splitlines()[0]
+    assert isinstance(record["revision"], str)
+    assert f"at revision {record['revision']} (1 canvases, 1 signoff runs, 2 ngspice runs)" in first
+    assert "b'" not in first

@@ -1,5 +1,6 @@
 import json
 
+from conftest import ROOT
 from ugvale.explore import report
 from ugvale.explore.gates import Condition, GateResult, Pair
 from ugvale.explore.path import PathEdge
@@ -69,3 +70,18 @@ def test_records_are_plain_json():
 def test_plot_is_written(tmp_path):
     report.plot(records(), tmp_path / "sweep.png")
     assert (tmp_path / "sweep.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_revision_is_text():
+    found = report.revision()
+    assert isinstance(found, str)
+    if (ROOT / ".git").exists():
+        assert found and not found.startswith(("b'", 'b"')) and found != "no git revision"
+
+
+def test_figures_name_the_revision_as_text():
+    found = report.revision()
+    first = report.figures_text({**records(), "revision": found}).splitlines()[0]
+    assert isinstance(found, str)
+    assert first == f".. Written by ugvale explore (make explore) at revision {found}, do not edit"
+    assert "b'" not in first
