@@ -151,7 +151,7 @@ Each row gives the failing case, the fix and the test or run that must show it, 
      - Unit test of the supply picker with the stored bound above and below the sweep's choice, and with a garbled bound, which must fail.
        CI sweep check with a 0.65 V bound over a 0.60 V sweep choice, which must pick 0.65 V.
      - Built.
-       ``path_floor_v`` in params/explore.toml is read by ``ugvale explore`` and by its CI check, and the picker's tests take a floor above, below, garbled, negative and off the grid.
+       The path floor (``[path_floor]`` in params/explore.toml, with the row, rails and widths it was measured on) is read by ``ugvale explore`` and by its CI check, and the picker's tests take a floor above, below, garbled, negative and off the grid.
        The CI check picks again on its own sweep with a floor one point above V_C and fails unless the floor wins.
        The gate-length step runs the kit's flip-flop and MUX2 netlists at each candidate length, and our own widths enter through the extracted path row ``path_dff_mux2``, which passes at V_C with 21 ns to spare at ss, so no floor is set yet.
    * - SR-3

@@ -81,7 +81,8 @@ The rule was fixed before any sweep figure was read.
   The lowest point at which all of them work is the functional floor.
 - V_C is the lowest grid point that lies at least 100 mV above the functional floor and at which the register path at the slow corner, the worse of both temperatures, is at most 50 ns (half the period of a 10 MHz bit clock).
   A path of 50.4 ns therefore moves V_C up one point.
-- Where params/explore.toml sets ``path_floor_v`` (the lowest supply at which our own extracted register path meets the budget), V_C is raised to it.
+- Where params/explore.toml sets a path floor (``vdd_v`` of ``[path_floor]``, the lowest supply at which our own extracted register path meets the budget), V_C is raised to it.
+  The table also holds the row height, rail width and test-circuit widths that the path was measured on, and ``ugvale explore`` and its CI check stop before any run where one of them differs from params/canvas.toml or params/sizing.toml by more than half the 5 nm grid.
 - A grid point on the way up with no path figure stops the exploration with an error.
 
 Gate length and widths
@@ -142,7 +143,7 @@ Where the bracket does not hold, the deck prints no path figure, so the spec row
 The spec row ``path_dff_mux2`` in signoff/ugvale.toml holds the path to 50 ns at tt, ss and ff.
 
 In ``signoff run signoff/ugvale.toml`` at ca62859 the path took 3.38 ns at tt, 28.98 ns at ss and 1.07 ns at ff, each with the data rising, which is the slower edge.
-At ss that is 13.67 ns of CLK to Q, 7.31 ns of MUX2 and 7.99 ns of setup, 21.0 ns (42%) inside the budget, and faster than the kit's path at the same point (32.2 ns), so ``path_floor_v`` stays unset and V_C stays at 0.65 V.
+At ss that is 13.67 ns of CLK to Q, 7.31 ns of MUX2 and 7.99 ns of setup, 21.0 ns (42%) inside the budget, and faster than the kit's path at the same point (32.2 ns), so the path floor stays unset and V_C stays at 0.65 V.
 
 ``make crosscheck`` measures the three parts apart at ss, each in a deck of its own (tests/crosscheck/test_path_parts.py).
 The flip-flop's CLK to Q is timed into a MUX2 input, the MUX2 is driven by a ramp with the flip-flop's output slew into a flip-flop's D, and the setup of a lone flip-flop is bisected with D driven by a ramp with the MUX2's output slew.

@@ -194,9 +194,9 @@ def test_bounds_follow_whichever_room_is_tightest(tight):
 @pytest.mark.parametrize("value, message", [('"high"', "must be a number"), ("-0.65", "must be positive"),
                                             ("0.63", "not a point of the grid")])
 def test_bad_path_floor_in_inputs_fails(params, value, message):
-    text = (params / "explore.toml").read_text().replace(
-        "# path_floor_v is set", f"path_floor_v = {value}\n# path_floor_v is set")
-    (params / "explore.toml").write_text(text)
+    explore = params / "explore.toml"
+    explore.write_text(explore.read_text() + "\n" + (CASES / "path_floor_same_cells.toml").read_text())
+    set_value(explore, "path_floor", "vdd_v", value)
     with pytest.raises(ParamsError, match=message):
         load_inputs(params / "explore.toml")
 

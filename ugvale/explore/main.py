@@ -4,12 +4,25 @@ import time
 
 from ugvale.explore import report
 from ugvale.explore.choose import ChoiceError
-from ugvale.explore.inputs import load_inputs
+from ugvale.explore.inputs import floor_differences, load_inputs
 from ugvale.explore.run import ExploreError, check, explore
 from ugvale.explore.search import SearchError
 from ugvale.explore.sizing import differences, read_committed, render
 from ugvale.spice import SpiceError
-from ugvale.params import load_canvas, write_atomic
+from ugvale.params import load_canvas, load_sizing, write_atomic
+
+
+def check_floor(inputs, canvas, params):
+    """Stop before any run when the path floor was measured on other cells."""
+    if inputs.path_floor_on is None:
+        return
+    sizing = load_sizing(params / "sizing.toml")
+    found = floor_differences(inputs.path_floor_on, canvas, sizing,
+                              params / "canvas.toml", params / "sizing.toml")
+    if found:
+        raise ExploreError(f"the path floor of {inputs.path_floor_v:g} V was measured on "
+                           f"{', '.join(found)}; measure the register path again at the floor "
+                           "and one grid step below")
 
 
 def explore_command(params, build, doc, checking):
@@ -19,6 +32,7 @@ def explore_command(params, build, doc, checking):
     try:
         inputs = load_inputs(params / "explore.toml")
         canvas = load_canvas(params / "canvas.toml")
+        check_floor(inputs, canvas, params)
         if checking:
             committed = read_committed(params / "sizing.toml")
             choice = check(inputs, canvas, committed, records)

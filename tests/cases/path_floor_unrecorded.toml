@@ -1,0 +1,2 @@
+[path_floor]
+vdd_v = 0.70
