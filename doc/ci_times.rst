@@ -36,7 +36,7 @@ Each budget is the architecture's row for that stage on 8 cores.
      - 3,846 ngspice simulations
      - 245.5
      - 803.7
-     - 10 min (cell characterisation, about 1,500 runs a corner)
+     - 8 min (cell characterisation, about 1,500 runs a corner)
    * - crosscheck
      - pytest
      - 92.4
@@ -46,7 +46,7 @@ Each budget is the architecture's row for that stage on 8 cores.
      - 2 configurations
      - 78.0
      - 187.6
-     - 16 min (all configurations)
+     - 9 min (all configurations, upset benches aside)
 
 The whole run took 10 min 48 s on 8 cores and 25 min 25 s on 2, inside the 60-minute limit.
 Install is mostly the download of the pinned Python packages, which varies with the registry rather than the cores.
@@ -63,7 +63,7 @@ It grows by 3.3 times on 2 cores.
 The characterisation runs one ngspice process for each table and each side state, one for each cell's leakage states, and for ug_dfrq_1 eighteen more a corner: its clock table, four clear tables, two energy decks of D, its leakage and ten constraint searches.
 With the flip-flop the four cells take 29 decks a corner, and tt four more, the operating points that read each netlist before the long decks start.
 The corners took 1,217, 1,213 and 1,210 simulations (tt, ss, ff) in 74.2 s, 71.2 s and 77.9 s on 8 cores and in 276.5 s, 254.2 s and 253.2 s on 2, and the kit cells 206 in all.
-Each corner stays under the row's 1,500 runs, and the stage under its 10 minutes on 8 cores.
+Each corner stays under the row's 1,500 runs, and the stage under its 8 minutes on 8 cores.
 The searches count each transient and make up 865 of tt's runs, and one search deck runs 40 to 70 s alone, so the searches start first and a corner's wall time on 8 cores is about its longest search.
 On 2 cores the stage takes 3.3 times as long, since its CPU time (26 min of user time in a run of ``ugvale characterise`` alone on 8 cores) now waits on the cores.
 .ci/run prints the count and time of each corner under the stage table.
