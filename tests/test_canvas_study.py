@@ -117,7 +117,8 @@ def test_garbled_report_fails(report, message):
 def _candidate(row, rail, passes=True, inv=(1.0, "balanced"), nand2=(1.0, "balanced")):
     entry = {"row": row, "rail": rail, "tag": f"{row}_{rail}", "room_failures": {} if passes else {"ug_dfrq_1": "x"},
              "rail_check": {"passes": True},
-             "search": {"inv": {"ratio": inv[0], "end": inv[1]}, "nand2": {"ratio": nand2[0], "end": nand2[1]},
+             "search": {"inv": {"ratio": inv[0], "end": inv[1]},
+                        "nand2": {"ratio": nand2[0], "end": nand2[1], "nmos": 1.04, "pmos": 0.78},
                         "nor2": {"ratio": 1.5, "end": "count"}},
              "final": {"refused": {}, "rules": {}, "abutment": []}}
     entry["verdict"] = verdict(entry)
@@ -214,8 +215,9 @@ def test_drawing_into_a_fresh_folder(tmp_path):
     smallest = dataclasses.replace(sizing, widths={circuit: {"nmos": minimum, "pmos": minimum} for circuit in CIRCUITS},
                                    fingers={circuit: 1 for circuit in CIRCUITS})
     drawn, refused, _ = draw_cells(tmp_path / "fresh", canvas, {"ug_inv_1": smallest})
-    assert (drawn, refused) == (["ug_inv_1"], {})
-    assert (tmp_path / "fresh" / "gds" / "ug_inv_1.gds").is_file()
+    assert (drawn, refused) == (["ug_inv_1", "ug_tap", "ug_tap_array"], {})
+    for name in drawn:
+        assert (tmp_path / "fresh" / "gds" / f"{name}.gds").is_file()
 
 
 # REPORT

@@ -1,12 +1,19 @@
+import dataclasses
+
 import klayout.db as db
 import pytest
 
 from conftest import set_value
-from ugvale.cells.generate import generate
-from ugvale.cells.table import CELLS, STUDY_CELLS, CellError, finger_capable, lookup
+from ugvale.cells.generate import device_band, generate
+from ugvale.cells.table import CELLS, CENTRAL_CELLS, STUDY_CELLS, CellError, finger_capable, lookup
+from ugvale.cells.tap import ACTIV, CONTACT, PSD, generate_tap, tap_geometry
 from ugvale.params import load_canvas, load_sizing
 
 PIN_LAYER = (8, 25)
+NWELL_PIN = (31, 2)
+SUBSTRATE = (40, 0)
+SUBSTRATE_TEXT = (40, 25)
+BODY_LABELS = {("VDD", NWELL_PIN), ("VSS", SUBSTRATE_TEXT)}
 
 
 def labels(gds):
@@ -34,7 +41,7 @@ def test_labels_match_pin_table(drawn):
     cell, gds = drawn
     top, found = labels(gds)
     assert top == cell.name
-    assert found == {(pin.name, PIN_LAYER) for pin in cell.pins}
+    assert found == {(pin.name, PIN_LAYER) for pin in cell.pins} | BODY_LABELS
     assert {"VDD", "VSS"} <= {text for text, _ in found}
 
 
@@ -149,7 +156,7 @@ def test_fingered_inverter_draws_four_gates(params, tmp_path):
     canvas, sizing = _fingered(params, "1.60", "2.20")
     size = generate(lookup("ug_inv_1"), canvas, sizing, tmp_path / "inv.gds")
     assert gate_widths(tmp_path / "inv.gds") == {"pmos": [1.1, 1.1], "nmos": [0.8, 0.8]}
-    assert labels(tmp_path / "inv.gds")[1] == {(pin.name, PIN_LAYER) for pin in lookup("ug_inv_1").pins}
+    assert labels(tmp_path / "inv.gds")[1] == {(pin.name, PIN_LAYER) for pin in lookup("ug_inv_1").pins} | BODY_LABELS
     assert size[1] == pytest.approx(canvas.row_height)
 
 
@@ -232,4 +239,97 @@ def test_study_cells_follow_cell_table(name, tmp_path):
                              for device in cell.devices if device.kind == kind)
                 for kind in ("nmos", "pmos")}
     assert gate_widths(tmp_path / f"{name}.gds") == expected
-    assert labels(tmp_path / f"{name}.gds")[1] == {(pin.name, PIN_LAYER) for pin in cell.pins}
+    assert labels(tmp_path / f"{name}.gds")[1] == {(pin.name, PIN_LAYER) for pin in cell.pins} | BODY_LABELS
+
+
+# TAPLESS FRAME
+def boxes(gds, layer):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return [shape.dbbox() for shape in top.shapes(layout.layer(*layer)).each() if not shape.is_text()]
+
+
+def texts(gds, layer):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return {shape.text_string: shape.dtext.position() for shape in top.shapes(layout.layer(*layer)).each()
+            if shape.is_text()}
+
+
+@pytest.fixture(scope="module", params=sorted(CENTRAL_CELLS))
+def tapless(request, tmp_path_factory):
+    cell = CENTRAL_CELLS[request.param]
+    gds = tmp_path_factory.mktemp("tapless") / f"{cell.name}.gds"
+    generate(cell, load_canvas(), load_sizing(), gds)
+    return cell, gds
+
+
+def test_rail_bands_hold_no_tie(tapless):
+    _, gds = tapless
+    canvas = load_canvas()
+    nmos_bottom, pmos_top, _, _ = device_band(canvas, load_sizing().l)
+    for layer in (ACTIV, CONTACT):
+        found = boxes(gds, layer)
+        assert found
+        for box in found:
+            assert box.bottom >= nmos_bottom - 1e-6, f"{layer} at {box} under the VSS rail"
+            assert box.top <= pmos_top + 1e-6, f"{layer} at {box} under the VDD rail"
+
+
+def test_body_labels_lie_on_their_shapes(tapless):
+    _, gds = tapless
+    canvas = load_canvas()
+    nwell = texts(gds, NWELL_PIN)
+    substrate = texts(gds, SUBSTRATE_TEXT)
+    assert set(nwell) == {"VDD"} and set(substrate) == {"VSS"}
+    assert any(box.contains(nwell["VDD"]) and box.bottom >= canvas.well_edge - 1e-6 for box in boxes(gds, NWELL_PIN))
+    assert any(box.contains(substrate["VSS"]) and box.top <= canvas.well_edge + 1e-6 for box in boxes(gds, SUBSTRATE))
+    for active in boxes(gds, ACTIV):
+        if active.top <= canvas.well_edge:
+            assert any(box.contains(active.p1) and box.contains(active.p2) for box in boxes(gds, SUBSTRATE))
+
+
+# TAP CELL
+def band(canvas, nmos_bottom):
+    return nmos_bottom, canvas.row_height - nmos_bottom, canvas.row_height, 0.075
+
+
+def tap_boxes(canvas, nmos_bottom, sites=2):
+    width, found = tap_geometry(canvas, band(canvas, nmos_bottom), sites)
+    return width, {layer: [entry for kind, entry in found if kind == layer] for layer in (ACTIV, CONTACT, PSD)}
+
+
+def test_tap_keeps_its_substrate_psd_inside():
+    canvas = load_canvas()
+    for rail in (0.44, 0.52, 0.76, canvas.rail_width):
+        narrow = dataclasses.replace(canvas, rail_width=rail)
+        nmos_bottom = rail - 0.23
+        width, found = tap_boxes(narrow, nmos_bottom)
+        tie_psd = min(found[PSD], key=lambda box: box[1])
+        left, bottom, right, top = tie_psd
+        assert left >= 0.30 - 1e-6 and right <= width - 0.30 + 1e-6
+        assert bottom >= max(0.155, 0.30 - nmos_bottom) - 1e-6
+        assert top < canvas.well_edge
+
+
+def test_tap_rail_just_too_narrow_fails():
+    canvas = load_canvas()
+    # the substrate tie's contact ends 0.415 um above the row edge on any rail this narrow
+    tap_boxes(dataclasses.replace(canvas, rail_width=0.415), 0.185)
+    with pytest.raises(CellError, match="cannot cover the substrate tie"):
+        tap_boxes(dataclasses.replace(canvas, rail_width=0.41), 0.18)
+
+
+def test_one_site_tap_fails():
+    with pytest.raises(CellError, match="pSD.j"):
+        tap_boxes(load_canvas(), 0.89, sites=1)
+
+
+def test_tap_is_drawn_with_rail_labels(tmp_path):
+    canvas = load_canvas()
+    size = generate_tap(canvas, load_sizing().l, tmp_path / "ug_tap.gds")
+    assert size == (2 * canvas.site, canvas.row_height)
+    top, found = labels(tmp_path / "ug_tap.gds")
+    assert top == "ug_tap" and found == {("VDD", PIN_LAYER), ("VSS", PIN_LAYER)}

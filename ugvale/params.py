@@ -29,6 +29,7 @@ class Canvas:
     rail_width: float
     well_edge: float
     min_width: float
+    tap_distance: float     # most from any diffusion to a tie of its well
     room: dict          # cell name: {"nmos": um, "pmos": um}
 
 
@@ -115,6 +116,7 @@ def load_canvas(path=ROOT / "params" / "canvas.toml"):
         rail_width=number(table, "rail_width_um", where),
         well_edge=number(table, "well_edge_um", where),
         min_width=number(table, "min_width_um", where),
+        tap_distance=number(table, "tap_distance_um", where),
         room=room,
     )
 

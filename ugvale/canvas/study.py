@@ -8,7 +8,8 @@ from pathlib import Path
 
 from ugvale.cells.generate import generate, survey_room
 from ugvale.cells.lef import LefError, site_lef, write_lef
-from ugvale.cells.table import CENTRAL_CELLS, GRID, CellError
+from ugvale.cells.table import CENTRAL_CELLS, GRID, TAP, CellError
+from ugvale.canvas.tap_array import NAME as TAP_ARRAY, write_tap_array
 from ugvale.explore.search import bounds
 from ugvale.params import CIRCUITS, ParamsError, number, numbers, read_table, write_atomic
 
@@ -105,9 +106,17 @@ def _config(name, folder, cells):
              f"cells = {json.dumps(list(cells))}",
              f'layout = "{folder}/gds/{{cell}}.gds"',
              f'schematic = "{folder}/cells/{{cell}}.spice"',
-             f'lef = ["{folder}/lef/{{cell}}.lef", "{folder}/lef/ugvale_site.lef"]', ""]
+             f'lef = ["{folder}/lef/{{cell}}.lef", "{folder}/lef/ugvale_site.lef"]',
+             f'tap = "{TAP.name}"', 'joined = ["VDD", "VSS"]', ""]
     for cell in cells:
-        lines += ["[[cell]]", f'name = "{cell}"', f'ports = "{" ".join(CENTRAL_CELLS[cell].ports)}"', ""]
+        if cell in CENTRAL_CELLS:
+            lines += ["[[cell]]", f'name = "{cell}"', f'ports = "{" ".join(CENTRAL_CELLS[cell].ports)}"', ""]
+        elif cell == TAP.name:
+            lines += ["[[cell]]", f'name = "{cell}"', f'ports = "{" ".join(TAP.ports)}"', 'joined = ""', ""]
+        elif cell == TAP_ARRAY:
+            lines += ["[[cell]]", f'name = "{cell}"', "row = false", 'ports = "VDD VSS"', 'joined = ""', ""]
+        else:
+            raise StudyError(f"{name}: no configuration for cell '{cell}'")
     return "\n".join(lines)
 
 
@@ -168,9 +177,11 @@ def _uniform(sizing, width):
     return _sizing(sizing, {circuit: {"nmos": width, "pmos": width} for circuit in CIRCUITS})
 
 
-def draw_cells(folder, canvas, sizings):
-    """Draw each cell with its own sizing; returns the drawn cells and the reason for each that was not."""
-    from ugvale.cells.schematic import write_schematic
+def draw_cells(folder, canvas, sizings, tap=True):
+    """Draw each cell with its own sizing, then ug_tap and the tap array; returns the drawn cells,
+    the reason for each that was not, and the drawn widths of the central cells."""
+    from ugvale.cells.schematic import tap_schematic, write_schematic
+    from ugvale.cells.tap import generate_tap
 
     folder = Path(folder)
     write_atomic(folder / "lef" / "ugvale_site.lef", site_lef(canvas))
@@ -191,6 +202,25 @@ def draw_cells(folder, canvas, sizings):
             continue
         drawn.append(name)
         widths[name] = size[0]
+    if not tap or not sizings:
+        return drawn, refused, widths
+
+    # tap, and the array that puts it over and under every drawn cell
+    gds = folder / "gds" / f"{TAP.name}.gds"
+    gds.unlink(missing_ok=True)
+    (folder / "gds" / f"{TAP_ARRAY}.gds").unlink(missing_ok=True)
+    try:
+        size = generate_tap(canvas, next(iter(sizings.values())).l, gds)
+        write_atomic(folder / "cells" / f"{TAP.name}.spice", tap_schematic())
+        write_lef(TAP, canvas, size, gds, folder / "lef" / f"{TAP.name}.lef", folder / "work", "CORE WELLTAP")
+    except (CellError, LefError) as error:
+        refused[TAP.name] = str(error)
+        return drawn, refused, widths
+    drawn.append(TAP.name)
+    cells = [name for name in drawn if name in CENTRAL_CELLS]
+    if cells:
+        write_tap_array(folder, cells, widths, canvas.site, size[0], canvas.row_height)
+        drawn.append(TAP_ARRAY)
     return drawn, refused, widths
 
 
@@ -203,8 +233,11 @@ def _widest(cell, sizing):
 
 
 def lower_rooms(rooms, failing, sizing, minimum, step):
-    """Each failing cell's room one step below its widest device; None where none can go lower."""
+    """Each failing cell's room one step below its widest device; None where none can go lower,
+    or where the tap or the tap array fails, which no room mends."""
     lowered = dict(rooms)
+    if set(failing) - set(CENTRAL_CELLS):
+        return None
     for name in failing:
         widest = _widest(CENTRAL_CELLS[name], sizing)
         room = on_step(widest - step, step)
@@ -252,7 +285,7 @@ def study_canvas(row, rail, base, sizing, inputs, explore, root):
     drawn, refused, _ = draw_cells(folder / "minimum", floor, {name: _uniform(sizing, minimum) for name in offers})
     rules, _ = judge(f"canvas-{tag}-minimum", folder / "minimum", drawn, ("drc",), root)
     entry["signoff_runs"] += 1
-    for name in offers:
+    for name in [*offers, TAP.name, TAP_ARRAY]:
         reason = refused.get(name) or ", ".join(rules.get(name, []))
         if reason:
             entry["room_failures"][name] = f"at the minimum width: {reason}"
@@ -366,7 +399,7 @@ def _rooms_text(entry):
 
 def table(candidates, winner):
     names = ", ".join(CENTRAL_CELLS)
-    header = ("row (um)", "rail (um)", "rooms (um)", "INV", "NAND2", "NOR2", "rail (mA/um)", "result")
+    header = ("row (um)", "rail (um)", "rooms (um)", "NAND2 (um)", "INV", "NAND2", "NOR2", "rail (mA/um)", "result")
     rows = []
     for entry in sorted(candidates, key=lambda item: (item["row"], item["rail"])):
         search = entry.get("search", {})
@@ -375,7 +408,8 @@ def table(candidates, winner):
         result = "chosen" if entry is winner else ("passes" if entry["verdict"]["passes"]
                                                    else "; ".join(entry["verdict"]["reasons"]))
         check = entry["rail_check"]
-        rows.append((f"{entry['row']:.2f}", f"{entry['rail']:.2f}", _rooms_text(entry), *ratios,
+        pair = f"{search['nand2']['nmos']:.3f}/{search['nand2']['pmos']:.3f}" if "nand2" in search else "--"
+        rows.append((f"{entry['row']:.2f}", f"{entry['rail']:.2f}", _rooms_text(entry), pair, *ratios,
                      f"{check['density_ma_per_um']:.2f}" if check else "--", result))
     widths = [max(len(text) for text in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -383,8 +417,9 @@ def table(candidates, winner):
     lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
     lines.append(rule)
     return ["Rooms are given in the order " + names + ", as flexcell offers them where the canvas "
-            "failed before the width search. A ratio is the test circuit's rise over fall delay at the "
-            "searched widths, and a star marks a search that ended without balance.", "", *lines]
+            "failed before the width search. The NAND2 column gives its searched NMOS and PMOS widths. "
+            "A ratio is the test circuit's rise over fall delay at the searched widths, and a star marks a "
+            "search that ended without balance.", "", *lines]
 
 
 def areas(winner, kit_lef):

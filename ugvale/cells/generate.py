@@ -177,14 +177,15 @@ def _tapless_frame():
             width = StdCellT.set_width(self, **arguments)
             canvas, columns = self.canvas, self.ac_canvas
 
-            # PMOS implant, as flexcell draws it
+            # PMOS implant, as flexcell draws it but never short of the row's top edge. A row's pSD
+            # then joins that of the flipped row over it in one band, which ug_tap continues, where a
+            # band broken at a tap left necks under pSD.a against the taps of the next row.
             pimplant = canvas._pimplant
             if pimplant is not None and self.draw_implants:
-                enclosure = canvas._min_active_pimplant_enc.first
-                side = 0.5 * canvas._min_active_space - enclosure
-                shape = geometry.Rect(left=min(0.0, side), bottom=canvas._well_edge_height,
-                                      right=max(width, width - side),
-                                      top=columns._pact_top + canvas._min_psd_enc.second)
+                side = _psd_side(canvas)
+                shape = geometry.Rect(left=-side, bottom=canvas._well_edge_height, right=width + side,
+                                      top=max(columns._pact_top + canvas._min_psd_enc.second,
+                                              canvas._cell_height))
                 self.layouter.add_portless(prim=pimplant, shape=shape)
             if canvas._nimplant is not None:
                 raise CellError(f"{self.name}: the tapless frame draws no NMOS implant, "
@@ -247,15 +248,22 @@ def _factory(canvas, length):
     return lib, fab
 
 
+def _psd_side(flex_canvas):
+    """How far flexcell carries the PMOS pSD past each side of a cell."""
+    return max(0.0, flex_canvas._min_active_pimplant_enc.first - 0.5 * flex_canvas._min_active_space)
+
+
 def device_band(canvas, length):
-    """Where flexcell's devices start above the row bottom and end below its top, and the top of
-    their pSD, in um. Below and above these lies the band under each rail, which a tapless cell leaves empty."""
+    """Where the devices of a tapless cell start above the row bottom and end below its top, and
+    the top of their pSD and its reach past each side, in um. Below and above the devices lies the
+    band under each rail, which a tapless cell leaves empty."""
     from c4m.flexcell.activecolumnscell import _ActiveColumnsCanvas
 
     _, fab = _factory(canvas, length)
     columns = _ActiveColumnsCanvas(fab=fab)
-    psd_top = columns._pact_top + fab.canvas._min_psd_enc.second
-    return round(columns._nact_bottom, 4), round(columns._pact_top, 4), round(psd_top, 4)
+    psd_top = max(columns._pact_top + fab.canvas._min_psd_enc.second, canvas.row_height)
+    return (round(columns._nact_bottom, 4), round(columns._pact_top, 4), round(psd_top, 4),
+            round(_psd_side(fab.canvas), 4))
 
 
 def _export(lib):

@@ -6,12 +6,14 @@ from ugvale.cells.table import GRID, CellError
 # KIT RULES (um)
 CONT = 0.16                 # Cnt.a
 ACTIV_OVER_CONT = 0.07      # Cnt.c
+METAL1_END = 0.05           # M1.c1
 PSD_OVER_TIE = 0.03         # the kit cells' substrate ties
 PSD_AREA = 0.25             # pSD.k
 PSD_SPACE = 0.31            # pSD.b, to the pSD of a tap in the flipped row
-ACTIV_AREA = 0.122          # Act.d
 PSD_TO_NFET_GATE = 0.30     # pSD.j
 PSD_TO_N_ACTIV = 0.03       # pSD.d1, to the N+ tie in NWell
+NWELL_OVER_TIE = 0.24       # NW.e
+ACTIV_AREA = 0.122          # Act.d
 EDGE_TO_ACTIV = 0.105       # half of Act.b, as flexcell keeps every active from the cell edge
 
 ACTIV = (1, 0)
@@ -29,20 +31,16 @@ def _up(value):
     return math.ceil(value / GRID - 1e-6) * GRID
 
 
-def _down(value):
-    return math.floor(value / GRID + 1e-6) * GRID
-
-
 def tap_geometry(canvas, band, sites=2):
     """Boxes of ug_tap, as (layer, (left, bottom, right, top)) in um, for a canvas whose cells
-    start their NMOS, end their PMOS and end their pSD at the heights of band.
+    start their NMOS at band[0] and carry their PMOS pSD to band[2] and band[3] past each side.
 
-    The substrate tie sits under the VSS rail and the NWell tie under the VDD rail. The tie's pSD
-    keeps pSD.j from the cell's sides and from the NMOS gates of the flipped row that shares the
-    VSS rail, and the NWell tie keeps pSD.d1 from the pSD that the flipped row's PMOS carries
-    past the VDD rail.
+    The substrate tie sits under the VSS rail with its pSD kept pSD.j from the cell's sides and
+    from the NMOS gates of the flipped row that shares the rail. The NWell tie sits at the foot of
+    the NWell, fed from the VDD rail by a Metal1 strap, because the tap carries the PMOS pSD band
+    of its neighbours through its upper half.
     """
-    nmos_bottom, _, psd_top_of_cells = band
+    nmos_bottom, _, band_top, band_side = band
     width = round(sites * canvas.site, 4)
     height, rail = canvas.row_height, canvas.rail_width
     tie = CONT + 2 * ACTIV_OVER_CONT
@@ -53,38 +51,37 @@ def tap_geometry(canvas, band, sites=2):
                         f"pSD.j needs {PSD_TO_NFET_GATE:.2f} um")
 
     # substrate tie
-    psd_bottom = _up(max(EDGE_TO_ACTIV - PSD_OVER_TIE, PSD_SPACE / 2,
-                         PSD_TO_NFET_GATE - nmos_bottom))
+    psd_bottom = _up(max(EDGE_TO_ACTIV - PSD_OVER_TIE, PSD_SPACE / 2, PSD_TO_NFET_GATE - nmos_bottom))
     tie_bottom = psd_bottom + PSD_OVER_TIE
     if tie_bottom + ACTIV_OVER_CONT + CONT > rail + GRID / 2:
         raise CellError(f"ug_tap: a {rail:.2f} um rail cannot cover the substrate tie's contact "
                         f"with its pSD {psd_bottom:.3f} um above the row edge")
     psd_width = width - 2 * (left - PSD_OVER_TIE)
     psd_top = max(tie_bottom + tie_height + PSD_OVER_TIE, psd_bottom + _up(PSD_AREA / psd_width))
+
+    # NWell tie and the PMOS pSD band over it
+    nwell_tie_bottom = _up(canvas.well_edge + NWELL_OVER_TIE)
+    nwell_tie_top = nwell_tie_bottom + tie_height
+    band_bottom = nwell_tie_top + PSD_TO_N_ACTIV
+    if band_bottom > height - rail - GRID / 2:
+        raise CellError(f"ug_tap: the NWell tie reaches {nwell_tie_top:.3f} um, under the VDD rail")
     if psd_top > canvas.well_edge - GRID / 2:
-        raise CellError(f"ug_tap: its pSD reaches {psd_top:.3f} um, past the well edge")
+        raise CellError(f"ug_tap: its substrate tie's pSD reaches {psd_top:.3f} um, past the well edge")
+    contact_bottom = nwell_tie_bottom + ACTIV_OVER_CONT
 
-    # NWell tie, clear of the pSD that the flipped row's PMOS carries past the VDD rail
-    reach = psd_top_of_cells - height
-    nwell_tie_top = _down(height - max(reach + PSD_TO_N_ACTIV, EDGE_TO_ACTIV))
-    contact_bottom = nwell_tie_top - ACTIV_OVER_CONT - CONT
-    if contact_bottom < height - rail - GRID / 2:
-        raise CellError(f"ug_tap: a {rail:.2f} um rail cannot cover the NWell tie's contact")
-
-    boxes = [
+    return width, [
         (METAL1, (0, 0, width, rail)),
         (METAL1, (0, height - rail, width, height)),
         (ACTIV, (left, tie_bottom, left + tie, tie_bottom + tie_height)),
         (CONTACT, (left + ACTIV_OVER_CONT, tie_bottom + ACTIV_OVER_CONT,
                    left + ACTIV_OVER_CONT + CONT, tie_bottom + ACTIV_OVER_CONT + CONT)),
         (PSD, (left - PSD_OVER_TIE, psd_bottom, width - left + PSD_OVER_TIE, psd_top)),
-        (ACTIV, (left, nwell_tie_top - tie_height, left + tie, nwell_tie_top)),
-        (CONTACT, (left + ACTIV_OVER_CONT, contact_bottom, left + ACTIV_OVER_CONT + CONT,
-                   contact_bottom + CONT)),
+        (ACTIV, (left, nwell_tie_bottom, left + tie, nwell_tie_top)),
+        (CONTACT, (left + ACTIV_OVER_CONT, contact_bottom, left + ACTIV_OVER_CONT + CONT, contact_bottom + CONT)),
+        (METAL1, (left, contact_bottom - METAL1_END, left + tie, height - rail)),
+        (PSD, (-band_side, band_bottom, width + band_side, band_top)),
         (NWELL, (-NWELL_OVER_ROW, canvas.well_edge, width + NWELL_OVER_ROW, height + NWELL_OVER_ROW)),
     ]
-    return width, boxes
-    return width, boxes
 
 
 def generate_tap(canvas, length, gds_path, sites=2):

@@ -161,7 +161,13 @@ def cell_group(result, grid, delay, energy):
     return lines
 
 
-def library(name, corner, grid, results, generator):
+def physical_group(name, area):
+    """A cell with no logic, such as the tap, which only placement uses."""
+    return [f"  cell ({name}) {{", f"    area : {area:.6g};", '    cell_footprint : "tap";',
+            "    dont_touch : true;", "    dont_use : true;", "  }"]
+
+
+def library(name, corner, grid, results, generator, physical=()):
     delay, energy, templates = _templates(grid)
     registers = any(isinstance(result, RegisterResult) for result in results)
     comment = (f"Delays at {DELAY_PCT}% of the supply, slews from {SLEW_LOW_PCT}% to {SLEW_HIGH_PCT}%, "
@@ -211,5 +217,7 @@ def library(name, corner, grid, results, generator):
             lines += register_group(result, grid, names)
         else:
             lines += cell_group(result, grid, delay, energy)
+    for cell_name, area in physical:
+        lines += physical_group(cell_name, area)
     lines += ["}", ""]
     return "\n".join(lines)

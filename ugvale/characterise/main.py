@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from ugvale.cells.table import CELLS
+from ugvale.cells.table import CELLS, TAP
 from ugvale.characterise.glue import kit_cell
 from ugvale.characterise.liberty import library
 from ugvale.characterise.measure import CharacteriseError, characterise
@@ -34,12 +34,14 @@ def characterise_command(params, build, glue=False, names=None):
         grids = load_grids(corners, settings, section="glue")
         lef = check_kit("ihp-sg13g2") / KIT_LEF
         areas = {cell.name: lef_area(lef, cell.name) for cell in cells}
+        physical = []
         stem = "glue"
     else:
         cells = list(CELLS.values())
         corners = dict(sizing.corners)
         grids = load_grids(corners, settings)
         areas = {cell.name: lef_area(build / "lef" / f"{cell.name}.lef", cell.name) for cell in cells}
+        physical = [(TAP.name, lef_area(build / "lef" / f"{TAP.name}.lef", TAP.name))]
         stem = "ugvale"
     if names:
         unknown = set(names) - set(corners)
@@ -57,7 +59,7 @@ def characterise_command(params, build, glue=False, names=None):
     results, runs = characterise(cells, list(corners.values()), grids, netlists, areas, nominal_load=nominal.load)
 
     for name, corner in corners.items():
-        text = library(stem, corner, grids[name], [results[name, cell.name] for cell in cells], GENERATOR)
+        text = library(stem, corner, grids[name], [results[name, cell.name] for cell in cells], GENERATOR, physical)
         write_atomic(outputs[name], text)
     lines = [f"{name}\t{run.decks}\t{run.simulations}\t{run.seconds:.1f}" for name, run in runs.items()]
     write_atomic(build / "characterise" / f"{stem}.runs.tsv", "\n".join(lines) + "\n")
