@@ -454,6 +454,8 @@ def run_study(root, params, jobs):
     from ugvale.explore.report import revision
     from ugvale.params import load_canvas, load_sizing
 
+    # The revision is read before the inputs, which other runs may rewrite while this one works
+    started_at = revision()
     inputs = load_study(params / "canvas_study.toml")
     explore = load_inputs(params / "explore.toml")
     base = load_canvas(params / "canvas.toml")
@@ -469,7 +471,7 @@ def run_study(root, params, jobs):
         entry["rail_check"] = rail_check(entry["rail"], sizing.corners["ff"], inputs.flip_flops * width,
                                          inputs) if width else None
         entry["verdict"] = verdict(entry)
-    record = {"revision": revision(), "candidates": candidates,
+    record = {"revision": started_at, "candidates": candidates,
               "signoff_runs": sum(entry["signoff_runs"] for entry in candidates),
               "ngspice_runs": sum(entry["ngspice_runs"] for entry in candidates)}
     write_atomic(root / "build" / "canvas_study" / "study.json", json.dumps(record, indent=1, default=str))
