@@ -1,9 +1,9 @@
-.. Written by ugvale explore (make explore) at revision 7fe9daf, do not edit
+.. Written by ugvale explore (make explore) at revision e267d20, do not edit
 
 Sweep figures
 -------------
 
-These figures come from one run of ``make explore`` at revision 7fe9daf, 1791 ngspice runs in 910 s on 8 cores.
+These figures come from one run of ``make explore`` at revision e267d20, 1815 ngspice runs in 1129 s on 8 cores.
 Energy and delay are the worst over inputs and edges at tt and 25 °C with the sweep sizes and L = 0.13 um.
 The path columns are the register path at the ss process and 0.9 times the grid point.
 
@@ -297,7 +297,7 @@ Width searches
 INV
 ^^^
 
-Rooms from ug_bufclk_1, ug_dfrq_1, ug_inv_1, ug_mux2_1, ug_xor2_1: NMOS 0.90 um, PMOS 0.90 um, two fingers not allowed.
+Rooms from ug_bufclk_1, ug_dfrq_1, ug_inv_1, ug_mux2_1, ug_xor2_1: NMOS 1.08 um, PMOS 1.08 um, two fingers not allowed.
 The pair balanced after 3 steps.
 
 .. list-table::
@@ -339,8 +339,8 @@ The pair balanced after 3 steps.
 NAND2
 ^^^^^
 
-Rooms from ug_dfrq_1, ug_mux2_1, ug_xor2_1: NMOS 0.90 um, PMOS 0.90 um, two fingers not allowed.
-The search stopped at the edge of the drawable set (the NMOS left the drawable set at 0.945 um).
+Rooms from ug_dfrq_1, ug_mux2_1, ug_xor2_1: NMOS 1.08 um, PMOS 1.08 um, two fingers not allowed.
+The pair balanced after 4 steps.
 
 .. list-table::
    :header-rows: 1
@@ -369,12 +369,28 @@ The search stopped at the edge of the drawable set (the NMOS left the drawable s
      - 533 ps
      - 0.846
      - rise faster than fall, so the NMOS steps up
+   * - 3
+     - 0.945
+     - 0.780
+     - 1
+     - 459 ps
+     - 519 ps
+     - 0.884
+     - rise faster than fall, so the NMOS steps up
+   * - 4
+     - 1.040
+     - 0.780
+     - 1
+     - 469 ps
+     - 508 ps
+     - 0.925
+     - 
 
 NOR2
 ^^^^
 
-Rooms from ug_dfrq_1, ug_mux2_1, ug_xor2_1: NMOS 0.90 um, PMOS 0.90 um, two fingers not allowed.
-The search stopped at the edge of the drawable set (the NMOS left the drawable set at 0.945 um).
+Rooms from ug_dfrq_1, ug_mux2_1, ug_xor2_1: NMOS 1.08 um, PMOS 1.08 um, two fingers not allowed.
+The search stopped at the edge of the drawable set (the NMOS left the drawable set at 1.145 um).
 
 .. list-table::
    :header-rows: 1
@@ -410,8 +426,40 @@ The search stopped at the edge of the drawable set (the NMOS left the drawable s
      - 684 ps
      - 448 ps
      - 1.527
-     - PMOS at its bound, so the NMOS steps up
+     - 
    * - 4
+     - 0.780
+     - 0.930
+     - 1
+     - 669 ps
+     - 447 ps
+     - 1.498
+     - 
+   * - 5
+     - 0.780
+     - 0.980
+     - 1
+     - 656 ps
+     - 446 ps
+     - 1.471
+     - 
+   * - 6
+     - 0.780
+     - 1.030
+     - 1
+     - 644 ps
+     - 446 ps
+     - 1.445
+     - 
+   * - 7
+     - 0.780
+     - 1.080
+     - 1
+     - 634 ps
+     - 446 ps
+     - 1.421
+     - PMOS at its bound, so the NMOS steps up
+   * - 8
      - 0.860
      - 0.780
      - 1
@@ -419,7 +467,7 @@ The search stopped at the edge of the drawable set (the NMOS left the drawable s
      - 456 ps
      - 1.646
      - 
-   * - 5
+   * - 9
      - 0.860
      - 0.830
      - 1
@@ -427,13 +475,157 @@ The search stopped at the edge of the drawable set (the NMOS left the drawable s
      - 451 ps
      - 1.613
      - 
-   * - 6
+   * - 10
      - 0.860
      - 0.880
      - 1
      - 708 ps
      - 447 ps
      - 1.583
+     - 
+   * - 11
+     - 0.860
+     - 0.930
+     - 1
+     - 691 ps
+     - 444 ps
+     - 1.556
+     - 
+   * - 12
+     - 0.860
+     - 0.980
+     - 1
+     - 677 ps
+     - 443 ps
+     - 1.529
+     - 
+   * - 13
+     - 0.860
+     - 1.030
+     - 1
+     - 663 ps
+     - 441 ps
+     - 1.503
+     - 
+   * - 14
+     - 0.860
+     - 1.080
+     - 1
+     - 652 ps
+     - 441 ps
+     - 1.478
+     - PMOS at its bound, so the NMOS steps up
+   * - 15
+     - 0.945
+     - 0.780
+     - 1
+     - 781 ps
+     - 459 ps
+     - 1.702
+     - 
+   * - 16
+     - 0.945
+     - 0.830
+     - 1
+     - 757 ps
+     - 453 ps
+     - 1.670
+     - 
+   * - 17
+     - 0.945
+     - 0.880
+     - 1
+     - 735 ps
+     - 448 ps
+     - 1.639
+     - 
+   * - 18
+     - 0.945
+     - 0.930
+     - 1
+     - 716 ps
+     - 445 ps
+     - 1.610
+     - 
+   * - 19
+     - 0.945
+     - 0.980
+     - 1
+     - 699 ps
+     - 442 ps
+     - 1.584
+     - 
+   * - 20
+     - 0.945
+     - 1.030
+     - 1
+     - 685 ps
+     - 439 ps
+     - 1.559
+     - 
+   * - 21
+     - 0.945
+     - 1.080
+     - 1
+     - 672 ps
+     - 438 ps
+     - 1.535
+     - PMOS at its bound, so the NMOS steps up
+   * - 22
+     - 1.040
+     - 0.780
+     - 1
+     - 817 ps
+     - 464 ps
+     - 1.759
+     - 
+   * - 23
+     - 1.040
+     - 0.830
+     - 1
+     - 790 ps
+     - 457 ps
+     - 1.727
+     - 
+   * - 24
+     - 1.040
+     - 0.880
+     - 1
+     - 766 ps
+     - 451 ps
+     - 1.696
+     - 
+   * - 25
+     - 1.040
+     - 0.930
+     - 1
+     - 745 ps
+     - 447 ps
+     - 1.667
+     - 
+   * - 26
+     - 1.040
+     - 0.980
+     - 1
+     - 726 ps
+     - 443 ps
+     - 1.640
+     - 
+   * - 27
+     - 1.040
+     - 1.030
+     - 1
+     - 709 ps
+     - 439 ps
+     - 1.614
+     - 
+   * - 28
+     - 1.040
+     - 1.080
+     - 1
+     - 694 ps
+     - 437 ps
+     - 1.591
      - PMOS at its bound, so the NMOS steps up
 
 Chosen values
@@ -455,16 +647,16 @@ Chosen values
      - 1.089
      - balanced
    * - NAND2
-     - 0.860
+     - 1.040
      - 0.780
      - 1
-     - 0.846
-     - bound
+     - 0.924
+     - balanced
    * - NOR2
      - 0.780
-     - 0.880
+     - 1.080
      - 1
-     - 1.527
+     - 1.421
      - bound
 
 .. list-table::
