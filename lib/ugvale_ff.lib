@@ -54,7 +54,7 @@ library (ugvale_ff_0p715V_125C) {
     index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
   }
   cell (ug_inv_1) {
-    area : 7.8624;
+    area : 6.6528;
     cell_leakage_power : 4482.29;
     leakage_power () {
       value : 2579.98;
@@ -66,9 +66,9 @@ library (ugvale_ff_0p715V_125C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00365059;
-      rise_capacitance : 0.00365045;
-      fall_capacitance : 0.00365073;
+      capacitance : 0.00379144;
+      rise_capacitance : 0.00379131;
+      fall_capacitance : 0.00379157;
       max_transition : 0.55;
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0334059, 0.0454947, 0.0755605, 0.149062, 0.324626", \
-            "0.0392877, 0.0515515, 0.0821403, 0.15606, 0.331838", \
-            "0.0596766, 0.0714195, 0.102035, 0.176432, 0.352631", \
-            "0.0965733, 0.119703, 0.160946, 0.235468, 0.411914", \
-            "0.141545, 0.185359, 0.26614, 0.388995, 0.573732" \
+            "0.0343827, 0.0465012, 0.0765979, 0.150118, 0.325692", \
+            "0.0402104, 0.0525088, 0.0831467, 0.157102, 0.332897", \
+            "0.0605327, 0.0723199, 0.102987, 0.17743, 0.353674", \
+            "0.0982578, 0.12105, 0.16192, 0.23642, 0.412912", \
+            "0.144295, 0.187573, 0.267739, 0.390084, 0.574672" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0242075, 0.0396844, 0.0809402, 0.184071, 0.43158", \
-            "0.0242417, 0.0397113, 0.0809492, 0.184059, 0.431575", \
-            "0.02842, 0.0408401, 0.080956, 0.184097, 0.431556", \
-            "0.0619334, 0.0736423, 0.0982298, 0.185582, 0.4316", \
-            "0.126368, 0.150553, 0.192268, 0.255402, 0.445911" \
+            "0.0248582, 0.0403349, 0.0815907, 0.184722, 0.43223", \
+            "0.0248967, 0.0403594, 0.0815906, 0.184708, 0.432225", \
+            "0.0286898, 0.0413241, 0.0816075, 0.184738, 0.432193", \
+            "0.0623182, 0.0738469, 0.0984567, 0.186123, 0.432224", \
+            "0.127417, 0.151214, 0.192535, 0.25556, 0.446337" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0268479, 0.0359629, 0.0587459, 0.114532, 0.247832", \
-            "0.0336398, 0.0429493, 0.0661374, 0.122218, 0.255663", \
-            "0.0553524, 0.0648061, 0.0880705, 0.144497, 0.278231", \
-            "0.0947626, 0.114918, 0.150455, 0.208621, 0.342446", \
-            "0.152558, 0.191338, 0.262199, 0.368534, 0.517328" \
+            "0.0275901, 0.0367265, 0.0595323, 0.115333, 0.24864", \
+            "0.0343426, 0.0436824, 0.0669005, 0.123007, 0.256466", \
+            "0.0561486, 0.0654792, 0.0887944, 0.145267, 0.279023", \
+            "0.0961857, 0.11605, 0.151255, 0.209338, 0.343212", \
+            "0.154961, 0.193249, 0.263556, 0.369442, 0.518035" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0182015, 0.029758, 0.0605753, 0.137621, 0.32254", \
-            "0.0182225, 0.0297705, 0.0605879, 0.137629, 0.322535", \
-            "0.0236417, 0.0319622, 0.0606034, 0.137659, 0.322555", \
-            "0.0552123, 0.064288, 0.081253, 0.141343, 0.322604", \
-            "0.118407, 0.13816, 0.171166, 0.218392, 0.345108" \
+            "0.01869, 0.0302439, 0.0610621, 0.138106, 0.323026", \
+            "0.0187042, 0.0302651, 0.0610675, 0.138114, 0.32302", \
+            "0.0237932, 0.032248, 0.0610891, 0.138123, 0.323032", \
+            "0.0554599, 0.064407, 0.081346, 0.141691, 0.32307", \
+            "0.119223, 0.138635, 0.171309, 0.218364, 0.345409" \
           );
         }
       }
@@ -130,29 +130,29 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0015641, 0.00160287, 0.00162755, 0.00163747, 0.00164272", \
-            "0.00149971, 0.00154652, 0.00159547, 0.00162196, 0.00163565", \
-            "0.00144991, 0.00148325, 0.00153779, 0.00158823, 0.00161736", \
-            "0.00146113, 0.00146828, 0.00149218, 0.00153827, 0.00158291", \
-            "0.00162151, 0.00159514, 0.00156386, 0.00154856, 0.0015631" \
+            "0.00162092, 0.00166063, 0.00168612, 0.00169646, 0.00170185", \
+            "0.00155432, 0.00160239, 0.00165286, 0.00168038, 0.00169456", \
+            "0.00150184, 0.00153641, 0.00159293, 0.00164529, 0.00167556", \
+            "0.00151073, 0.00151884, 0.00154443, 0.00159282, 0.00163961", \
+            "0.00166889, 0.00164359, 0.00161378, 0.00160032, 0.00161723" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "-0.000191846, -0.000158147, -0.000135881, -0.000125829, -0.000122178", \
-            "-0.000257864, -0.00021016, -0.000164965, -0.000139188, -0.000127864", \
-            "-0.000316098, -0.000278388, -0.000220522, -0.000170368, -0.000142756", \
-            "-0.000305313, -0.000297186, -0.000268832, -0.000218496, -0.000172532", \
-            "-0.00012809, -0.000155264, -0.00018858, -0.000204061, -0.000188093" \
+            "-0.000198112, -0.000163561, -0.000140533, -0.000130097, -0.000126282", \
+            "-0.000266292, -0.000217387, -0.000170728, -0.000143984, -0.000132196", \
+            "-0.000327531, -0.000288475, -0.000228552, -0.000176465, -0.000147711", \
+            "-0.000319495, -0.000310283, -0.000280043, -0.000227122, -0.00017897", \
+            "-0.000144513, -0.000170685, -0.000202487, -0.000215825, -0.000197175" \
           );
         }
       }
     }
   }
   cell (ug_bufclk_1) {
-    area : 10.4832;
+    area : 8.8704;
     cell_leakage_power : 8966.02;
     leakage_power () {
       value : 8966.24;
@@ -164,9 +164,9 @@ library (ugvale_ff_0p715V_125C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00429967;
-      rise_capacitance : 0.00429937;
-      fall_capacitance : 0.00429997;
+      capacitance : 0.00452111;
+      rise_capacitance : 0.0045208;
+      fall_capacitance : 0.00452143;
       max_transition : 0.55;
     }
     pin (X) {
@@ -181,44 +181,44 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0880893, 0.101343, 0.132452, 0.205761, 0.380627", \
-            "0.094737, 0.10795, 0.139115, 0.212584, 0.387461", \
-            "0.115868, 0.128834, 0.15984, 0.233639, 0.408816", \
-            "0.176116, 0.189143, 0.220093, 0.294243, 0.470047", \
-            "0.282704, 0.299619, 0.333837, 0.40906, 0.585245" \
+            "0.0907703, 0.104037, 0.135177, 0.208442, 0.383203", \
+            "0.09737, 0.110587, 0.141782, 0.215211, 0.389987", \
+            "0.118409, 0.131387, 0.162409, 0.236169, 0.411253", \
+            "0.178943, 0.19194, 0.222899, 0.297027, 0.472774", \
+            "0.287415, 0.304256, 0.338505, 0.413779, 0.589972" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0293998, 0.0438712, 0.0839337, 0.186474, 0.43389", \
-            "0.0294275, 0.0438905, 0.0839478, 0.186472, 0.433884", \
-            "0.0295166, 0.0439918, 0.0839895, 0.18648, 0.433894", \
-            "0.0322457, 0.0456144, 0.0844187, 0.186537, 0.433925", \
-            "0.04974, 0.0606992, 0.0938175, 0.190473, 0.435084" \
+            "0.0300738, 0.0445187, 0.084517, 0.187008, 0.434415", \
+            "0.0301027, 0.0445511, 0.0845273, 0.187009, 0.434409", \
+            "0.0301792, 0.044636, 0.0845735, 0.187035, 0.434413", \
+            "0.0327602, 0.0461006, 0.0849864, 0.18705, 0.434397", \
+            "0.0502326, 0.061267, 0.0944122, 0.191064, 0.43559" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.101527, 0.113463, 0.139076, 0.195809, 0.329042", \
-            "0.107154, 0.119046, 0.144684, 0.201474, 0.334704", \
-            "0.126379, 0.138068, 0.163661, 0.220625, 0.353947", \
-            "0.183585, 0.195397, 0.221189, 0.27856, 0.412263", \
-            "0.280909, 0.296845, 0.327593, 0.388515, 0.523948" \
+            "0.104827, 0.116804, 0.142508, 0.199255, 0.332426", \
+            "0.110363, 0.1223, 0.148027, 0.204834, 0.338008", \
+            "0.129466, 0.141205, 0.166877, 0.223863, 0.357126", \
+            "0.18685, 0.198664, 0.224517, 0.281939, 0.415586", \
+            "0.286289, 0.302198, 0.333011, 0.394077, 0.52955" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0289248, 0.0397345, 0.0687486, 0.143753, 0.327847", \
-            "0.0289514, 0.0397546, 0.0687586, 0.143753, 0.327845", \
-            "0.0290289, 0.0398786, 0.0688406, 0.143766, 0.327857", \
-            "0.0314374, 0.0414518, 0.0694994, 0.143911, 0.327906", \
-            "0.0497454, 0.0587525, 0.0832151, 0.152413, 0.331131" \
+            "0.02961, 0.0404047, 0.0693663, 0.144257, 0.328267", \
+            "0.0296318, 0.0404182, 0.069372, 0.144256, 0.328262", \
+            "0.0297123, 0.0405486, 0.0694659, 0.1443, 0.328273", \
+            "0.031823, 0.0419454, 0.070073, 0.144431, 0.328318", \
+            "0.0502003, 0.0592924, 0.0837969, 0.153014, 0.33152" \
           );
         }
       }
@@ -228,76 +228,76 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00113458, 0.00117488, 0.00121194, 0.00120443, 0.00117677", \
-            "0.0010639, 0.00110279, 0.00114179, 0.0011407, 0.0011134", \
-            "0.000962029, 0.000989799, 0.00102281, 0.00103698, 0.00102198", \
-            "0.000877533, 0.000895165, 0.000923384, 0.000951024, 0.000957618", \
-            "0.000992862, 0.000998146, 0.00101361, 0.00103825, 0.00106136" \
+            "0.00115585, 0.00119573, 0.00123299, 0.00122352, 0.00119172", \
+            "0.0010822, 0.00112033, 0.00115952, 0.00115664, 0.00112541", \
+            "0.000975142, 0.00100263, 0.00103515, 0.00104763, 0.00102906", \
+            "0.000882324, 0.000899534, 0.000927131, 0.000953813, 0.00095819", \
+            "0.000990117, 0.000995251, 0.00101035, 0.00103446, 0.00105664" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00333246, 0.00337362, 0.00340549, 0.00339543, 0.00337529", \
-            "0.00325899, 0.00329565, 0.0033314, 0.00332452, 0.00330432", \
-            "0.00316858, 0.00319587, 0.00322631, 0.0032318, 0.00321502", \
-            "0.00309552, 0.00311265, 0.00314026, 0.00316432, 0.00316919", \
-            "0.00320146, 0.00320441, 0.00321847, 0.00324271, 0.00326238" \
+            "0.00346689, 0.00350765, 0.00353931, 0.00352649, 0.00350252", \
+            "0.00338976, 0.00342586, 0.00346148, 0.00345197, 0.00342787", \
+            "0.00329443, 0.00332137, 0.00335121, 0.00335436, 0.0033339", \
+            "0.00321464, 0.00323134, 0.00325795, 0.0032802, 0.00328211", \
+            "0.00331328, 0.0033162, 0.00332976, 0.00335327, 0.00337126" \
           );
         }
       }
     }
   }
   cell (ug_dfrq_1) {
-    area : 52.416;
-    cell_leakage_power : 35893.1;
+    area : 44.352;
+    cell_leakage_power : 38248.7;
     leakage_power () {
-      value : 28086.5;
+      value : 29982.4;
       when : "!D & !CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 31415;
+      value : 34118.6;
       when : "!D & !CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 45591.5;
+      value : 49777.5;
       when : "!D & !CLK & RESET_B & Q";
     }
     leakage_power () {
-      value : 27758.4;
+      value : 29577.7;
       when : "!D & CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 29795;
+      value : 32105.8;
       when : "!D & CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 34883.7;
+      value : 36819.2;
       when : "!D & CLK & RESET_B & Q";
     }
     leakage_power () {
-      value : 30888.8;
+      value : 33056.6;
       when : "D & !CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 48172.8;
+      value : 49564.5;
       when : "D & !CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 44574.2;
+      value : 47445.9;
       when : "D & !CLK & RESET_B & Q";
     }
     leakage_power () {
-      value : 35422.1;
+      value : 37947.1;
       when : "D & CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 37459.7;
+      value : 40476.4;
       when : "D & CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 36669.7;
+      value : 38113.3;
       when : "D & CLK & RESET_B & Q";
     }
     ff (IQ, IQN) {
@@ -307,9 +307,9 @@ library (ugvale_ff_0p715V_125C) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00352898;
-      rise_capacitance : 0.00352424;
-      fall_capacitance : 0.00353372;
+      capacitance : 0.00365903;
+      rise_capacitance : 0.00365436;
+      fall_capacitance : 0.00366369;
       max_transition : 0.55;
       timing () {
         related_pin : "CLK";
@@ -318,18 +318,18 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.07, 0.55");
           index_2 ("0.008, 0.07, 0.55");
           values ( \
-            "0.307615, 0.276315, 0.0372061", \
-            "0.336207, 0.304909, 0.0651167", \
-            "0.50403, 0.472252, 0.232517" \
+            "0.255178, 0.223764, -0.0209337", \
+            "0.283426, 0.252511, 0.00783134", \
+            "0.457133, 0.426222, 0.181583" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.008, 0.07, 0.55");
           index_2 ("0.008, 0.07, 0.55");
           values ( \
-            "0.356384, 0.323419, 0.156897", \
-            "0.3827, 0.349367, 0.182855", \
-            "0.545265, 0.511592, 0.344548" \
+            "0.35692, 0.323707, 0.151165", \
+            "0.383351, 0.349752, 0.177226", \
+            "0.552354, 0.518796, 0.345122" \
           );
         }
       }
@@ -340,18 +340,18 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.07, 0.55");
           index_2 ("0.008, 0.07, 0.55");
           values ( \
-            "0.00172991, 0.0279235, 0.217776", \
-            "-0.0283664, -0.00180167, 0.189217", \
-            "-0.189789, -0.166234, 0.0206488" \
+            "0.0113685, 0.0362448, 0.229357", \
+            "-0.0197978, 0.00625929, 0.201193", \
+            "-0.189767, -0.165704, 0.0267514" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.008, 0.07, 0.55");
           index_2 ("0.008, 0.07, 0.55");
           values ( \
-            "-0.153073, -0.129117, -0.0380092", \
-            "-0.178891, -0.154936, -0.0638295", \
-            "-0.339763, -0.315812, -0.225413" \
+            "-0.159106, -0.135675, -0.0422589", \
+            "-0.185466, -0.161537, -0.0674084", \
+            "-0.352558, -0.328631, -0.235218" \
           );
         }
       }
@@ -360,13 +360,13 @@ library (ugvale_ff_0p715V_125C) {
         rise_power (energy_5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           values ( \
-            "0.00562339, 0.00554605, 0.00544457, 0.00538524, 0.00549265" \
+            "0.00631838, 0.00624019, 0.00614312, 0.00606485, 0.00615707" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           values ( \
-            "0.00832223, 0.00829808, 0.0082388, 0.00821142, 0.00832771" \
+            "0.0091945, 0.00917742, 0.00911247, 0.0090749, 0.00917789" \
           );
         }
       }
@@ -375,13 +375,13 @@ library (ugvale_ff_0p715V_125C) {
         rise_power (energy_5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           values ( \
-            "0.000444559, 0.000431819, 0.000317631, 0.000299411, 0.000430516" \
+            "0.000524849, 0.000528777, 0.000418366, 0.000381385, 0.000508878" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           values ( \
-            "0.0023699, 0.00231081, 0.00224761, 0.0022382, 0.00236203" \
+            "0.00255006, 0.00249029, 0.0024312, 0.00240962, 0.00252757" \
           );
         }
       }
@@ -389,9 +389,9 @@ library (ugvale_ff_0p715V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00428601;
-      rise_capacitance : 0.00430105;
-      fall_capacitance : 0.00427097;
+      capacitance : 0.00450707;
+      rise_capacitance : 0.00452312;
+      fall_capacitance : 0.00449102;
       max_transition : 0.55;
       timing () {
         related_pin : "CLK";
@@ -399,13 +399,13 @@ library (ugvale_ff_0p715V_125C) {
         rise_constraint (width_3) {
           index_1 ("0.008, 0.07, 0.55");
           values ( \
-            "0.269528, 0.273436, 0.588316" \
+            "0.275711, 0.279698, 0.605049" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.008, 0.07, 0.55");
           values ( \
-            "0.506334, 0.500955, 0.573141" \
+            "0.463157, 0.458172, 0.576537" \
           );
         }
       }
@@ -413,22 +413,22 @@ library (ugvale_ff_0p715V_125C) {
         rise_power (energy_5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           values ( \
-            "0.00465026, 0.00458667, 0.00450029, 0.00438981, 0.00438704" \
+            "0.00488523, 0.00482135, 0.00473451, 0.0046221, 0.0046071" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           values ( \
-            "0.00682152, 0.00682055, 0.0067338, 0.00662387, 0.00660133" \
+            "0.00729892, 0.00729949, 0.00721019, 0.00709527, 0.00705898" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
-      capacitance : 0.0067531;
-      rise_capacitance : 0.00622172;
-      fall_capacitance : 0.00728449;
+      capacitance : 0.00756358;
+      rise_capacitance : 0.00695523;
+      fall_capacitance : 0.00817193;
       max_transition : 0.55;
       timing () {
         related_pin : "CLK";
@@ -437,9 +437,9 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.07, 0.55");
           index_2 ("0.008, 0.07, 0.55");
           values ( \
-            "-0.00368601, -0.0364212, -0.282991", \
-            "0.0175085, -0.0157152, -0.262289", \
-            "0.202261, 0.169527, -0.0714534" \
+            "-0.0507979, -0.0836756, -0.335938", \
+            "-0.0301019, -0.0629804, -0.314538", \
+            "0.157591, 0.125207, -0.119257" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.07, 0.55");
           index_2 ("0.008, 0.07, 0.55");
           values ( \
-            "0.163281, 0.191406, 0.410156", \
-            "0.141406, 0.170313, 0.388281", \
-            "-0.0242187, 0.00390625, 0.219531" \
+            "0.191406, 0.220312, 0.439844", \
+            "0.16875, 0.196875, 0.417969", \
+            "0.0117188, 0.040625, 0.259375" \
           );
         }
       }
@@ -462,7 +462,7 @@ library (ugvale_ff_0p715V_125C) {
         fall_constraint (width_3) {
           index_1 ("0.008, 0.07, 0.55");
           values ( \
-            "0.274626, 0.316717, 0.765652" \
+            "0.290702, 0.33318, 0.788585" \
           );
         }
       }
@@ -470,13 +470,13 @@ library (ugvale_ff_0p715V_125C) {
         rise_power (energy_5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           values ( \
-            "-0.000770686, -0.000866672, -0.000882527, -0.000911391, -0.000913274" \
+            "-0.000859028, -0.000963898, -0.000980912, -0.00101302, -0.00101609" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           values ( \
-            "0.00220797, 0.00225824, 0.0022272, 0.00221252, 0.00221895" \
+            "0.00244907, 0.00250195, 0.00246569, 0.00244782, 0.00245466" \
           );
         }
       }
@@ -493,44 +493,44 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.414624, 0.431878, 0.472069, 0.557855, 0.741905", \
-            "0.420569, 0.437823, 0.478026, 0.563804, 0.74785", \
-            "0.443111, 0.460365, 0.500571, 0.586344, 0.770389", \
-            "0.505976, 0.523233, 0.563491, 0.649247, 0.8333", \
-            "0.660105, 0.677397, 0.71763, 0.803361, 0.987441" \
+            "0.427598, 0.443737, 0.481979, 0.565322, 0.747913", \
+            "0.433556, 0.449695, 0.487925, 0.571265, 0.753863", \
+            "0.456103, 0.472238, 0.510459, 0.593793, 0.776389", \
+            "0.51897, 0.535105, 0.573299, 0.656686, 0.839244", \
+            "0.675763, 0.691913, 0.730225, 0.813565, 0.996057" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0995177, 0.1147, 0.153954, 0.251156, 0.488253", \
-            "0.0994805, 0.114717, 0.153975, 0.251148, 0.488242", \
-            "0.099456, 0.114711, 0.15397, 0.251149, 0.488236", \
-            "0.0992439, 0.114694, 0.153955, 0.251203, 0.488241", \
-            "0.099367, 0.114197, 0.153687, 0.251126, 0.488256" \
+            "0.100994, 0.115463, 0.154233, 0.252064, 0.490732", \
+            "0.100981, 0.115517, 0.154199, 0.25205, 0.490731", \
+            "0.100971, 0.115528, 0.154179, 0.252038, 0.490728", \
+            "0.10084, 0.115646, 0.154278, 0.251957, 0.490702", \
+            "0.100865, 0.115268, 0.154217, 0.252002, 0.490679" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.306881, 0.321244, 0.35429, 0.422968, 0.565263", \
-            "0.312941, 0.327308, 0.360365, 0.428975, 0.571368", \
-            "0.33569, 0.350065, 0.383127, 0.451779, 0.5942", \
-            "0.398879, 0.413269, 0.446426, 0.515216, 0.657749", \
-            "0.552587, 0.566881, 0.59994, 0.668855, 0.811727" \
+            "0.328146, 0.34239, 0.375521, 0.444702, 0.587753", \
+            "0.334186, 0.348437, 0.381581, 0.45069, 0.593844", \
+            "0.356855, 0.371122, 0.404277, 0.473423, 0.616606", \
+            "0.419902, 0.434207, 0.467448, 0.536691, 0.679992", \
+            "0.576273, 0.590523, 0.623704, 0.693125, 0.836759" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0799944, 0.0924905, 0.124095, 0.198578, 0.373932", \
-            "0.0800229, 0.0924161, 0.124083, 0.198584, 0.373936", \
-            "0.0800231, 0.092367, 0.124087, 0.198607, 0.373951", \
-            "0.0801467, 0.0923686, 0.124171, 0.198748, 0.374001", \
-            "0.0796196, 0.0928732, 0.124676, 0.198893, 0.374064" \
+            "0.0869879, 0.0995, 0.131273, 0.205466, 0.380367", \
+            "0.0869109, 0.0995428, 0.131304, 0.205471, 0.380376", \
+            "0.086842, 0.0995509, 0.131319, 0.205499, 0.380388", \
+            "0.0870677, 0.0998171, 0.131513, 0.205695, 0.380492", \
+            "0.0872438, 0.0995688, 0.131421, 0.205682, 0.380468" \
           );
         }
       }
@@ -540,22 +540,22 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00402772, 0.00405737, 0.0040867, 0.00413971, 0.00425069", \
-            "0.00400705, 0.00406042, 0.00414372, 0.00419489, 0.00425927", \
-            "0.0039865, 0.00406777, 0.00413436, 0.00418682, 0.00424057", \
-            "0.00398891, 0.00406495, 0.00411982, 0.00418067, 0.00423087", \
-            "0.00409238, 0.00413401, 0.00418623, 0.00424873, 0.00430535" \
+            "0.00448505, 0.00450186, 0.00452692, 0.00458316, 0.00469855", \
+            "0.00446426, 0.00450346, 0.0045853, 0.00463985, 0.00470683", \
+            "0.00444195, 0.0045107, 0.00457515, 0.00463127, 0.0046875", \
+            "0.00443447, 0.00449991, 0.00455448, 0.00461954, 0.00467245", \
+            "0.00451773, 0.00455603, 0.00461267, 0.00468176, 0.00474191" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00342603, 0.0034778, 0.00345358, 0.00350053, 0.00362929", \
-            "0.00338798, 0.00344489, 0.00351302, 0.00356057, 0.00361984", \
-            "0.00340677, 0.00343741, 0.00350626, 0.00358612, 0.003633", \
-            "0.00337786, 0.00342045, 0.00349085, 0.00356281, 0.00361075", \
-            "0.00333744, 0.00336962, 0.00343412, 0.00351225, 0.00357069" \
+            "0.00371906, 0.00377101, 0.00375265, 0.00380584, 0.0039424", \
+            "0.00367145, 0.00374373, 0.00381896, 0.00386881, 0.00393284", \
+            "0.00368815, 0.0037358, 0.00380834, 0.00389335, 0.00394701", \
+            "0.00365886, 0.00372147, 0.00379469, 0.00387082, 0.00392534", \
+            "0.00362416, 0.00367162, 0.00373921, 0.00382047, 0.00388405" \
           );
         }
       }
@@ -567,22 +567,22 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.347226, 0.364198, 0.402327, 0.475833, 0.617556", \
-            "0.35189, 0.368854, 0.406978, 0.480513, 0.622198", \
-            "0.371751, 0.388686, 0.426758, 0.500303, 0.641945", \
-            "0.429508, 0.446402, 0.48432, 0.557774, 0.699436", \
-            "0.585746, 0.602517, 0.640279, 0.713426, 0.855064" \
+            "0.375385, 0.392147, 0.429573, 0.501286, 0.642326", \
+            "0.379612, 0.396385, 0.433819, 0.50556, 0.646561", \
+            "0.398868, 0.415636, 0.453128, 0.52484, 0.665807", \
+            "0.456167, 0.472867, 0.510296, 0.581907, 0.722856", \
+            "0.613451, 0.63003, 0.667175, 0.738672, 0.879574" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.098726, 0.111385, 0.140184, 0.205285, 0.370764", \
-            "0.0985673, 0.111343, 0.140151, 0.205267, 0.370689", \
-            "0.0983658, 0.111319, 0.140131, 0.205223, 0.37052", \
-            "0.0985647, 0.111232, 0.140308, 0.205161, 0.370306", \
-            "0.100132, 0.112331, 0.141162, 0.205608, 0.370435" \
+            "0.106301, 0.117776, 0.144615, 0.207627, 0.373822", \
+            "0.106149, 0.117705, 0.144634, 0.207566, 0.373758", \
+            "0.105971, 0.117555, 0.144598, 0.207309, 0.373554", \
+            "0.105947, 0.117515, 0.144491, 0.207366, 0.373489", \
+            "0.107416, 0.118797, 0.145545, 0.208244, 0.373557" \
           );
         }
       }
@@ -592,70 +592,70 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00616585, 0.00625282, 0.00618993, 0.00641709, 0.00647171", \
-            "0.00607363, 0.00617885, 0.00622591, 0.00631015, 0.00645777", \
-            "0.00606176, 0.00609717, 0.00617294, 0.0062772, 0.00639027", \
-            "0.0059868, 0.00602439, 0.00608542, 0.00619194, 0.00629985", \
-            "0.00595245, 0.00597409, 0.0060215, 0.00610208, 0.00620867" \
+            "0.00674795, 0.00684553, 0.00677817, 0.00702812, 0.0070906", \
+            "0.00664092, 0.00676051, 0.00681376, 0.00690744, 0.00707209", \
+            "0.00662092, 0.00666302, 0.00674742, 0.00686228, 0.00698851", \
+            "0.00653887, 0.00658158, 0.00664967, 0.00676732, 0.00688782", \
+            "0.0065095, 0.00653778, 0.00659292, 0.0066837, 0.00680276" \
           );
         }
       }
     }
   }
   cell (ug_mux2_1) {
-    area : 20.9664;
-    cell_leakage_power : 16365.5;
+    area : 17.7408;
+    cell_leakage_power : 17820.8;
     leakage_power () {
-      value : 12379.4;
+      value : 13178.7;
       when : "!A0 & !A1 & !S";
     }
     leakage_power () {
-      value : 16184.2;
+      value : 16983.5;
       when : "!A0 & !A1 & S";
     }
     leakage_power () {
-      value : 14397.4;
+      value : 15688.4;
       when : "!A0 & A1 & !S";
     }
     leakage_power () {
-      value : 21271.2;
+      value : 23489.2;
       when : "!A0 & A1 & S";
     }
     leakage_power () {
-      value : 17468.3;
+      value : 19686.7;
       when : "A0 & !A1 & !S";
     }
     leakage_power () {
-      value : 18203.4;
+      value : 19494.6;
       when : "A0 & !A1 & S";
     }
     leakage_power () {
-      value : 13607.8;
+      value : 15120.5;
       when : "A0 & A1 & !S";
     }
     leakage_power () {
-      value : 17412.1;
+      value : 18924.8;
       when : "A0 & A1 & S";
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.003579;
-      rise_capacitance : 0.00360585;
-      fall_capacitance : 0.00355215;
+      capacitance : 0.0042151;
+      rise_capacitance : 0.00424691;
+      fall_capacitance : 0.0041833;
       max_transition : 0.55;
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.00356067;
-      rise_capacitance : 0.00358789;
-      fall_capacitance : 0.00353345;
+      capacitance : 0.00416596;
+      rise_capacitance : 0.00419841;
+      fall_capacitance : 0.00413351;
       max_transition : 0.55;
     }
     pin (S) {
       direction : "input";
-      capacitance : 0.00773144;
-      rise_capacitance : 0.00773098;
-      fall_capacitance : 0.0077319;
+      capacitance : 0.00855191;
+      rise_capacitance : 0.00855143;
+      fall_capacitance : 0.00855239;
       max_transition : 0.55;
     }
     pin (X) {
@@ -670,44 +670,44 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.177068, 0.194502, 0.231702, 0.310521, 0.488777", \
-            "0.184808, 0.202238, 0.23944, 0.318275, 0.49654", \
-            "0.205388, 0.222823, 0.259989, 0.338826, 0.517117", \
-            "0.25742, 0.274754, 0.31177, 0.39057, 0.569026", \
-            "0.38074, 0.399471, 0.437974, 0.517398, 0.695998" \
+            "0.169046, 0.185753, 0.222052, 0.300215, 0.478218", \
+            "0.176796, 0.193497, 0.229793, 0.307975, 0.485988", \
+            "0.197092, 0.213783, 0.250057, 0.328244, 0.506278", \
+            "0.248271, 0.264853, 0.300943, 0.379108, 0.557354", \
+            "0.367333, 0.385365, 0.423033, 0.501959, 0.68039" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0492097, 0.0634476, 0.101232, 0.199693, 0.444628", \
-            "0.0492316, 0.0634719, 0.101243, 0.199697, 0.444628", \
-            "0.049234, 0.0634694, 0.101267, 0.199706, 0.444666", \
-            "0.0493165, 0.0635951, 0.101395, 0.199799, 0.444717", \
-            "0.0581692, 0.0714416, 0.106794, 0.201939, 0.445118" \
+            "0.0468442, 0.0610589, 0.0991316, 0.198306, 0.443797", \
+            "0.0468645, 0.0610827, 0.0991452, 0.198308, 0.443799", \
+            "0.0468617, 0.0610733, 0.0991583, 0.198317, 0.443807", \
+            "0.0469611, 0.0612266, 0.0993013, 0.198407, 0.443889", \
+            "0.055972, 0.0692292, 0.104915, 0.200691, 0.444314" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.227918, 0.246449, 0.283331, 0.352606, 0.493892", \
-            "0.23438, 0.252912, 0.289796, 0.359079, 0.500366", \
-            "0.252412, 0.270988, 0.307967, 0.37729, 0.518681", \
-            "0.297893, 0.316398, 0.353242, 0.42265, 0.564236", \
-            "0.408983, 0.428466, 0.466583, 0.536802, 0.678892" \
+            "0.215478, 0.233028, 0.268437, 0.336071, 0.47624", \
+            "0.22189, 0.239447, 0.274859, 0.342502, 0.482671", \
+            "0.239845, 0.257443, 0.29292, 0.360603, 0.500892", \
+            "0.285266, 0.302766, 0.338114, 0.405886, 0.546358", \
+            "0.393587, 0.412254, 0.449165, 0.518108, 0.659219" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.059157, 0.0712629, 0.100661, 0.172221, 0.349973", \
-            "0.0591375, 0.0712778, 0.100673, 0.172219, 0.349972", \
-            "0.0591523, 0.0712872, 0.100687, 0.172271, 0.349976", \
-            "0.0592099, 0.0713594, 0.100838, 0.172352, 0.35004", \
-            "0.0671586, 0.0785966, 0.106275, 0.17529, 0.351059" \
+            "0.055191, 0.0670484, 0.0962683, 0.168123, 0.346834", \
+            "0.0551762, 0.0670672, 0.0962758, 0.168121, 0.346834", \
+            "0.055194, 0.067068, 0.0963122, 0.168154, 0.346846", \
+            "0.0552707, 0.0671699, 0.0964486, 0.168271, 0.346925", \
+            "0.0637985, 0.0750467, 0.102646, 0.171729, 0.348136" \
           );
         }
       }
@@ -717,22 +717,22 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0021906, 0.00222824, 0.00229512, 0.00236667, 0.00241357", \
-            "0.00217447, 0.00221262, 0.00227969, 0.00235198, 0.00239926", \
-            "0.0021528, 0.00219062, 0.00225736, 0.00233026, 0.00237926", \
-            "0.00212681, 0.00216058, 0.00222004, 0.00229076, 0.00234631", \
-            "0.00214742, 0.00216758, 0.0022092, 0.00227007, 0.0023321" \
+            "0.00238839, 0.00243056, 0.00250344, 0.00257837, 0.00262639", \
+            "0.00236776, 0.00241048, 0.00248347, 0.00255928, 0.0026078", \
+            "0.00233981, 0.00238193, 0.00245468, 0.00253129, 0.00258171", \
+            "0.00230672, 0.00234416, 0.00240868, 0.00248377, 0.00254228", \
+            "0.00233175, 0.00235531, 0.00240195, 0.00246825, 0.00253465" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00381356, 0.00388396, 0.00396741, 0.00406147, 0.00413557", \
-            "0.0037964, 0.00386246, 0.00394757, 0.00404202, 0.00411642", \
-            "0.00377835, 0.0038388, 0.00392047, 0.00401698, 0.0040903", \
-            "0.0037644, 0.003811, 0.00388415, 0.00397598, 0.00405296", \
-            "0.00381047, 0.00383284, 0.00388239, 0.00395895, 0.00403933" \
+            "0.0042951, 0.00435985, 0.00445277, 0.00455567, 0.0046358", \
+            "0.00427178, 0.00433266, 0.00442764, 0.00453098, 0.00461143", \
+            "0.00424421, 0.00430184, 0.00439316, 0.00449874, 0.00457796", \
+            "0.00421836, 0.00426666, 0.00434861, 0.00444969, 0.00453353", \
+            "0.00426575, 0.00429313, 0.00435111, 0.00443733, 0.00452579" \
           );
         }
       }
@@ -744,44 +744,44 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.177492, 0.194735, 0.23173, 0.310428, 0.488611", \
-            "0.184674, 0.201912, 0.238912, 0.317639, 0.495837", \
-            "0.205208, 0.222443, 0.25941, 0.338133, 0.51638", \
-            "0.258219, 0.275335, 0.312072, 0.390702, 0.569148", \
-            "0.382948, 0.401578, 0.44002, 0.519485, 0.69808" \
+            "0.167295, 0.183802, 0.219881, 0.297888, 0.475795", \
+            "0.174458, 0.19096, 0.22704, 0.30508, 0.483001", \
+            "0.194901, 0.211395, 0.247437, 0.325481, 0.503454", \
+            "0.24772, 0.264063, 0.299846, 0.377813, 0.556048", \
+            "0.368681, 0.386597, 0.424155, 0.503141, 0.681557" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0481549, 0.062445, 0.100405, 0.199248, 0.444532", \
-            "0.0481682, 0.0624565, 0.100416, 0.199249, 0.444533", \
-            "0.0481673, 0.0624662, 0.100431, 0.19927, 0.444544", \
-            "0.0482536, 0.0626005, 0.100574, 0.199346, 0.444593", \
-            "0.0576916, 0.0709652, 0.10659, 0.201863, 0.445022" \
+            "0.045637, 0.0599194, 0.0982027, 0.197816, 0.443695", \
+            "0.0456433, 0.0599361, 0.0982123, 0.197817, 0.443694", \
+            "0.0456523, 0.0599446, 0.0982262, 0.197849, 0.443707", \
+            "0.0457869, 0.0601175, 0.0984062, 0.197901, 0.443747", \
+            "0.0554282, 0.0686548, 0.104644, 0.200591, 0.444241" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.242104, 0.260716, 0.297725, 0.367157, 0.508495", \
-            "0.247996, 0.266598, 0.30361, 0.373043, 0.514382", \
-            "0.264356, 0.282988, 0.32006, 0.389606, 0.531068", \
-            "0.30747, 0.326027, 0.362972, 0.432491, 0.574103", \
-            "0.416484, 0.436098, 0.474478, 0.544893, 0.68699" \
+            "0.229182, 0.246825, 0.282375, 0.350192, 0.490438", \
+            "0.23506, 0.252692, 0.288249, 0.356069, 0.496315", \
+            "0.251352, 0.269011, 0.304624, 0.37255, 0.512919", \
+            "0.294351, 0.311921, 0.347387, 0.415295, 0.555834", \
+            "0.400373, 0.419152, 0.45634, 0.525619, 0.666752" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0594208, 0.0715225, 0.100871, 0.172334, 0.350017", \
-            "0.0594272, 0.0715349, 0.10088, 0.172334, 0.350016", \
-            "0.0594243, 0.0715429, 0.100895, 0.172392, 0.350029", \
-            "0.0594624, 0.0716049, 0.101034, 0.172454, 0.350045", \
-            "0.0675821, 0.0791545, 0.106798, 0.175501, 0.351135" \
+            "0.0555162, 0.0673664, 0.0965339, 0.168285, 0.346913", \
+            "0.0555137, 0.0673771, 0.0965439, 0.168288, 0.346914", \
+            "0.0555021, 0.0673859, 0.0965761, 0.168326, 0.346925", \
+            "0.0555795, 0.0674819, 0.0967303, 0.168412, 0.347012", \
+            "0.0642045, 0.0755973, 0.103287, 0.172143, 0.348149" \
           );
         }
       }
@@ -791,22 +791,22 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00167232, 0.00171092, 0.00178133, 0.00185592, 0.00189985", \
-            "0.00164813, 0.0016875, 0.00175826, 0.00183395, 0.00187854", \
-            "0.00160697, 0.00164562, 0.00171563, 0.00179189, 0.00183951", \
-            "0.00154951, 0.00158352, 0.00164391, 0.0017163, 0.00177236", \
-            "0.00154677, 0.00156673, 0.0016082, 0.00166915, 0.00173114" \
+            "0.00174545, 0.00178918, 0.00186612, 0.00194328, 0.00198712", \
+            "0.00171547, 0.00176008, 0.00183741, 0.00191585, 0.00196032", \
+            "0.00166544, 0.00170908, 0.00178534, 0.00186449, 0.00191252", \
+            "0.00159739, 0.00163504, 0.00170038, 0.00177685, 0.00183546", \
+            "0.00159838, 0.00162164, 0.00166794, 0.00173409, 0.00180028" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00441309, 0.00451274, 0.0046115, 0.00472067, 0.00480706", \
-            "0.00438812, 0.00448121, 0.0045817, 0.00469136, 0.0047781", \
-            "0.00435251, 0.00443536, 0.00453158, 0.00464375, 0.0047297", \
-            "0.00431778, 0.00437867, 0.00446532, 0.00457117, 0.00466085", \
-            "0.00434868, 0.00437995, 0.00444224, 0.00453234, 0.0046258" \
+            "0.00502871, 0.00511563, 0.00522464, 0.005345, 0.0054397", \
+            "0.00499482, 0.00507643, 0.00518781, 0.00530864, 0.0054038", \
+            "0.00494438, 0.00501998, 0.00512714, 0.00525082, 0.00534501", \
+            "0.0048913, 0.00495291, 0.00505019, 0.0051675, 0.00526636", \
+            "0.00491972, 0.00495731, 0.00503031, 0.00513254, 0.00523662" \
           );
         }
       }
@@ -818,44 +818,44 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.238152, 0.255774, 0.292885, 0.371632, 0.550507", \
-            "0.244577, 0.262128, 0.299233, 0.37798, 0.556833", \
-            "0.265335, 0.282791, 0.319887, 0.398617, 0.577386", \
-            "0.324612, 0.342001, 0.379082, 0.457865, 0.636456", \
-            "0.435391, 0.452688, 0.489643, 0.568574, 0.74722" \
+            "0.238812, 0.255589, 0.291741, 0.369791, 0.548357", \
+            "0.245144, 0.261876, 0.298027, 0.376075, 0.554617", \
+            "0.265591, 0.28227, 0.318421, 0.396463, 0.574915", \
+            "0.324941, 0.341574, 0.377709, 0.455799, 0.634098", \
+            "0.441178, 0.457741, 0.493818, 0.572103, 0.750486" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0493051, 0.0635648, 0.101385, 0.19979, 0.444674", \
-            "0.0493194, 0.0635798, 0.101388, 0.199793, 0.444675", \
-            "0.0493177, 0.0635732, 0.101386, 0.199812, 0.444678", \
-            "0.0493301, 0.0635864, 0.101398, 0.199814, 0.444693", \
-            "0.0497171, 0.0638596, 0.101712, 0.200147, 0.444853" \
+            "0.04699, 0.0612205, 0.0993049, 0.1984, 0.443842", \
+            "0.0470046, 0.0612336, 0.0993059, 0.198402, 0.443844", \
+            "0.0469918, 0.0612319, 0.0993129, 0.198423, 0.443856", \
+            "0.0470144, 0.06125, 0.099312, 0.198397, 0.443896", \
+            "0.0475772, 0.0617087, 0.0997284, 0.198761, 0.44403" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.275664, 0.294021, 0.330506, 0.399228, 0.540108", \
-            "0.283832, 0.302186, 0.338699, 0.407447, 0.548328", \
-            "0.305889, 0.324225, 0.360738, 0.4295, 0.570379", \
-            "0.363492, 0.38181, 0.418311, 0.487129, 0.628049", \
-            "0.474356, 0.492696, 0.529237, 0.598172, 0.739271" \
+            "0.270632, 0.288022, 0.323058, 0.390179, 0.529979", \
+            "0.278631, 0.296016, 0.331081, 0.398227, 0.538028", \
+            "0.300425, 0.317793, 0.352851, 0.420002, 0.559797", \
+            "0.358462, 0.375804, 0.410836, 0.478034, 0.61784", \
+            "0.474657, 0.492025, 0.527105, 0.594428, 0.734437" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0594351, 0.071551, 0.100966, 0.17246, 0.350099", \
-            "0.0594394, 0.0715578, 0.100965, 0.172457, 0.350099", \
-            "0.0594309, 0.0715649, 0.100982, 0.172499, 0.350104", \
-            "0.0594656, 0.0715808, 0.101002, 0.172477, 0.350186", \
-            "0.0591826, 0.0715338, 0.101256, 0.172724, 0.350345" \
+            "0.0555322, 0.0674015, 0.0966346, 0.168407, 0.346991", \
+            "0.055525, 0.0674095, 0.0966344, 0.168403, 0.346991", \
+            "0.0555183, 0.0674162, 0.096653, 0.168444, 0.346999", \
+            "0.055565, 0.0674254, 0.0966705, 0.168453, 0.347072", \
+            "0.0554047, 0.0674512, 0.0969891, 0.168713, 0.347186" \
           );
         }
       }
@@ -865,25 +865,31 @@ library (ugvale_ff_0p715V_125C) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00375973, 0.003805, 0.00387414, 0.00393493, 0.00397654", \
-            "0.00368661, 0.0037292, 0.00379992, 0.00386166, 0.00390325", \
-            "0.0035935, 0.00363299, 0.0036982, 0.00376267, 0.00380465", \
-            "0.00354713, 0.0035805, 0.00363797, 0.00370261, 0.00375141", \
-            "0.00372028, 0.00374309, 0.00378764, 0.00384632, 0.00389662" \
+            "0.0041006, 0.00415097, 0.00422543, 0.00428795, 0.00432928", \
+            "0.0040234, 0.00407114, 0.00414719, 0.00421075, 0.00425214", \
+            "0.00392086, 0.0039649, 0.00403473, 0.00410171, 0.00414409", \
+            "0.00386168, 0.00389891, 0.00396091, 0.00402885, 0.00407814", \
+            "0.0040337, 0.00405999, 0.00410911, 0.00417191, 0.00422443" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.008, 0.024, 0.07, 0.2, 0.55");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00457713, 0.00467131, 0.00475261, 0.00482784, 0.00488231", \
-            "0.00450673, 0.00459668, 0.00467994, 0.00475604, 0.00481062", \
-            "0.00440596, 0.0044878, 0.00456628, 0.00464501, 0.00469943", \
-            "0.00433589, 0.00439507, 0.0044649, 0.0045438, 0.0046063", \
-            "0.00449673, 0.00452363, 0.00457695, 0.00464923, 0.00471598" \
+            "0.00508527, 0.00517, 0.00525864, 0.0053394, 0.00539624", \
+            "0.00500863, 0.00508954, 0.00518031, 0.00526199, 0.00531915", \
+            "0.00489307, 0.0049673, 0.00505271, 0.00513729, 0.00519467", \
+            "0.00479299, 0.00485011, 0.00492721, 0.00501255, 0.00507844", \
+            "0.00493664, 0.0049693, 0.00503095, 0.00511097, 0.00518346" \
           );
         }
       }
     }
+  }
+  cell (ug_tap) {
+    area : 4.4352;
+    cell_footprint : "tap";
+    dont_touch : true;
+    dont_use : true;
   }
 }

@@ -54,7 +54,7 @@ library (ugvale_ss_0p585V_m40C) {
     index_1 ("0.14, 0.42, 1.2, 3.5, 10");
   }
   cell (ug_inv_1) {
-    area : 7.8624;
+    area : 6.6528;
     cell_leakage_power : 0.0651503;
     leakage_power () {
       value : 0.0946986;
@@ -66,9 +66,9 @@ library (ugvale_ss_0p585V_m40C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00339369;
-      rise_capacitance : 0.00339627;
-      fall_capacitance : 0.00339111;
+      capacitance : 0.00353458;
+      rise_capacitance : 0.00353726;
+      fall_capacitance : 0.0035319;
       max_transition : 10;
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.674916, 0.909076, 1.50952, 2.98987, 6.53109", \
-            "0.865292, 1.10251, 1.70577, 3.18779, 6.7298", \
-            "1.41195, 1.65023, 2.25637, 3.7397, 7.28353", \
-            "3.0491, 3.28452, 3.89095, 5.37905, 8.92269", \
-            "7.46399, 7.85769, 8.53814, 10.0205, 13.5675" \
+            "0.693757, 0.928402, 1.52943, 3.0102, 6.55163", \
+            "0.883868, 1.12181, 1.72557, 3.20806, 6.75031", \
+            "1.43003, 1.66889, 2.27588, 3.75983, 7.30399", \
+            "3.0667, 3.30244, 3.90988, 5.39882, 8.943", \
+            "7.49673, 7.88243, 8.55639, 10.0397, 13.5874" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.501323, 0.818852, 1.66556, 3.78233, 8.86255", \
-            "0.50143, 0.818714, 1.66552, 3.7823, 8.86254", \
-            "0.501293, 0.818948, 1.6653, 3.78205, 8.86251", \
-            "0.518426, 0.819211, 1.66524, 3.78203, 8.86227", \
-            "1.05661, 1.24517, 1.83141, 3.78222, 8.86202" \
+            "0.51467, 0.83219, 1.67891, 3.79567, 8.8759", \
+            "0.514652, 0.8322, 1.67885, 3.79566, 8.87589", \
+            "0.514951, 0.832151, 1.67878, 3.79545, 8.87576", \
+            "0.528347, 0.832475, 1.67884, 3.79545, 8.87558", \
+            "1.05495, 1.24205, 1.83613, 3.79529, 8.87513" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.554341, 0.736931, 1.2067, 2.36659, 5.14206", \
-            "0.745708, 0.930713, 1.40284, 2.56395, 5.34", \
-            "1.2911, 1.47771, 1.95233, 3.11354, 5.89094", \
-            "2.92383, 3.10718, 3.58196, 4.74764, 7.52394", \
-            "7.1733, 7.55807, 8.2093, 9.37254, 12.1499" \
+            "0.569318, 0.752213, 1.2224, 2.38257, 5.1582", \
+            "0.760448, 0.945917, 1.4184, 2.5799, 5.35612", \
+            "1.30563, 1.49251, 1.9678, 3.1295, 5.907", \
+            "2.93738, 3.12116, 3.59689, 4.76308, 7.5399", \
+            "7.20441, 7.58162, 8.22506, 9.38761, 12.1656" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.394791, 0.645109, 1.31261, 2.98137, 6.9864", \
-            "0.394763, 0.64521, 1.31266, 2.98136, 6.98641", \
-            "0.394672, 0.64517, 1.31269, 2.98149, 6.98631", \
-            "0.447757, 0.661808, 1.31267, 2.98151, 6.9867", \
-            "1.0699, 1.24502, 1.62267, 3.0174, 6.98635" \
+            "0.405325, 0.655629, 1.32313, 2.99189, 6.99692", \
+            "0.405415, 0.655537, 1.32311, 2.99184, 6.99692", \
+            "0.405407, 0.655524, 1.3231, 2.99181, 6.99684", \
+            "0.452719, 0.669529, 1.32329, 2.99183, 6.99709", \
+            "1.06792, 1.24074, 1.62318, 3.02592, 6.99702" \
           );
         }
       }
@@ -130,43 +130,43 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00103568, 0.00104088, 0.00104292, 0.00104527, 0.00104586", \
-            "0.00101983, 0.00103017, 0.00103856, 0.0010413, 0.00104387", \
-            "0.00100176, 0.00101524, 0.00102769, 0.00103439, 0.00103749", \
-            "0.000982622, 0.000996019, 0.00101202, 0.00102579, 0.00102948", \
-            "0.000965914, 0.000977421, 0.000992449, 0.00100848, 0.00102169" \
+            "0.00107503, 0.00108039, 0.00108251, 0.00108494, 0.00108552", \
+            "0.00105868, 0.00106945, 0.00107801, 0.00108084, 0.00108353", \
+            "0.00103986, 0.00105383, 0.00106672, 0.00107376, 0.00107704", \
+            "0.00101987, 0.00103376, 0.00105038, 0.0010647, 0.00106879", \
+            "0.00100255, 0.00101432, 0.00102994, 0.00104668, 0.00106054" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "-6.3172e-05, -5.78344e-05, -5.48954e-05, -5.36422e-05, -5.31643e-05", \
-            "-7.53891e-05, -6.45525e-05, -5.731e-05, -5.38581e-05, -5.23958e-05", \
-            "-9.62753e-05, -8.11946e-05, -6.74448e-05, -5.89285e-05, -5.50156e-05", \
-            "-0.000117772, -0.00010294, -8.50662e-05, -6.97422e-05, -6.07241e-05", \
-            "-0.000137229, -0.000123659, -0.000106742, -8.81674e-05, -7.212e-05" \
+            "-6.62087e-05, -6.0712e-05, -5.76697e-05, -5.63709e-05, -5.58724e-05", \
+            "-7.8871e-05, -6.77051e-05, -6.02066e-05, -5.66227e-05, -5.51035e-05", \
+            "-0.000100549, -8.49755e-05, -7.07308e-05, -6.18903e-05, -5.78113e-05", \
+            "-0.000123008, -0.000107623, -8.90705e-05, -7.31393e-05, -6.37485e-05", \
+            "-0.000143338, -0.000129288, -0.00011167, -9.23356e-05, -7.56241e-05" \
           );
         }
       }
     }
   }
   cell (ug_bufclk_1) {
-    area : 10.4832;
-    cell_leakage_power : 0.130297;
+    area : 8.8704;
+    cell_leakage_power : 0.130288;
     leakage_power () {
-      value : 0.130294;
+      value : 0.130274;
       when : "!A";
     }
     leakage_power () {
-      value : 0.1303;
+      value : 0.130302;
       when : "A";
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00404133;
-      rise_capacitance : 0.00404373;
-      fall_capacitance : 0.00403894;
+      capacitance : 0.00426265;
+      rise_capacitance : 0.00426513;
+      fall_capacitance : 0.00426017;
       max_transition : 10;
     }
     pin (X) {
@@ -181,44 +181,44 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "2.06063, 2.30055, 2.91227, 4.4048, 7.93817", \
-            "2.25225, 2.49209, 3.10383, 4.59834, 8.14077", \
-            "2.79605, 3.03559, 3.64554, 5.13537, 8.68377", \
-            "4.41575, 4.6531, 5.2599, 6.74879, 10.2956", \
-            "9.05629, 9.29221, 9.89719, 11.3853, 14.9343" \
+            "2.12415, 2.36393, 2.97569, 4.46908, 8.00341", \
+            "2.31546, 2.55517, 3.16687, 4.66198, 8.20553", \
+            "2.85876, 3.09806, 3.7082, 5.19846, 8.7476", \
+            "4.47755, 4.71483, 5.32178, 6.81069, 10.358", \
+            "9.11508, 9.35102, 9.95641, 11.4446, 14.9949" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.615029, 0.925302, 1.76578, 3.87951, 8.9584", \
-            "0.615167, 0.925236, 1.76568, 3.87947, 8.95839", \
-            "0.6152, 0.92532, 1.76564, 3.87929, 8.95836", \
-            "0.615438, 0.925349, 1.76538, 3.87914, 8.95807", \
-            "0.616173, 0.925892, 1.76599, 3.87916, 8.95782" \
+            "0.62648, 0.936656, 1.77695, 3.89058, 8.96945", \
+            "0.626592, 0.936573, 1.77685, 3.89056, 8.96944", \
+            "0.626523, 0.936509, 1.77683, 3.89039, 8.96935", \
+            "0.626773, 0.936761, 1.77677, 3.8904, 8.96877", \
+            "0.627458, 0.936961, 1.77674, 3.89025, 8.96911" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "2.3486, 2.54658, 3.03437, 4.20454, 6.96975", \
-            "2.5391, 2.73703, 3.22581, 4.39936, 7.17047", \
-            "3.08296, 3.28053, 3.7674, 4.93948, 7.71831", \
-            "4.71012, 4.90625, 5.39084, 6.56205, 9.34215", \
-            "9.35442, 9.54996, 10.033, 11.2039, 13.9893" \
+            "2.42449, 2.62267, 3.11075, 4.28199, 7.04712", \
+            "2.61459, 2.81258, 3.30172, 4.47611, 7.24762", \
+            "3.15751, 3.35542, 3.84273, 5.01541, 7.79488", \
+            "4.78373, 4.98027, 5.46528, 6.63698, 9.41729", \
+            "9.42598, 9.62165, 10.1051, 11.2765, 14.0615" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.58307, 0.821237, 1.47428, 3.13491, 7.13709", \
-            "0.582991, 0.821275, 1.47423, 3.13489, 7.13708", \
-            "0.583179, 0.821173, 1.47435, 3.1349, 7.13708", \
-            "0.583403, 0.821576, 1.47447, 3.13475, 7.13649", \
-            "0.584053, 0.822368, 1.47463, 3.13508, 7.13681" \
+            "0.593529, 0.831524, 1.48401, 3.14418, 7.14624", \
+            "0.59356, 0.831529, 1.48399, 3.14417, 7.14624", \
+            "0.593625, 0.831603, 1.484, 3.14395, 7.14622", \
+            "0.593553, 0.831807, 1.48417, 3.14402, 7.14627", \
+            "0.594706, 0.832844, 1.484, 3.14412, 7.1457" \
           );
         }
       }
@@ -228,76 +228,76 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.000816541, 0.000828598, 0.000847054, 0.000865153, 0.000854853", \
-            "0.000806058, 0.000818325, 0.000836629, 0.000857138, 0.00085924", \
-            "0.000782845, 0.000795007, 0.000811451, 0.00082859, 0.000838765", \
-            "0.000746581, 0.000755584, 0.000767476, 0.00078138, 0.00079255", \
-            "0.000701347, 0.000708589, 0.00072078, 0.000734696, 0.000746626" \
+            "0.000832763, 0.000844621, 0.00086296, 0.000882118, 0.000873046", \
+            "0.000821719, 0.000833752, 0.000851933, 0.000873108, 0.000876673", \
+            "0.000797242, 0.000809217, 0.000825801, 0.000843507, 0.000854502", \
+            "0.000759726, 0.000768606, 0.000780481, 0.000794542, 0.000809807", \
+            "0.000711994, 0.000719453, 0.000731474, 0.00074622, 0.00075973" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00221083, 0.00222406, 0.00224227, 0.00225542, 0.00223478", \
-            "0.00219674, 0.00220844, 0.0022306, 0.00224666, 0.00223763", \
-            "0.00217492, 0.00218699, 0.00220512, 0.00222226, 0.0022238", \
-            "0.00214455, 0.00215468, 0.00216813, 0.00218179, 0.00218914", \
-            "0.00210174, 0.00211013, 0.00212146, 0.00213435, 0.00214353" \
+            "0.00230317, 0.00231616, 0.00233419, 0.00234885, 0.00232792", \
+            "0.00228833, 0.00229969, 0.00232181, 0.00233885, 0.00233043", \
+            "0.00226519, 0.002277, 0.00229517, 0.002313, 0.00231538", \
+            "0.00223354, 0.00224372, 0.00225732, 0.00227119, 0.00227845", \
+            "0.00218862, 0.00219678, 0.00220831, 0.00222092, 0.00223222" \
           );
         }
       }
     }
   }
   cell (ug_dfrq_1) {
-    area : 52.416;
-    cell_leakage_power : 0.706427;
+    area : 44.352;
+    cell_leakage_power : 0.803697;
     leakage_power () {
-      value : 0.787433;
+      value : 0.893523;
       when : "!D & !CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 0.621551;
+      value : 0.702079;
       when : "!D & !CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 0.60352;
+      value : 0.657332;
       when : "!D & !CLK & RESET_B & Q";
     }
     leakage_power () {
-      value : 0.782619;
+      value : 0.862946;
       when : "!D & CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 0.616667;
+      value : 0.671365;
       when : "!D & CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 0.679794;
+      value : 0.772265;
       when : "!D & CLK & RESET_B & Q";
     }
     leakage_power () {
-      value : 0.793557;
+      value : 0.941568;
       when : "D & !CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 0.757177;
+      value : 0.90378;
       when : "D & !CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 0.72291;
+      value : 0.842799;
       when : "D & !CLK & RESET_B & Q";
     }
     leakage_power () {
-      value : 0.795246;
+      value : 0.895;
       when : "D & CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 0.629304;
+      value : 0.703422;
       when : "D & CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 0.687347;
+      value : 0.798289;
       when : "D & CLK & RESET_B & Q";
     }
     ff (IQ, IQN) {
@@ -307,9 +307,9 @@ library (ugvale_ss_0p585V_m40C) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00324643;
-      rise_capacitance : 0.00322834;
-      fall_capacitance : 0.00326451;
+      capacitance : 0.00337851;
+      rise_capacitance : 0.00336566;
+      fall_capacitance : 0.00339137;
       max_transition : 10;
       timing () {
         related_pin : "CLK";
@@ -318,18 +318,18 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 1.2, 10");
           index_2 ("0.14, 1.2, 10");
           values ( \
-            "7.8868, 7.11443, 0.313505", \
-            "8.60491, 7.83254, 1.03188", \
-            "14.8821, 14.1097, 7.30959" \
+            "6.1237, 5.34341, -1.29274", \
+            "6.8369, 6.05661, -0.579354", \
+            "13.1327, 12.3654, 5.71079" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.14, 1.2, 10");
           index_2 ("0.14, 1.2, 10");
           values ( \
-            "9.72857, 8.86745, 2.98618", \
-            "10.4802, 9.61913, 3.72253", \
-            "16.7999, 15.93, 9.73895" \
+            "9.41744, 8.57872, 2.86648", \
+            "10.1312, 9.29258, 3.56464", \
+            "16.4949, 15.647, 9.61564" \
           );
         }
       }
@@ -340,18 +340,18 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 1.2, 10");
           index_2 ("0.14, 1.2, 10");
           values ( \
-            "1.35498, 2.06558, 8.23813", \
-            "0.707742, 1.42765, 7.53774", \
-            "-5.61548, -4.92383, 1.27903" \
+            "1.47142, 2.18088, 8.33746", \
+            "0.776901, 1.51587, 7.62409", \
+            "-5.52555, -4.80658, 1.38116" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.14, 1.2, 10");
           index_2 ("0.14, 1.2, 10");
           values ( \
-            "-3.02095, -2.27479, 3.18038", \
-            "-3.73904, -3.00598, 2.46838", \
-            "-10.078, -9.33188, -3.83841" \
+            "-3.19705, -2.50782, 2.96082", \
+            "-3.93482, -3.21959, 2.22991", \
+            "-10.2428, -9.55356, -4.02769" \
           );
         }
       }
@@ -360,13 +360,13 @@ library (ugvale_ss_0p585V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           values ( \
-            "0.00363331, 0.00364409, 0.00361124, 0.00358, 0.0035396" \
+            "0.00403771, 0.00404766, 0.00400769, 0.0039733, 0.00394357" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           values ( \
-            "0.00509499, 0.00510009, 0.00508196, 0.00507778, 0.00505154" \
+            "0.00558579, 0.00559111, 0.0055759, 0.00557577, 0.00554275" \
           );
         }
       }
@@ -375,13 +375,13 @@ library (ugvale_ss_0p585V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           values ( \
-            "0.000302662, 0.000331442, 0.000297514, 0.000247234, 0.000238057" \
+            "0.000370575, 0.000377891, 0.000351985, 0.000314812, 0.000282179" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           values ( \
-            "0.00146806, 0.00144937, 0.00143424, 0.00141154, 0.00140227" \
+            "0.00156126, 0.00154251, 0.0015323, 0.00152049, 0.00149748" \
           );
         }
       }
@@ -389,9 +389,9 @@ library (ugvale_ss_0p585V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00401038;
-      rise_capacitance : 0.0040368;
-      fall_capacitance : 0.00398395;
+      capacitance : 0.00423276;
+      rise_capacitance : 0.00426056;
+      fall_capacitance : 0.00420496;
       max_transition : 10;
       timing () {
         related_pin : "CLK";
@@ -399,13 +399,13 @@ library (ugvale_ss_0p585V_m40C) {
         rise_constraint (width_3) {
           index_1 ("0.14, 1.2, 10");
           values ( \
-            "8.98682, 8.82976, 17.6055" \
+            "8.81439, 8.65838, 17.7797" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.14, 1.2, 10");
           values ( \
-            "12.9263, 12.887, 17.9392" \
+            "11.3253, 11.2733, 18.0046" \
           );
         }
       }
@@ -413,22 +413,22 @@ library (ugvale_ss_0p585V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           values ( \
-            "0.00310958, 0.00308069, 0.00306865, 0.00304687, 0.00299476" \
+            "0.00325111, 0.00322125, 0.00321059, 0.00319858, 0.0031362" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           values ( \
-            "0.00440292, 0.00440496, 0.00438022, 0.00435837, 0.00430057" \
+            "0.00469364, 0.00469417, 0.00466843, 0.00463849, 0.00458672" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
-      capacitance : 0.00610238;
-      rise_capacitance : 0.00574453;
-      fall_capacitance : 0.00646022;
+      capacitance : 0.00679603;
+      rise_capacitance : 0.00640926;
+      fall_capacitance : 0.0071828;
       max_transition : 10;
       timing () {
         related_pin : "CLK";
@@ -437,9 +437,9 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 1.2, 10");
           index_2 ("0.14, 1.2, 10");
           values ( \
-            "-0.185675, -0.970921, -7.57716", \
-            "0.581781, -0.229643, -7.04714", \
-            "6.04064, 5.2423, -1.61364" \
+            "-1.29076, -2.05779, -8.691", \
+            "-0.749872, -1.5559, -8.07442", \
+            "4.69596, 3.90293, -2.78768" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 1.2, 10");
           index_2 ("0.14, 1.2, 10");
           values ( \
-            "5.23438, 5.95703, 12.1094", \
-            "4.45313, 5.17578, 11.3477", \
-            "-1.19141, -0.449219, 5.80078" \
+            "5.72266, 6.42578, 12.6172", \
+            "4.98047, 5.70313, 11.9141", \
+            "-0.546875, 0.175781, 6.42578" \
           );
         }
       }
@@ -462,7 +462,7 @@ library (ugvale_ss_0p585V_m40C) {
         fall_constraint (width_3) {
           index_1 ("0.14, 1.2, 10");
           values ( \
-            "7.55211, 9.24355, 22.7768" \
+            "8.10086, 9.78199, 23.1432" \
           );
         }
       }
@@ -470,13 +470,13 @@ library (ugvale_ss_0p585V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           values ( \
-            "-0.000502373, -0.000516141, -0.000531857, -0.000541347, -0.000555892" \
+            "-0.00056277, -0.000578014, -0.00059578, -0.000605739, -0.000622049" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           values ( \
-            "0.00136927, 0.00139039, 0.00139446, 0.00139113, 0.00138751" \
+            "0.00151499, 0.00153796, 0.00154198, 0.00153711, 0.00153269" \
           );
         }
       }
@@ -493,44 +493,44 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "11.708, 11.9936, 12.678, 14.2368, 17.8222", \
-            "11.8951, 12.1797, 12.8661, 14.4245, 18.0096", \
-            "12.4317, 12.7182, 13.4046, 14.9623, 18.5473", \
-            "14.0751, 14.3598, 15.0458, 16.604, 20.1888", \
-            "18.6985, 18.9834, 19.6692, 21.2276, 24.8127" \
+            "11.6639, 11.9307, 12.5914, 14.1277, 17.7038", \
+            "11.8506, 12.1178, 12.779, 14.3146, 17.8908", \
+            "12.3866, 12.6571, 13.3163, 14.8514, 18.4278", \
+            "14.0298, 14.2965, 14.9579, 16.4934, 20.0692", \
+            "18.6517, 18.9183, 19.5798, 21.1155, 24.6915" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "1.78092, 2.08225, 2.89281, 4.93826, 9.96752", \
-            "1.78461, 2.08685, 2.89475, 4.93836, 9.96749", \
-            "1.78764, 2.09083, 2.89468, 4.93706, 9.9669", \
-            "1.78402, 2.08612, 2.89453, 4.93844, 9.96758", \
-            "1.78375, 2.08575, 2.89443, 4.93853, 9.9677" \
+            "1.7553, 2.05652, 2.87016, 4.93389, 9.98798", \
+            "1.75838, 2.06007, 2.87045, 4.93271, 9.98761", \
+            "1.75911, 2.06125, 2.86694, 4.93133, 9.9873", \
+            "1.75801, 2.05967, 2.87058, 4.93306, 9.98778", \
+            "1.75792, 2.05952, 2.8707, 4.9333, 9.98797" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "8.03274, 8.27493, 8.84546, 10.0982, 12.9224", \
-            "8.22189, 8.4655, 9.03511, 10.2887, 13.1134", \
-            "8.7666, 9.01206, 9.58055, 10.8349, 13.6607", \
-            "10.4144, 10.6585, 11.2307, 12.4863, 15.3122", \
-            "15.1437, 15.3886, 15.9622, 17.2186, 20.0449" \
+            "8.56268, 8.80199, 9.36849, 10.6239, 13.4534", \
+            "8.74995, 8.98831, 9.55641, 10.8126, 13.6423", \
+            "9.29019, 9.52983, 10.0981, 11.3559, 14.1864", \
+            "10.9327, 11.1729, 11.7433, 13.0023, 15.8339", \
+            "15.6485, 15.8913, 16.4617, 17.7221, 20.5554" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "1.71288, 1.94241, 2.55383, 4.13109, 8.05894", \
-            "1.71214, 1.94125, 2.55363, 4.13029, 8.05913", \
-            "1.70969, 1.93572, 2.55271, 4.13183, 8.05906", \
-            "1.71124, 1.94107, 2.55347, 4.13021, 8.05887", \
-            "1.71541, 1.94361, 2.55377, 4.13181, 8.05796" \
+            "1.8013, 2.03323, 2.6557, 4.23925, 8.16676", \
+            "1.8026, 2.03565, 2.65246, 4.23991, 8.1659", \
+            "1.80406, 2.03693, 2.65317, 4.23886, 8.16652", \
+            "1.80056, 2.03388, 2.65298, 4.23948, 8.16606", \
+            "1.80584, 2.03195, 2.65685, 4.2388, 8.16681" \
           );
         }
       }
@@ -540,22 +540,22 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00254474, 0.00254655, 0.00257365, 0.00260149, 0.00258727", \
-            "0.00258972, 0.00256976, 0.00259346, 0.00260138, 0.00263912", \
-            "0.00256263, 0.00256834, 0.00258607, 0.00260317, 0.00263339", \
-            "0.00255882, 0.00256065, 0.00258389, 0.00260684, 0.00263099", \
-            "0.0025375, 0.00253997, 0.00255977, 0.00258269, 0.00261267" \
+            "0.00277214, 0.00277353, 0.00280376, 0.00283244, 0.00282128", \
+            "0.00281635, 0.00279725, 0.00282146, 0.0028317, 0.00287264", \
+            "0.00278596, 0.00279087, 0.00281038, 0.00283072, 0.00286264", \
+            "0.00277919, 0.00278197, 0.00280647, 0.0028328, 0.00285924", \
+            "0.00276057, 0.00276387, 0.00278587, 0.00281131, 0.00284532" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00218856, 0.00223166, 0.00221901, 0.00230417, 0.00225319", \
-            "0.00220715, 0.00219375, 0.0022557, 0.00224447, 0.00230911", \
-            "0.0021944, 0.00222697, 0.00225143, 0.00227517, 0.00229904", \
-            "0.00217735, 0.00221482, 0.00223509, 0.00227247, 0.00229713", \
-            "0.00218236, 0.00217454, 0.00220712, 0.00223958, 0.00227052" \
+            "0.00234651, 0.00241378, 0.00239303, 0.00249771, 0.00244251", \
+            "0.00237386, 0.00236602, 0.00242586, 0.00243209, 0.00249824", \
+            "0.00237801, 0.00238752, 0.00241549, 0.00245761, 0.00248651", \
+            "0.00239061, 0.00237374, 0.00240943, 0.00244663, 0.00248508", \
+            "0.00232934, 0.00236675, 0.00238922, 0.00243454, 0.0024614" \
           );
         }
       }
@@ -567,22 +567,22 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "9.87112, 10.1524, 10.815, 12.1785, 14.9569", \
-            "10.0637, 10.344, 11.0058, 12.3704, 15.15", \
-            "10.6047, 10.8834, 11.5459, 12.9111, 15.6924", \
-            "12.2493, 12.5296, 13.1908, 14.5549, 17.3386", \
-            "16.8956, 17.1756, 17.835, 19.1937, 21.976" \
+            "10.6796, 10.9531, 11.5679, 12.8033, 15.5878", \
+            "10.8702, 11.143, 11.7585, 12.9931, 15.7792", \
+            "11.4081, 11.6807, 12.2947, 13.5314, 16.32", \
+            "13.0504, 13.323, 13.9375, 15.172, 17.9623", \
+            "17.6937, 17.9656, 18.577, 19.8085, 22.5971" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "1.9149, 2.18525, 2.81076, 4.2306, 7.92729", \
-            "1.91445, 2.18635, 2.81193, 4.22984, 7.92728", \
-            "1.90973, 2.18608, 2.81277, 4.23092, 7.92561", \
-            "1.91473, 2.18582, 2.81141, 4.22882, 7.92598", \
-            "1.91438, 2.18389, 2.80794, 4.22612, 7.92407" \
+            "1.98082, 2.18614, 2.71291, 4.13731, 7.9452", \
+            "1.98082, 2.18648, 2.71279, 4.13686, 7.94456", \
+            "1.97729, 2.18413, 2.70895, 4.13496, 7.9444", \
+            "1.98107, 2.18669, 2.71284, 4.1365, 7.94462", \
+            "1.97908, 2.18422, 2.71076, 4.13535, 7.94466" \
           );
         }
       }
@@ -592,70 +592,70 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00392534, 0.00394107, 0.00388233, 0.00396587, 0.00399721", \
-            "0.00388907, 0.00389691, 0.003928, 0.00395525, 0.00398861", \
-            "0.00388498, 0.00390142, 0.00392075, 0.00394429, 0.00398077", \
-            "0.00386525, 0.00387215, 0.00389734, 0.00393152, 0.00397141", \
-            "0.00383428, 0.00385138, 0.00387031, 0.00390267, 0.00393814" \
+            "0.00428061, 0.00428416, 0.00422323, 0.00431478, 0.00434926", \
+            "0.00424045, 0.00423694, 0.0042734, 0.00430284, 0.00433976", \
+            "0.004231, 0.00424347, 0.00426484, 0.00428937, 0.00432955", \
+            "0.00419522, 0.00421264, 0.00423529, 0.00427079, 0.00431508", \
+            "0.00417862, 0.00418516, 0.00420804, 0.00424322, 0.00428245" \
           );
         }
       }
     }
   }
   cell (ug_mux2_1) {
-    area : 20.9664;
-    cell_leakage_power : 0.315698;
+    area : 17.7408;
+    cell_leakage_power : 0.369154;
     leakage_power () {
-      value : 0.407223;
+      value : 0.48691;
       when : "!A0 & !A1 & !S";
     }
     leakage_power () {
-      value : 0.34813;
+      value : 0.427836;
       when : "!A0 & !A1 & S";
     }
     leakage_power () {
-      value : 0.340583;
+      value : 0.401797;
       when : "!A0 & A1 & !S";
     }
     leakage_power () {
-      value : 0.293347;
+      value : 0.339517;
       when : "!A0 & A1 & S";
     }
     leakage_power () {
-      value : 0.352443;
+      value : 0.39863;
       when : "A0 & !A1 & !S";
     }
     leakage_power () {
-      value : 0.281497;
+      value : 0.342724;
       when : "A0 & !A1 & S";
     }
     leakage_power () {
-      value : 0.280732;
+      value : 0.307448;
       when : "A0 & A1 & !S";
     }
     leakage_power () {
-      value : 0.221628;
+      value : 0.248371;
       when : "A0 & A1 & S";
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.00313338;
-      rise_capacitance : 0.00322696;
-      fall_capacitance : 0.00303979;
+      capacitance : 0.00367289;
+      rise_capacitance : 0.00378338;
+      fall_capacitance : 0.00356239;
       max_transition : 10;
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.00311703;
-      rise_capacitance : 0.00321022;
-      fall_capacitance : 0.00302383;
+      capacitance : 0.00362619;
+      rise_capacitance : 0.00373756;
+      fall_capacitance : 0.00351482;
       max_transition : 10;
     }
     pin (S) {
       direction : "input";
-      capacitance : 0.00720333;
-      rise_capacitance : 0.007208;
-      fall_capacitance : 0.00719867;
+      capacitance : 0.00796632;
+      rise_capacitance : 0.00797152;
+      fall_capacitance : 0.00796111;
       max_transition : 10;
     }
     pin (X) {
@@ -670,44 +670,44 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "4.71683, 4.99427, 5.64569, 7.16577, 10.7324", \
-            "4.91587, 5.19329, 5.84461, 7.36497, 10.9322", \
-            "5.4679, 5.7451, 6.39568, 7.914, 11.4822", \
-            "7.09625, 7.37373, 8.02487, 9.54555, 13.1145", \
-            "11.6533, 11.9294, 12.5791, 14.099, 17.6695" \
+            "4.28386, 4.55379, 5.19735, 6.71273, 10.2766", \
+            "4.48509, 4.75499, 5.39841, 6.91421, 10.4788", \
+            "5.03528, 5.30493, 5.94784, 7.46247, 11.0282", \
+            "6.6506, 6.92054, 7.5639, 9.07978, 12.6471", \
+            "11.1816, 11.4503, 12.0919, 13.6077, 17.1762" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.977635, 1.27393, 2.09175, 4.18837, 9.2636", \
-            "0.977728, 1.27399, 2.09167, 4.18832, 9.26359", \
-            "0.977742, 1.27403, 2.09161, 4.1881, 9.26346", \
-            "0.977838, 1.27406, 2.09174, 4.18811, 9.26322", \
-            "0.978019, 1.27432, 2.09216, 4.18803, 9.26323" \
+            "0.906907, 1.20761, 2.03291, 4.1367, 9.21484", \
+            "0.907017, 1.20762, 2.03286, 4.13667, 9.21481", \
+            "0.907063, 1.20764, 2.0328, 4.13655, 9.21474", \
+            "0.907113, 1.20776, 2.03288, 4.13642, 9.21422", \
+            "0.907521, 1.2079, 2.03324, 4.13636, 9.21452" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "6.14559, 6.41309, 6.99253, 8.24277, 11.0775", \
-            "6.33855, 6.60611, 7.18556, 8.43611, 11.2711", \
-            "6.89256, 7.1598, 7.73856, 8.98754, 11.8231", \
-            "8.52249, 8.79007, 9.36972, 10.6209, 13.4571", \
-            "13.0371, 13.3043, 13.8832, 15.1351, 17.9755" \
+            "5.52908, 5.78364, 6.34613, 7.58277, 10.4102", \
+            "5.72167, 5.97633, 6.53884, 7.7758, 10.6035", \
+            "6.27495, 6.5293, 7.09111, 8.32679, 11.1552", \
+            "7.90166, 8.15642, 8.71911, 9.95671, 12.7865", \
+            "12.41, 12.6642, 13.2258, 14.464, 17.2977" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "1.17352, 1.40065, 2.02552, 3.64272, 7.62122", \
-            "1.17354, 1.40069, 2.02551, 3.64271, 7.62121", \
-            "1.17355, 1.40074, 2.02552, 3.64261, 7.62109", \
-            "1.17356, 1.40075, 2.0257, 3.64246, 7.62106", \
-            "1.17369, 1.40113, 2.02612, 3.64276, 7.62054" \
+            "1.05497, 1.2855, 1.91789, 3.54791, 7.53648", \
+            "1.05499, 1.28553, 1.91787, 3.5479, 7.53647", \
+            "1.05498, 1.28555, 1.91789, 3.54777, 7.53634", \
+            "1.05503, 1.28554, 1.91799, 3.54776, 7.53595", \
+            "1.05533, 1.2861, 1.91846, 3.548, 7.53617" \
           );
         }
       }
@@ -717,22 +717,22 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00146029, 0.00147678, 0.00149814, 0.0015185, 0.00152979", \
-            "0.00145918, 0.00147568, 0.00149705, 0.00151783, 0.00152993", \
-            "0.00145421, 0.00147079, 0.00149234, 0.00151397, 0.00152753", \
-            "0.00144784, 0.00146484, 0.00148631, 0.00150698, 0.00152148", \
-            "0.00143546, 0.00145078, 0.00147063, 0.00149242, 0.00150969" \
+            "0.00159023, 0.00160774, 0.00163039, 0.0016515, 0.00166283", \
+            "0.00158847, 0.00160599, 0.00162862, 0.00165031, 0.00166262", \
+            "0.00158226, 0.00159984, 0.00162295, 0.00164531, 0.00165933", \
+            "0.00157435, 0.00159241, 0.00161474, 0.00163703, 0.00165167", \
+            "0.00155817, 0.00157414, 0.0015954, 0.00161837, 0.0016386" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00238987, 0.00241003, 0.00243733, 0.0024697, 0.00249291", \
-            "0.00238551, 0.00240451, 0.0024342, 0.00246486, 0.00248994", \
-            "0.00238056, 0.00240006, 0.00242806, 0.00245996, 0.00248479", \
-            "0.00237214, 0.00239265, 0.0024217, 0.00245464, 0.00248076", \
-            "0.00235744, 0.00237786, 0.00240552, 0.00243784, 0.00246831" \
+            "0.00266576, 0.00268746, 0.00271711, 0.00275215, 0.00277722", \
+            "0.00266009, 0.00268047, 0.00271291, 0.00274593, 0.00277316", \
+            "0.00265363, 0.00267458, 0.00270506, 0.00273942, 0.00276644", \
+            "0.00264312, 0.00266521, 0.00269674, 0.00273244, 0.00276074", \
+            "0.00262521, 0.00264684, 0.00267662, 0.00271199, 0.00274585" \
           );
         }
       }
@@ -744,44 +744,44 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "4.67892, 4.95596, 5.60826, 7.13274, 10.7029", \
-            "4.87226, 5.14932, 5.80163, 7.32628, 10.8975", \
-            "5.42164, 5.69848, 6.35005, 7.87272, 11.4455", \
-            "7.05966, 7.33665, 7.98873, 9.51282, 13.086", \
-            "11.6403, 11.9161, 12.5661, 14.088, 17.6615" \
+            "4.17013, 4.4404, 5.08586, 6.60636, 10.1733", \
+            "4.36305, 4.63341, 5.27889, 6.79963, 10.3679", \
+            "4.91185, 5.18192, 5.82684, 7.34677, 10.9168", \
+            "6.54676, 6.8169, 7.46216, 8.98202, 12.5529", \
+            "11.1158, 11.3846, 12.0271, 13.5449, 17.1168" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.972026, 1.26894, 2.08853, 4.18684, 9.26259", \
-            "0.972113, 1.26895, 2.08846, 4.18681, 9.26257", \
-            "0.972129, 1.26905, 2.08846, 4.18662, 9.26248", \
-            "0.97213, 1.26896, 2.08854, 4.18638, 9.26212", \
-            "0.972434, 1.26935, 2.08883, 4.1865, 9.26224" \
+            "0.900709, 1.20233, 2.02969, 4.13521, 9.21381", \
+            "0.900765, 1.2024, 2.02961, 4.13518, 9.21379", \
+            "0.90085, 1.20243, 2.02956, 4.13505, 9.21371", \
+            "0.9009, 1.20237, 2.02978, 4.1348, 9.21356", \
+            "0.901067, 1.20265, 2.02992, 4.13504, 9.21334" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "6.52804, 6.79666, 7.37703, 8.62936, 11.4661", \
-            "6.7199, 6.98849, 7.56879, 8.82124, 11.6587", \
-            "7.26493, 7.53331, 8.11307, 9.364, 12.2025", \
-            "8.87327, 9.14202, 9.72279, 10.9758, 13.8149", \
-            "13.3623, 13.6309, 14.2111, 15.4635, 18.3052" \
+            "5.89773, 6.15338, 6.71678, 7.9557, 10.7852", \
+            "6.08988, 6.34542, 6.90873, 8.14788, 10.9782", \
+            "6.63431, 6.88967, 7.45242, 8.69021, 11.5217", \
+            "8.23889, 8.49455, 9.05822, 10.2978, 13.1304", \
+            "12.7201, 12.9753, 13.5381, 14.7769, 17.6121" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "1.17632, 1.40317, 2.02688, 3.64243, 7.62033", \
-            "1.17636, 1.40316, 2.02687, 3.64241, 7.62033", \
-            "1.17639, 1.40318, 2.02695, 3.64224, 7.62023", \
-            "1.17642, 1.4033, 2.0269, 3.64226, 7.62002", \
-            "1.17647, 1.40337, 2.02706, 3.64228, 7.62005" \
+            "1.05836, 1.2885, 1.91956, 3.54792, 7.53594", \
+            "1.05843, 1.28855, 1.91958, 3.54788, 7.53592", \
+            "1.05838, 1.28853, 1.91961, 3.54769, 7.53588", \
+            "1.05851, 1.28864, 1.91957, 3.54773, 7.53552", \
+            "1.05871, 1.28868, 1.9199, 3.54776, 7.53548" \
           );
         }
       }
@@ -791,22 +791,22 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00116527, 0.0011819, 0.00120452, 0.00123024, 0.00124588", \
-            "0.00116339, 0.00118006, 0.00120271, 0.00122866, 0.00124588", \
-            "0.00115522, 0.00117194, 0.00119559, 0.00122355, 0.00124287", \
-            "0.00114213, 0.00115941, 0.00118195, 0.00120652, 0.0012277", \
-            "0.00112198, 0.00113769, 0.00115811, 0.00118181, 0.00120285" \
+            "0.00122189, 0.0012397, 0.00126407, 0.00129093, 0.00130573", \
+            "0.00121908, 0.00123704, 0.00126147, 0.00128869, 0.00130531", \
+            "0.00120921, 0.00122719, 0.00125321, 0.00128253, 0.00130167", \
+            "0.00119353, 0.00121202, 0.00123544, 0.00126239, 0.00128226", \
+            "0.00116853, 0.00118479, 0.0012065, 0.00123131, 0.00125605" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0027279, 0.00274935, 0.00277938, 0.00281934, 0.00285125", \
-            "0.00272219, 0.0027425, 0.00277493, 0.00281304, 0.00284755", \
-            "0.00271282, 0.00273366, 0.00276486, 0.00280448, 0.00283958", \
-            "0.0026953, 0.00271748, 0.00275005, 0.00279075, 0.00282636", \
-            "0.00266926, 0.00269251, 0.0027252, 0.00276471, 0.00280431" \
+            "0.00307022, 0.0030934, 0.00312629, 0.00317003, 0.00320448", \
+            "0.00306278, 0.00308459, 0.0031204, 0.00316205, 0.00319948", \
+            "0.00305093, 0.00307353, 0.00310783, 0.00315119, 0.00318933", \
+            "0.00303008, 0.0030541, 0.00308989, 0.00313443, 0.00317265", \
+            "0.00299961, 0.00302448, 0.00306001, 0.00310347, 0.00314743" \
           );
         }
       }
@@ -818,44 +818,44 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "6.08662, 6.36313, 7.01084, 8.52431, 12.0894", \
-            "6.35988, 6.63686, 7.28649, 8.80267, 12.3668", \
-            "6.97545, 7.25215, 7.90188, 9.4184, 12.9836", \
-            "8.63611, 8.91311, 9.56363, 11.0821, 14.6435", \
-            "13.3084, 13.5857, 14.2368, 15.7571, 19.3257" \
+            "5.85955, 6.12828, 6.76796, 8.27684, 11.8391", \
+            "6.12572, 6.39504, 7.03673, 8.54877, 12.1105", \
+            "6.72861, 6.99774, 7.63945, 9.1517, 12.715", \
+            "8.3846, 8.65408, 9.2966, 10.811, 14.3709", \
+            "13.0541, 13.3237, 13.9668, 15.483, 19.0491" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.977698, 1.27407, 2.09198, 4.18847, 9.26363", \
-            "0.977727, 1.27406, 2.09183, 4.18838, 9.26362", \
-            "0.977777, 1.27406, 2.09182, 4.18818, 9.26355", \
-            "0.977746, 1.27414, 2.09169, 4.18792, 9.26314", \
-            "0.977995, 1.27395, 2.09182, 4.18798, 9.26291" \
+            "0.906998, 1.20776, 2.03309, 4.13677, 9.21486", \
+            "0.907077, 1.20775, 2.03298, 4.1367, 9.21484", \
+            "0.907139, 1.20781, 2.03298, 4.1364, 9.21472", \
+            "0.907128, 1.2078, 2.03283, 4.13642, 9.2146", \
+            "0.907282, 1.20798, 2.03295, 4.13625, 9.2144" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "7.51477, 7.78194, 8.35779, 9.60019, 12.4251", \
-            "7.81572, 8.08298, 8.65993, 9.9048, 12.7315", \
-            "8.40387, 8.67046, 9.24675, 10.4902, 13.3178", \
-            "10.0113, 10.278, 10.8541, 12.0982, 14.9211", \
-            "14.6002, 14.8669, 15.4434, 16.6889, 19.5183" \
+            "7.09591, 7.35016, 7.90945, 9.13954, 11.9586", \
+            "7.3723, 7.62655, 8.18668, 9.41896, 12.2399", \
+            "7.94517, 8.19891, 8.75831, 9.98891, 12.8105", \
+            "9.55295, 9.80667, 10.366, 11.597, 14.4149", \
+            "14.134, 14.3878, 14.9472, 16.1792, 19.004" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "1.17635, 1.40319, 2.02697, 3.64261, 7.62039", \
-            "1.17639, 1.40318, 2.02688, 3.64251, 7.62036", \
-            "1.17638, 1.40317, 2.02684, 3.6423, 7.62032", \
-            "1.17643, 1.40329, 2.02701, 3.64236, 7.62003", \
-            "1.17653, 1.40344, 2.02702, 3.64221, 7.61987" \
+            "1.0584, 1.28854, 1.91966, 3.54805, 7.53598", \
+            "1.0584, 1.28852, 1.91957, 3.54798, 7.53595", \
+            "1.05846, 1.28863, 1.91957, 3.54789, 7.53582", \
+            "1.05845, 1.28864, 1.91966, 3.54785, 7.53555", \
+            "1.0584, 1.28875, 1.91981, 3.54759, 7.53555" \
           );
         }
       }
@@ -865,25 +865,31 @@ library (ugvale_ss_0p585V_m40C) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00251187, 0.00252865, 0.00254829, 0.00256747, 0.00257612", \
-            "0.00253014, 0.00254626, 0.00256933, 0.0025892, 0.00260025", \
-            "0.0025305, 0.00254692, 0.00256832, 0.0025896, 0.00260189", \
-            "0.00250482, 0.00252095, 0.00254127, 0.00256151, 0.00257207", \
-            "0.00246828, 0.00248377, 0.00250364, 0.0025244, 0.00254239" \
+            "0.00273077, 0.00274851, 0.00276961, 0.00279019, 0.00279871", \
+            "0.00275466, 0.00277175, 0.00279651, 0.00281814, 0.00282985", \
+            "0.00275515, 0.00277256, 0.00279531, 0.00281815, 0.00283162", \
+            "0.00272704, 0.00274393, 0.0027654, 0.00278725, 0.00279883", \
+            "0.00268821, 0.00270457, 0.00272575, 0.00274848, 0.0027686" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.14, 0.42, 1.2, 3.5, 10");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00305552, 0.00307595, 0.00310226, 0.00313039, 0.00314405", \
-            "0.00306851, 0.00308794, 0.00311696, 0.00314571, 0.00316313", \
-            "0.00305082, 0.00307055, 0.00309774, 0.00312757, 0.00314625", \
-            "0.00300794, 0.00302821, 0.0030548, 0.0030832, 0.00310148", \
-            "0.00294843, 0.00296788, 0.00299413, 0.00302311, 0.00304356" \
+            "0.00337302, 0.00339486, 0.00342345, 0.00345434, 0.00346926", \
+            "0.00338475, 0.00340548, 0.00343695, 0.00346835, 0.00348748", \
+            "0.00336262, 0.0033838, 0.00341299, 0.00344563, 0.00346603", \
+            "0.00331508, 0.00333648, 0.00336499, 0.00339563, 0.00341606", \
+            "0.00324484, 0.00326573, 0.00329417, 0.00332576, 0.00335097" \
           );
         }
       }
     }
+  }
+  cell (ug_tap) {
+    area : 4.4352;
+    cell_footprint : "tap";
+    dont_touch : true;
+    dont_use : true;
   }
 }

@@ -54,7 +54,7 @@ library (ugvale_tt_0p65V_25C) {
     index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
   }
   cell (ug_inv_1) {
-    area : 7.8624;
+    area : 6.6528;
     cell_leakage_power : 11.3796;
     leakage_power () {
       value : 7.85947;
@@ -66,9 +66,9 @@ library (ugvale_tt_0p65V_25C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00351755;
-      rise_capacitance : 0.00351755;
-      fall_capacitance : 0.00351755;
+      capacitance : 0.00365842;
+      rise_capacitance : 0.00365843;
+      fall_capacitance : 0.00365842;
       max_transition : 1.4;
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0951883, 0.128248, 0.212033, 0.418272, 0.911609", \
-            "0.115995, 0.14981, 0.234559, 0.441436, 0.935057", \
-            "0.184191, 0.217806, 0.303363, 0.51122, 1.00552", \
-            "0.361861, 0.405074, 0.490739, 0.699081, 1.19417", \
-            "0.729742, 0.826263, 0.991239, 1.2327, 1.72727" \
+            "0.0979572, 0.131083, 0.21494, 0.421225, 0.914586", \
+            "0.118663, 0.152568, 0.237418, 0.444369, 0.938024", \
+            "0.186723, 0.220434, 0.306127, 0.514088, 1.00846", \
+            "0.365421, 0.407886, 0.493363, 0.701849, 1.19704", \
+            "0.736933, 0.831733, 0.994911, 1.23533, 1.73003" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0662472, 0.108561, 0.221384, 0.503418, 1.18029", \
-            "0.0662903, 0.108582, 0.22138, 0.503397, 1.18029", \
-            "0.0663112, 0.108582, 0.221383, 0.503418, 1.18027", \
-            "0.107834, 0.132931, 0.225784, 0.503415, 1.1803", \
-            "0.254974, 0.296135, 0.368494, 0.55224, 1.18031" \
+            "0.0680259, 0.110341, 0.223161, 0.505196, 1.18207", \
+            "0.0680712, 0.110355, 0.223155, 0.505178, 1.18206", \
+            "0.068087, 0.11037, 0.223153, 0.505176, 1.18202", \
+            "0.108006, 0.133476, 0.227139, 0.505144, 1.18205", \
+            "0.255296, 0.296006, 0.368058, 0.553025, 1.18206" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0768797, 0.102286, 0.166807, 0.325763, 0.706051", \
-            "0.0990138, 0.125124, 0.190408, 0.349832, 0.730339", \
-            "0.169921, 0.196021, 0.262116, 0.422263, 0.803242", \
-            "0.347801, 0.386697, 0.456315, 0.616932, 0.998389", \
-            "0.718043, 0.807816, 0.95829, 1.1692, 1.54963" \
+            "0.0790127, 0.104472, 0.169044, 0.328035, 0.708341", \
+            "0.101068, 0.127251, 0.192609, 0.352088, 0.732621", \
+            "0.171857, 0.198037, 0.26424, 0.424488, 0.805511", \
+            "0.350914, 0.389097, 0.458321, 0.619068, 1.00062", \
+            "0.724558, 0.812701, 0.961507, 1.17118, 1.55176" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0508135, 0.0831743, 0.169472, 0.385246, 0.903094", \
-            "0.0508372, 0.0831989, 0.169486, 0.385257, 0.903088", \
-            "0.0514621, 0.0831965, 0.169513, 0.385285, 0.90312", \
-            "0.0991431, 0.11597, 0.178902, 0.385325, 0.9032", \
-            "0.249596, 0.282212, 0.337302, 0.454625, 0.905282" \
+            "0.0521709, 0.0845374, 0.170832, 0.386606, 0.904454", \
+            "0.0521925, 0.0845569, 0.170859, 0.386613, 0.904447", \
+            "0.0525453, 0.0845636, 0.170854, 0.386635, 0.904465", \
+            "0.099122, 0.115991, 0.179662, 0.386662, 0.90453", \
+            "0.249643, 0.281808, 0.336715, 0.454867, 0.906478" \
           );
         }
       }
@@ -130,29 +130,29 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00128701, 0.00130465, 0.00131502, 0.00132083, 0.00132273", \
-            "0.00125069, 0.0012788, 0.0013008, 0.00131283, 0.00131824", \
-            "0.00120822, 0.00123745, 0.00127166, 0.00129664, 0.00130875", \
-            "0.00117548, 0.00119819, 0.00123125, 0.00126693, 0.00129165", \
-            "0.00115148, 0.00116788, 0.00119297, 0.00122539, 0.00126051" \
+            "0.0013349, 0.00135299, 0.00136373, 0.00136977, 0.00137174", \
+            "0.00129731, 0.00132621, 0.00134898, 0.00136151, 0.00136712", \
+            "0.00125316, 0.00128333, 0.00131873, 0.00134468, 0.00135731", \
+            "0.00121896, 0.00124242, 0.00127672, 0.00131373, 0.00133956", \
+            "0.00119376, 0.00121075, 0.00123681, 0.00127056, 0.00130705" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "-0.000114752, -9.80364e-05, -8.86058e-05, -8.451e-05, -8.29117e-05", \
-            "-0.000153502, -0.0001238, -0.000101221, -9.00263e-05, -8.51311e-05", \
-            "-0.000201924, -0.000168872, -0.000131402, -0.000105041, -9.18997e-05", \
-            "-0.000240276, -0.000214555, -0.000176074, -0.000135976, -0.000108128", \
-            "-0.000266732, -0.000249379, -0.0002208, -0.000182131, -0.000141619" \
+            "-0.000119108, -0.000101917, -9.21541e-05, -8.79115e-05, -8.62488e-05", \
+            "-0.000159142, -0.000128598, -0.000105258, -9.36449e-05, -8.85598e-05", \
+            "-0.000209416, -0.000175337, -0.000136582, -0.000109248, -9.55963e-05", \
+            "-0.000249476, -0.000222892, -0.000183008, -0.000141396, -0.000112466", \
+            "-0.000277273, -0.000259327, -0.00022962, -0.00018942, -0.000147301" \
           );
         }
       }
     }
   }
   cell (ug_bufclk_1) {
-    area : 10.4832;
+    area : 8.8704;
     cell_leakage_power : 22.7593;
     leakage_power () {
       value : 22.7594;
@@ -164,9 +164,9 @@ library (ugvale_tt_0p65V_25C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00416658;
-      rise_capacitance : 0.00416635;
-      fall_capacitance : 0.0041668;
+      capacitance : 0.00438803;
+      rise_capacitance : 0.0043878;
+      fall_capacitance : 0.00438826;
       max_transition : 1.4;
     }
     pin (X) {
@@ -181,44 +181,44 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.26205, 0.297289, 0.383868, 0.590153, 1.08073", \
-            "0.284278, 0.319451, 0.406118, 0.61319, 1.10409", \
-            "0.354035, 0.38888, 0.47495, 0.682464, 1.17467", \
-            "0.546094, 0.580369, 0.665947, 0.87399, 1.36813", \
-            "1.05783, 1.09389, 1.18032, 1.38757, 1.88208" \
+            "0.270221, 0.305442, 0.392091, 0.598421, 1.08874", \
+            "0.292336, 0.327486, 0.414213, 0.62135, 1.11204", \
+            "0.361896, 0.396756, 0.482875, 0.690414, 1.18249", \
+            "0.553662, 0.587915, 0.673495, 0.881526, 1.37558", \
+            "1.0688, 1.10476, 1.19119, 1.39844, 1.89302" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0778015, 0.118611, 0.229979, 0.511458, 1.18818", \
-            "0.0778563, 0.118607, 0.229977, 0.511448, 1.18817", \
-            "0.0778898, 0.11865, 0.229981, 0.51145, 1.18815", \
-            "0.0782022, 0.118876, 0.230035, 0.511421, 1.18808", \
-            "0.0922358, 0.128946, 0.234445, 0.512207, 1.18807" \
+            "0.0794292, 0.120187, 0.231468, 0.512906, 1.18962", \
+            "0.0794881, 0.120181, 0.23147, 0.512897, 1.18961", \
+            "0.0795073, 0.120226, 0.231457, 0.5129, 1.18959", \
+            "0.0798157, 0.120429, 0.23153, 0.512897, 1.18946", \
+            "0.0932792, 0.130057, 0.235679, 0.513554, 1.18945" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.305313, 0.33627, 0.406074, 0.566088, 0.945191", \
-            "0.326069, 0.356961, 0.427011, 0.587459, 0.966501", \
-            "0.392814, 0.423494, 0.49342, 0.654446, 1.03389", \
-            "0.578681, 0.608895, 0.678513, 0.840452, 1.22115", \
-            "1.08386, 1.11688, 1.18939, 1.35171, 1.73346" \
+            "0.315348, 0.34637, 0.416383, 0.576399, 0.955289", \
+            "0.335959, 0.366914, 0.437146, 0.597632, 0.976484", \
+            "0.402457, 0.433215, 0.503297, 0.664389, 1.04367", \
+            "0.588053, 0.61833, 0.688065, 0.850049, 1.23063", \
+            "1.09633, 1.12927, 1.20168, 1.364, 1.74581" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.0769666, 0.1077, 0.190874, 0.404038, 0.921126", \
-            "0.0770157, 0.107738, 0.19086, 0.404032, 0.92112", \
-            "0.0770366, 0.107798, 0.190911, 0.404022, 0.921128", \
-            "0.0774536, 0.108196, 0.191113, 0.404094, 0.921192", \
-            "0.0926269, 0.121012, 0.19843, 0.405941, 0.921277" \
+            "0.0785881, 0.109281, 0.192308, 0.40529, 0.922301", \
+            "0.0786312, 0.109308, 0.192298, 0.405279, 0.922293", \
+            "0.078665, 0.109368, 0.192362, 0.405285, 0.92231", \
+            "0.0790812, 0.109776, 0.192584, 0.405328, 0.922287", \
+            "0.0935578, 0.121873, 0.199315, 0.406835, 0.922329" \
           );
         }
       }
@@ -228,76 +228,76 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.000975631, 0.00100246, 0.0010343, 0.00103378, 0.00100218", \
-            "0.000939606, 0.000966053, 0.000999544, 0.00100804, 0.000980017", \
-            "0.000877735, 0.000899833, 0.000926135, 0.000941861, 0.000929442", \
-            "0.000790915, 0.00080663, 0.000828078, 0.000849939, 0.000866315", \
-            "0.000711029, 0.000723871, 0.000742972, 0.000764496, 0.000782887" \
+            "0.000994669, 0.00102114, 0.00105365, 0.0010536, 0.00101895", \
+            "0.000956818, 0.00098292, 0.00101691, 0.00102611, 0.000995617", \
+            "0.000891944, 0.000914035, 0.000940721, 0.000956616, 0.000942702", \
+            "0.0008014, 0.000816796, 0.000837958, 0.000859299, 0.00087522", \
+            "0.000716567, 0.000729084, 0.000747944, 0.000769306, 0.000787697" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00273744, 0.00276741, 0.00279415, 0.00278519, 0.00275633", \
-            "0.00270131, 0.00273024, 0.00276015, 0.00275601, 0.00272648", \
-            "0.00264482, 0.00267038, 0.0026982, 0.0027045, 0.0026798", \
-            "0.00257312, 0.00259113, 0.00261478, 0.00263216, 0.00262765", \
-            "0.00249733, 0.00251259, 0.00253432, 0.00255763, 0.00257329" \
+            "0.00284999, 0.00287966, 0.00290722, 0.00289727, 0.00286484", \
+            "0.00281202, 0.00284059, 0.00287111, 0.00286634, 0.00283359", \
+            "0.00275252, 0.00277797, 0.00280618, 0.00281215, 0.00278472", \
+            "0.00267812, 0.00269577, 0.00271908, 0.00273603, 0.00273027", \
+            "0.00259761, 0.00261269, 0.00263416, 0.00265723, 0.00267272" \
           );
         }
       }
     }
   }
   cell (ug_dfrq_1) {
-    area : 52.416;
-    cell_leakage_power : 91.9826;
+    area : 44.352;
+    cell_leakage_power : 98.7464;
     leakage_power () {
-      value : 73.6379;
+      value : 78.8892;
       when : "!D & !CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 81.4367;
+      value : 89.0543;
       when : "!D & !CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 114.203;
+      value : 124.17;
       when : "!D & !CLK & RESET_B & Q";
     }
     leakage_power () {
-      value : 72.7051;
+      value : 77.5041;
       when : "!D & CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 76.8621;
+      value : 83.0082;
       when : "!D & CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 91.6153;
+      value : 97.9392;
       when : "!D & CLK & RESET_B & Q";
     }
     leakage_power () {
-      value : 83.3411;
+      value : 91.4641;
       when : "D & !CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 121.823;
+      value : 127.488;
       when : "D & !CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 111.622;
+      value : 119.634;
       when : "D & !CLK & RESET_B & Q";
     }
     leakage_power () {
-      value : 89.442;
+      value : 95.9602;
       when : "D & CLK & !RESET_B & !Q";
     }
     leakage_power () {
-      value : 93.5989;
+      value : 101.464;
       when : "D & CLK & RESET_B & !Q";
     }
     leakage_power () {
-      value : 93.5042;
+      value : 98.3812;
       when : "D & CLK & RESET_B & Q";
     }
     ff (IQ, IQN) {
@@ -307,9 +307,9 @@ library (ugvale_tt_0p65V_25C) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00340903;
-      rise_capacitance : 0.00340414;
-      fall_capacitance : 0.00341392;
+      capacitance : 0.00354281;
+      rise_capacitance : 0.00353623;
+      fall_capacitance : 0.00354938;
       max_transition : 1.4;
       timing () {
         related_pin : "CLK";
@@ -318,18 +318,18 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.18, 1.4");
           index_2 ("0.02, 0.18, 1.4");
           values ( \
-            "0.955404, 0.853512, 0.0383231", \
-            "1.04837, 0.946478, 0.12907", \
-            "1.752, 1.65012, 0.832797" \
+            "0.771271, 0.671334, -0.136418", \
+            "0.863881, 0.765483, -0.0422428", \
+            "1.57579, 1.4774, 0.669749" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.18, 1.4");
           index_2 ("0.02, 0.18, 1.4");
           values ( \
-            "1.08977, 0.978202, 0.370091", \
-            "1.17759, 1.06602, 0.452282", \
-            "1.87681, 1.76526, 1.15918" \
+            "1.07223, 0.960469, 0.347158", \
+            "1.16092, 1.04917, 0.433942", \
+            "1.86686, 1.75514, 1.14397" \
           );
         }
       }
@@ -340,18 +340,18 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.18, 1.4");
           index_2 ("0.02, 0.18, 1.4");
           values ( \
-            "0.142713, 0.231242, 0.94062", \
-            "0.0549301, 0.144594, 0.850173", \
-            "-0.676391, -0.593635, 0.134389" \
+            "0.155916, 0.245755, 0.957844", \
+            "0.0706398, 0.160464, 0.868622", \
+            "-0.670512, -0.586774, 0.146517" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.18, 1.4");
           index_2 ("0.02, 0.18, 1.4");
           values ( \
-            "-0.440327, -0.35213, 0.141823", \
-            "-0.528996, -0.440809, 0.0508873", \
-            "-1.22518, -1.13699, -0.640813" \
+            "-0.454153, -0.368061, 0.129619", \
+            "-0.542417, -0.457872, 0.0420594", \
+            "-1.24531, -1.16076, -0.656313" \
           );
         }
       }
@@ -360,13 +360,13 @@ library (ugvale_tt_0p65V_25C) {
         rise_power (energy_5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           values ( \
-            "0.00455924, 0.00455555, 0.00448671, 0.00441636, 0.00437087" \
+            "0.00509176, 0.00508283, 0.00502458, 0.00494308, 0.00489992" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           values ( \
-            "0.00659764, 0.0065725, 0.00652595, 0.00648524, 0.00643642" \
+            "0.0072658, 0.00724169, 0.00719103, 0.00714865, 0.00709745" \
           );
         }
       }
@@ -375,13 +375,13 @@ library (ugvale_tt_0p65V_25C) {
         rise_power (energy_5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           values ( \
-            "0.000399328, 0.000392594, 0.000321852, 0.00023905, 0.00023436" \
+            "0.000462886, 0.000461801, 0.000408675, 0.000303115, 0.000286937" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           values ( \
-            "0.00183056, 0.00184602, 0.00179552, 0.0017472, 0.00173892" \
+            "0.00195825, 0.00197726, 0.00193216, 0.0018819, 0.00187089" \
           );
         }
       }
@@ -389,9 +389,9 @@ library (ugvale_tt_0p65V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00412037;
-      rise_capacitance : 0.00412242;
-      fall_capacitance : 0.00411832;
+      capacitance : 0.00434037;
+      rise_capacitance : 0.00434232;
+      fall_capacitance : 0.00433842;
       max_transition : 1.4;
       timing () {
         related_pin : "CLK";
@@ -399,13 +399,13 @@ library (ugvale_tt_0p65V_25C) {
         rise_constraint (width_3) {
           index_1 ("0.02, 0.18, 1.4");
           values ( \
-            "0.88641, 0.878809, 2.08193" \
+            "0.886745, 0.877523, 2.11464" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.02, 0.18, 1.4");
           values ( \
-            "1.58053, 1.56989, 2.0549" \
+            "1.41818, 1.40895, 2.07182" \
           );
         }
       }
@@ -413,22 +413,22 @@ library (ugvale_tt_0p65V_25C) {
         rise_power (energy_5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           values ( \
-            "0.0038435, 0.00380706, 0.00376349, 0.00367666, 0.00356962" \
+            "0.00403021, 0.00399404, 0.00395353, 0.00386569, 0.00375681" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           values ( \
-            "0.00554072, 0.00551892, 0.00549077, 0.0054183, 0.00531333" \
+            "0.00591391, 0.00589126, 0.0058625, 0.00579355, 0.00567979" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
-      capacitance : 0.00634923;
-      rise_capacitance : 0.00593328;
-      fall_capacitance : 0.00676518;
+      capacitance : 0.00709344;
+      rise_capacitance : 0.00662818;
+      fall_capacitance : 0.00755869;
       max_transition : 1.4;
       timing () {
         related_pin : "CLK";
@@ -437,9 +437,9 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.18, 1.4");
           index_2 ("0.02, 0.18, 1.4");
           values ( \
-            "-0.00571911, -0.110614, -0.929918", \
-            "0.0772083, -0.0276874, -0.855974", \
-            "0.680546, 0.574134, -0.258633" \
+            "-0.153328, -0.256296, -1.07945", \
+            "-0.081003, -0.185508, -1.00415", \
+            "0.523633, 0.420664, -0.402521" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.18, 1.4");
           index_2 ("0.02, 0.18, 1.4");
           values ( \
-            "0.576172, 0.666504, 1.40137", \
-            "0.480957, 0.57373, 1.31104", \
-            "-0.114746, -0.0219727, 0.722656" \
+            "0.646973, 0.739746, 1.47461", \
+            "0.554199, 0.646973, 1.38428", \
+            "-0.0244141, 0.0683594, 0.812988" \
           );
         }
       }
@@ -462,7 +462,7 @@ library (ugvale_tt_0p65V_25C) {
         fall_constraint (width_3) {
           index_1 ("0.02, 0.18, 1.4");
           values ( \
-            "0.868674, 1.04728, 2.56002" \
+            "0.914261, 1.10259, 2.60637" \
           );
         }
       }
@@ -470,13 +470,13 @@ library (ugvale_tt_0p65V_25C) {
         rise_power (energy_5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           values ( \
-            "-0.000610671, -0.00065071, -0.000686946, -0.000714256, -0.000735407" \
+            "-0.000682661, -0.000726538, -0.000766531, -0.000796441, -0.000821423" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           values ( \
-            "0.00177676, 0.0017919, 0.00177783, 0.00177466, 0.00175818" \
+            "0.00196776, 0.00198352, 0.00196639, 0.00196218, 0.00194373" \
           );
         }
       }
@@ -493,44 +493,44 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "1.31746, 1.36136, 1.46445, 1.69022, 2.19425", \
-            "1.33824, 1.3821, 1.48521, 1.71102, 2.21506", \
-            "1.41005, 1.454, 1.5571, 1.78288, 2.28693", \
-            "1.60338, 1.64723, 1.75032, 1.97613, 2.48013", \
-            "2.15204, 2.19588, 2.29901, 2.52492, 3.02892" \
+            "1.3421, 1.38322, 1.48166, 1.70251, 2.20433", \
+            "1.36291, 1.40403, 1.50246, 1.72327, 2.22507", \
+            "1.43495, 1.47585, 1.57423, 1.79527, 2.29702", \
+            "1.62793, 1.66904, 1.76746, 1.98826, 2.49003", \
+            "2.17683, 2.21794, 2.31638, 2.53726, 3.03906" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.239279, 0.28205, 0.3912, 0.660674, 1.32185", \
-            "0.239659, 0.281472, 0.39107, 0.660803, 1.32184", \
-            "0.240287, 0.282502, 0.390676, 0.660748, 1.32182", \
-            "0.239966, 0.281336, 0.391081, 0.660921, 1.32188", \
-            "0.240245, 0.281235, 0.391127, 0.661075, 1.322" \
+            "0.241592, 0.282042, 0.39036, 0.663275, 1.32896", \
+            "0.241291, 0.282284, 0.390689, 0.663275, 1.32903", \
+            "0.240549, 0.280869, 0.390483, 0.66347, 1.32877", \
+            "0.241241, 0.282491, 0.390892, 0.663407, 1.32914", \
+            "0.241277, 0.282685, 0.391097, 0.663607, 1.32931" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.955371, 0.994374, 1.08351, 1.26917, 1.66467", \
-            "0.976566, 1.01566, 1.1048, 1.29045, 1.68596", \
-            "1.04966, 1.08868, 1.17769, 1.36339, 1.75898", \
-            "1.24524, 1.28431, 1.37349, 1.5592, 1.95478", \
-            "1.79808, 1.83726, 1.92666, 2.11263, 2.50872" \
+            "1.02205, 1.06069, 1.14962, 1.33619, 1.73303", \
+            "1.04324, 1.08185, 1.17084, 1.35743, 1.75428", \
+            "1.11583, 1.15458, 1.24363, 1.43012, 1.82699", \
+            "1.31105, 1.34971, 1.43872, 1.62535, 2.02229", \
+            "1.86417, 1.90298, 1.99214, 2.17897, 2.5764" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.218251, 0.253061, 0.338758, 0.544667, 1.04461", \
-            "0.21826, 0.253038, 0.338458, 0.544449, 1.0446", \
-            "0.218239, 0.252265, 0.339126, 0.545176, 1.04443", \
-            "0.218882, 0.25366, 0.339131, 0.54486, 1.04469", \
-            "0.220624, 0.255316, 0.340749, 0.545853, 1.04492" \
+            "0.234643, 0.268621, 0.355327, 0.561391, 1.06036", \
+            "0.234802, 0.268905, 0.355404, 0.561388, 1.06041", \
+            "0.235519, 0.269291, 0.354383, 0.560957, 1.06057", \
+            "0.235106, 0.269182, 0.355706, 0.561597, 1.06044", \
+            "0.236498, 0.270408, 0.356846, 0.562307, 1.06065" \
           );
         }
       }
@@ -540,22 +540,22 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00320823, 0.00320425, 0.00328523, 0.00335257, 0.00339477", \
-            "0.00321705, 0.00325054, 0.00328184, 0.00333659, 0.00336645", \
-            "0.00322304, 0.00324393, 0.00327588, 0.0033199, 0.00336096", \
-            "0.00321419, 0.00323152, 0.00327187, 0.00330838, 0.00335325", \
-            "0.00320316, 0.00322203, 0.00326089, 0.00330598, 0.0033526" \
+            "0.00353179, 0.00352828, 0.00361466, 0.00368448, 0.00372962", \
+            "0.00354358, 0.00357852, 0.00361194, 0.00366961, 0.00370161", \
+            "0.00354869, 0.00356971, 0.0036037, 0.00365212, 0.00369519", \
+            "0.00353138, 0.00355366, 0.00359562, 0.00363552, 0.00368385", \
+            "0.00351318, 0.00353514, 0.00357754, 0.00362703, 0.00367664" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00277392, 0.00273171, 0.00282937, 0.00285708, 0.00289116", \
-            "0.00276378, 0.00275806, 0.00280577, 0.00289651, 0.00291843", \
-            "0.00275445, 0.00277195, 0.00283088, 0.00288644, 0.00292138", \
-            "0.00274368, 0.00277738, 0.00282808, 0.00287644, 0.0029121", \
-            "0.00269904, 0.00273634, 0.00278478, 0.00283584, 0.00287196" \
+            "0.00302042, 0.00296658, 0.0030761, 0.00310153, 0.00313801", \
+            "0.00300696, 0.00299562, 0.00304839, 0.00314234, 0.00316572", \
+            "0.00297777, 0.00302051, 0.00307815, 0.00313288, 0.00316969", \
+            "0.0029858, 0.00300139, 0.00305764, 0.00311677, 0.00316213", \
+            "0.00294471, 0.00296741, 0.00302464, 0.00308085, 0.00312019" \
           );
         }
       }
@@ -567,22 +567,22 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "1.11902, 1.16374, 1.26565, 1.46445, 1.8568", \
-            "1.13882, 1.18352, 1.28546, 1.48431, 1.87653", \
-            "1.20822, 1.25294, 1.35486, 1.55384, 1.94628", \
-            "1.39546, 1.44007, 1.54192, 1.74069, 2.13325", \
-            "1.92541, 1.96982, 2.07099, 2.26898, 2.66161" \
+            "1.20845, 1.25275, 1.35137, 1.54019, 1.93104", \
+            "1.22772, 1.272, 1.37059, 1.55953, 1.95027", \
+            "1.29645, 1.34068, 1.43924, 1.62839, 2.01918", \
+            "1.48276, 1.52691, 1.62527, 1.81433, 2.20534", \
+            "2.01203, 2.05594, 2.15377, 2.34208, 2.73308" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.256027, 0.29366, 0.376529, 0.559269, 1.0288", \
-            "0.256343, 0.293152, 0.376558, 0.559227, 1.02853", \
-            "0.256322, 0.293744, 0.376876, 0.55862, 1.02851", \
-            "0.256728, 0.292656, 0.37656, 0.559017, 1.02824", \
-            "0.256431, 0.293772, 0.37672, 0.558205, 1.02805" \
+            "0.273826, 0.305181, 0.379037, 0.557396, 1.03456", \
+            "0.273792, 0.30548, 0.379127, 0.556969, 1.03439", \
+            "0.273899, 0.305772, 0.378846, 0.557173, 1.03404", \
+            "0.273616, 0.305931, 0.37924, 0.556419, 1.03417", \
+            "0.273805, 0.30564, 0.378906, 0.557155, 1.03384" \
           );
         }
       }
@@ -592,70 +592,70 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00490442, 0.00491194, 0.0049999, 0.00506827, 0.00512812", \
-            "0.00486584, 0.00492142, 0.00496014, 0.00503646, 0.00509786", \
-            "0.00487331, 0.00489578, 0.00493729, 0.00501165, 0.00507378", \
-            "0.00483171, 0.00485826, 0.0049031, 0.00496895, 0.0050373", \
-            "0.00476379, 0.00478543, 0.00482377, 0.00488197, 0.00494793" \
+            "0.00535633, 0.00536192, 0.00545716, 0.00553101, 0.00559716", \
+            "0.00531146, 0.00537036, 0.00541148, 0.00549379, 0.0055616", \
+            "0.00531177, 0.00533899, 0.00538281, 0.00546265, 0.00553121", \
+            "0.00526815, 0.00529316, 0.00534107, 0.00541184, 0.00548683", \
+            "0.00519882, 0.00521856, 0.00526017, 0.00532321, 0.00539583" \
           );
         }
       }
     }
   }
   cell (ug_mux2_1) {
-    area : 20.9664;
-    cell_leakage_power : 42.1684;
+    area : 17.7408;
+    cell_leakage_power : 46.2523;
     leakage_power () {
-      value : 34.5797;
+      value : 37.7471;
       when : "!A0 & !A1 & !S";
     }
     leakage_power () {
-      value : 41.62;
+      value : 44.7873;
       when : "!A0 & !A1 & S";
     }
     leakage_power () {
-      value : 39.7311;
+      value : 44.3451;
       when : "!A0 & A1 & !S";
     }
     leakage_power () {
-      value : 52.0294;
+      value : 57.1664;
       when : "!A0 & A1 & S";
     }
     leakage_power () {
-      value : 44.9892;
+      value : 50.1261;
       when : "A0 & !A1 & !S";
     }
     leakage_power () {
-      value : 46.7714;
+      value : 51.3855;
       when : "A0 & !A1 & S";
     }
     leakage_power () {
-      value : 35.2928;
+      value : 38.7105;
       when : "A0 & A1 & !S";
     }
     leakage_power () {
-      value : 42.3332;
+      value : 45.7508;
       when : "A0 & A1 & S";
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.00334511;
-      rise_capacitance : 0.00341086;
-      fall_capacitance : 0.00327935;
+      capacitance : 0.00393155;
+      rise_capacitance : 0.00401031;
+      fall_capacitance : 0.00385278;
       max_transition : 1.4;
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.00332787;
-      rise_capacitance : 0.00339395;
-      fall_capacitance : 0.00326178;
+      capacitance : 0.00388334;
+      rise_capacitance : 0.00396285;
+      fall_capacitance : 0.00380383;
       max_transition : 1.4;
     }
     pin (S) {
       direction : "input";
-      capacitance : 0.00745832;
-      rise_capacitance : 0.00745814;
-      fall_capacitance : 0.00745849;
+      capacitance : 0.0082493;
+      rise_capacitance : 0.00824911;
+      fall_capacitance : 0.00824949;
       max_transition : 1.4;
     }
     pin (X) {
@@ -670,44 +670,44 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.5516, 0.595092, 0.69125, 0.906144, 1.40429", \
-            "0.57612, 0.619562, 0.715684, 0.930639, 1.42883", \
-            "0.648423, 0.691899, 0.788026, 1.0029, 1.50119", \
-            "0.832305, 0.875744, 0.971737, 1.18668, 1.68511", \
-            "1.33854, 1.3817, 1.47732, 1.69226, 2.19148" \
+            "0.518837, 0.560742, 0.655179, 0.869068, 1.36676", \
+            "0.543561, 0.585427, 0.679828, 0.893786, 1.39153", \
+            "0.615447, 0.657334, 0.751749, 0.965646, 1.46347", \
+            "0.797122, 0.838949, 0.933187, 1.14714, 1.64518", \
+            "1.29838, 1.33995, 1.43385, 1.64789, 2.14671" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.123156, 0.162434, 0.268972, 0.544723, 1.21935", \
-            "0.123151, 0.162452, 0.26899, 0.544726, 1.21935", \
-            "0.123161, 0.162468, 0.268996, 0.54475, 1.21936", \
-            "0.123205, 0.162507, 0.26905, 0.544792, 1.21941", \
-            "0.123841, 0.163136, 0.269454, 0.544949, 1.21949" \
+            "0.116704, 0.156222, 0.263712, 0.540898, 1.21623", \
+            "0.116695, 0.156248, 0.263733, 0.540897, 1.21623", \
+            "0.116709, 0.156254, 0.263751, 0.540933, 1.21626", \
+            "0.116766, 0.15628, 0.263806, 0.540955, 1.21634", \
+            "0.117522, 0.156977, 0.264267, 0.541118, 1.21637" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.712803, 0.75933, 0.852868, 1.03713, 1.43247", \
-            "0.735193, 0.781738, 0.875116, 1.05937, 1.45468", \
-            "0.804315, 0.850804, 0.944217, 1.12853, 1.52391", \
-            "0.978497, 1.02498, 1.11864, 1.30336, 1.69933", \
-            "1.45707, 1.50321, 1.5964, 1.78111, 2.17786" \
+            "0.663075, 0.706988, 0.796902, 0.977602, 1.37087", \
+            "0.685385, 0.729294, 0.819035, 0.999747, 1.39298", \
+            "0.754205, 0.798039, 0.887873, 1.06866, 1.46198", \
+            "0.927877, 0.971771, 1.06177, 1.24294, 1.63688", \
+            "1.4048, 1.44832, 1.5379, 1.71917, 2.11399" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.153493, 0.186244, 0.269164, 0.474867, 0.982991", \
-            "0.15348, 0.186254, 0.269174, 0.474869, 0.982991", \
-            "0.15348, 0.186258, 0.269196, 0.474897, 0.983005", \
-            "0.153478, 0.186285, 0.269258, 0.47494, 0.983053", \
-            "0.154062, 0.186988, 0.269959, 0.475347, 0.983189" \
+            "0.141397, 0.173839, 0.256709, 0.463558, 0.973685", \
+            "0.141388, 0.173853, 0.256727, 0.46356, 0.973684", \
+            "0.141377, 0.173854, 0.256736, 0.463595, 0.97368", \
+            "0.141413, 0.173896, 0.256822, 0.463592, 0.973772", \
+            "0.14216, 0.174701, 0.257583, 0.464007, 0.97392" \
           );
         }
       }
@@ -717,22 +717,22 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00178558, 0.00182286, 0.00187024, 0.00191393, 0.00193989", \
-            "0.00177696, 0.0018145, 0.00186235, 0.00190682, 0.00193335", \
-            "0.00176579, 0.00180299, 0.00185085, 0.00189614, 0.00192429", \
-            "0.0017508, 0.00178707, 0.00183388, 0.00187913, 0.0019086", \
-            "0.00171971, 0.00175119, 0.00179342, 0.00183957, 0.00188016" \
+            "0.00194936, 0.00198752, 0.00203792, 0.00208321, 0.00210957", \
+            "0.00193825, 0.0019768, 0.00202773, 0.00207401, 0.002101", \
+            "0.00192342, 0.00196189, 0.00201284, 0.00205996, 0.0020889", \
+            "0.00190363, 0.00194159, 0.00199111, 0.00203837, 0.00206899", \
+            "0.00186512, 0.00189857, 0.00194376, 0.00199281, 0.00203398" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00280249, 0.00303984, 0.00311992, 0.00318964, 0.00323834", \
-            "0.00279902, 0.00303098, 0.00311018, 0.00317921, 0.00322823", \
-            "0.00280772, 0.00301894, 0.00309766, 0.00316836, 0.00321636", \
-            "0.00285182, 0.00300382, 0.00307877, 0.00314832, 0.00320133", \
-            "0.00291023, 0.00297631, 0.00304115, 0.00311016, 0.00316999" \
+            "0.00328018, 0.00341347, 0.00349231, 0.0035672, 0.00361963", \
+            "0.00327152, 0.00340167, 0.00347986, 0.00355399, 0.00360673", \
+            "0.00326545, 0.00338511, 0.0034636, 0.00353966, 0.00359111", \
+            "0.00327088, 0.00336323, 0.00343997, 0.00351478, 0.00357227", \
+            "0.0032697, 0.00332574, 0.00339539, 0.00347087, 0.00353644" \
           );
         }
       }
@@ -744,44 +744,44 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.54754, 0.590732, 0.686743, 0.901976, 1.40015", \
-            "0.570723, 0.613898, 0.709875, 0.925189, 1.42346", \
-            "0.642711, 0.685898, 0.781812, 0.997066, 1.49557", \
-            "0.829142, 0.872282, 0.968043, 1.1832, 1.68194", \
-            "1.34142, 1.38418, 1.4794, 1.69428, 2.19375" \
+            "0.506821, 0.54845, 0.642802, 0.857037, 1.35469", \
+            "0.529956, 0.571564, 0.665842, 0.880183, 1.37794", \
+            "0.601823, 0.643441, 0.737697, 0.951977, 1.44996", \
+            "0.787627, 0.829137, 0.923153, 1.13734, 1.63567", \
+            "1.29764, 1.33877, 1.43222, 1.64625, 2.1453" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.121072, 0.160551, 0.26764, 0.544166, 1.21921", \
-            "0.121079, 0.16057, 0.267646, 0.54417, 1.21921", \
-            "0.121088, 0.16057, 0.267659, 0.544202, 1.21923", \
-            "0.121114, 0.160596, 0.267722, 0.54423, 1.21929", \
-            "0.12167, 0.161164, 0.268114, 0.544389, 1.21935" \
+            "0.114324, 0.154108, 0.262266, 0.540321, 1.21608", \
+            "0.114337, 0.154121, 0.262278, 0.540325, 1.21608", \
+            "0.11433, 0.154123, 0.262296, 0.540349, 1.21611", \
+            "0.114365, 0.15416, 0.262342, 0.540351, 1.21616", \
+            "0.115228, 0.154883, 0.26278, 0.540542, 1.21623" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.756378, 0.803085, 0.896911, 1.08155, 1.47699", \
-            "0.777986, 0.824645, 0.918429, 1.10309, 1.49852", \
-            "0.844233, 0.890916, 0.9848, 1.1696, 1.56517", \
-            "1.01392, 1.06062, 1.15455, 1.33959, 1.73573", \
-            "1.48732, 1.53364, 1.62704, 1.81194, 2.20878" \
+            "0.705079, 0.749195, 0.839443, 1.02058, 1.41399", \
+            "0.726681, 0.770756, 0.860968, 1.04214, 1.43554", \
+            "0.792661, 0.836766, 0.927068, 1.10837, 1.50192", \
+            "0.961786, 1.0059, 1.09619, 1.27772, 1.67184", \
+            "1.43308, 1.47681, 1.56662, 1.74807, 2.14304" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.154185, 0.186886, 0.269611, 0.47502, 0.983", \
-            "0.154182, 0.186892, 0.26962, 0.475009, 0.982997", \
-            "0.154179, 0.18689, 0.269636, 0.475049, 0.982996", \
-            "0.154203, 0.186902, 0.2697, 0.47506, 0.982978", \
-            "0.154674, 0.187487, 0.270293, 0.475466, 0.983163" \
+            "0.142245, 0.174622, 0.257267, 0.463802, 0.973767", \
+            "0.142246, 0.174626, 0.25727, 0.46379, 0.973766", \
+            "0.142237, 0.174633, 0.257299, 0.463825, 0.973774", \
+            "0.142272, 0.174668, 0.257348, 0.46388, 0.973827", \
+            "0.142846, 0.175331, 0.258052, 0.464261, 0.973966" \
           );
         }
       }
@@ -791,22 +791,22 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00139289, 0.00142851, 0.00147801, 0.00152629, 0.00155162", \
-            "0.00138108, 0.00141716, 0.0014673, 0.00151668, 0.00154316", \
-            "0.00136083, 0.00139663, 0.00144646, 0.00149711, 0.00152719", \
-            "0.0013291, 0.00136461, 0.00141245, 0.00146129, 0.0014933", \
-            "0.00127869, 0.00130961, 0.00135168, 0.00139909, 0.00144228" \
+            "0.00145965, 0.00149726, 0.00155027, 0.00159968, 0.00162428", \
+            "0.00144488, 0.0014831, 0.00153665, 0.00158743, 0.00161325", \
+            "0.00141978, 0.00145779, 0.00151097, 0.00156296, 0.00159283", \
+            "0.00138165, 0.00141908, 0.00146951, 0.00152, 0.00155212", \
+            "0.00132199, 0.00135475, 0.00139954, 0.00144972, 0.00149324" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00306214, 0.00348944, 0.00359142, 0.00367412, 0.00373186", \
-            "0.00306117, 0.00347645, 0.00357718, 0.00365957, 0.00371801", \
-            "0.00308567, 0.003454, 0.00355329, 0.00363791, 0.00369649", \
-            "0.0031754, 0.00342472, 0.00351726, 0.00360068, 0.0036647", \
-            "0.00329027, 0.00338228, 0.00346155, 0.00354389, 0.00361524" \
+            "0.00372536, 0.00396122, 0.00405686, 0.00414657, 0.00420954", \
+            "0.0037155, 0.00394399, 0.00403911, 0.00412845, 0.00419213", \
+            "0.0037119, 0.00391405, 0.00400962, 0.00410149, 0.00416509", \
+            "0.0037309, 0.00387342, 0.00396681, 0.00405747, 0.00412743", \
+            "0.00374247, 0.00381652, 0.00390236, 0.0039933, 0.00407219" \
           );
         }
       }
@@ -818,44 +818,44 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.723959, 0.775285, 0.871252, 1.08519, 1.58326", \
-            "0.75268, 0.801106, 0.896987, 1.11103, 1.60897", \
-            "0.829818, 0.874651, 0.970472, 1.1846, 1.6824", \
-            "1.02272, 1.06621, 1.16205, 1.37643, 1.87416", \
-            "1.53778, 1.58112, 1.67694, 1.8917, 2.39014" \
+            "0.721158, 0.766814, 0.860793, 1.07373, 1.57136", \
+            "0.748055, 0.792257, 0.886262, 1.09933, 1.59681", \
+            "0.822331, 0.864799, 0.958817, 1.17198, 1.66936", \
+            "1.01358, 1.05539, 1.14947, 1.36289, 1.86015", \
+            "1.53403, 1.57574, 1.66979, 1.8836, 2.38163" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.123202, 0.162518, 0.269109, 0.544792, 1.21936", \
-            "0.12319, 0.162529, 0.269109, 0.544789, 1.21936", \
-            "0.123183, 0.162513, 0.269088, 0.544796, 1.21936", \
-            "0.123214, 0.162532, 0.269077, 0.544819, 1.21946", \
-            "0.123333, 0.162651, 0.269172, 0.544809, 1.21943" \
+            "0.116762, 0.156319, 0.263843, 0.540954, 1.21624", \
+            "0.116734, 0.156329, 0.263833, 0.540951, 1.21624", \
+            "0.116749, 0.156322, 0.263828, 0.540969, 1.21625", \
+            "0.116785, 0.156307, 0.263838, 0.540988, 1.21632", \
+            "0.11685, 0.156437, 0.263874, 0.541008, 1.2163" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.873486, 0.919465, 1.01188, 1.19446, 1.58814", \
-            "0.903419, 0.949387, 1.04191, 1.22469, 1.61839", \
-            "0.978106, 1.024, 1.1165, 1.29921, 1.6929", \
-            "1.16561, 1.21148, 1.30395, 1.48681, 1.88076", \
-            "1.67132, 1.71719, 1.8096, 1.99253, 2.3866" \
+            "0.846258, 0.889699, 0.978608, 1.15779, 1.54951", \
+            "0.875015, 0.918432, 1.00743, 1.18681, 1.57856", \
+            "0.948489, 0.991845, 1.0808, 1.26009, 1.65181", \
+            "1.1353, 1.17862, 1.26751, 1.44689, 1.83877", \
+            "1.64844, 1.69173, 1.78055, 1.95999, 2.3521" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.154187, 0.1869, 0.269695, 0.475145, 0.983035", \
-            "0.154184, 0.186897, 0.269685, 0.475124, 0.98303", \
-            "0.154186, 0.186899, 0.269687, 0.475126, 0.983046", \
-            "0.154204, 0.186913, 0.269711, 0.475132, 0.983054", \
-            "0.154237, 0.186975, 0.269764, 0.47518, 0.983002" \
+            "0.142253, 0.174642, 0.257355, 0.46391, 0.973796", \
+            "0.142252, 0.174643, 0.257342, 0.463886, 0.973791", \
+            "0.142249, 0.174642, 0.257355, 0.463907, 0.97381", \
+            "0.142268, 0.174656, 0.257392, 0.463894, 0.973861", \
+            "0.142326, 0.174747, 0.257448, 0.463943, 0.973836" \
           );
         }
       }
@@ -865,25 +865,31 @@ library (ugvale_tt_0p65V_25C) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00307147, 0.00312577, 0.00317363, 0.00321158, 0.00323163", \
-            "0.00305891, 0.00310338, 0.00315138, 0.00319034, 0.00321036", \
-            "0.00302212, 0.00305553, 0.00310185, 0.00314258, 0.00316364", \
-            "0.00295579, 0.00298682, 0.00303046, 0.00307131, 0.0030978", \
-            "0.00287468, 0.0029067, 0.00294931, 0.00299283, 0.00302668" \
+            "0.00335306, 0.003405, 0.00345607, 0.00349559, 0.0035155", \
+            "0.0033376, 0.0033833, 0.00343486, 0.00347575, 0.00349569", \
+            "0.00329285, 0.00333126, 0.00338083, 0.00342378, 0.0034454", \
+            "0.00321831, 0.00325371, 0.00330063, 0.00334423, 0.00337264", \
+            "0.00312705, 0.00316187, 0.00320769, 0.00325429, 0.00329079" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.18, 0.5, 1.4");
           index_2 ("0.0005, 0.002, 0.006, 0.016, 0.04");
           values ( \
-            "0.00317948, 0.00377397, 0.00387408, 0.00392823, 0.00395805", \
-            "0.0031361, 0.00374962, 0.0038515, 0.00390667, 0.00393676", \
-            "0.00309897, 0.00368952, 0.00378848, 0.00384511, 0.00387504", \
-            "0.00314381, 0.00360234, 0.00368811, 0.00374488, 0.00378117", \
-            "0.0033545, 0.00350752, 0.00357474, 0.00363466, 0.00367859" \
+            "0.00375778, 0.00419327, 0.00428074, 0.00433809, 0.0043689", \
+            "0.00372258, 0.00416731, 0.00425618, 0.00431478, 0.00434596", \
+            "0.00368461, 0.0040987, 0.00418536, 0.00424539, 0.00427661", \
+            "0.00369002, 0.00399184, 0.00407019, 0.00413082, 0.00416965", \
+            "0.00375905, 0.00386807, 0.00393814, 0.0040025, 0.00405005" \
           );
         }
       }
     }
+  }
+  cell (ug_tap) {
+    area : 4.4352;
+    cell_footprint : "tap";
+    dont_touch : true;
+    dont_use : true;
   }
 }

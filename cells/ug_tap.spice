@@ -1,0 +1,3 @@
+* ug_tap, written by ugvale.cells.schematic
+.subckt ug_tap VDD VSS
+.ends
