@@ -55,7 +55,7 @@ A bracket whose low end still works or whose high end still fails is doubled on 
 Bisection then runs until the bracket is a thousandth of the reference delay wide, at most 16 steps, and the table takes the bracket's working end.
 The largest time step is a fiftieth of the register settle time, about a thirtieth of the clock-to-Q delay at each corner.
 
-Figures of ug_dfrq_1 from ``ugvale characterise`` at 5562fdb (lib/ugvale_*.lib), at the middle slew of each corner and 6 fF, in ns (constraints at the middle slew of both pins):
+Figures of ug_dfrq_1 from ``ugvale characterise`` at 52e2fd2 (lib/ugvale_*.lib), on the 4.62 um canvas, at the middle slew of each corner and 6 fF, in ns (constraints at the middle slew of both pins):
 
 .. list-table::
    :header-rows: 1
@@ -69,35 +69,35 @@ Figures of ug_dfrq_1 from ``ugvale characterise`` at 5562fdb (lib/ugvale_*.lib),
      - width CLK high, low, RESET_B low
      - leakage (pW)
    * - tt, 0.18 ns
-     - 1.557, 1.178
-     - 1.355
-     - 0.946, 1.066
-     - 0.145, −0.441
-     - −0.028, 0.574
-     - 0.879, 1.570, 1.047
-     - 92.0
+     - 1.574, 1.244
+     - 1.439
+     - 0.766, 1.049
+     - 0.161, −0.458
+     - −0.186, 0.647
+     - 0.878, 1.409, 1.103
+     - 98.7
    * - ss, 1.2 ns
-     - 13.41, 9.58
-     - 11.55
-     - 7.83, 9.62
-     - 1.43, −3.01
-     - −0.23, 5.18
-     - 8.83, 12.89, 9.24
-     - 0.71
+     - 13.32, 10.10
+     - 12.29
+     - 6.06, 9.29
+     - 1.52, −3.22
+     - −1.56, 5.70
+     - 8.66, 11.27, 9.78
+     - 0.80
    * - ff, 0.07 ns
-     - 0.501, 0.383
-     - 0.427
-     - 0.305, 0.349
-     - −0.002, −0.155
-     - −0.016, 0.170
-     - 0.273, 0.501, 0.317
-     - 35,900
+     - 0.511, 0.404
+     - 0.453
+     - 0.253, 0.350
+     - 0.006, −0.162
+     - −0.063, 0.197
+     - 0.280, 0.458, 0.333
+     - 38,200
 
-Pin capacitances at tt are 3.41 fF on D, 4.12 fF on CLK and 6.35 fF on RESET_B.
+Pin capacitances at tt are 3.54 fF on D, 4.34 fF on CLK and 7.09 fF on RESET_B.
 RESET_B drives the two NAND stacks of the master and the slave, so it is the heaviest pin.
 The CLK low width is the longest of the widths, because the master must take D through its clocked inverter while CLK is low.
 The CLK high width is shorter than the clock-to-Q delay, since the slave's node S must pass its loop's threshold before CLK falls, and Q comes an inverter later.
-The area is 52.416 um² against 48.989 um² for the kit's sg13g2_dfrbpq_1 (1.07 times), from the two LEF and Liberty areas.
+The area is 44.352 um² against 48.989 um² for the kit's sg13g2_dfrbpq_1 (0.91 times), from the two LEF and Liberty areas.
 The kit flip-flop's delays, energy and leakage at V_C wait for the kit comparison bench, which characterises it with this code (``plan:bench:kit_comparison`` in signoff/pending); the kit's own Liberty is at 1.2 V and is not set beside these figures.
 
 Each corner takes 18 register decks: the clock table, four clear tables (one for each level of CLK and D), two D energy decks, one leakage deck and ten searches (six 3 by 3 tables, four pulse kinds of three points).
@@ -153,9 +153,9 @@ These tables give the kit's side of the comparison below, written by ``ugvale co
 
 .. include:: kit_comparison.rst
 
-Our cells stand on a 5.46 um row against the kit's 3.78 um, which sets their area.
-The longer poly and Metal1 of the taller cell also add wiring capacitance on the input, so ug_inv_1 presents 21% more input capacitance than sg13g2_inv_1 with 11% less gate width.
-The row height is revisited by the canvas study.
+Our cells stand on a 4.62 um row against the kit's 3.78 um, which sets their area.
+flexcell draws each pin as a Metal1 column over the whole device region beside the output's, so ug_inv_1 presents 25% more input capacitance than sg13g2_inv_1 with 11% less gate width.
+The lower row has not reduced it (3.52 fF on the first canvas, a 5.46 um row with flexcell's taps, and 3.66 fF now), and we have not yet measured where the extra charge goes. The kit comparison bench will give each pin's parasitic capacitance beside the kit's.
 
 Cross-checks
 ------------

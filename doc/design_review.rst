@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the design review of the plan, made before any design work, three cases from a second reading of the plan (the SR rows), which were found by reading the plan with nothing simulated, the review of the plan's changes (the R2 rows), in which kit-cell and flexcell probes were run outside the project, and one case found while the exploration was built (EX-1).
+This table keeps the design review of the plan, made before any design work, three cases from a second reading of the plan (the SR rows), which were found by reading the plan with nothing simulated, the review of the plan's changes (the R2 rows), in which kit-cell and flexcell probes were run outside the project, the review of the change to tapless cells (the R3 rows), made by reading the plan, and one case found while the exploration was built (EX-1).
 Each row gives the failing case, the fix and the test or run that must show it, with its status now and the key under which the missing part waits in the pending list.
 
 .. list-table::
@@ -39,9 +39,9 @@ Each row gives the failing case, the fix and the test or run that must show it, 
      - Generator tests with a device 0.01 um wider than its room and one 0.01 um below the drawable minimum, both of which must stop the build.
        ``signoff run --only drc,lvs`` on ug_dfrq_1 and ug_inv_1.
      - Built.
-       Explicit widths and both generator tests are built for ug_inv_1 and for ug_dfrq_1, whose tests take a NAND2 NMOS and a NOR2 PMOS 0.01 um past its room of 0.90 um and an INV PMOS 0.01 um below the minimum.
+       Explicit widths and both generator tests are built for ug_inv_1 and for ug_dfrq_1, whose tests take a NAND2 NMOS and a NOR2 PMOS 0.01 um past its room in params/canvas.toml and an INV PMOS 0.01 um below the minimum.
        CI runs drc and lvs on both cells.
-       The 5.46 um row and 1.12 um rails were kept by the canvas study, on which ug_dfrq_1 passes DRC at the searched widths (Row canvas note).
+       The first canvas study kept the 5.46 um row with 1.12 um rails, and the study on the tapless frame chose the 4.62 um row with 0.52 um rails, on which ug_dfrq_1 passes DRC at the searched widths (Row canvas note).
        The room of a cell is now the largest width that flexcell offers and the kit's DRC accepts at the searched widths, and the generator stops on a stated room above flexcell's offer.
    * - DR-3
      - The demonstrator is a block, and its corners check needs a slow corner with max RC and a fast one with min RC.
@@ -180,8 +180,8 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        CI width check failing when params/sizing.toml would differ.
      - Built.
        The width search reads the rooms of all five central cells from params/canvas.toml, and the CI check re-runs it at V_C and fails on any difference.
-       The canvas study runs the search on 65 candidate canvases, and its table shows every test circuit's balance (Row canvas note).
-       No passing canvas balances the NAND2, which is listed (``canvas:nand2_balance``).
+       The canvas study runs the search on every candidate canvas, and its table shows every test circuit's balance (Row canvas note).
+       On the tapless frame INV and NAND2 balance on the chosen 4.62 um row, and the NOR2's miss is listed (``sizing:nor2_balance``).
        A cross-check runs the CI width check on the skeleton's rooms and requires it to fail.
    * - R2-2
      - A struck MUX2 output did not flip at 2 pC with CLK high, nor at 1 pC struck 2 to 30 ns before the edge with CLK low, while the flip-flop's master flips near 20 fC.
@@ -221,8 +221,53 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        The XOR2 in the canvas study's table.
      - Partly in place.
        The XOR2 is drawn through the explicit-width classes, has its row in the canvas study and a generator test of its widths against the cell table.
-       Its room equals the flip-flop's, 0.90 um, on the chosen canvas.
+       Its room equals the flip-flop's, 1.08 um, on the chosen canvas.
        ug_xor2_1 and ug_xnor2_1 as library cells are not built yet (``plan:review:R2-5``).
+   * - R3-1
+     - The requirements close the five central cells in a tiled macro before any other cell is drawn, and list the tap slice among the remaining cells.
+       Tapless cells fail LU.a and LU.b until a tie is present, so the test array and the routed block could never pass without ug_tap.
+     - high
+     - ug_tap is drawn with the central cells and closes with them, and the README and the Row canvas note state the departure and its reason.
+     - The test array and the routed block pass DRC with ug_tap in every row.
+       The README's statement of the order.
+     - Partly in place.
+       ug_tap is a library cell and every row cell passes the kit's DRC between two taps, and the README and the Row canvas note state the order.
+       The test array and the routed block are not built yet (``plan:array:central_cells``, ``plan:block:ug_frame_soft``).
+   * - R3-2
+     - OpenROAD's tapcell places taps in a checkerboard, so a ug_tap faces an ordinary cell of the flipped row across the shared VSS rail.
+       At 0.52 um rails that cell's gate starts about 0.29 um from the shared edge, and a ug_tap whose pSD reaches its edge fails pSD.j (0.30 um).
+     - medium
+     - ug_tap keeps its substrate tie's pSD inside its sides and its bottom edge, and the canvas study puts ug_tap beside, over and under every central cell in both flips.
+     - The canvas study's abutment check and tap array.
+       The routed block's DRC.
+     - Partly in place.
+       The substrate tie's pSD keeps 0.30 um from both sides and 0.155 um from the bottom edge, and a generator test holds it there on rails from 0.44 um to 1.12 um.
+       The study's tap array and abutment check passed on every candidate that reached them, except for Gat.b at rails under 0.52 um, which is not the tap's (Row canvas note).
+       The study also found necks under pSD.a where the PMOS pSD of two rows met beside taps, and the frame and ug_tap now carry that pSD as one band.
+       The routed block is not built yet (``plan:block:ug_frame_soft``).
+   * - R3-3
+     - The NAND2 balances once its NMOS reaches about 1.04 um, and the search's NMOS steps put one point in the window that the 4.62 um row's flip-flop room leaves, so rounding decides the row.
+     - medium
+     - The plan states the NMOS steps, judges a canvas by the steps that fit its rooms, and names 5.04 um as the fallback.
+     - The canvas study's table with the NAND2's widths and ratio on every candidate.
+     - Built.
+       The table gives the NAND2's widths and ratio on every candidate, and the NAND2 balanced at 1.04/0.78 um (0.924) on the chosen 4.62 um row (Row canvas note).
+   * - R3-4
+     - A ``path_floor_v`` set on the tapped 5.46 um cells would outlive them, and V_C could stay a grid step high.
+     - medium
+     - The path floor records the row, rail and widths it was measured on, and ``ugvale explore`` and the CI check stop until the path is measured again whenever those differ.
+     - Picker test with a floor recorded on another canvas, which must stop the check.
+     - Built.
+       ``[path_floor]`` in params/explore.toml holds the supply with the row, rails and widths, and tests/test_path_floor.py stops both commands on another canvas and on widths 2.6 nm off, and passes 2.4 nm off.
+       No floor is set, because the extracted path meets its budget at V_C.
+   * - R3-5
+     - The CI rows summed to 51 minutes against the 50 that the 60-minute limit leaves, and the upset study's transients would not fit the ``signoff run`` row.
+     - medium
+     - The upset benches get their own 8-minute row, ``signoff run`` 9 minutes and characterisation 8 minutes.
+     - .ci/run's stage table with the upset benches as a row of their own and their transient count.
+     - Partly in place.
+       .ci/run prints characterisation against 8 minutes and ``signoff run`` against 9 minutes.
+       The upset benches are not built yet (``plan:study:upset``).
    * - EX-1
      - The plan lets a pair draw a PMOS as two fingers beside a one-finger NMOS (0.78 um NMOS and 1.56 um PMOS).
        flexcell's drive fingers both devices of a transistor column, so ug_inv_1 at drive 2 draws two NMOS fingers as well, and a 0.78 um NMOS would need two 0.39 um fingers, below the drawable minimum.

@@ -108,12 +108,13 @@ The widths are searched at V_C, tt and the chosen length for each test circuit.
 
 The INV pair sizes ug_inv_1, both stages of ug_bufclk_1 and the inverting stages of ug_dfrq_1, ug_mux2_1 and ug_xor2_1.
 The NAND2 and NOR2 pairs size the series stacks of the last three.
-None of these inner devices can be fingered, so every pair is held to one device of the tightest room, the flip-flop's and the XOR2's 0.90 um (Row canvas note).
+None of these inner devices can be fingered, so every pair is held to one device of the tightest room, the flip-flop's and the XOR2's 1.08 um on the 4.62 um row (Row canvas note).
 
 Results
 -------
 
-The figures below come from ``make explore`` at revision 7fe9daf (1791 ngspice runs in 910 s on 8 cores, shared with a canvas study), and the tables that follow this section are written by that run.
+The figures below come from ``make explore`` at revision e267d20 on the rooms of the tapless canvas (1815 ngspice runs in 1129 s on 8 cores, shared with a canvas study), and the tables that follow this section are written by that run.
+The sweep and the length step do not depend on the rooms, and gave the same figures as the run on the first canvas.
 
 - Every test circuit still works at the slow corner at 0.20 V (ss at 0.18 V), so the floor margin would allow V_C from 0.30 V up.
   The register path sets V_C instead.
@@ -125,12 +126,12 @@ The figures below come from ``make explore`` at revision 7fe9daf (1791 ngspice r
   Note that the kit's register path at ss and −40 °C gets faster with longer gates (32.2 ns at 0.13 um, 11.5 ns at 0.26 um), so a longer gate would pass the path budget at a lower supply.
   The flow fixes V_C before the length, and we keep that order.
 - INV balances at 0.78 um NMOS and 0.88 um PMOS (rise over fall 1.089) after three steps.
-- NAND2 does not balance.
-  It is faster rising than falling even with its PMOS at the minimum, and its NMOS stops at 0.86 um (ratio 0.846), because the next step of 0.945 um is wider than the room.
-  An earlier run on the inverter's room alone (make explore at 6f18e63) balanced it at 1.04 um (ratio 0.925).
+- NAND2 balances at 1.04 um NMOS and 0.78 um PMOS (rise over fall 0.9245) after four steps.
+  It is faster rising than falling even with its PMOS at the minimum, so the NMOS steps up, and 1.04 um is the fourth step, which the room of 1.08 um admits.
+  On the first canvas, with 0.90 um of room, it stopped at 0.86 um (ratio 0.846).
 - NOR2 does not balance.
-  Its PMOS can reach only 0.88 um, where the ratio is 1.527, and the search stopped when the NMOS left the drawable set, with its best pair at 0.78 um and 0.88 um.
-- Both misses are listed on signoff/pending.
+  Its PMOS can reach only 1.08 um, where the ratio is 1.421, and the search stopped when the NMOS left the drawable set, with its best pair at 0.78 um and 1.08 um.
+  The miss is listed on signoff/pending.
 
 Our own register path
 ---------------------
@@ -142,12 +143,13 @@ A reference run far from setup gives the launch CLK to Q and the MUX2 delay, the
 Where the bracket does not hold, the deck prints no path figure, so the spec row fails instead of taking the bracket's edge.
 The spec row ``path_dff_mux2`` in signoff/ugvale.toml holds the path to 50 ns at tt, ss and ff.
 
-In ``signoff run signoff/ugvale.toml`` at ca62859 the path took 3.38 ns at tt, 28.98 ns at ss and 1.07 ns at ff, each with the data rising, which is the slower edge.
-At ss that is 13.67 ns of CLK to Q, 7.31 ns of MUX2 and 7.99 ns of setup, 21.0 ns (42%) inside the budget, and faster than the kit's path at the same point (32.2 ns), so the path floor stays unset and V_C stays at 0.65 V.
+In ``signoff run signoff/ugvale.toml`` at 52e2fd2, on the cells of the 4.62 um canvas, the path took 3.23 ns at tt, 27.96 ns at ss and 1.05 ns at ff.
+At ss the slower edge is now the data falling, with 10.75 ns of CLK to Q in the bench, 7.84 ns of MUX2 and 9.37 ns of setup, 22.0 ns (44%) inside the budget, and faster than the kit's path at the same point (32.2 ns), so the path floor stays unset and V_C stays at 0.65 V.
+On the first canvas, at ca62859, the path took 28.98 ns at ss with the data rising.
 
 ``make crosscheck`` measures the three parts apart at ss, each in a deck of its own (tests/crosscheck/test_path_parts.py).
 The flip-flop's CLK to Q is timed into a MUX2 input, the MUX2 is driven by a ramp with the flip-flop's output slew into a flip-flop's D, and the setup of a lone flip-flop is bisected with D driven by a ramp with the MUX2's output slew.
-At ca62859 the parts add up to 27.51 ns with the data rising and 27.41 ns with it falling, against the bench's 28.98 and 28.31 ns, within the test's 10%.
+At 52e2fd2 the parts add up to 25.29 ns with the data rising and 26.92 ns with it falling, against the bench's 26.93 and 27.96 ns, within the test's 10%.
 The launch CLK to Q of each edge agrees within 0.1% (13.68 against 13.67 ns rising, 10.02 against 10.02 ns falling), and the two edges differ by 27%, so a swapped edge fails.
 The MUX2 alone is 12% faster rising than in the path, because a straight ramp is not the flip-flop's real output edge.
 

@@ -181,7 +181,7 @@ def test_missing_grid_fails(params):
 
 
 def test_lef_area():
-    assert lef_area(ROOT / "lef" / "ug_inv_1.lef", "ug_inv_1") == pytest.approx(1.44 * 5.46)
+    assert lef_area(ROOT / "lef" / "ug_inv_1.lef", "ug_inv_1") == pytest.approx(1.44 * 4.62)
     with pytest.raises(ParamsError, match="no SIZE for ug_bufclk_1"):
         lef_area(ROOT / "lef" / "ug_inv_1.lef", "ug_bufclk_1")
 

@@ -176,7 +176,7 @@ def test_best_balanced_pair_in_either_order(ratios, best):
 def test_bounds_take_the_tightest_room_of_the_users():
     canvas = load_canvas()
     limits = bounds("inv", canvas)
-    assert limits.room == {"nmos": 0.90, "pmos": 0.90}
+    assert limits.room == {"nmos": 1.08, "pmos": 1.08}
     assert limits.cells == ("ug_bufclk_1", "ug_dfrq_1", "ug_inv_1", "ug_mux2_1", "ug_xor2_1")
     assert not limits.fingers
     assert bounds("nor2", canvas).cells == ("ug_dfrq_1", "ug_mux2_1", "ug_xor2_1")

@@ -108,8 +108,8 @@ def test_width_below_minimum_stops(params, tmp_path, kind, key):
 
 
 def test_stated_room_above_offer_fails(params, tmp_path):
-    set_value(params / "canvas.toml", "room.ug_inv_1", "pmos_um", "1.60")
-    with pytest.raises(CellError, match="states a pmos room of 1.600 um, but flexcell offers only 1.530"):
+    set_value(params / "canvas.toml", "room.ug_inv_1", "pmos_um", "1.72")
+    with pytest.raises(CellError, match="states a pmos room of 1.720 um, but flexcell offers only 1.710"):
         generate(lookup("ug_inv_1"), load_canvas(params / "canvas.toml"), load_sizing(),
                  tmp_path / "inv.gds")
 
@@ -175,7 +175,7 @@ def test_fingered_total_off_grid_fails(params, tmp_path):
 
 
 @pytest.mark.parametrize("wn, wp, message", [
-    ("1.60", "3.08", r"'pmos\[0\]' is 1.540 um wide, more than the cell's room"),
+    ("1.60", "3.44", r"'pmos\[0\]' is 1.720 um wide, more than the cell's room"),
     ("1.50", "2.20", r"'nmos\[0\]' is 0.750 um wide, below the drawable minimum"),
 ])
 def test_finger_checks(params, tmp_path, wn, wp, message):

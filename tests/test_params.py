@@ -10,7 +10,7 @@ def test_committed_params_load():
     canvas = load_canvas()
     sizing = load_sizing()
     assert canvas.site == 0.48
-    assert canvas.row_height == 5.46
+    assert canvas.row_height == 4.62
     assert set(sizing.corners) == {"tt", "ss", "ff"}
 
 

@@ -3,7 +3,7 @@
 ugvale is a low-voltage standard-cell library for IHP SG13G2 and the three telemetry macros that will be tiled from it (an 8-bit PISO, an 8-bit SIPO and a PRBS7 generator). Every cell uses the kit's low-voltage devices sg13_lv_nmos and sg13_lv_pmos and is meant to run at a reduced supply V_C.
 
 The supply, the gate length and the width pairs come from ugvale's own supply and sizing exploration (doc/supply.rst), which writes params/sizing.toml.
-Cells are drawn by c4m-flexcell on PDKMaster and c4m-pdk-ihpsg13g2 (all three installed from PyPI, so the klayout.db fallback is not needed) on ugvale's own row canvas. Each device takes an explicit width from the cell table, and the generator stops when a width does not fit the cell or falls below the drawable minimum. Schematics are written from ugvale's own topology table, never from the layout, so LVS compares two independent descriptions.
+Cells are drawn by c4m-flexcell on PDKMaster and c4m-pdk-ihpsg13g2 (all three installed from PyPI, so the klayout.db fallback is not needed) on ugvale's own row canvas, a 4.62 um row with 0.52 um rails chosen by the canvas study (doc/canvas.rst). The row cells are tapless, and the tap cell ug_tap, drawn with klayout.db, ties the NWell and the substrate of every row. Each device takes an explicit width from the cell table, and the generator stops when a width does not fit the cell or falls below the drawable minimum. Schematics are written from ugvale's own topology table, never from the layout, so LVS compares two independent descriptions.
 
 ## Set-up
 
@@ -36,10 +36,11 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | params/characterise.toml | slew and load grid of each corner, settling windows of gates and registers, the nominal point of the Verilog delays and the kit cells of the glue |
 | benches/explore | INV, NAND2 and NOR2 test circuits at fanout of 4 and the kit register path bench |
 | benches/rail_*.sp | supply current of one flip-flop on a clock edge, and eight flip-flops on a resistive rail |
+| benches/tap_ties.sp | current and capacitance between the rails of the extracted ug_tap, which stand in for its logic and arcs |
 | benches/path_dff_mux2.sp | register path ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 on the extracted cells, held to half the bit period by a spec row |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
-| ugvale/cells | cell table, generator, schematic writer, LEF writer |
-| ugvale/canvas | canvas study and the runner of its rail-current benches |
+| ugvale/cells | cell table, generator with the tapless frame, ug_tap's drawing, schematic writer, LEF writer |
+| ugvale/canvas | canvas study with its tap array, and the runner of its rail-current benches |
 | ugvale/characterise | characteriser: decks, arcs and side states, the register's table decks and constraint searches, Liberty writer |
 | ugvale/views | Verilog models with specify delays and the flip-flop's timing checks, the comparison with the kit's cells |
 | cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
@@ -58,11 +59,16 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | ug_bufclk_1 | X = A | A X | 4 sites |
 | ug_dfrq_1 | Q = D on the rising CLK edge, cleared while RESET_B is low | D CLK RESET_B Q | 20 sites |
 | ug_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 8 sites |
+| ug_tap | ties the NWell to VDD and the substrate to VSS | none | 2 sites |
 
 ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
 ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
-Liberty at tt, ss and ff is in lib/ for all four cells, and doc/kit_comparison.rst sets the area, input capacitance, delay, energy and leakage of the inverter and the buffer beside their kit counterparts' at V_C.
+Liberty at tt, ss and ff is in lib/ for all four logic cells, with ug_tap by its area alone, and doc/kit_comparison.rst sets the area, input capacitance, delay, energy and leakage of the inverter and the buffer beside their kit counterparts' at V_C.
 The flip-flop's Liberty is a `ff` group with an asynchronous `clear`, CLK to Q and RESET_B to Q tables, and setup, hold, recovery, removal and pulse-width tables (doc/characterisation.rst, Registers). Its Verilog model has those checks in a specify block with a notifier that sets Q to x, and the same checks in procedural code for Icarus, which runs no timing check.
-Its area is 52.416 um² against 48.989 um² for sg13g2_dfrbpq_1; its delays and energy beside the kit flip-flop's at V_C wait for the kit comparison bench.
+Its area is 44.352 um² against 48.989 um² for sg13g2_dfrbpq_1; its delays and energy beside the kit flip-flop's at V_C wait for the kit comparison bench.
 ug_mux2_1 is flexcell's MUX2 with the INV pair in its select and output inverters, the NAND2 pair in its NMOS stacks and the NOR2 pair in its PMOS stacks. flexcell's select net passes its second data input when high, which a generator test checks in ngspice before the pin map names them A1 and S.
 ug_xor2_1 is drawn by the canvas study alone for now.
+
+ug_tap is drawn together with the central cells, ahead of the remaining cells where the requirements list the tap slice, because a tapless cell cannot pass the kit's DRC without a tie.
+It closes with the five central cells.
+It is two sites wide and has LEF class CORE WELLTAP. params/canvas.toml states the tap distance that the blocks placing it will read (20 um, the kit's latch-up rules LU.a and LU.b).
