@@ -177,7 +177,7 @@ def _uniform(sizing, width):
     return _sizing(sizing, {circuit: {"nmos": width, "pmos": width} for circuit in CIRCUITS})
 
 
-def draw_cells(folder, canvas, sizings, tap=True):
+def draw_cells(folder, canvas, sizings):
     """Draw each cell with its own sizing, then ug_tap and the tap array; returns the drawn cells,
     the reason for each that was not, and the drawn widths of the central cells."""
     from ugvale.cells.schematic import tap_schematic, write_schematic
@@ -202,7 +202,7 @@ def draw_cells(folder, canvas, sizings, tap=True):
             continue
         drawn.append(name)
         widths[name] = size[0]
-    if not tap or not sizings:
+    if not sizings:
         return drawn, refused, widths
 
     # tap, and the array that puts it over and under every drawn cell

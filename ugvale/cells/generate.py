@@ -174,22 +174,20 @@ def _tapless_frame():
 
     class Tapless:
         def set_width(self, **arguments):
+            canvas = self.canvas
+            if canvas._nimplant is not None:
+                raise CellError(f"{self.name}: the tapless frame draws no NMOS implant, "
+                                "and this technology has one")
             width = StdCellT.set_width(self, **arguments)
-            canvas, columns = self.canvas, self.ac_canvas
 
             # PMOS implant, as flexcell draws it but never short of the row's top edge. A row's pSD
             # then joins that of the flipped row over it in one band, which ug_tap continues, where a
             # band broken at a tap left necks under pSD.a against the taps of the next row.
             pimplant = canvas._pimplant
             if pimplant is not None and self.draw_implants:
-                side = _psd_side(canvas)
-                shape = geometry.Rect(left=-side, bottom=canvas._well_edge_height, right=width + side,
-                                      top=max(columns._pact_top + canvas._min_psd_enc.second,
-                                              canvas._cell_height))
+                side, top = _pmos_psd(canvas, self.ac_canvas)
+                shape = geometry.Rect(left=-side, bottom=canvas._well_edge_height, right=width + side, top=top)
                 self.layouter.add_portless(prim=pimplant, shape=shape)
-            if canvas._nimplant is not None:
-                raise CellError(f"{self.name}: the tapless frame draws no NMOS implant, "
-                                "and this technology has one")
             return width
 
     return Tapless
@@ -248,9 +246,11 @@ def _factory(canvas, length):
     return lib, fab
 
 
-def _psd_side(flex_canvas):
-    """How far flexcell carries the PMOS pSD past each side of a cell."""
-    return max(0.0, flex_canvas._min_active_pimplant_enc.first - 0.5 * flex_canvas._min_active_space)
+def _pmos_psd(flex_canvas, columns):
+    """How far the tapless frame carries the PMOS pSD past each side of a cell, and its top."""
+    side = max(0.0, flex_canvas._min_active_pimplant_enc.first - 0.5 * flex_canvas._min_active_space)
+    top = max(columns._pact_top + flex_canvas._min_psd_enc.second, flex_canvas._cell_height)
+    return side, top
 
 
 def device_band(canvas, length):
@@ -261,9 +261,8 @@ def device_band(canvas, length):
 
     _, fab = _factory(canvas, length)
     columns = _ActiveColumnsCanvas(fab=fab)
-    psd_top = max(columns._pact_top + fab.canvas._min_psd_enc.second, canvas.row_height)
-    return (round(columns._nact_bottom, 4), round(columns._pact_top, 4), round(psd_top, 4),
-            round(_psd_side(fab.canvas), 4))
+    side, top = _pmos_psd(fab.canvas, columns)
+    return round(columns._nact_bottom, 4), round(columns._pact_top, 4), round(top, 4), round(side, 4)
 
 
 def _export(lib):
