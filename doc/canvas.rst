@@ -67,7 +67,7 @@ signoff/ugvale.toml lists VDD and VSS as joined for the row cells, so LVS takes 
 The frame carries the PMOS pSD at least to the row's top edge, where flexcell stops it 0.01 um past the edge on this canvas and short of it on wider rails.
 The pSD of two rows that share a VDD rail then forms one band, and ug_tap continues that band through its upper half.
 Without this, the band broke at every tap, and where the taps of two rows sat a site or two apart the two rows' pSD met through a neck of 0.15 um.
-The first run of the study on the 4.62 um row with 0.52 um rails found four such necks under pSD.a (0.31 um) in the abutment check.
+A run of the study's steps on the 4.62 um row with 0.52 um rails, with ug_tap's NWell tie still under the VDD rail and no pSD above it, found four such necks under pSD.a (0.31 um) in the abutment check.
 
 ug_tap
 ------

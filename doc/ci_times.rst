@@ -51,7 +51,10 @@ Each budget is the architecture's row for that stage on 8 cores.
 The whole run took 10 min 48 s on 8 cores and 25 min 25 s on 2, inside the 60-minute limit.
 Install is mostly the download of the pinned Python packages, which varies with the registry rather than the cores.
 
-The tests and the cross-checks together took 139.6 s on 8 cores, over their 2-minute row, and the miss stands in signoff/pending as ``ci:tests_stage``.
+On the 4.62 um canvas, with the tapless cells and ug_tap, a run on a clean clone at 7280163 on 8 cores took 11 min 16 s: install 59.8 s, tests 41.0 s, explore 95.6 s (285 ngspice runs), cells 22.2 s (5 cells), characterise 246.5 s (3,845 simulations), crosscheck 110.2 s and signoff 99.8 s.
+The corners took 1,217, 1,212 and 1,210 simulations in 71.9 s, 75.1 s and 78.7 s, and the signoff stage now holds the two spec rows of ug_tap's bench as well.
+
+The tests and the cross-checks together took 139.6 s on 8 cores at 5562fdb and 151.2 s at 7280163, over their 2-minute row, and the miss stands in signoff/pending as ``ci:tests_stage``.
 Earlier runs gave 119.7 s at 42b880a, 139.6 s at 6582298 and 146.2 s at 0e082b6, and the same ngspice deck took 36.6 s in one pytest run and 52.6 s in another on the idle machine, so these times vary by about half with the host.
 In a run of the cross-checks alone on 6 cores beside the 2-core CI run, the register path's parts took 70.2 s and the eight-flip-flop rail bench 14.8 s of 103 s; the flip-flop's constraint, leakage and energy cross-checks took about 14 s together.
 The register path's bench at ss runs once in the cross-checks, with its ten bisection steps, before the three parts are measured apart, and it cannot run beside them because they take its time unit.
@@ -73,3 +76,4 @@ The signoff stage holds the spec row of the register path, whose bench runs abou
 
 ``make explore`` and ``make canvas-study`` run outside CI.
 At revision 7fe9daf the exploration took 1791 ngspice runs in 910 s on 8 cores, shared with a canvas study, and at revision a1b2efa the canvas study took 44 signoff runs and 11 ngspice runs for 65 canvases.
+On the tapless frame, at revision 190e2d6, the canvas study took 45 signoff runs and 720 ngspice runs for 36 canvases in 18 min 31 s with four candidates at once, and at e267d20 the exploration took 1815 ngspice runs in 1129 s, the two sharing the 8 cores.
