@@ -3,8 +3,9 @@ import dataclasses
 import pytest
 
 from conftest import ROOT
-from ugvale.canvas.study import (StudyError, choose, draw_cells, load_study, lower_rooms, on_step, rail_check,
+from ugvale.canvas.study import (StudyError, choose, draw_cells, judge, load_study, lower_rooms, on_step, rail_check,
                                  read_report, verdict, write_report)
+from ugvale.canvas.tap_array import placements
 from ugvale.explore.report import revision
 from ugvale.params import CIRCUITS, Corner, ParamsError, load_canvas, load_sizing
 
@@ -230,3 +231,38 @@ def test_report_names_the_revision_as_text():
     assert isinstance(record["revision"], str)
     assert f"at revision {record['revision']} (1 canvases, 1 signoff runs, 2 ngspice runs)" in first
     assert "b'" not in first
+
+
+# TAP ARRAY
+def test_tap_array_puts_taps_under_and_over_every_cell_in_both_flips():
+    widths = {"ug_inv_1": 1.44, "ug_dfrq_1": 9.60}
+    placed = placements(list(widths), widths, 0.48, 0.96, 4.62)
+    for name, width in widths.items():
+        cells = [(x, y, flipped) for cell, x, y, flipped in placed if cell == name]
+        assert {flipped for _, _, flipped in cells} == {True, False}
+        offsets = set()
+        for x, y, flipped in cells:
+            taps = [(tap_x, tap_y) for cell, tap_x, tap_y, _ in placed if cell == "ug_tap"]
+            for row in (y - 4.62, y + 4.62):
+                row_taps = sorted(tap_x for tap_x, tap_y in taps if abs(tap_y - row) < 1e-6 and
+                                  tap_x < x + width - 1e-6 and tap_x + 0.96 > x + 1e-6)
+                assert row_taps[0] <= x + 1e-6 and row_taps[-1] + 0.96 >= x + width - 1e-6
+                offsets.add(round((x - row_taps[0]) % 0.96, 4))
+        assert offsets == {0.0, 0.48}
+
+
+def test_tap_or_tap_array_failure_stops_the_rooms():
+    sizing = _widths((0.78, 0.88), (1.04, 0.78), (0.78, 1.08))
+    for failing in ({"ug_tap": "drc pSD.j"}, {"ug_tap_array": "drc M1.b", "ug_dfrq_1": "drc M1.b"}):
+        assert lower_rooms(ROOMS, failing, sizing, 0.78, 0.01) is None
+
+
+def test_report_names_tap_and_array_failures():
+    report = _report([{"name": "ug_tap", "status": "pass"}, {"name": "ug_tap_array/pSD.j", "status": "fail"}])
+    rules, _ = read_report(report, ["ug_tap", "ug_tap_array"], ("drc",), "case")
+    assert rules == {"ug_tap": [], "ug_tap_array": ["drc pSD.j"]}
+
+
+def test_scratch_configuration_refuses_an_unknown_cell(tmp_path):
+    with pytest.raises(StudyError, match="no configuration for cell 'ug_nand9_1'"):
+        judge("case", tmp_path, ["ug_inv_1", "ug_nand9_1"], ("drc",), tmp_path)

@@ -333,3 +333,14 @@ def test_tap_is_drawn_with_rail_labels(tmp_path):
     assert size == (2 * canvas.site, canvas.row_height)
     top, found = labels(tmp_path / "ug_tap.gds")
     assert top == "ug_tap" and found == {("VDD", PIN_LAYER), ("VSS", PIN_LAYER)}
+
+
+def test_tap_carries_the_psd_band_clear_of_its_nwell_tie():
+    canvas = load_canvas()
+    width, found = tap_boxes(canvas, 0.29)
+    band = max(found[PSD], key=lambda box: box[3])
+    nwell_tie = max(found[ACTIV], key=lambda box: box[3])
+    assert band[3] == pytest.approx(canvas.row_height)
+    assert band[0] == pytest.approx(-0.075) and band[2] == pytest.approx(width + 0.075)
+    assert band[1] - nwell_tie[3] >= 0.03 - 1e-6
+    assert nwell_tie[1] >= canvas.well_edge + 0.24 - 1e-6
