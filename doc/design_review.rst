@@ -25,7 +25,7 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        Spec row on the extracted path.
      - Built.
        The path bench and the supply picker are built, and the picker's tests take 49.9 ns, 50.4 ns and a missing figure (tests/test_explore.py).
-       The spec row ``path_dff_mux2`` holds the extracted ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 path to 50 ns at tt, ss and ff, and takes 28.98 ns at ss, so no path floor is set.
+       The spec row ``path_dff_mux2`` holds the extracted ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 path to 50 ns at tt, ss and ff, and takes 27.96 ns at ss on the 4.62 um canvas (signoff run at 52e2fd2), so no path floor is set.
        A bracket that does not hold leaves the figure unprinted (tests/test_path_bench.py), and the three parts measured apart add up to the bench's figure within 10% (tests/crosscheck/test_path_parts.py).
    * - DR-2
      - flexcell sizes to the room of each cell, not of the row.
