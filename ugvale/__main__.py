@@ -12,17 +12,16 @@ from ugvale.views.verilog import ViewError
 def build_cell(name, build, params):
     from ugvale.cells.generate import generate
     from ugvale.cells.lef import write_lef
-    from ugvale.cells.schematic import tap_schematic, write_schematic
+    from ugvale.cells.schematic import write_schematic
     from ugvale.cells.table import TAP, lookup
-    from ugvale.cells.tap import generate_tap
+    from ugvale.cells.tap import build_tap
 
     canvas = load_canvas(params / "canvas.toml")
     sizing = load_sizing(params / "sizing.toml")
     gds = build / "gds" / f"{name}.gds"
     if name == TAP.name:
-        size = generate_tap(canvas, sizing.l, gds)
-        write_atomic(build / "cells" / f"{name}.spice", tap_schematic())
-        write_lef(TAP, canvas, size, gds, build / "lef" / f"{name}.lef", build / "work" / "lef", "CORE WELLTAP")
+        size = build_tap(canvas, sizing.l, gds, build / "cells" / f"{name}.spice", build / "lef" / f"{name}.lef",
+                         build / "work" / "lef")
     else:
         cell = lookup(name)
         size = generate(cell, canvas, sizing, gds)

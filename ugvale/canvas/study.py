@@ -180,8 +180,8 @@ def _uniform(sizing, width):
 def draw_cells(folder, canvas, sizings):
     """Draw each cell with its own sizing, then ug_tap and the tap array; returns the drawn cells,
     the reason for each that was not, and the drawn widths of the central cells."""
-    from ugvale.cells.schematic import tap_schematic, write_schematic
-    from ugvale.cells.tap import generate_tap
+    from ugvale.cells.schematic import write_schematic
+    from ugvale.cells.tap import build_tap
 
     folder = Path(folder)
     write_atomic(folder / "lef" / "ugvale_site.lef", site_lef(canvas))
@@ -210,9 +210,8 @@ def draw_cells(folder, canvas, sizings):
     gds.unlink(missing_ok=True)
     (folder / "gds" / f"{TAP_ARRAY}.gds").unlink(missing_ok=True)
     try:
-        size = generate_tap(canvas, next(iter(sizings.values())).l, gds)
-        write_atomic(folder / "cells" / f"{TAP.name}.spice", tap_schematic())
-        write_lef(TAP, canvas, size, gds, folder / "lef" / f"{TAP.name}.lef", folder / "work", "CORE WELLTAP")
+        size = build_tap(canvas, next(iter(sizings.values())).l, gds, folder / "cells" / f"{TAP.name}.spice",
+                         folder / "lef" / f"{TAP.name}.lef", folder / "work")
     except (CellError, LefError) as error:
         refused[TAP.name] = str(error)
         return drawn, refused, widths

@@ -1,4 +1,4 @@
-from ugvale.cells.table import device_fingers
+from ugvale.cells.table import TAP, device_fingers
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BULK = {"nmos": "VSS", "pmos": "VDD"}
@@ -22,4 +22,5 @@ def write_schematic(cell, sizing):
 
 def tap_schematic():
     """ug_tap has no devices, because LVS takes its ties as wires."""
-    return "\n".join(["* ug_tap, written by ugvale.cells.schematic", ".subckt ug_tap VDD VSS", ".ends", ""])
+    return "\n".join([f"* {TAP.name}, written by ugvale.cells.schematic", f".subckt {TAP.name} {' '.join(TAP.ports)}",
+                      ".ends", ""])

@@ -1,7 +1,8 @@
 import math
 
 from ugvale.params import write_atomic
-from ugvale.cells.table import GRID, CellError
+from ugvale.cells.generate import PR_BOUNDARY, device_band
+from ugvale.cells.table import GRID, TAP, CellError
 
 # KIT RULES (um)
 CONT = 0.16                 # Cnt.a
@@ -23,7 +24,6 @@ METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
-PR_BOUNDARY = (189, 4)
 NWELL_OVER_ROW = 0.31       # NW.c, as flexcell draws the NWell past the cell edge
 
 
@@ -87,7 +87,6 @@ def tap_geometry(canvas, band, sites=2):
 def generate_tap(canvas, length, gds_path, sites=2):
     """Draw ug_tap with klayout.db and return its size."""
     import klayout.db as db
-    from ugvale.cells.generate import device_band
 
     width, boxes = tap_geometry(canvas, device_band(canvas, length), sites)
     layout = db.Layout()
@@ -105,3 +104,14 @@ def generate_tap(canvas, length, gds_path, sites=2):
     top.shapes(layout.layer(*PR_BOUNDARY)).insert(db.DBox(0, 0, width, canvas.row_height))
     write_atomic(gds_path, lambda partial: layout.write(str(partial)))
     return width, canvas.row_height
+
+
+def build_tap(canvas, length, gds_path, schematic_path, lef_path, work):
+    """ug_tap's GDS, schematic and LEF, as the other cells get theirs."""
+    from ugvale.cells.lef import write_lef
+    from ugvale.cells.schematic import tap_schematic
+
+    size = generate_tap(canvas, length, gds_path)
+    write_atomic(schematic_path, tap_schematic())
+    write_lef(TAP, canvas, size, gds_path, lef_path, work, "CORE WELLTAP")
+    return size
