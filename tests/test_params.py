@@ -73,3 +73,49 @@ def test_bad_params_leave_no_view(params, tmp_path, capsys, damage):
     assert main(["--params", str(params), "--build", str(build), "cell", "ug_inv_1"]) == 2
     assert "ugvale:" in capsys.readouterr().err
     assert not build.exists() or not any(path.is_file() for path in build.rglob("*"))
+
+
+def drop_key(path, table, key):
+    lines = path.read_text().splitlines()
+    section = None
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if stripped.startswith("["):
+            section = stripped.strip("[]")
+        elif section == table and stripped.split("=")[0].strip() == key:
+            del lines[index]
+            path.write_text("\n".join(lines) + "\n")
+            return
+    raise KeyError(f"{path}: no {key} in [{table}]")
+
+
+# MISSING KEYS
+@pytest.mark.parametrize("file, table, key", [("canvas.toml", None, "site_um"), ("sizing.toml", "inv", "wn_um")])
+def test_missing_key_stops_the_command(params, tmp_path, capsys, file, table, key):
+    drop_key(params / file, table, key)
+    build = tmp_path / "build"
+    assert main(["--params", str(params), "--build", str(build), "cell", "ug_inv_1"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("ugvale: ") and str(params / file) in error and f"'{key}' is missing" in error
+
+
+# POSITIVE BOUND
+@pytest.mark.parametrize("file, table, key, load", [
+    ("canvas.toml", None, "site_um", load_canvas),
+    ("canvas.toml", None, "row_height_um", load_canvas),
+    ("sizing.toml", "inv", "wp_um", load_sizing),
+])
+def test_zero_fails_and_smallest_step_loads(params, file, table, key, load):
+    set_value(params / file, table, key, "0")
+    with pytest.raises(ParamsError, match=f"'{key}' must be positive, not 0"):
+        load(params / file)
+    set_value(params / file, table, key, "0.005")
+    load(params / file)
+
+
+# COMMAND LINE
+def test_bare_command_prints_usage(capsys):
+    with pytest.raises(SystemExit) as stop:
+        main([])
+    assert stop.value.code != 0
+    assert "usage: ugvale" in capsys.readouterr().err
