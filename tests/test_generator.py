@@ -5,7 +5,7 @@ import pytest
 
 from conftest import set_value
 from ugvale.cells.generate import device_band, generate
-from ugvale.cells.table import CELLS, CENTRAL_CELLS, STUDY_CELLS, CellError, finger_capable, lookup
+from ugvale.cells.table import CELLS, CENTRAL_CELLS, CellError, finger_capable, lookup
 from ugvale.cells.tap import ACTIV, CONTACT, PSD, generate_tap, tap_geometry
 from ugvale.params import load_canvas, load_sizing
 
@@ -227,19 +227,6 @@ def test_flexcell_select_high_passes_i1(tmp_path):
     assert float(levels["SELECT_HIGH"]) > 0.9 * vdd
     assert float(levels["SELECT_LOW"]) < 0.1 * vdd
     assert lookup("ug_mux2_1").pin_map == {"i0": "A0", "i1": "A1", "cmd": "S", "q": "X", "vdd": "VDD", "vss": "VSS"}
-
-
-# CANVAS STUDY CELLS
-@pytest.mark.parametrize("name", sorted(STUDY_CELLS))
-def test_study_cells_follow_cell_table(name, tmp_path):
-    cell = STUDY_CELLS[name]
-    sizing = load_sizing()
-    generate(cell, load_canvas(), sizing, tmp_path / f"{name}.gds")
-    expected = {kind: sorted(round(sizing.widths[device.circuit][kind], 3)
-                             for device in cell.devices if device.kind == kind)
-                for kind in ("nmos", "pmos")}
-    assert gate_widths(tmp_path / f"{name}.gds") == expected
-    assert labels(tmp_path / f"{name}.gds")[1] == {(pin.name, PIN_LAYER) for pin in cell.pins} | BODY_LABELS
 
 
 # TAPLESS FRAME

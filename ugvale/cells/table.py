@@ -156,18 +156,6 @@ CELLS = {cell.name: cell for cell in (
             Device("q_n_inv_pmos", "pmos", "X", "X_N", "VDD", "inv"),
         ),
     ),
-)}
-
-
-# TAP CELL
-# Ties the substrate and the NWell of its row, for the tapless cells on either side
-TAP = Cell(name="ug_tap", flexcell=None, pin_map=dict(SUPPLY_MAP), pins=SUPPLY, function={}, devices=())
-
-
-# CANVAS STUDY CELLS
-# Drawn by the canvas study before they are library cells, so that their rooms
-# bound the widths like those of every other central cell
-STUDY_CELLS = {cell.name: cell for cell in (
     # input inverters and a two-high complex gate onto X, sized like clocked inverters
     Cell(
         name="ug_xor2_1",
@@ -192,7 +180,16 @@ STUDY_CELLS = {cell.name: cell for cell in (
         ),
     ),
 )}
-CENTRAL_CELLS = {**CELLS, **STUDY_CELLS}
+
+
+# CENTRAL CELLS
+# The five whose rooms the canvas study records
+CENTRAL_CELLS = {name: CELLS[name] for name in ("ug_inv_1", "ug_bufclk_1", "ug_dfrq_1", "ug_mux2_1", "ug_xor2_1")}
+
+
+# TAP CELL
+# Ties the substrate and the NWell of its row, for the tapless cells on either side
+TAP = Cell(name="ug_tap", flexcell=None, pin_map=dict(SUPPLY_MAP), pins=SUPPLY, function={}, devices=())
 
 
 def lookup(name):
