@@ -25,7 +25,9 @@ Each edge has a window of the input ramp plus ``settle_ns`` plus ``settle_ns_per
   ``cell_leakage_power`` is the mean over the states.
 
 Output slews at the largest load must stay inside the slew index, so that a cell driving another stays inside its tables, and the characteriser stops when one does not.
-At 74c13b8 the largest output slew is 1.22 ns at tt against an index that ends at 1.4 ns, 9.26 ns at ss against 10 ns and 0.45 ns at ff against 0.55 ns, each from ug_mux2_1 but the last.
+The slowest output of the library is the rising X of ug_xor2_1, whose last stage is the two-high complex gate itself with no output inverter.
+With the XOR2 characterised (``ugvale characterise`` on the grids below, at the commit that widened them) its largest rise transition is 2.20 ns at tt against an index that ends at 2.5 ns, 17.7 ns at ss against 20 ns and 0.84 ns at ff against 1.0 ns.
+The grids before the XOR2 ended at 1.4, 10 and 0.55 ns, and a review run had the characteriser stop on a two-input cell past them, as it should.
 
 The ss window settles for 15 ns, not 6 ns.
 The falling output of ug_mux2_1 from A1 (A0 low, S high) goes through the two series PMOS of the NOR2 pair onto X_N and then the output inverter, and took 6.5 ns at 0.5 fF, so with 6 ns it ended the window at 0.19 V and the run stopped.
@@ -120,13 +122,13 @@ The slews follow each corner's speed, so that the smallest sits below the fastes
      - input slew (ns)
      - output load (pF)
    * - tt
-     - 0.02, 0.06, 0.18, 0.5, 1.4
+     - 0.02, 0.07, 0.22, 0.75, 2.5
      - 0.0005, 0.002, 0.006, 0.016, 0.04
    * - ss
-     - 0.14, 0.42, 1.2, 3.5, 10
+     - 0.14, 0.5, 1.7, 5.8, 20
      - 0.0005, 0.002, 0.006, 0.016, 0.04
    * - ff
-     - 0.008, 0.024, 0.07, 0.2, 0.55
+     - 0.008, 0.028, 0.09, 0.3, 1.0
      - 0.0005, 0.002, 0.006, 0.016, 0.04
 
 Points are spaced about threefold, closer where the delay bends at small slews and loads.

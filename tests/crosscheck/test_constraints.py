@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from .conftest import FAILED, ROOT, single
+from ugvale.characterise.settings import load_grids
 from ugvale.spice import simulate
 
 NETLIST = ROOT / "build" / "extracted" / "ug_dfrq_1.spice"
@@ -13,6 +14,7 @@ WIDE_NS = 3.0           # margin of the reference run
 PUSH_OUT = 0.10         # the library's criterion, as its header states it
 SHARE = 0.05            # each run lies this share of the tabled figure to either side
 SETTLED_SHARE = 0.1
+SLEWS = load_grids(["tt"])["tt"]["slew_ns"]
 
 
 def ramp(slew_ns):
@@ -102,9 +104,9 @@ def flop(built):
 
 # Each at a grid point whose figure is far from zero, so that 5% of it is many bisection steps wide
 @pytest.mark.parametrize("kind, pin, timing_type, constrained_ns, related_ns", [
-    ("setup", "D", "setup_rising", 0.02, 0.02),
-    ("hold", "D", "hold_rising", 0.02, 1.4),
-    ("recovery", "RESET_B", "recovery_rising", 1.4, 0.02),
+    ("setup", "D", "setup_rising", SLEWS[0], SLEWS[0]),
+    ("hold", "D", "hold_rising", SLEWS[0], SLEWS[-1]),
+    ("recovery", "RESET_B", "recovery_rising", SLEWS[-1], SLEWS[0]),
 ])
 def test_constraint_holds_on_one_side_and_fails_on_the_other(library, corner, flop, kind, pin, timing_type,
                                                              constrained_ns, related_ns):

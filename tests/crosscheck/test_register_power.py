@@ -4,10 +4,12 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from .conftest import FAILED, ROOT, single
+from ugvale.characterise.settings import load_grids
 from ugvale.spice import simulate
 
 NETLIST = ROOT / "build" / "extracted" / "ug_dfrq_1.spice"
-RAMP_NS = 0.3           # 0.18 ns from 20% to 80%, the grid's middle slew at tt
+SLEW_NS = load_grids(["tt"])["tt"]["slew_ns"][2]    # the grid's middle slew at tt
+RAMP_NS = SLEW_NS / 0.6
 LOAD_PF = 0.006
 LEAKAGE_SHARE = 0.10
 ENERGY_SHARE = 0.05
@@ -83,7 +85,7 @@ def test_leakage_of_a_stored_bit_by_transient(corner, flop, register):
 def test_capture_energy_is_the_q_arc_plus_the_clock_edge(corner, flop, register):
     """One capturing edge from the supply against rise_power of Q from CLK plus CLK's own rise_power."""
     vdd = corner.vdd
-    slew = 0.18
+    slew = SLEW_NS
     output = single(register, "pin", "Q")
     q_power = [group for group in output.get_groups("internal_power") if str(group["related_pin"]).strip('"') == "CLK"]
     assert len(q_power) == 1
