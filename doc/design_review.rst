@@ -222,7 +222,8 @@ Each row gives the failing case, the fix and the test or run that must show it, 
      - Partly in place.
        The XOR2 is drawn through the explicit-width classes, has its row in the canvas study and a generator test of its widths against the cell table.
        Its room equals the flip-flop's, 1.08 um, on the chosen canvas.
-       ug_xor2_1 and ug_xnor2_1 as library cells are not built yet (``plan:review:R2-5``).
+       ug_xor2_1 is a library cell with every check of ``signoff run signoff/ugvale.toml`` passing.
+       ug_xnor2_1 is not built yet (``plan:review:R2-5``).
    * - R3-1
      - The requirements close the five central cells in a tiled macro before any other cell is drawn, and list the tap slice among the remaining cells.
        Tapless cells fail LU.a and LU.b until a tie is present, so the test array and the routed block could never pass without ug_tap.

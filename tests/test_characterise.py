@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, set_value
 from ugvale.__main__ import main
 from ugvale.cells.table import CELLS, SUPPLY, TAP, Cell, Pin
 from ugvale.characterise.arcs import ArcError, arcs, evaluate, input_states, when, worst
@@ -169,8 +169,7 @@ def test_negative_delay_fails():
 
 # SETTINGS AND NETLISTS
 def test_grid_index_must_rise(params):
-    text = (params / "characterise.toml").read_text()
-    (params / "characterise.toml").write_text(text.replace("[0.02, 0.06, 0.18,", "[0.02, 0.18, 0.06,", 1))
+    set_value(params / "characterise.toml", "grid.tt", "slew_ns", "[0.02, 0.22, 0.07, 0.75, 2.5]")
     with pytest.raises(ParamsError, match="must rise"):
         load_grids(["tt"], params / "characterise.toml")
 

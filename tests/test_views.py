@@ -93,7 +93,8 @@ def test_rise_and_fall_keep_their_tables():
     found = delays(write_verilog(LIBERTY, 0.1, 0.005))
     assert found == {("ug_inv_1", "A => Y"): (0.052, 0.040), ("ug_bufclk_1", "A => X"): (0.078, 0.084),
                      ("ug_mux2_1", "A0 => X"): (0.1, 0.108), ("ug_mux2_1", "A1 => X"): (0.101, 0.11),
-                     ("ug_mux2_1", "S => X"): (0.121, 0.136)}
+                     ("ug_mux2_1", "S => X"): (0.121, 0.136), ("ug_xor2_1", "A => X"): (0.152, 0.132),
+                     ("ug_xor2_1", "B => X"): (0.157, 0.136)}
 
 
 @pytest.mark.parametrize("slew, load", [(0.2001, 0.005), (0.1, 0.000999)])

@@ -214,6 +214,67 @@ library (specify_tt) {
       }
     }
   }
+  cell (ug_xor2_1) {
+    area : 17.741;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0042;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.0043;
+    }
+    pin (X) {
+      direction : "output";
+      function : "A^B";
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.120, 0.140, 0.200", \
+            "0.132, 0.152, 0.212", \
+            "0.144, 0.164, 0.224" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.100, 0.120, 0.180", \
+            "0.112, 0.132, 0.192", \
+            "0.124, 0.144, 0.204" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.125, 0.145, 0.205", \
+            "0.137, 0.157, 0.217", \
+            "0.149, 0.169, 0.229" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.021");
+          values ( \
+            "0.104, 0.124, 0.184", \
+            "0.116, 0.136, 0.196", \
+            "0.128, 0.148, 0.208" \
+          );
+        }
+      }
+    }
+  }
   cell (ug_dfrq_1) {
     area : 52.416;
     ff (IQ, IQN) {

@@ -59,15 +59,17 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | ug_bufclk_1 | X = A | A X | 4 sites |
 | ug_dfrq_1 | Q = D on the rising CLK edge, cleared while RESET_B is low | D CLK RESET_B Q | 20 sites |
 | ug_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 8 sites |
+| ug_xor2_1 | X = A ^ B | A B X | 8 sites |
 | ug_tap | ties the NWell to VDD and the substrate to VSS | none | 2 sites |
 
 ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
 ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
-Liberty at tt, ss and ff is in lib/ for all four logic cells, with ug_tap by its area alone, and doc/kit_comparison.rst sets the area, input capacitance, delay, energy and leakage of the inverter and the buffer beside their kit counterparts' at V_C.
+Liberty at tt, ss and ff is in lib/ for all five logic cells, with ug_tap by its area alone, and doc/kit_comparison.rst sets the area, input capacitance, delay, energy and leakage of the inverter and the buffer beside their kit counterparts' at V_C.
 The flip-flop's Liberty is a `ff` group with an asynchronous `clear`, CLK to Q and RESET_B to Q tables, and setup, hold, recovery, removal and pulse-width tables (doc/characterisation.rst, Registers). Its Verilog model has those checks in a specify block with a notifier that sets Q to x, and the same checks in procedural code for Icarus, which runs no timing check.
 Its area is 44.352 um² against 48.989 um² for sg13g2_dfrbpq_1; its delays and energy beside the kit flip-flop's at V_C wait for the kit comparison bench.
 ug_mux2_1 is flexcell's MUX2 with the INV pair in its select and output inverters, the NAND2 pair in its NMOS stacks and the NOR2 pair in its PMOS stacks. flexcell's select net passes its second data input when high, which a generator test checks in ngspice before the pin map names them A1 and S.
-ug_xor2_1 is drawn by the canvas study alone for now.
+ug_xor2_1 is flexcell's XOR2, two input inverters and a two-high complex gate onto X, with every device drawn at the pair of its stage through the same explicit-width classes (INV pair in the input inverters, NAND2 pair in the NMOS stacks, NOR2 pair in the PMOS stacks).
+Its last stage is the complex gate itself, so its rising X at 40 fF is the slowest output of the library, and the slew indices of params/characterise.toml reach past it at every corner.
 
 ug_tap is drawn together with the central cells, ahead of the remaining cells where the requirements list the tap slice, because a tapless cell cannot pass the kit's DRC without a tie.
 It closes with the five central cells.
