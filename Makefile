@@ -16,7 +16,7 @@ GLUE_EXTRACTED := $(patsubst %,build/extracted/%.spice,$(GLUE_CELLS))
 LIBS := $(patsubst %,build/lib/ugvale_%.lib,$(CORNERS))
 GLUE_LIBS := $(patsubst %,build/lib/glue_%.lib,$(GLUE_CORNERS))
 
-.PHONY: all venv explore explore-check canvas-study rail-current cells site extract lib glue verilog update-views test crosscheck signoff check clean
+.PHONY: all venv explore explore-check canvas-study rail-current cells site extract lib glue verilog update-views kit-compare test crosscheck signoff check clean
 
 all: cells site lib verilog
 
@@ -77,18 +77,29 @@ $(GLUE_EXTRACTED) &: signoff/glue.toml
 $(GLUE_LIBS) &: $(GLUE_EXTRACTED) $(CHARACTERISER) | venv
 	$(PY) -m ugvale characterise --glue
 
+# KIT COMPARISON
+# Both sides of every pair on their extracted netlists at tt and ss, on three workers, outside CI
+KIT_COMPARE_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_dfrbp_1
+build/kit_compare/extracted: signoff/glue.toml
+	signoff extract signoff/glue.toml $(KIT_COMPARE_CELLS)
+	mkdir -p $(@D) && touch $@
+
+kit-compare: $(EXTRACTED) build/kit_compare/extracted | venv
+	$(PY) -m ugvale compare
+
 verilog: build/verilog/ugvale.v
 build/verilog/ugvale.v: $(SOURCES) build/lib/ugvale_tt.lib params/characterise.toml | venv
 	$(PY) -m ugvale verilog
 
-# Copy freshly built views over the committed ones after a deliberate change, and compare with the kit
+# Copy freshly built views over the committed ones after a deliberate change, and write the kit comparison
+# from its committed results
 update-views: all glue
 	cp build/cells/*.spice cells/
 	cp build/lef/*.lef lef/
 	mkdir -p lib
 	cp $(LIBS) $(GLUE_LIBS) lib/
 	cp build/verilog/ugvale.v verilog/
-	$(PY) -m ugvale compare
+	$(PY) -m ugvale compare --doc-only
 
 # CHECKS
 test: venv

@@ -181,18 +181,6 @@ def test_lef_of_unlabelled_gds_fails(tmp_path):
     assert not (tmp_path / "inv.lef").exists()
 
 
-def test_kit_comparison_follows_the_committed_libraries(tmp_path):
-    assert main(["compare", "--lib", str(ROOT / "lib"), "--doc", str(tmp_path)]) == 0
-    assert (tmp_path / "kit_comparison.rst").read_text() == (ROOT / "doc" / "kit_comparison.rst").read_text()
-
-
-def test_kit_comparison_of_a_missing_cell_fails(tmp_path):
-    from ugvale.views.compare import write_comparison
-    with pytest.raises(ViewError, match="has no cell sg13g2_nand2_1"):
-        write_comparison(ROOT / "lib" / "ugvale_tt.lib", ROOT / "lib" / "glue_tt.lib",
-                         {"ug_inv_1": "sg13g2_nand2_1"}, 0.18, 0.006)
-
-
 def test_icarus_flip_flop_model(tmp_path):
     (tmp_path / "ugvale.v").write_text(write_verilog(LIBERTY, 0.1, 0.005))
     (tmp_path / "bench.v").write_text("""`timescale 1ns/1ps

@@ -6,6 +6,7 @@ from ugvale.cells.lef import LefError
 from ugvale.cells.table import CellError
 from ugvale.characterise.settings import load_nominal
 from ugvale.params import ROOT, ParamsError, load_canvas, load_sizing, write_atomic
+from ugvale.views.kit_compare import KitCompareError
 from ugvale.views.verilog import ViewError
 
 
@@ -45,9 +46,11 @@ def main(argv=None):
     characterise_command.add_argument("--glue", action="store_true",
                                       help="the kit cells of the glue configuration instead of ugvale's own")
     characterise_command.add_argument("--corner", action="append", help="one corner alone (may repeat)")
-    compare_command = commands.add_parser("compare", help="write our cells' figures beside the kit's")
-    compare_command.add_argument("--lib", type=Path, help="folder of the Liberty files (default lib under --build)")
+    compare_command = commands.add_parser("compare", help="run the kit comparison bench and write its results")
     compare_command.add_argument("--doc", type=Path, default=ROOT / "doc")
+    compare_command.add_argument("--doc-only", action="store_true",
+                                 help="write the document from the committed results without simulating")
+    compare_command.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
     study_command = commands.add_parser("canvas-study", help="draw the central cells on candidate rows and rails")
     study_command.add_argument("--jobs", type=int, default=4, help="candidates drawn and signed off at once")
     study_command.add_argument("--doc", type=Path, default=ROOT / "doc")
@@ -76,13 +79,9 @@ def main(argv=None):
             from ugvale.characterise.main import main as characterise_main
             return characterise_main(arguments)
         elif arguments.command == "compare":
-            from ugvale.characterise.glue import COUNTERPARTS
-            from ugvale.views.compare import write_comparison
-            folder = arguments.lib or arguments.build / "lib"
-            nominal = load_nominal(arguments.params / "characterise.toml")
-            write_atomic(arguments.doc / "kit_comparison.rst",
-                         write_comparison(folder / "ugvale_tt.lib", folder / "glue_tt.lib", COUNTERPARTS,
-                                          nominal.slew, nominal.load))
+            from ugvale.views.kit_compare import compare_command as kit_compare
+            return kit_compare(arguments.params, arguments.build, arguments.doc, arguments.doc_only,
+                               arguments.workers)
         elif arguments.command == "canvas-study":
             from ugvale.canvas.study import study_command
             return study_command(ROOT, arguments.params, arguments.doc, arguments.jobs)
@@ -92,7 +91,7 @@ def main(argv=None):
         elif arguments.command == "explore":
             from ugvale.explore.main import explore_command
             return explore_command(arguments.params, arguments.build, arguments.doc, arguments.check)
-    except (ParamsError, CellError, LefError, ViewError) as error:
+    except (ParamsError, CellError, LefError, ViewError, KitCompareError) as error:
         print(f"ugvale: {error}", file=sys.stderr)
         return 2
     return 0

@@ -28,4 +28,5 @@ def kit_cell(name):
     return KIT_CELLS[name]
 
 # Kit cell of the same function and drive as each ugvale cell
-COUNTERPARTS = {"ug_inv_1": "sg13g2_inv_1", "ug_bufclk_1": "sg13g2_buf_1"}
+COUNTERPARTS = {"ug_inv_1": "sg13g2_inv_1", "ug_bufclk_1": "sg13g2_buf_1", "ug_xor2_1": "sg13g2_xor2_1",
+               "ug_mux2_1": "sg13g2_mux2_1", "ug_dfrq_1": "sg13g2_dfrbp_1"}
