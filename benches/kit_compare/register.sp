@@ -67,6 +67,10 @@ let phase = 0
 let margin = 0
 let pin_margin = 0
 let delay_s = 0
+* A measure that fails leaves these constant values in view, which fail the run
+let q_delay = -1
+let clk_at = -1
+let d_at = -1
 while phase lt 3
   if phase eq 0
     let m_s = high
@@ -85,10 +89,10 @@ while phase lt 3
   let passes = 0
   if abs(q_last - q_end) lt band
     meas tran q_delay trig v(clk) val={{mid}} td={{after}}n rise=1 targ v(q) val={{mid}} td={{after}}n {{q_edge}}=1
-    let delay_s = q_delay
-    let passes = delay_s le limit
     meas tran clk_at when v(clk)={{mid}} rise=1 td={{after}}n
     meas tran d_at when v(d)={{mid}} {{d_edge}}=1 td={{after_d}}n
+    let delay_s = q_delay
+    let passes = delay_s gt 0 and delay_s le limit and clk_at gt 0 and d_at gt 0
     let margin = {{margin}}
   end
   destroy all

@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -51,8 +52,13 @@ def test_energy_grows_by_the_extra_load(setting):
     assert abs(fall_fj) <= ENERGY_SHARE * expected_fj
 
 
+# Only a straight ramp is read, the input that the bench's device-under-test part drives
+ITEM = re.compile(r"the table gives [\d.]+ ps at slew ([\d.]+) (ps|ns) \(a straight ramp\), load ([\d.]+) fF; "
+                  r"ngspice ([\d.]+) ps$")
+
+
 def arcs_items(report_path):
-    """Slew, load and ngspice delay of every delay item of ug_inv_1 in signoff's arcs check."""
+    """Output edge, slew, load and ngspice delay of every delay item of ug_inv_1 at tt in signoff's arcs check."""
     if not report_path.is_file():
         pytest.fail(f"{report_path} missing; run signoff run signoff/ugvale.toml --only arcs after make lib",
                     pytrace=False)
@@ -60,31 +66,40 @@ def arcs_items(report_path):
         report = json.loads(report_path.read_text())
     except json.JSONDecodeError as error:
         pytest.fail(f"{report_path}: not JSON ({error})", pytrace=False)
-    checks = [check for check in report.get("checks", []) if check.get("name") == "arcs"]
-    if len(checks) != 1:
-        pytest.fail(f"{report_path}: {len(checks)} arcs checks, not one", pytrace=False)
+    checks = report.get("checks")
+    if not isinstance(checks, dict) or "arcs" not in checks:
+        pytest.fail(f"{report_path}: no arcs check", pytrace=False)
     items = []
-    for item in checks[0].get("items", []):
-        name = str(item.get("item", item.get("name", "")))
-        if not name.startswith("ug_inv_1/tt/") or "cell_" not in name:
+    for item in checks["arcs"].get("items", []):
+        name = str(item.get("name", ""))
+        if not name.startswith("ug_inv_1/tt/delay/"):
             continue
-        try:
-            items.append((name, float(item["slew_ns"]), float(item["load_pf"]), float(item["ngspice_ps"])))
-        except (KeyError, TypeError, ValueError):
-            pytest.fail(f"{report_path}: arcs item {name} lacks slew_ns, load_pf or ngspice_ps", pytrace=False)
+        match = ITEM.search(str(item.get("text", "")))
+        if not match:
+            pytest.fail(f"{report_path}: arcs item {name} has no slew, load and ngspice delay: "
+                        f"{item.get('text')!r}", pytrace=False)
+        slew, unit, load_ff, ngspice_ps = match.groups()
+        slew_ns = float(slew) * (1e-3 if unit == "ps" else 1.0)
+        edge = name.split("/")[4] if len(name.split("/")) > 4 else ""
+        if edge not in ("rise", "fall"):
+            pytest.fail(f"{report_path}: arcs item {name} names no output edge", pytrace=False)
+        items.append((name, edge, slew_ns, float(load_ff) * 1e-3, float(ngspice_ps)))
     if not items:
         pytest.fail(f"{report_path}: no delay item of ug_inv_1 at tt in the arcs check", pytrace=False)
     return items
 
 
 def test_inverter_delay_against_signoff_arcs(setting):
-    for name, slew_ns, load_pf, signoff_ps in arcs_items(REPORT):
+    misses = []
+    for name, edge, slew_ns, load_pf, signoff_ps in arcs_items(REPORT):
         found = run_inverter(setting, f"kit_compare/arcs_{slew_ns:g}_{load_pf:g}", drive="ramp", load=load_pf,
                              slew_ns=slew_ns)
-        edge = "rise" if "cell_rise" in name else "fall"
-        ours_ps = found[edge]["delay"]
-        print(f"{name}: slew {slew_ns:g} ns, load {load_pf:g} pF, signoff {signoff_ps:.1f} ps, bench {ours_ps:.1f} ps")
-        assert abs(ours_ps - signoff_ps) <= max(DELAY_SHARE * signoff_ps, DELAY_PS)
+        bench_ps = found[edge]["delay"]
+        print(f"{name}: slew {slew_ns * 1e3:g} ps, load {load_pf * 1e3:g} fF, signoff {signoff_ps:.1f} ps, "
+              f"bench {bench_ps:.1f} ps")
+        if abs(bench_ps - signoff_ps) > max(DELAY_SHARE * signoff_ps, DELAY_PS):
+            misses.append(name)
+    assert not misses
 
 
 def test_missing_report_fails(tmp_path):
@@ -94,6 +109,14 @@ def test_missing_report_fails(tmp_path):
 
 def test_report_without_inverter_items_fails(tmp_path):
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"checks": [{"name": "arcs", "items": [{"item": "ug_mux2_1/tt/cell_rise"}]}]}))
+    path.write_text(json.dumps({"checks": {"arcs": {"items": [{"name": "ug_mux2_1/tt/delay/A0-X/rise", "text": ""}]}}}))
     with pytest.raises(pytest.fail.Exception, match="no delay item of ug_inv_1"):
+        arcs_items(path)
+
+
+def test_item_without_figures_fails(tmp_path):
+    path = tmp_path / "report.json"
+    text = "the table gives 328 ps at slew 20 ps (a measured edge), load 16 fF; ngspice 328.6 ps"
+    path.write_text(json.dumps({"checks": {"arcs": {"items": [{"name": "ug_inv_1/tt/delay/A-Y/fall", "text": text}]}}}))
+    with pytest.raises(pytest.fail.Exception, match="has no slew, load and ngspice delay"):
         arcs_items(path)

@@ -24,6 +24,8 @@ LEAD_NS = 0.05
 SETTLED_SHARE = 0.02
 STEPS_PER_RAMP = 20
 STEPS_PER_WINDOW = 400
+# Slew of the straight ramp into each driver, the nominal point at tt and the same share of the ss grid
+DRIVER_SLEW_NS = {"tt": 0.18, "ss": 1.2}
 FANOUT_LOAD_PF = 0.03   # allowance for four inputs in the settling window
 PUSH_OUT = 1.10         # the characteriser's criterion: clock-to-Q within 10% of its wide-margin value
 RESOLUTION_SHARE = 0.002
@@ -176,8 +178,8 @@ def gate_arcs(part):
     return arcs
 
 
-def gate_window_ns(grid, load_pf):
-    slew = grid["slew_ns"][len(grid["slew_ns"]) // 2]
+def gate_window_ns(corner, grid, load_pf):
+    slew = DRIVER_SLEW_NS[corner.name]
     return slew, ramp_ns(slew) + 2 * grid["settle_ns"] + grid["settle_ns_per_pf"] * load_pf
 
 
@@ -192,7 +194,7 @@ def gate_deck(part, pin, states, corner, grid, netlists, drive="cell", load="fan
     driver = driver_of(part)
     cells = [part.name] + ([driver.name] if drive == "cell" else [])
     ports = {cell: _ports(netlists, cell) for cell in cells}
-    middle, window = gate_window_ns(grid, FANOUT_LOAD_PF if load == "fanout" else load + extra_pf)
+    middle, window = gate_window_ns(corner, grid, FANOUT_LOAD_PF if load == "fanout" else load + extra_pf)
     slew = slew_ns or middle
     ramp = ramp_ns(slew)
     start1 = LEAD_NS
@@ -344,8 +346,8 @@ def _edge(time_ns, ramp, rises, vdd):
     return [(time_ns, 0.0 if rises else vdd), (time_ns + ramp, vdd if rises else 0.0)]
 
 
-def register_window_ns(grid):
-    slew = grid["slew_ns"][len(grid["slew_ns"]) // 2]
+def register_window_ns(corner, grid):
+    slew = DRIVER_SLEW_NS[corner.name]
     return slew, ramp_ns(slew) + grid["register_settle_ns"] + grid["settle_ns_per_pf"] * FANOUT_LOAD_PF
 
 
@@ -364,7 +366,7 @@ def _register_circuit(part, corner, grid, netlists, what):
                       _supplies({"D": "q", "CLK": "0", "RESET_B": "vdd", "Q": f"load{index}_q",
                                  **{port: f"load{index}_{port.lower()}" for port in extra}}, "vdd"))
              for index in range(1, FANOUT + 1)]
-    slew, window = register_window_ns(grid)
+    slew, window = register_window_ns(corner, grid)
     return {
         "cell": part.name, "what": what, "corner": corner.name, "vdd": f"{corner.vdd:g}",
         "temp": f"{corner.temp:g}", "process": corner.process, "includes": _includes(cells),
@@ -447,7 +449,9 @@ def search_waves(kind):
     def fall(time):
         return [(f"{time}-rf/2", "v"), (f"{time}+rf/2", "0")]
 
-    pulse = rise("p/2") + fall("1.5*p")
+    # The pulse that stores a 1 comes a whole settle time after the release, since the kit register's
+    # recovery behind a buffer at ss takes over half of one
+    pulse = rise("2*p") + fall("3*p")
     released = rise("p/4")
     low, high = [("0", "0")], [("0", "v")]
     if kind == "setup_rise":
@@ -455,9 +459,9 @@ def search_waves(kind):
     elif kind == "setup_fall":
         waves, q_end, d_edge = {"D": high + fall("te-m"), "CLK": low + pulse + rise("te")}, 0, "fall"
     elif kind == "hold_rise":
-        waves, q_end, d_edge = {"D": high + fall("2.5*p") + rise("te+m"), "CLK": low + pulse + rise("te")}, 0, "rise"
+        waves, q_end, d_edge = {"D": high + fall("4*p") + rise("te+m"), "CLK": low + pulse + rise("te")}, 0, "rise"
     elif kind == "hold_fall":
-        waves, q_end, d_edge = {"D": low + rise("2.5*p") + fall("te+m"), "CLK": low + rise("te")}, 1, "fall"
+        waves, q_end, d_edge = {"D": low + rise("4*p") + fall("te+m"), "CLK": low + rise("te")}, 1, "fall"
     else:
         raise KitCompareError(f"unknown search kind '{kind}'")
     waves["RESET_B"] = low + released
@@ -473,7 +477,7 @@ def search_deck(part, kind, corner, grid, netlists):
     settle = grid["register_settle_ns"]
     ramp = float(values["ramp"]) * 1e9
     reach = settle + ramp
-    te = 4 * settle + reach
+    te = 5 * settle + reach
     stop = te + reach + settle + ramp
     waves, q_end, d_edge, margin = search_waves(kind)
     text = template("register.sp")
@@ -481,7 +485,7 @@ def search_deck(part, kind, corner, grid, netlists):
         "push_out": f"{PUSH_OUT:g}", "reach": f"{reach * 1e-9:.6g}", "band": f"{SEARCH_BAND_SHARE * vdd:.6g}",
         "q_end": f"{q_end * vdd:g}", "step": _ns(settle / 50), "stop": _ns(stop),
         "stop_measure": _ns(stop - settle / 10), "mid": _ns(vdd * DELAY_PCT / 100),
-        "after": _ns(te - settle / 2), "after_d": _ns(3.5 * settle), "q_edge": "rise" if q_end else "fall",
+        "after": _ns(te - settle / 2), "after_d": _ns(4.5 * settle), "q_edge": "rise" if q_end else "fall",
         "d_edge": d_edge, "margin": margin, "resolution": f"{RESOLUTION_SHARE:g}", "most_runs": MOST_RUNS,
         "kind": kind,
     })
@@ -830,7 +834,7 @@ def commit_of(root=ROOT):
 
 def write_results(rows, commit, run):
     out = io.StringIO()
-    out.write(f"# Written by ugvale.views.kit_compare (make kit-compare) at commit {commit}, "
+    out.write(f"# Written by ugvale.views.kit_compare (make kit-compare) commit {commit}, "
               f"{run['decks']} decks on {run['workers']} workers in {run['seconds']:.0f} s\n")
     writer = csv.DictWriter(out, fieldnames=FIELDS, lineterminator="\n")
     writer.writeheader()
@@ -930,39 +934,52 @@ def table(results, ours, kit, corners=CORNERS):
     return lines + [rule]
 
 
-def arcs_sentence(results, ours, kit, corner="tt"):
+def arcs_sentence(results, ours, kit):
+    """The arcs behind each side's slowest delays, at every corner."""
     if ours.register:
         return []
-    parts = []
-    for part in (ours, kit):
-        rise = _figure(results, corner, part.name, "delay_rise")[1]
-        fall = _figure(results, corner, part.name, "delay_fall")[1]
-        parts.append(f"{part.name} from {rise} rising and from {fall} falling")
-    return [f"At {corner} the slowest arcs are those of {parts[0]}, and of {parts[1]}.", ""]
+    lines = []
+    for corner in CORNERS:
+        sides = []
+        for part in (ours, kit):
+            rise = _figure(results, corner, part.name, "delay_rise")[1]
+            fall = _figure(results, corner, part.name, "delay_fall")[1]
+            sides.append(f"{part.name} rises slowest from {rise} and falls slowest from {fall}")
+        lines.append(f"At {corner}, {sides[0]}, and {sides[1]}.")
+    return lines + [""]
 
 
 def write_document(header, results, notes="kit_comparison_notes.rst"):
-    lines = [f".. {header}", ".. Written from doc/kit_comparison.csv by ugvale compare --doc-only, do not edit", ""]
+    run = header.split(" (make kit-compare) ")[-1]
+    lines = [f".. {header}", ".. Written from doc/kit_comparison.csv by ugvale compare, do not edit", ""]
     lines += [
-        "Each cell is compared with its kit counterpart in one ngspice bench, on both cells' extracted netlists "
-        "at tt and ss of V_C. The switched input is driven by a copy of the cell that passes a ramp with its other "
-        "inputs low, and each register pin by the same library's buffer (ug_bufclk_1 for ours, sg13g2_buf_1 for "
-        "the kit's). The output drives four copies of the cell at the switched pin.",
+        "Each central cell and its kit counterpart run in the same ngspice bench at tt and ss of V_C, both on "
+        "the netlists that ``signoff extract`` writes from their layouts. The cell under test has a supply of "
+        "its own and drives four copies of itself at the switched pin. The switched pin is driven by a copy of "
+        "the cell that passes a straight ramp with its other inputs low (the inverter and the buffer through A, "
+        "the XOR2 through A, the MUX2 through A0). Each pin of a flip-flop is driven by the same library's "
+        "buffer (ug_bufclk_1 for ours, sg13g2_buf_1 for the kit's), and its Q drives D of four copies. The "
+        "ramp into a driver has a 20% to 80% slew of 180 ps at tt and 1.2 ns at ss.",
         "",
-        "Delays are taken at 50% and slews from 20% to 80% of the supply, the worst over every arc and side state. "
-        "Energy is the charge from the cell's own supply over the edge's window times the supply, less the "
-        "leakage, so a rising output includes its load's CV². Pin capacitance is the charge into the pin over "
-        "the swing, the mean of its two edges in the side state that gives the largest. Leakage comes from the "
-        "cell's own supply and its inputs, the mean over every input state and, for the flip-flops, over D, CLK, "
-        "RESET_B and the stored bit. Setup and hold are the least margins between the pins' 50% points at which "
-        "clock to Q stays within 10% of its value at a wide margin. A ratio is ours over the kit's, and is left "
-        "as -- where either figure is not positive.",
+        "We take delays at 50% of the supply and slews from 20% to 80%, the worst over every arc and side state. "
+        "Energy is the charge drawn from the cell's own supply over the edge's window, times the supply, so a "
+        "rising output includes its load's CV² and a falling one can be negative where the input's coupling "
+        "returns charge to the supply. The energy of both edges is the worst sum over one arc and side state, "
+        "and for a flip-flop the sum of its two capturing clock edges. Pin capacitance is the charge into the "
+        "pin over the swing, the mean of its rising and falling edges, in the side state that gives the largest. "
+        "Leakage is the power of the cell's supply and its inputs at the operating point of each input state, "
+        "and for the flip-flops of each state of D, CLK, RESET_B and the stored bit, reached by a transient "
+        "that sets the latches first. Setup and hold are the least margins between the pins' 50% points at "
+        "which clock to Q stays within 10% of its value at a wide margin. Area comes from each library's LEF.",
         "",
-        f"The figures were made by ``make kit-compare`` ({header.split(' (make kit-compare) ')[-1]}).",
+        "A ratio is ours over the kit's. It is left as -- where either figure is zero or negative, so no ratio "
+        "stands on a sign.",
+        "",
+        f"The figures below were made by ``make kit-compare`` at {run}.",
         "",
     ]
     for ours, kit in PAIRS:
-        title = f"{ours.name} and {kit.name}"
+        title = f"{ours.name} against {kit.name}"
         lines += [title, "~" * len(title), ""]
         lines += table(results, ours, kit) + [""]
         lines += arcs_sentence(results, ours, kit)
