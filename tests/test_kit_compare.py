@@ -81,7 +81,7 @@ def test_garbled_register_timing_fails():
 
 
 def test_search_parses_the_pin_margin():
-    assert parse_search(case("kit_compare_search.txt"), "setup_rise", "case") == pytest.approx(736.94)
+    assert parse_search(case("kit_compare_search.txt"), "setup_rise", "case") == pytest.approx((736.94, 1734.89))
 
 
 def test_unmeasured_search_fails():

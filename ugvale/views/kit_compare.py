@@ -476,7 +476,8 @@ def search_deck(part, kind, corner, grid, netlists):
     vdd = corner.vdd
     settle = grid["register_settle_ns"]
     ramp = float(values["ramp"]) * 1e9
-    reach = settle + ramp
+    # Twice the characteriser's reach, since the kit register's setup at ss comes near one settle time
+    reach = 2 * settle + ramp
     te = 5 * settle + reach
     stop = te + reach + settle + ramp
     waves, q_end, d_edge, margin = search_waves(kind)
@@ -515,7 +516,7 @@ def parse_search(log_text, kind, label):
     _, pin_margin, reference, _ = found
     if reference <= 0:
         raise KitCompareError(f"{label}: the wide-margin clock-to-Q delay is not positive")
-    return pin_margin * 1e12
+    return pin_margin * 1e12, reference * 1e12
 
 
 def register_states():
@@ -766,7 +767,8 @@ def figures_of(part, corner, jobs, logs):
         elif job.what == "timing":
             figures.update(parse_timing(log, corner.vdd, label))
         elif job.what in SEARCH_KINDS:
-            figures[job.what] = (parse_search(log, job.what, label), "pin to pin")
+            margin, reference = parse_search(log, job.what, label)
+            figures[job.what] = (margin, f"clock to Q {reference:.0f} ps at the wide margin")
         else:
             states = dict(gate_arcs(part))[job.what]
             found = parse_gate(log, states, corner.vdd, label)
@@ -879,8 +881,8 @@ GATE_ROWS = (
     ("energy_rise", "rise energy (fJ)", "{:.2f}"),
     ("energy_fall", "fall energy (fJ)", "{:.2f}"),
     ("energy_cycle", "energy, both edges (fJ)", "{:.2f}"),
-    ("leakage_mean", "leakage, mean (pW)", "{:.1f}"),
-    ("leakage_worst", "leakage, worst (pW)", "{:.1f}"),
+    ("leakage_mean", "leakage, mean (pW)", "{:.3g}"),
+    ("leakage_worst", "leakage, worst (pW)", "{:.3g}"),
 )
 REGISTER_ROWS = (
     ("clk_q_rise", "CLK to Q rise (ps)", "{:.0f}"),
