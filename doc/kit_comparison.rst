@@ -28,9 +28,6 @@ leakage, mean (pW)      11.4    12.8   0.89     0.0652  0.082  0.79
 leakage, worst (pW)     14.9    17.9   0.83     0.0947  0.126  0.75
 ======================= ======= ====== ======== ======= ====== ========
 
-At tt, ug_inv_1 rises slowest from A and falls slowest from A, and sg13g2_inv_1 rises slowest from A and falls slowest from A.
-At ss, ug_inv_1 rises slowest from A and falls slowest from A, and sg13g2_inv_1 rises slowest from A and falls slowest from A.
-
 ug_bufclk_1 against sg13g2_buf_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -49,9 +46,6 @@ energy, both edges (fJ) 11.22   7.79   1.44     9.00    6.18   1.46
 leakage, mean (pW)      22.8    22.6   1.01     0.13    0.139  0.94
 leakage, worst (pW)     22.8    23.2   0.98     0.13    0.152  0.86
 ======================= ======= ====== ======== ======= ====== ========
-
-At tt, ug_bufclk_1 rises slowest from A and falls slowest from A, and sg13g2_buf_1 rises slowest from A and falls slowest from A.
-At ss, ug_bufclk_1 rises slowest from A and falls slowest from A, and sg13g2_buf_1 rises slowest from A and falls slowest from A.
 
 ug_xor2_1 against sg13g2_xor2_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

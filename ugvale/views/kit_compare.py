@@ -938,7 +938,7 @@ def table(results, ours, kit, corners=CORNERS):
 
 def arcs_sentence(results, ours, kit):
     """The arcs behind each side's slowest delays, at every corner."""
-    if ours.register:
+    if ours.register or len(ours.inputs) < 2:
         return []
     lines = []
     for corner in CORNERS:
