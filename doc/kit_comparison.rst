@@ -1,7 +1,7 @@
 .. Written by ugvale.views.kit_compare (make kit-compare) commit b87eceb, 68 decks on 3 workers in 413 s
 .. Written from doc/kit_comparison.csv by ugvale compare, do not edit
 
-Each central cell and its kit counterpart run in the same ngspice bench at tt and ss of V_C, both on the netlists that ``signoff extract`` writes from their layouts. The cell under test has a supply of its own and drives four copies of itself at the switched pin. The switched pin is driven by a copy of the cell that passes a straight ramp with its other inputs low (the inverter and the buffer through A, the XOR2 through A, the MUX2 through A0). Each pin of a flip-flop is driven by the same library's buffer (ug_bufclk_1 for ours, sg13g2_buf_1 for the kit's), and its Q drives D of four copies. The ramp into a driver has a 20% to 80% slew of 180 ps at tt and 1.2 ns at ss.
+Each central cell and its kit counterpart run in the same ngspice bench at tt and ss of V_C, both on the netlists that ``signoff extract`` writes from their layouts. The cell under test has a supply of its own and drives four copies of itself at the switched pin. The switched pin is driven by a copy of the cell that passes a straight ramp with its other inputs low (the inverter and the buffer through A, the XOR2 through A, the MUX2 through A0). Each pin of a flip-flop is driven by the same library's buffer (ug_bufclk_1 for ours, sg13g2_buf_1 for the kit's), its Q drives D of four copies, and Q_N of sg13g2_dfrbp_1 is left open. The ramp into a driver has a 20% to 80% slew of 180 ps at tt and 1.2 ns at ss.
 
 We take delays at 50% of the supply and slews from 20% to 80%, the worst over every arc and side state. Energy is the charge drawn from the cell's own supply over the edge's window, times the supply, so a rising output includes its load's CV² and a falling one can be negative where the input's coupling returns charge to the supply. The energy of both edges is the worst sum over one arc and side state, and for a flip-flop the sum of its two capturing clock edges. Pin capacitance is the charge into the pin over the swing, the mean of its rising and falling edges, in the side state that gives the largest. Leakage is the power of the cell's supply and its inputs at the operating point of each input state, and for the flip-flops of each state of D, CLK, RESET_B and the stored bit, reached by a transient that sets the latches first. Setup and hold are the least margins between the pins' 50% points at which clock to Q stays within 10% of its value at a wide margin. Area comes from each library's LEF.
 

@@ -960,7 +960,8 @@ def write_document(header, results, notes="kit_comparison_notes.rst"):
         "its own and drives four copies of itself at the switched pin. The switched pin is driven by a copy of "
         "the cell that passes a straight ramp with its other inputs low (the inverter and the buffer through A, "
         "the XOR2 through A, the MUX2 through A0). Each pin of a flip-flop is driven by the same library's "
-        "buffer (ug_bufclk_1 for ours, sg13g2_buf_1 for the kit's), and its Q drives D of four copies. The "
+        "buffer (ug_bufclk_1 for ours, sg13g2_buf_1 for the kit's), its Q drives D of four copies, and Q_N of "
+        "sg13g2_dfrbp_1 is left open. The "
         "ramp into a driver has a 20% to 80% slew of 180 ps at tt and 1.2 ns at ss.",
         "",
         "We take delays at 50% of the supply and slews from 20% to 80%, the worst over every arc and side state. "
