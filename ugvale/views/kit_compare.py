@@ -12,7 +12,7 @@ from ugvale.characterise.arcs import ArcError, evaluate, worst
 from ugvale.characterise.decks import (DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, DeckError, leakage_deck,
                                        leakage_pw, ramp_ns, state_lines, subckt_ports)
 from ugvale.characterise.settings import lef_area, load_grids
-from ugvale.params import ROOT, ParamsError, check_kit, load_sizing
+from ugvale.params import ROOT, ParamsError, check_kit, load_sizing, write_atomic
 from ugvale.spice import SpiceError, simulate
 
 BENCHES = ROOT / "benches" / "kit_compare"
@@ -441,8 +441,8 @@ def parse_timing(log_text, vdd, label):
 
 
 def search_waves(kind):
-    """PWL text of D, CLK and RESET_B for a kind, in .param expressions of the margin m, the settle
-    time p, the ramp rf and the tested edge te; and the stored bit after te, D's edge and the margin's sign."""
+    """PWL of D, CLK and RESET_B for a search, in .param expressions of the margin m, the settle time p, the
+    ramp rf and the tested clock edge te, with Q after te, D's tested edge and the margin between the pins."""
     def rise(time):
         return [(f"{time}-rf/2", "0"), (f"{time}+rf/2", "v")]
 
@@ -668,7 +668,7 @@ def _state_name(state):
     return " ".join(f"{name}={level}" for name, level in zip(("D", "CLK", "RESET_B", "Q"), state))
 
 
-def parse_gate_leakage(log_text, part, states, vdd, label):
+def parse_gate_leakage(log_text, states, vdd, label):
     powers = {}
     for index, currents, line in state_lines(log_text, label, KitCompareError):
         if not 0 <= index < len(states) or len(currents) != 1 + len(states[index]) or index in powers:
@@ -762,7 +762,7 @@ def figures_of(part, corner, jobs, logs):
         if job.what == "leakage" and part.register:
             figures.update(leakage_summary(parse_register_leakage(log, corner.vdd, label), label))
         elif job.what == "leakage":
-            powers = parse_gate_leakage(log, part, states_of(part.inputs), corner.vdd, label)
+            powers = parse_gate_leakage(log, states_of(part.inputs), corner.vdd, label)
             figures.update(leakage_summary(powers, label))
         elif job.what == "timing":
             figures.update(parse_timing(log, corner.vdd, label))
@@ -908,7 +908,7 @@ def _figure(results, corner, cell, figure):
     return results[key]
 
 
-def rows_of(ours, kit):
+def rows_of(ours):
     """Figure keys and titles of a pair's table, its pins taken from both cells' own."""
     rows = list(GATE_ROWS[:1])
     rows += [(f"cap_{pin}", f"{pin} capacitance (fF)", "{:.2f}") for pin in ours.inputs]
@@ -922,7 +922,7 @@ def rows_of(ours, kit):
 def table(results, ours, kit, corners=CORNERS):
     header = ["figure"] + [f"{corner} {side}" for corner in corners for side in ("ours", "kit", "ratio")]
     body = []
-    for figure, title, form in rows_of(ours, kit):
+    for figure, title, form in rows_of(ours):
         line = [title]
         for corner in corners:
             mine, _ = _figure(results, corner, ours.name, figure)
@@ -994,9 +994,7 @@ def compare_command(params, build, doc, doc_only=False, workers=WORKERS):
     results_path = doc / "kit_comparison.csv"
     if not doc_only:
         rows, run = run_comparison(params, build, workers)
-        from ugvale.params import write_atomic
         write_atomic(results_path, write_results(rows, commit_of(), run))
     header, results = read_results(results_path)
-    from ugvale.params import write_atomic
     write_atomic(doc / "kit_comparison.rst", write_document(header, results))
     return 0
