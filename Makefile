@@ -9,7 +9,7 @@ CONFIGS := signoff/ugvale.toml signoff/glue.toml
 TIMED := scripts/timed
 
 # A cell's inputs: the generator and its parameters, not the canvas study in ugvale/canvas
-SOURCES := $(wildcard ugvale/*.py ugvale/cells/*.py ugvale/views/*.py ugvale/*/*.tcl) params/canvas.toml params/sizing.toml
+SOURCES := $(wildcard ugvale/*.py ugvale/cells/*.py ugvale/*/*.tcl) ugvale/views/verilog.py params/canvas.toml params/sizing.toml
 CHARACTERISER := $(wildcard ugvale/spice.py ugvale/characterise/*.py) params/characterise.toml params/sizing.toml
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
 GLUE_EXTRACTED := $(patsubst %,build/extracted/%.spice,$(GLUE_CELLS))
@@ -120,8 +120,8 @@ check: venv
 	$(TIMED) explore @build/explore/check.runs $(MAKE) --no-print-directory explore-check
 	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells site extract
 	$(TIMED) characterise @build/characterise/simulations $(MAKE) --no-print-directory characterise-count
-	$(TIMED) crosscheck "pytest" $(MAKE) --no-print-directory crosscheck
 	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff
+	$(TIMED) crosscheck "pytest" $(MAKE) --no-print-directory crosscheck
 
 # The stage's count is every ngspice simulation of both libraries
 .PHONY: characterise-count

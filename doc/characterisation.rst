@@ -100,7 +100,7 @@ RESET_B drives the two NAND stacks of the master and the slave, so it is the hea
 The CLK low width is the longest of the widths, because the master must take D through its clocked inverter while CLK is low.
 The CLK high width is shorter than the clock-to-Q delay, since the slave's node S must pass its loop's threshold before CLK falls, and Q comes an inverter later.
 The area is 44.352 um² against 48.989 um² for the kit's sg13g2_dfrbpq_1 (0.91 times), from the two LEF and Liberty areas.
-The kit flip-flop's delays, energy and leakage at V_C wait for the kit comparison bench, which characterises it with this code (``plan:bench:kit_comparison`` in signoff/pending); the kit's own Liberty is at 1.2 V and is not set beside these figures.
+The kit flip-flop's clock to Q, setup, hold, energy and leakage at V_C are set beside ours in the kit comparison below; the kit's own Liberty is at 1.2 V and is not used.
 
 Each corner takes 18 register decks: the clock table, four clear tables (one for each level of CLK and D), two D energy decks, one leakage deck and ten searches (six 3 by 3 tables, four pulse kinds of three points).
 
@@ -151,13 +151,13 @@ Our delays run 1% to 5% faster than the kit's by the median of each table, and t
 
 At V_C the kit cells are characterised at tt on a 7 by 7 grid.
 A 5 by 5 grid failed ``signoff``'s check between grid points there, with the rise transition of sg13g2_inv_1 5.5% off at 340 ps and 4 fF.
-These tables give the kit's side of the comparison below, written by ``ugvale compare`` from lib/ugvale_tt.lib and lib/glue_tt.lib.
+The comparison below comes from an ngspice bench of its own (``make kit-compare``), not from these tables.
 
 .. include:: kit_comparison.rst
 
 Our cells stand on a 4.62 um row against the kit's 3.78 um, which sets their area.
 flexcell draws each pin as a Metal1 column over the whole device region beside the output's, so ug_inv_1 presents 25% more input capacitance than sg13g2_inv_1 with 11% less gate width.
-The lower row has not reduced it (3.52 fF on the first canvas, a 5.46 um row with flexcell's taps, and 3.66 fF now), and we have not yet measured where the extra charge goes. The kit comparison bench will give each pin's parasitic capacitance beside the kit's.
+The lower row has not reduced it (3.52 fF on the first canvas, a 5.46 um row with flexcell's taps, and 3.66 fF now). The kit comparison gives each pin's capacitance beside the kit's.
 
 Cross-checks
 ------------

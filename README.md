@@ -14,7 +14,7 @@ make explore  # the whole supply and sizing exploration (about 10 minutes on 8 c
 make canvas-study  # every candidate row and rail through drawing, width search, DRC and abutment (outside CI)
 ```
 
-`make cell-ug_inv_1` rebuilds one cell alone. `make lib` extracts the cells with `signoff extract` and characterises them (doc/characterisation.rst), and `make glue` does the same for the kit cells that the glue configuration compares with the kit's own Liberty. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change. `make rail-current` prints the flip-flop's peak supply current at ff, which the rail check of the canvas study reads from params/canvas_study.toml (doc/canvas.rst).
+`make cell-ug_inv_1` rebuilds one cell alone. `make lib` extracts the cells with `signoff extract` and characterises them (doc/characterisation.rst), and `make glue` does the same for the kit cells that the glue configuration compares with the kit's own Liberty. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change. `make kit-compare` runs the kit comparison bench (about seven minutes on three workers, outside CI) and writes doc/kit_comparison.csv and doc/kit_comparison.rst, and `make update-views` rewrites the document from the committed results. `make rail-current` prints the flip-flop's peak supply current at ff, which the rail check of the canvas study reads from params/canvas_study.toml (doc/canvas.rst).
 
 ## Tools
 
@@ -37,12 +37,13 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | benches/explore | INV, NAND2 and NOR2 test circuits at fanout of 4 and the kit register path bench |
 | benches/rail_*.sp | supply current of one flip-flop on a clock edge, and eight flip-flops on a resistive rail |
 | benches/tap_ties.sp | current and capacitance between the rails of the extracted ug_tap, which stand in for its logic and arcs |
+| benches/kit_compare | gate and register decks of the kit comparison, filled in by ugvale/views/kit_compare.py |
 | benches/path_dff_mux2.sp | register path ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 on the extracted cells, held to half the bit period by a spec row |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
 | ugvale/cells | cell table, generator with the tapless frame, ug_tap's drawing, schematic writer, LEF writer |
 | ugvale/canvas | canvas study with its tap array, and the runner of its rail-current benches |
 | ugvale/characterise | characteriser: decks, arcs and side states, the register's table decks and constraint searches, Liberty writer |
-| ugvale/views | Verilog models with specify delays and the flip-flop's timing checks, the comparison with the kit's cells |
+| ugvale/views | Verilog models with specify delays and the flip-flop's timing checks, the kit comparison bench's runner and table writer |
 | cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
 | signoff/ugvale.toml | sign-off configuration of the cell library |
 | signoff/glue.toml | sign-off configuration of the kit cells characterised by ugvale's code, with the reference check against the kit's Liberty |
@@ -64,9 +65,10 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 
 ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
 ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
-Liberty at tt, ss and ff is in lib/ for all five logic cells, with ug_tap by its area alone, and doc/kit_comparison.rst sets the area, input capacitance, delay, energy and leakage of the inverter and the buffer beside their kit counterparts' at V_C.
+Liberty at tt, ss and ff is in lib/ for all five logic cells, with ug_tap by its area alone.
+doc/kit_comparison.rst sets each central cell beside its kit counterpart (sg13g2_inv_1, sg13g2_buf_1, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_dfrbp_1) in one ngspice bench at tt and ss of V_C, on both extracted netlists at fanout of 4: area, pin capacitance, delay, slew, energy and leakage, and for the flip-flops clock to Q, setup and hold.
 The flip-flop's Liberty is a `ff` group with an asynchronous `clear`, CLK to Q and RESET_B to Q tables, and setup, hold, recovery, removal and pulse-width tables (doc/characterisation.rst, Registers). Its Verilog model has those checks in a specify block with a notifier that sets Q to x, and the same checks in procedural code for Icarus, which runs no timing check.
-Its area is 44.352 um² against 48.989 um² for sg13g2_dfrbpq_1; its delays and energy beside the kit flip-flop's at V_C wait for the kit comparison bench.
+Its area is 44.352 um² against 52.62 um² for sg13g2_dfrbp_1, and its delays, energy, setup and hold beside that cell's are in doc/kit_comparison.rst.
 ug_mux2_1 is flexcell's MUX2 with the INV pair in its select and output inverters, the NAND2 pair in its NMOS stacks and the NOR2 pair in its PMOS stacks. flexcell's select net passes its second data input when high, which a generator test checks in ngspice before the pin map names them A1 and S.
 ug_xor2_1 is flexcell's XOR2, two input inverters and a two-high complex gate onto X, with every device drawn at the pair of its stage through the same explicit-width classes (INV pair in the input inverters, NAND2 pair in the NMOS stacks, NOR2 pair in the PMOS stacks).
 Its last stage is the complex gate itself, so its rising X at 40 fF is the slowest output of the library, and the slew indices of params/characterise.toml reach past it at every corner.
