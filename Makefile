@@ -16,7 +16,7 @@ GLUE_EXTRACTED := $(patsubst %,build/extracted/%.spice,$(GLUE_CELLS))
 LIBS := $(patsubst %,build/lib/ugvale_%.lib,$(CORNERS))
 GLUE_LIBS := $(patsubst %,build/lib/glue_%.lib,$(GLUE_CORNERS))
 
-.PHONY: all venv explore explore-check canvas-study rail-current cells site extract lib glue verilog update-views test crosscheck signoff check clean
+.PHONY: all venv explore explore-check canvas-study rail-current cells array site extract lib glue verilog update-views test crosscheck signoff check clean
 
 all: cells site lib verilog
 
@@ -46,6 +46,13 @@ build/lef/ug_%.lef: $(SOURCES) | venv
 
 cell-%: venv
 	$(PY) -m ugvale cell $*
+
+# The central-cell test array is tiled from the drawn cells, and its LEF is again written last
+ARRAY_VIEWS := build/lef/ug_central_array.lef
+cells: array
+array: $(ARRAY_VIEWS)
+$(ARRAY_VIEWS): $(patsubst %,build/lef/%.lef,$(CELLS)) $(SOURCES) | venv
+	$(PY) -m ugvale array
 
 site: build/lef/ugvale_site.lef
 build/lef/ugvale_site.lef: $(SOURCES) | venv
@@ -88,6 +95,7 @@ update-views: all glue
 	mkdir -p lib
 	cp $(LIBS) $(GLUE_LIBS) lib/
 	cp build/verilog/ugvale.v verilog/
+	cp build/verilog/ug_central_array.v verilog/
 	$(PY) -m ugvale compare
 
 # CHECKS

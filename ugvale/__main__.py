@@ -38,6 +38,7 @@ def main(argv=None):
     cell_command = commands.add_parser("cell", help="draw a cell with its schematic and LEF")
     cell_command.add_argument("cells", nargs="+")
     commands.add_parser("site", help="write the site LEF")
+    commands.add_parser("array", help="tile the drawn central cells and ug_tap into the test array")
     verilog_command = commands.add_parser("verilog", help="write the cell models with Liberty delays")
     verilog_command.add_argument("--liberty", type=Path,
                                  help="Liberty with the delays (default lib/ugvale_tt.lib under --build)")
@@ -66,6 +67,13 @@ def main(argv=None):
             from ugvale.cells.lef import site_lef
             canvas = load_canvas(arguments.params / "canvas.toml")
             write_atomic(arguments.build / "lef" / "ugvale_site.lef", site_lef(canvas))
+        elif arguments.command == "array":
+            from ugvale.cells.array import NAME, build_array
+            canvas = load_canvas(arguments.params / "canvas.toml")
+            placed, size, (distance, placement, well) = build_array(canvas, arguments.build,
+                                                                    arguments.build / "work" / "lef")
+            print(f"{NAME}: {size[0]:.2f} x {size[1]:.2f} um, {len(placed)} instances, worst {well} diffusion "
+                  f"{distance:.3f} um from a tie ({placement.cell}, row {placement.row} column {placement.column})")
         elif arguments.command == "verilog":
             from ugvale.views.verilog import write_verilog
             liberty = arguments.liberty or arguments.build / "lib" / "ugvale_tt.lib"

@@ -12,7 +12,14 @@ foreach {name direction use} $env(UGVALE_PINS) {
     port $name use $use
 }
 property LEFclass $env(UGVALE_CLASS)
-property LEFsite $env(UGVALE_SITE)
+if {$env(UGVALE_SITE) ne ""} {
+    property LEFsite $env(UGVALE_SITE)
+}
 property LEFsymmetry "X Y"
-lef write $env(UGVALE_LEF) -toplayer -pinonly
+# A block hides its inside under one obstruction a layer, to keep its abstract small
+if {$env(UGVALE_CLASS) eq "BLOCK"} {
+    lef write $env(UGVALE_LEF) -toplayer -pinonly -hide
+} else {
+    lef write $env(UGVALE_LEF) -toplayer -pinonly
+}
 quit -noprompt
