@@ -54,6 +54,9 @@ array: $(ARRAY_VIEWS)
 $(ARRAY_VIEWS): $(patsubst %,build/lef/%.lef,$(CELLS)) $(SOURCES) | venv
 	$(PY) -m ugvale array
 
+# signoff/ugvale.toml includes the array's entry, so every signoff call needs it built
+$(EXTRACTED): $(ARRAY_VIEWS)
+
 site: build/lef/ugvale_site.lef
 build/lef/ugvale_site.lef: $(SOURCES) | venv
 	$(PY) -m ugvale site
@@ -96,6 +99,7 @@ update-views: all glue
 	cp $(LIBS) $(GLUE_LIBS) lib/
 	cp build/verilog/ugvale.v verilog/
 	cp build/verilog/ug_central_array.v verilog/
+	cp build/cells/ug_central_array.toml cells/
 	$(PY) -m ugvale compare
 
 # CHECKS

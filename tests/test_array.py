@@ -5,7 +5,8 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from ugvale.cells.array import (ORIENTATIONS, Footprint, Placement, array_pins, array_schematic, array_verilog,
+from ugvale.cells.array import (ORIENTATIONS, Footprint, array_pins, array_schematic, array_signoff,
+                                array_vectors, array_verilog,
                                 check_tiling, de_bruijn, farthest_gap, junctions, load_footprints, read_footprint,
                                 row_names, row_placements, segment_row, tap_distances, tiling)
 from ugvale.cells.lef import LefError, in_port_order
@@ -233,3 +234,62 @@ def test_garbled_gds_stops():
 def test_missing_gds_stops(tmp_path):
     with pytest.raises(CellError, match="no GDS of ug_inv_1"):
         load_footprints(tmp_path, CELLS)
+
+
+# LOGIC VECTORS
+def levels_by_step(placed):
+    levels, steps = {}, []
+    for row in array_vectors(placed):
+        for word in row.split():
+            pin, _, level = word.partition("=")
+            levels[pin] = int(level)
+        steps.append(dict(levels))
+    return steps
+
+
+def outputs(cell, pins, state):
+    if cell == "ug_dfrq_1":
+        return state
+    return {"ug_inv_1": lambda: 1 - pins["A"], "ug_bufclk_1": lambda: pins["A"],
+            "ug_mux2_1": lambda: pins["A1"] if pins["S"] else pins["A0"],
+            "ug_xor2_1": lambda: pins["A"] ^ pins["B"]}[cell]()
+
+
+def test_vectors_give_every_output_both_levels(tiled):
+    placed, _, _, _ = tiled
+    steps = levels_by_step(placed)
+    for placement in placed:
+        if placement.cell == TAP.name:
+            continue
+        inputs = [pin.name for pin in CENTRAL_CELLS[placement.cell].pins if pin.direction == "input"]
+        state, seen, moved = None, set(), {name: set() for name in inputs}
+        before = dict.fromkeys(inputs, 0)
+        for levels in steps:
+            pins = {name: levels.get(f"{name}_r{placement.row}_c{placement.column}", 0) for name in inputs}
+            if placement.cell == "ug_dfrq_1":
+                rising = pins["CLK"] and not before["CLK"]
+                assert not (rising and pins["D"] != before["D"]), placement
+                state = 0 if not pins["RESET_B"] else pins["D"] if rising else state
+            seen.add(outputs(placement.cell, pins, state))
+            for name in inputs:
+                moved[name].add((before[name], pins[name]))
+            before = pins
+        assert seen == {0, 1}, placement
+        assert all({(0, 1), (1, 0)} <= changes for changes in moved.values()), placement
+
+
+def test_vectors_make_neighbours_differ(tiled):
+    placed, _, _, _ = tiled
+    first = levels_by_step(placed)[1]
+    row = [p for p in placed if p.row == 0 and p.cell == "ug_inv_1"]
+    values = {first.get(f"A_r0_c{p.column}", 0) for p in row}
+    assert values == {0, 1}
+
+
+def test_sign_off_entry_names_the_array_views(tiled):
+    placed, _, _, _ = tiled
+    entry = tomllib.loads(array_signoff(placed))["cell"][0]
+    assert entry["row"] is False and entry["joined"] == ""
+    assert entry["lef"] == "build/lef/ug_central_array.lef"
+    assert entry["verilog"][0] == "build/verilog/ug_central_array.v"
+    assert len(entry["vectors"]) == len(levels_by_step(placed))

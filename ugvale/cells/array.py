@@ -326,6 +326,55 @@ def array_verilog(placed):
     return "\n".join(lines)
 
 
+# LOGIC VECTORS
+# Level of each input at each step, the same for every instance of a cell, with the data inputs
+# inverted on odd columns so that neighbours differ. Every output takes both levels, every input
+# moves both ways, and a flip-flop's D never moves in a step where its CLK rises.
+SCHEDULE = {
+    "ug_inv_1": {"A": "010011001"},
+    "ug_bufclk_1": {"A": "010011001"},
+    "ug_dfrq_1": {"D": "011100111", "CLK": "001001011", "RESET_B": "011111110"},
+    "ug_mux2_1": {"A0": "000111000", "A1": "011000111", "S": "001100011"},
+    "ug_xor2_1": {"A": "011001100", "B": "001100110"},
+}
+UNINVERTED = ("CLK", "RESET_B", "S")
+STEP_NS = 30        # the flip-flop's CLK to Q at ss is about 12 ns unloaded
+
+
+def array_vectors(placed):
+    """Logic vectors of the array, each naming only the inputs that change."""
+    levels = {}
+    steps = len(next(iter(SCHEDULE["ug_inv_1"].values())))
+    rows = []
+    for step in range(steps):
+        changes = []
+        for placement in placed:
+            if placement.cell == TAP.name:
+                continue
+            for pin, pattern in SCHEDULE[placement.cell].items():
+                level = int(pattern[step])
+                if placement.column % 2 and pin not in UNINVERTED:
+                    level = 1 - level
+                name = port_name(pin, placement)
+                if levels.get(name, 0) != level or step == 0 and level:
+                    changes.append(f"{name}={level}")
+                levels[name] = level
+        rows.append(" ".join(changes))
+    return rows
+
+
+def array_signoff(placed):
+    """The array's entry in the library's sign-off, with its own vectors."""
+    lines = [f"# {NAME}, written by ugvale.cells.array from the tiling table",
+             "[[cell]]", f'name = "{NAME}"', "row = false", 'joined = ""',
+             f'lef = "build/lef/{NAME}.lef"',
+             f'verilog = ["build/verilog/{NAME}.v", "build/verilog/ugvale.v"]',
+             f"step_ns = {STEP_NS}", "vectors = ["]
+    lines += [f'    "{row}",' for row in array_vectors(placed)]
+    lines += ["]", ""]
+    return "\n".join(lines)
+
+
 # DRAWN CELLS
 def read_footprint(gds, signal_pins):
     """Width, Activ split by the NWell, and the Metal1 pin of each signal label of one drawn cell."""
@@ -434,7 +483,7 @@ def write_array_gds(folder, placed, footprints, height, rail, path):
                   place_point(point, placement.orientation, placement.x, y, footprint.width, height))
 
     # supply straps
-    rows = len(ORIENTATIONS)
+    rows = max(placement.row for placement in placed) + 1
     width = round(sum(footprints[p.cell].width for p in placed if p.row == 0), 4)
     vss_rails = [row * height for row in range(0, rows + 1, 2)]
     vdd_rails = [row * height for row in range(1, rows + 1, 2)]
@@ -472,5 +521,6 @@ def build_array(canvas, build, work):
     size = write_array_gds(build, placed, footprints, canvas.row_height, canvas.rail_width, gds)
     write_atomic(build / "cells" / f"{NAME}.spice", array_schematic(placed))
     write_atomic(build / "verilog" / f"{NAME}.v", array_verilog(placed))
+    write_atomic(build / "cells" / f"{NAME}.toml", array_signoff(placed))
     write_lef(array_cell(placed), canvas, size, gds, build / "lef" / f"{NAME}.lef", work, "BLOCK", site="")
     return placed, size, worst
