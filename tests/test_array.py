@@ -293,3 +293,20 @@ def test_sign_off_entry_names_the_array_views(tiled):
     assert entry["lef"] == "build/lef/ug_central_array.lef"
     assert entry["verilog"][0] == "build/verilog/ug_central_array.v"
     assert len(entry["vectors"]) == len(levels_by_step(placed))
+
+
+def test_choice_is_the_same_for_either_order_of_the_cells(tiled):
+    placed, footprints, height, limit = tiled
+    again = tiling(CELLS[::-1], footprints, height, limit)
+    width = {round(sum(footprints[p.cell].width for p in group if p.row == 0), 4) for group in (placed, again)}
+    worst = {check_tiling(group, CELLS, footprints, height, limit)[0] for group in (placed, again)}
+    assert len(width) == 1 and len(worst) == 1
+
+
+def test_cell_without_its_boundary_stops(tmp_path):
+    layout = db.Layout()
+    top = layout.create_cell("bare")
+    top.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 1, 1))
+    layout.write(str(tmp_path / "bare.gds"))
+    with pytest.raises(CellError, match="no cell boundary"):
+        read_footprint(tmp_path / "bare.gds", [])
