@@ -27,7 +27,7 @@ def case_footprints():
 @pytest.fixture(scope="module")
 def tiled():
     footprints, height, limit = case_footprints()
-    return tiling(CELLS, footprints, height, limit), footprints, height, limit
+    return tiling(CELLS, footprints, limit), footprints, height, limit
 
 
 def rows_of(placed):
@@ -297,7 +297,7 @@ def test_sign_off_entry_names_the_array_views(tiled):
 
 def test_choice_is_the_same_for_either_order_of_the_cells(tiled):
     placed, footprints, height, limit = tiled
-    again = tiling(CELLS[::-1], footprints, height, limit)
+    again = tiling(CELLS[::-1], footprints, limit)
     width = {round(sum(footprints[p.cell].width for p in group if p.row == 0), 4) for group in (placed, again)}
     worst = {check_tiling(group, CELLS, footprints, height, limit)[0] for group in (placed, again)}
     assert len(width) == 1 and len(worst) == 1

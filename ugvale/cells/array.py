@@ -15,7 +15,6 @@ WELLS = ("nwell", "substrate")
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
-METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
@@ -173,7 +172,7 @@ def tap_distances(placed, footprints, height):
     return results
 
 
-def segment_reach(footprints, height):
+def segment_reach(footprints):
     """Worst distance from the diffusion of a stretch of cells to the two taps around it, in um.
     Both directions and both mirrors are taken, since the reversed and the mirrored rows hold each
     stretch backwards, and a row flipped about its axis keeps every distance."""
@@ -213,11 +212,11 @@ def segment_reach(footprints, height):
     return reach
 
 
-def choose_sequence(cells, footprints, height, limit):
+def choose_sequence(cells, footprints, limit):
     """The de Bruijn order and start that need the narrowest row, and among those the one whose
     worst diffusion comes nearest to the tap distance, so the array tests it. A row starts and ends
     on the narrowest cell, which the open sequence repeats."""
-    reach = segment_reach(footprints, height)
+    reach = segment_reach(footprints)
     narrowest = min(cells, key=lambda name: footprints[name].width)
     best = None
     for order in itertools.permutations(cells):
@@ -234,9 +233,9 @@ def choose_sequence(cells, footprints, height, limit):
     return best[1]
 
 
-def tiling(cells, footprints, height, limit):
+def tiling(cells, footprints, limit):
     """Every placement of the array, row by row from the bottom."""
-    segments = choose_sequence(cells, footprints, height, limit)
+    segments = choose_sequence(cells, footprints, limit)
     placed = []
     for row in range(len(ORIENTATIONS)):
         names = row_names(segments)
@@ -515,7 +514,7 @@ def build_array(canvas, build, work):
     cells = list(CENTRAL_CELLS)
     build = Path(build)
     footprints = load_footprints(build, cells)
-    placed = tiling(cells, footprints, canvas.row_height, canvas.tap_distance)
+    placed = tiling(cells, footprints, canvas.tap_distance)
     worst = check_tiling(placed, cells, footprints, canvas.row_height, canvas.tap_distance)
     gds = build / "gds" / f"{NAME}.gds"
     size = write_array_gds(build, placed, footprints, canvas.row_height, canvas.rail_width, gds)
