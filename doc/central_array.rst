@@ -136,7 +136,7 @@ The logic runs used a Verilog file of the cells written from a Liberty character
      - value
    * - size (LEF)
      - 111.36 um by 18.48 um
-   * - area by sign-off (``ug_central_array.area_um2``)
+   * - area by sign-off (``ug_central_array.area_um2``), with the NWell 0.31 um past each side
      - 2069.4 um²
    * - instances
      - 128 (32 ug_inv_1, 20 each of the other four central cells, 16 ug_tap)

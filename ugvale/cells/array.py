@@ -490,6 +490,8 @@ def write_array_gds(folder, placed, footprints, height, rail, path):
     for rails, left in ((vdd_rails, 0.0), (vss_rails, width - tap_width)):
         centre = left + tap_width / 2
         vias = [min(max(rail_y, rail / 2), rows * height - rail / 2) for rail_y in rails]
+        if len(vias) < 2:
+            continue        # a single rail needs no strap, and one via's Metal2 would fail M2.d
         for via in vias:
             top.shapes(layout.layer(*VIA1)).insert(db.DBox(centre - VIA1_SIZE / 2, via - VIA1_SIZE / 2,
                                                            centre + VIA1_SIZE / 2, via + VIA1_SIZE / 2))
