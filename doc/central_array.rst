@@ -112,7 +112,7 @@ The block LEF (CLASS BLOCK, no site) comes from Magic's ``lef write``, with the 
 Logic vectors
 -------------
 
-The array's entry in the library's sign-off is written with the array (``build/cells/ug_central_array.toml``, included by signoff/ugvale.toml), because it carries the array's own logic vectors.
+The array's entry in the library's sign-off is written with the array and committed as cells/ug_central_array.toml, which signoff/ugvale.toml includes, because it carries the array's own logic vectors. The rebuilt check holds the committed copy equal to the built one.
 With 324 inputs the sampled walk of the logic check cannot reach every output, so the entry states nine vectors that drive every instance at once:
 
 - every output takes both levels and every input moves both ways

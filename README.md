@@ -12,6 +12,7 @@ make          # virtual environment, every cell with its schematic and LEF, Libe
 make check    # unit tests, the exploration check, the build, the cross-checks, then signoff run on every configuration
 make explore  # the whole supply and sizing exploration (about 10 minutes on 8 cores, outside CI)
 make canvas-study  # every candidate row and rail through drawing, width search, DRC and abutment (outside CI)
+make array    # the central-cell test array ug_central_array from the drawn cells (part of make cells)
 ```
 
 `make cell-ug_inv_1` rebuilds one cell alone. `make lib` extracts the cells with `signoff extract` and characterises them (doc/characterisation.rst), and `make glue` does the same for the kit cells that the glue configuration compares with the kit's own Liberty. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change. `make kit-compare` runs the kit comparison bench (about seven minutes on three workers, outside CI) and writes doc/kit_comparison.csv and doc/kit_comparison.rst, and `make update-views` rewrites the document from the committed results. `make rail-current` prints the flip-flop's peak supply current at ff, which the rail check of the canvas study reads from params/canvas_study.toml (doc/canvas.rst).
@@ -50,6 +51,7 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy, rail current, the register path's three parts and the flip-flop's setup, hold and recovery, and the width check on the skeleton's rooms, run after `make lib` |
 | signoff/pending | every unmet figure and every part of the plan not built yet |
 | tests/faults | planted bugs, each a patch that `signoff run` applies to a copy of the project and rebuilds with the narrowest make target |
+| doc/central_array.rst | the central-cell test array: rows, orientations, sequence, tap spacing, ports, logic vectors and its sign-off figures |
 | doc/ | supply and sizing note with its sweep figures, row canvas note with the canvas study, characterisation note with the kit comparison, design review table and CI stage times |
 
 ## Cells
@@ -76,3 +78,6 @@ Its last stage is the complex gate itself, so its rising X at 40 fF is the slowe
 ug_tap is drawn together with the central cells, ahead of the remaining cells where the requirements list the tap slice, because a tapless cell cannot pass the kit's DRC without a tie.
 It closes with the five central cells.
 It is two sites wide and has LEF class CORE WELLTAP. params/canvas.toml states the tap distance that the blocks placing it will read (20 um, the kit's latch-up rules LU.a and LU.b).
+
+The five central cells and ug_tap are tiled into ug_central_array, four abutting rows (N, FS, FN and S) with every ordered pair of cells in each and ug_tap at the 20 um tap distance (the worst diffusion lies 19.82 um from a tie).
+Every signal pin of every instance is a port, and the array is signed off as a block with its own LEF, Verilog and logic vectors (doc/central_array.rst).
