@@ -14,7 +14,8 @@ def build_cell(name, build, params):
     from ugvale.cells.generate import generate
     from ugvale.cells.lef import write_lef
     from ugvale.cells.schematic import write_schematic
-    from ugvale.cells.table import TAP, lookup
+    from ugvale.cells.fill import build_fill
+    from ugvale.cells.table import FILLS, TAP, lookup
     from ugvale.cells.tap import build_tap
 
     canvas = load_canvas(params / "canvas.toml")
@@ -23,6 +24,9 @@ def build_cell(name, build, params):
     if name == TAP.name:
         size = build_tap(canvas, sizing.l, gds, build / "cells" / f"{name}.spice", build / "lef" / f"{name}.lef",
                          build / "work" / "lef")
+    elif name in FILLS:
+        size = build_fill(name, canvas, sizing.l, gds, build / "cells" / f"{name}.spice",
+                          build / "lef" / f"{name}.lef", build / "work" / "lef")
     else:
         cell = lookup(name)
         size = generate(cell, canvas, sizing, gds)

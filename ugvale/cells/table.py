@@ -192,6 +192,13 @@ CENTRAL_CELLS = {name: CELLS[name] for name in ("ug_inv_1", "ug_bufclk_1", "ug_d
 TAP = Cell(name="ug_tap", flexcell=None, pin_map=dict(SUPPLY_MAP), pins=SUPPLY, function={}, devices=())
 
 
+# FILL CELLS
+# The rails, NWell and PMOS pSD band of a row cell over empty sites, with no devices and no tie
+FILL_SITES = {"ug_fill_1": 1, "ug_fill_2": 2, "ug_fill_4": 4}
+FILLS = {name: Cell(name=name, flexcell=None, pin_map=dict(SUPPLY_MAP), pins=SUPPLY, function={}, devices=())
+         for name in FILL_SITES}
+
+
 def lookup(name):
     if name not in CELLS:
         raise CellError(f"unknown cell '{name}'; the cell table has {', '.join(CELLS)}")

@@ -70,8 +70,7 @@ def tap_geometry(canvas, band, sites=2):
     contact_bottom = nwell_tie_bottom + ACTIV_OVER_CONT
 
     return width, [
-        (METAL1, (0, 0, width, rail)),
-        (METAL1, (0, height - rail, width, height)),
+        *frame_boxes(canvas, width),
         (ACTIV, (left, tie_bottom, left + tie, tie_bottom + tie_height)),
         (CONTACT, (left + ACTIV_OVER_CONT, tie_bottom + ACTIV_OVER_CONT,
                    left + ACTIV_OVER_CONT + CONT, tie_bottom + ACTIV_OVER_CONT + CONT)),
@@ -80,30 +79,45 @@ def tap_geometry(canvas, band, sites=2):
         (CONTACT, (left + ACTIV_OVER_CONT, contact_bottom, left + ACTIV_OVER_CONT + CONT, contact_bottom + CONT)),
         (METAL1, (left, contact_bottom - METAL1_END, left + tie, height - rail)),
         (PSD, (-band_side, band_bottom, width + band_side, band_top)),
+    ]
+
+
+def frame_boxes(canvas, width):
+    """Rails and NWell of a cell drawn with klayout.db, where the tapless frame puts them."""
+    height, rail = canvas.row_height, canvas.rail_width
+    return [
+        (METAL1, (0, 0, width, rail)),
+        (METAL1, (0, height - rail, width, height)),
         (NWELL, (-NWELL_OVER_ROW, canvas.well_edge, width + NWELL_OVER_ROW, height + NWELL_OVER_ROW)),
     ]
 
 
 def generate_tap(canvas, length, gds_path, sites=2):
     """Draw ug_tap with klayout.db and return its size."""
+    width, boxes = tap_geometry(canvas, device_band(canvas, length), sites)
+    layout, top = frame_layout(TAP.name, canvas, width, boxes)
+    write_atomic(gds_path, lambda partial: layout.write(str(partial)))
+    return width, canvas.row_height
+
+
+def frame_layout(name, canvas, width, boxes):
+    """A klayout.db cell of the boxes, with labelled rail pins and the cell boundary."""
     import klayout.db as db
 
-    width, boxes = tap_geometry(canvas, device_band(canvas, length), sites)
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("ug_tap")
+    top = layout.create_cell(name)
     for layer, box in boxes:
         top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
 
     # rail pins
-    for name, box in (("VSS", (0, 0, width, canvas.rail_width)),
-                      ("VDD", (0, canvas.row_height - canvas.rail_width, width, canvas.row_height))):
+    for net, box in (("VSS", (0, 0, width, canvas.rail_width)),
+                     ("VDD", (0, canvas.row_height - canvas.rail_width, width, canvas.row_height))):
         shape = db.DBox(*box)
         top.shapes(layout.layer(*METAL1_PIN)).insert(shape)
-        top.shapes(layout.layer(*METAL1_TEXT)).insert(db.DText(name, db.DTrans(shape.center() - db.DPoint())))
+        top.shapes(layout.layer(*METAL1_TEXT)).insert(db.DText(net, db.DTrans(shape.center() - db.DPoint())))
     top.shapes(layout.layer(*PR_BOUNDARY)).insert(db.DBox(0, 0, width, canvas.row_height))
-    write_atomic(gds_path, lambda partial: layout.write(str(partial)))
-    return width, canvas.row_height
+    return layout, top
 
 
 def build_tap(canvas, length, gds_path, schematic_path, lef_path, work):

@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from ugvale.cells.table import CELLS, TAP
+from ugvale.cells.table import CELLS, FILLS, TAP
 from ugvale.characterise.glue import kit_cell
 from ugvale.characterise.liberty import library
 from ugvale.characterise.measure import CharacteriseError, characterise
@@ -41,7 +41,7 @@ def characterise_command(params, build, glue=False, names=None):
         corners = dict(sizing.corners)
         grids = load_grids(corners, settings)
         areas = {cell.name: lef_area(build / "lef" / f"{cell.name}.lef", cell.name) for cell in cells}
-        physical = [(TAP.name, lef_area(build / "lef" / f"{TAP.name}.lef", TAP.name))]
+        physical = [(name, lef_area(build / "lef" / f"{name}.lef", name)) for name in (TAP.name, *FILLS)]
         stem = "ugvale"
     if names:
         unknown = set(names) - set(corners)
