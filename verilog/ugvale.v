@@ -106,3 +106,12 @@ endmodule
 
 module ug_tap ();
 endmodule
+
+module ug_fill_1 ();
+endmodule
+
+module ug_fill_2 ();
+endmodule
+
+module ug_fill_4 ();
+endmodule
