@@ -6,7 +6,7 @@ from test_generator import BODY_LABELS, PIN_LAYER, boxes, labels
 from ugvale.cells.fill import (RAIL_CAP_TOLERANCE, check_rail_capacitance, fill_geometry, fill_schematic,
                                generate_fill, rail_capacitance)
 from ugvale.cells.generate import PR_BOUNDARY, device_band, generate
-from ugvale.cells.table import FILL_SITES, FILLS, CellError, lookup
+from ugvale.cells.table import CENTRAL_CELLS, FILL_SITES, FILLS, CellError
 from ugvale.cells.tap import ACTIV, CONTACT, NWELL, PSD
 from ugvale.params import load_canvas, load_sizing
 from ugvale.views.verilog import write_verilog
@@ -23,10 +23,10 @@ def fill(request, tmp_path_factory):
     return request.param, size, gds
 
 
-@pytest.fixture(scope="module")
-def row_cell(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("row") / "ug_inv_1.gds"
-    size = generate(lookup("ug_inv_1"), load_canvas(), load_sizing(), gds)
+@pytest.fixture(scope="module", params=sorted(CENTRAL_CELLS))
+def row_cell(request, tmp_path_factory):
+    gds = tmp_path_factory.mktemp("row") / f"{request.param}.gds"
+    size = generate(CENTRAL_CELLS[request.param], load_canvas(), load_sizing(), gds)
     return size[0], gds
 
 
