@@ -1081,19 +1081,19 @@ library (ugvale_tt_0p65V_25C) {
   }
   cell (ug_fill_1) {
     area : 2.2176;
-    cell_footprint : "tap";
+    cell_footprint : "fill";
     dont_touch : true;
     dont_use : true;
   }
   cell (ug_fill_2) {
     area : 4.4352;
-    cell_footprint : "tap";
+    cell_footprint : "fill";
     dont_touch : true;
     dont_use : true;
   }
   cell (ug_fill_4) {
     area : 8.8704;
-    cell_footprint : "tap";
+    cell_footprint : "fill";
     dont_touch : true;
     dont_use : true;
   }

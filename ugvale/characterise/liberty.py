@@ -161,9 +161,9 @@ def cell_group(result, grid, delay, energy):
     return lines
 
 
-def physical_group(name, area):
-    """A cell with no logic, such as the tap, which only placement uses."""
-    return [f"  cell ({name}) {{", f"    area : {area:.6g};", '    cell_footprint : "tap";',
+def physical_group(name, area, footprint):
+    """A cell with no logic, such as the tap or a fill, which only placement uses."""
+    return [f"  cell ({name}) {{", f"    area : {area:.6g};", f'    cell_footprint : "{footprint}";',
             "    dont_touch : true;", "    dont_use : true;", "  }"]
 
 
@@ -217,7 +217,7 @@ def library(name, corner, grid, results, generator, physical=()):
             lines += register_group(result, grid, names)
         else:
             lines += cell_group(result, grid, delay, energy)
-    for cell_name, area in physical:
-        lines += physical_group(cell_name, area)
+    for cell_name, area, footprint in physical:
+        lines += physical_group(cell_name, area, footprint)
     lines += ["}", ""]
     return "\n".join(lines)

@@ -41,7 +41,8 @@ def characterise_command(params, build, glue=False, names=None):
         corners = dict(sizing.corners)
         grids = load_grids(corners, settings)
         areas = {cell.name: lef_area(build / "lef" / f"{cell.name}.lef", cell.name) for cell in cells}
-        physical = [(name, lef_area(build / "lef" / f"{name}.lef", name)) for name in (TAP.name, *FILLS)]
+        physical = [(name, lef_area(build / "lef" / f"{name}.lef", name), footprint)
+                    for name, footprint in ((TAP.name, "tap"), *((fill, "fill") for fill in FILLS))]
         stem = "ugvale"
     if names:
         unknown = set(names) - set(corners)
