@@ -39,9 +39,10 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | benches/rail_*.sp | supply current of one flip-flop on a clock edge, and eight flip-flops on a resistive rail |
 | benches/tap_ties.sp | current and capacitance between the rails of the extracted ug_tap, which stand in for its logic and arcs |
 | benches/kit_compare | gate and register decks of the kit comparison, filled in by ugvale/views/kit_compare.py |
+| benches/fill_ties.sp | current and capacitance between the rails of the three extracted fill cells, which stand in for their logic and arcs |
 | benches/path_dff_mux2.sp | register path ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 on the extracted cells, held to half the bit period by a spec row |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
-| ugvale/cells | cell table, generator with the tapless frame, ug_tap's drawing, schematic writer, LEF writer |
+| ugvale/cells | cell table, generator with the tapless frame, the drawing of ug_tap and the fill cells, schematic writer, LEF writer |
 | ugvale/canvas | canvas study with its tap array, and the runner of its rail-current benches |
 | ugvale/characterise | characteriser: decks, arcs and side states, the register's table decks and constraint searches, Liberty writer |
 | ugvale/views | Verilog models with specify delays and the flip-flop's timing checks, the kit comparison bench's runner and table writer |
@@ -64,10 +65,13 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | ug_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 8 sites |
 | ug_xor2_1 | X = A ^ B | A B X | 8 sites |
 | ug_tap | ties the NWell to VDD and the substrate to VSS | none | 2 sites |
+| ug_fill_1 | carries the rails, the NWell and the PMOS pSD band over an empty site | none | 1 site |
+| ug_fill_2 | the same over two sites | none | 2 sites |
+| ug_fill_4 | the same over four sites | none | 4 sites |
 
 ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
 ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
-Liberty at tt, ss and ff is in lib/ for all five logic cells, with ug_tap by its area alone.
+Liberty at tt, ss and ff is in lib/ for all five logic cells, with ug_tap and the fill cells by their area alone.
 doc/kit_comparison.rst sets each central cell beside its kit counterpart (sg13g2_inv_1, sg13g2_buf_1, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_dfrbp_1) in one ngspice bench at tt and ss of V_C, on both extracted netlists at fanout of 4: area, pin capacitance, delay, slew, energy and leakage, and for the flip-flops clock to Q, setup and hold.
 The flip-flop's Liberty is a `ff` group with an asynchronous `clear`, CLK to Q and RESET_B to Q tables, and setup, hold, recovery, removal and pulse-width tables (doc/characterisation.rst, Registers). Its Verilog model has those checks in a specify block with a notifier that sets Q to x, and the same checks in procedural code for Icarus, which runs no timing check.
 Its area is 44.352 um² against 52.62 um² for sg13g2_dfrbp_1, and its delays, energy, setup and hold beside that cell's are in doc/kit_comparison.rst.
@@ -78,6 +82,11 @@ Its last stage is the complex gate itself, so its rising X at 40 fF is the slowe
 ug_tap is drawn together with the central cells, ahead of the remaining cells where the requirements list the tap slice, because a tapless cell cannot pass the kit's DRC without a tie.
 It closes with the five central cells.
 It is two sites wide and has LEF class CORE WELLTAP. params/canvas.toml states the tap distance that the blocks placing it will read (20 um, the kit's latch-up rules LU.a and LU.b).
+
+ug_fill_1, ug_fill_2 and ug_fill_4 are drawn with klayout.db from the tapless frame's own edges, also ahead of the remaining cells, because a placed row of tapless cells with empty sites breaks its NWell and fails the kit's well rules (NW.b, NW.b1, NBL.d and LU.a).
+Each carries the two rails, the NWell and the PMOS pSD band as every row cell draws them, with the NWell and the substrate labelled VDD and VSS as in the tapless cells, and holds no device.
+ug_tap cannot serve as fill, since its two sites leave odd gaps.
+The fill cells have LEF class CORE SPACER, Liberty by area alone and empty Verilog modules, and benches/fill_ties.sp stands in for their logic and arcs.
 
 The five central cells and ug_tap are tiled into ug_central_array, four abutting rows (N, FS, FN and S) with every ordered pair of cells in each and ug_tap at the 20 um tap distance (the worst diffusion lies 19.82 um from a tie).
 Every signal pin of every instance is a port, and the array is signed off as a block with its own LEF, Verilog and logic vectors (doc/central_array.rst).
