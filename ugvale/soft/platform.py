@@ -1,0 +1,231 @@
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ugvale.cells.table import CENTRAL_CELLS, TAP
+from ugvale.params import write_atomic
+
+KIT = "ihp-sg13g2"
+FILL_CELLS = ("ug_fill_4", "ug_fill_2", "ug_fill_1")
+CLOCK_BUFFER = "ug_bufclk_1"
+WELLS = ("nwell", "substrate")
+
+# Files of the stock platform that the overlay replaces, and what it keeps of them
+OWN_FILES = ("config.mk", "pdn.tcl", "make_tracks.tcl", "tapcell.tcl")
+# One command with its continuation lines
+STRIPE = re.compile(r"^add_pdn_stripe [^\n]*-layer \{(\w+)\}(?:[^\n]*\\\n)*[^\n]*$", re.MULTILINE)
+TOP_TRACKS = re.compile(r"^make_tracks TopMetal\d .*$", re.MULTILINE)
+ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+TRACK_PITCH = 0.42          # Metal1, Metal3 and Metal5 pitch of the kit's technology LEF
+
+
+class PlatformError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class TapSpacing:
+    distance: float     # tapcell's -distance, um
+    worst: float        # farthest diffusion from a tie at that distance, um
+    cell: str
+    well: str
+
+
+# TAP DISTANCE
+def row_cells():
+    return [*CENTRAL_CELLS, TAP.name, *FILL_CELLS]
+
+
+def snap(value, site):
+    """tapcell rounds each position down onto the site grid."""
+    return math.floor(round(value / site, 6)) * site
+
+
+def end_distance(first_tie, diffusion, tie, height, partner):
+    """Distance from a diffusion box at the row's end to the first tie, whose left edge lies first_tie
+    from that end, in its own row or mirrored into the row that shares the well."""
+    left, bottom, _, top = diffusion
+    tie_bottom, tie_top = tie[1], tie[3]
+    if partner:
+        # The partner row is mirrored about the shared edge, which is the row top for the NWell
+        # and the row bottom for the substrate.
+        edge = height if tie_bottom >= height / 2 else 0.0
+        tie_bottom, tie_top = 2 * edge - tie_top, 2 * edge - tie_bottom
+    return math.hypot(max(first_tie - left, 0.0), max(tie_bottom - bottom, top - tie_top, 0.0))
+
+
+def worst_at(distance, footprints, site, height):
+    """Farthest diffusion from a tie at the ends of the rows for tapcell's checkerboard at distance.
+
+    An inner row has its first tap at the distance or at twice it, and the row that shares each of its
+    wells has the other, so a diffusion at either end of the row is at most one snapped distance from
+    a tie in its own row or in its partner. A tap that would cross the row's end is left out, which
+    gives the same bound at the right end with the tie measured from the tap's right edge. Each
+    diffusion box is taken at the inset of its own cell from either edge, since a cell may be
+    mirrored, and the vertical part of the distance is the larger of its own row and the partner's."""
+    tap = footprints.get(TAP.name)
+    if tap is None:
+        raise PlatformError(f"no footprint of {TAP.name}")
+    pitch = snap(distance, site)
+    worst = (0.0, "", "")
+    for well in WELLS:
+        ties = tap.diffusion.get(well)
+        if not ties:
+            raise PlatformError(f"{TAP.name}: no tie in the {well}")
+        for name, footprint in footprints.items():
+            if name == TAP.name:
+                continue
+            boxes = footprint.diffusion.get(well)
+            if not boxes:
+                raise PlatformError(f"{name}: no diffusion in the {well}")
+            for box in boxes:
+                inset = min(box[0], footprint.width - box[2])
+                placed = (inset, box[1], inset + box[2] - box[0], box[3])
+                for tie in ties:
+                    reach = max(pitch + tie[0], pitch + tap.width - tie[2])
+                    for partner in (False, True):
+                        distance_um = end_distance(reach, placed, tie, height, partner)
+                        if distance_um > worst[0]:
+                            worst = (distance_um, name, well)
+    return worst
+
+
+def checkerboard_distance(canvas, footprints):
+    """Largest tapcell distance, on the site grid, that keeps every diffusion within the canvas's
+    tap distance of a tie of its well."""
+    steps = math.floor(round(canvas.tap_distance / canvas.site, 6))
+    for step in range(steps, 0, -1):
+        distance = round(step * canvas.site, 4)
+        worst, cell, well = worst_at(distance, footprints, canvas.site, canvas.row_height)
+        if worst <= canvas.tap_distance:
+            return TapSpacing(distance, round(worst, 4), cell, well)
+    raise PlatformError(f"no tap distance keeps every diffusion within {canvas.tap_distance} um of a tie")
+
+
+# VIEWS
+def views(build, cells):
+    """Every view of every row cell that the flow reads, refusing a missing one."""
+    build = Path(build)
+    found = {
+        "site": build / "lef" / "ugvale_site.lef",
+        "liberty": build / "lib" / "ugvale_tt.lib",
+        "lef": [build / "lef" / f"{name}.lef" for name in cells],
+        "gds": [build / "gds" / f"{name}.gds" for name in cells],
+    }
+    missing = [path for entry in found.values() for path in (entry if isinstance(entry, list) else [entry])
+               if not path.is_file()]
+    if missing:
+        raise PlatformError("missing views: " + ", ".join(str(path) for path in missing))
+    return found
+
+
+def stock_platform():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise PlatformError("FLOW_HOME is not set, so the stock platform cannot be found")
+    stock = Path(home) / "platforms" / KIT
+    if not (stock / "config.mk").is_file():
+        raise PlatformError(f"no stock {KIT} platform at {stock}")
+    return stock
+
+
+# PLATFORM FILES
+def pdn_script(stock_text, canvas):
+    """The stock grid with Metal1 followpins on our rails. The TopMetal straps are left out, because
+    their 75.6 um pitch does not fit a block this small, and the followpins reach the core ring."""
+    stripes = [(match.group(0), match.group(1)) for match in STRIPE.finditer(stock_text)]
+    followpins = [text for text, layer in stripes if layer == "Metal1" and "-followpins" in text]
+    if len(followpins) != 1:
+        raise PlatformError(f"stock pdn.tcl has {len(followpins)} Metal1 followpin commands, not one")
+    ours = (f"add_pdn_stripe -grid {{grid}} -layer {{Metal1}} -width {{{canvas.rail_width:g}}} "
+            f"-pitch {{{2 * canvas.row_height:g}}} -offset {{0}} -followpins -extend_to_core_ring")
+    text = stock_text.replace(followpins[0], ours)
+    for stripe, layer in stripes:
+        if layer.startswith("TopMetal"):
+            text = text.replace(stripe + "\n", "")
+    return text
+
+
+def track_script(stock_text, canvas, track=TRACK_PITCH):
+    if abs(round(canvas.row_height / track) * track - canvas.row_height) > 1e-6:
+        raise PlatformError(f"tracks of {track} um do not fill the {canvas.row_height} um row")
+    top = TOP_TRACKS.findall(stock_text)
+    if not top:
+        raise PlatformError("stock make_tracks.tcl has no TopMetal tracks")
+    lines = []
+    for layer in ROUTING_LAYERS:
+        # Tracks sit mid-site and mid-slot, so flexcell's pin columns lie within 0.05 um of one
+        lines.append(f"make_tracks {layer} -x_offset {canvas.site / 2:g} -x_pitch {canvas.site:g} "
+                     f"-y_offset {track / 2:g} -y_pitch {track:g}")
+    return "\n".join([*lines, *top]) + "\n"
+
+
+def tapcell_script(spacing):
+    return "\n".join([
+        "cut_rows",
+        f"tapcell -distance {spacing.distance:g} -tapcell_master {TAP.name}",
+        "",
+    ])
+
+
+def config_text(stock, found, fill, vdd):
+    join = " ".join
+    lines = [
+        f"include {stock}/config.mk",
+        "",
+        "# SITE AND VIEWS",
+        "export PLACE_SITE = ugvale_site",
+        f"export SC_LEF = {found['site']}",
+        f"export ADDITIONAL_LEFS = {join(str(path) for path in found['lef'])}",
+        f"export LIB_FILES = {found['liberty']}",
+        f"export TYP_LIB_FILES = {found['liberty']}",
+        f"export GDS_FILES = {join(str(path) for path in found['gds'])}",
+        "",
+        "# CELLS",
+        f"export DONT_USE_CELLS = {TAP.name} {join(fill)}",
+        f"export FILL_CELLS = {join(fill)}",
+        f"export MIN_BUF_CELL_AND_PORTS = {CLOCK_BUFFER} A X",
+        f"export ABC_DRIVER_CELL = {CLOCK_BUFFER}",
+        f"export CTS_BUF_LIST = {CLOCK_BUFFER}",
+        "# No tie cells exist yet, and the netlist holds no constant",
+        "export SKIP_REPAIR_TIE_FANOUT = 1",
+        "",
+        "# PLATFORM SCRIPTS",
+        "export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl",
+        "export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl",
+        "export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl",
+        f"export PWR_NETS_VOLTAGES = VDD {vdd:g}",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write_platform(folder, canvas, sizing, build, spacing, stock=None):
+    """Overlay of the stock platform under folder: our own config.mk, power grid, tracks and tap
+    script, and links to every other stock file."""
+    stock = Path(stock) if stock else stock_platform()
+    found = views(build, row_cells())
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    for entry in sorted(stock.iterdir()):
+        if entry.name in OWN_FILES:
+            continue
+        link = folder / entry.name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(entry.resolve())
+
+    header = "# Written by ugvale.soft.platform"
+    write_atomic(folder / "config.mk", f"{header} over the stock {KIT} platform\n"
+                 + config_text(stock, found, FILL_CELLS, sizing.vdd))
+    write_atomic(folder / "pdn.tcl", f"{header} from the stock pdn.tcl and params/canvas.toml\n"
+                 + pdn_script((stock / "pdn.tcl").read_text(), canvas))
+    write_atomic(folder / "make_tracks.tcl", f"{header} from params/canvas.toml\n"
+                 + track_script((stock / "make_tracks.tcl").read_text(), canvas))
+    write_atomic(folder / "tapcell.tcl",
+                 f"{header}: ug_tap at a checkerboard distance of {spacing.distance:g} um, which puts the "
+                 f"farthest diffusion {spacing.worst:g} um from a tie\n" + tapcell_script(spacing))
+    return found
