@@ -113,6 +113,19 @@ update-views: all glue
 	cp build/cells/ug_central_array.toml cells/
 	$(PY) -m ugvale compare --doc-only
 
+# SOFT BLOCK
+# The netlist is written only once Yosys has proved it equal to the RTL. soft-sim takes another netlist,
+# such as the routed one, as SOFT_SIM_NETLIST=path.
+SOFT_NETLIST := build/soft/ug_frame_soft.v
+SOFT_SIM_NETLIST ?= $(SOFT_NETLIST)
+.PHONY: soft-synth soft-sim
+soft-synth: $(SOFT_NETLIST)
+$(SOFT_NETLIST): $(wildcard rtl/*.v ugvale/soft/*.ys) ugvale/soft/techmap.v ugvale/soft/synth.py lib/ugvale_tt.lib | venv
+	$(PY) -m ugvale.soft synth --netlist $@
+
+soft-sim: $(SOFT_SIM_NETLIST) verilog/ugvale.v | venv
+	$(PY) -m ugvale.soft sim --netlist $(SOFT_SIM_NETLIST)
+
 # CHECKS
 test: venv
 	$(PY) -m pytest -q
