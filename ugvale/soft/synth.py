@@ -39,7 +39,7 @@ def run_yosys(template, work, name, **fields):
 
 
 def reads(rtl):
-    return "\n".join(f"read_verilog {Path(path).resolve()}" for path in rtl)
+    return "\n".join(f"read_verilog -icells {Path(path).resolve()}" for path in rtl)
 
 
 def netlist_cells(text):
