@@ -115,16 +115,18 @@ update-views: all glue
 
 # SOFT BLOCK
 # The netlist is written only once Yosys has proved it equal to the RTL. soft-sim takes another netlist,
-# such as the routed one, as SOFT_SIM_NETLIST=path.
+# such as the routed one, as SOFT_SIM_NETLIST=path, and models of cells beyond verilog/ugvale.v in
+# SOFT_SIM_MODELS.
 SOFT_NETLIST := build/soft/ug_frame_soft.v
 SOFT_SIM_NETLIST ?= $(SOFT_NETLIST)
+SOFT_SIM_MODELS ?= verilog/ugvale.v
 .PHONY: soft-synth soft-sim
 soft-synth: $(SOFT_NETLIST)
 $(SOFT_NETLIST): $(wildcard rtl/*.v ugvale/soft/*.ys) ugvale/soft/techmap.v ugvale/soft/synth.py lib/ugvale_tt.lib | venv
 	$(PY) -m ugvale.soft synth --netlist $@
 
-soft-sim: $(SOFT_SIM_NETLIST) verilog/ugvale.v | venv
-	$(PY) -m ugvale.soft sim --netlist $(SOFT_SIM_NETLIST)
+soft-sim: $(SOFT_SIM_NETLIST) $(SOFT_SIM_MODELS) | venv
+	$(PY) -m ugvale.soft sim --netlist $(SOFT_SIM_NETLIST) --models $(SOFT_SIM_MODELS)
 
 # CHECKS
 test: venv
