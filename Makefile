@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := ug_inv_1 ug_bufclk_1 ug_dfrq_1 ug_mux2_1 ug_xor2_1 ug_tap
+CELLS := ug_inv_1 ug_bufclk_1 ug_dfrq_1 ug_mux2_1 ug_xor2_1 ug_tap ug_fill_1 ug_fill_2 ug_fill_4
 CORNERS := tt ss ff
 GLUE_CELLS := sg13g2_inv_1 sg13g2_buf_1
 GLUE_CORNERS := typ tt
@@ -112,6 +112,21 @@ update-views: all glue
 	cp build/verilog/ug_central_array.v verilog/
 	cp build/cells/ug_central_array.toml cells/
 	$(PY) -m ugvale compare --doc-only
+
+# SOFT BLOCK
+# The netlist is written only once Yosys has proved it equal to the RTL. soft-sim takes another netlist,
+# such as the routed one, as SOFT_SIM_NETLIST=path, and models of cells beyond verilog/ugvale.v in
+# SOFT_SIM_MODELS.
+SOFT_NETLIST := build/soft/ug_frame_soft.v
+SOFT_SIM_NETLIST ?= $(SOFT_NETLIST)
+SOFT_SIM_MODELS ?= verilog/ugvale.v
+.PHONY: soft-synth soft-sim
+soft-synth: $(SOFT_NETLIST)
+$(SOFT_NETLIST): $(wildcard rtl/*.v ugvale/soft/*.ys) ugvale/soft/techmap.v ugvale/soft/synth.py lib/ugvale_tt.lib | venv
+	$(PY) -m ugvale.soft synth --netlist $@
+
+soft-sim: $(SOFT_SIM_NETLIST) $(SOFT_SIM_MODELS) | venv
+	$(PY) -m ugvale.soft sim --netlist $(SOFT_SIM_NETLIST) --models $(SOFT_SIM_MODELS)
 
 # CHECKS
 test: venv
