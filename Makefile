@@ -128,6 +128,15 @@ $(SOFT_NETLIST): $(wildcard rtl/*.v ugvale/soft/*.ys) ugvale/soft/techmap.v ugva
 soft-sim: $(SOFT_SIM_NETLIST) $(SOFT_SIM_MODELS) | venv
 	$(PY) -m ugvale.soft sim --netlist $(SOFT_SIM_NETLIST) --models $(SOFT_SIM_MODELS)
 
+# The routed block for the routed check, on a platform written under build/soft/platform. The flow's own
+# make lvs fails as installed, so it is never run: the routed check runs DRC and LVS itself.
+SOFT_SUMMARY := build/soft/summary.txt
+SOFT_FLOW := $(wildcard ugvale/soft/platform.py ugvale/soft/flow*) params/canvas.toml params/sizing.toml
+.PHONY: soft-block
+soft-block: $(SOFT_SUMMARY)
+$(SOFT_SUMMARY): $(SOFT_NETLIST) $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ugvale_site.lef $(LIBS) $(SOFT_FLOW) | venv
+	$(PY) -m ugvale.soft.flow
+
 # CHECKS
 test: venv
 	$(PY) -m pytest -q
@@ -147,6 +156,7 @@ check: venv
 	$(TIMED) explore @build/explore/check.runs $(MAKE) --no-print-directory explore-check
 	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells site extract
 	$(TIMED) characterise @build/characterise/simulations $(MAKE) --no-print-directory characterise-count
+	$(TIMED) soft-block "1 flow" $(MAKE) --no-print-directory soft-block
 	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff
 	$(TIMED) crosscheck "pytest" $(MAKE) --no-print-directory crosscheck
 

@@ -45,6 +45,9 @@ def design_config(platform, netlist, work):
         f"export CORE_UTILIZATION = {UTILISATION}",
         f"export PLACE_DENSITY = {PLACE_DENSITY:g}",
         f"export OR_SEED = {SEED}",
+        # The grid's via stacks at the ends of the followpins lie where the pin placer puts pins on the
+        # left and right edges, which left Metal3 spacing errors that the router could not clear
+        "export PLACE_PINS_ARGS = -exclude left:* -exclude right:*",
         "",
     ]
     return f"# Written by ugvale.soft.flow for {work}\n" + "\n".join(lines)
