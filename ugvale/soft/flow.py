@@ -18,7 +18,8 @@ UTILISATION = 40            # percent of the core in cells, before taps and fill
 PLACE_DENSITY = 0.60
 FLOW_TIMEOUT_S = 1800
 REPORT_TIMEOUT_S = 300
-TIMING_FIGURES = ("setup_ns", "hold_ns", "slew_violations", "capacitance_violations", "clock_slew_ns")
+TIMING_FIGURES = ("setup_ns", "hold_ns", "register_setup_ns", "register_hold_ns", "slew_violations",
+                  "capacitance_violations", "clock_slew_ns")
 AREA_FIGURES = ("core_um2", "die_um2", "cell_um2")
 
 

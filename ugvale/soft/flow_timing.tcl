@@ -9,6 +9,10 @@ set_propagated_clock [all_clocks]
 # SLACK
 puts "setup_ns [format %.4f [worst_slack -max]]"
 puts "hold_ns [format %.4f [worst_slack -min]]"
+foreach {name delay} {register_setup_ns max register_hold_ns min} {
+  set path [find_timing_paths -path_delay $delay -from [all_registers] -to [all_registers] -group_path_count 1]
+  puts "$name [format %.4f [get_property $path slack]] [get_full_name [get_property $path endpoint]]"
+}
 
 # ELECTRICAL RULES
 check_setup
@@ -27,3 +31,4 @@ foreach pin [get_pins -hierarchical */CLK] {
 }
 puts "clock_slew_ns [format %.4f $worst] $worst_pin"
 report_check_types -max_slew -max_capacitance -violators
+report_checks -path_delay min_max -fields {slew cap fanout} -digits 3
