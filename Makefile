@@ -131,7 +131,7 @@ soft-sim: $(SOFT_SIM_NETLIST) $(SOFT_SIM_MODELS) | venv
 # The routed block for the routed check, on a platform written under build/soft/platform. The flow's own
 # make lvs fails as installed, so it is never run: the routed check runs DRC and LVS itself.
 SOFT_SUMMARY := build/soft/summary.txt
-SOFT_FLOW := $(wildcard ugvale/soft/platform.py ugvale/soft/flow*) params/canvas.toml params/sizing.toml
+SOFT_FLOW := $(wildcard ugvale/soft/platform.py ugvale/soft/flow.* ugvale/soft/flow_scripts/*) params/canvas.toml params/sizing.toml
 .PHONY: soft-block
 soft-block: $(SOFT_SUMMARY)
 $(SOFT_SUMMARY): $(SOFT_NETLIST) $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ugvale_site.lef $(LIBS) $(SOFT_FLOW) | venv

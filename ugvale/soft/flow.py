@@ -13,6 +13,8 @@ from ugvale.soft.platform import KIT, PlatformError, checkerboard_distance, writ
 DESIGN = "ug_frame_soft"
 HERE = Path(__file__).resolve().parent
 SDC = HERE / "flow.sdc"
+# Kept a level down, because every cell's build depends on ugvale/*/*.tcl
+SCRIPTS = HERE / "flow_scripts"
 SEED = 7
 UTILISATION = 40            # percent of the core in cells, before taps and fill
 PLACE_DENSITY = 0.60
@@ -142,7 +144,7 @@ def run_flow(netlist, soft, canvas, sizing, build):
 
 def report(work, build):
     final = results(work)
-    cells_text = run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "flow_cells.tcl")],
+    cells_text = run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPTS / "cells.tcl")],
                      work / "cells.log", REPORT_TIMEOUT_S, env={**os.environ, "FLOW_ODB": str(final / "6_final.odb")})
     figures = {"cells": read_cells(cells_text), "area": read_figures(cells_text, AREA_FIGURES)}
     for corner in ("tt", "ss"):
@@ -151,7 +153,7 @@ def report(work, build):
             raise FlowError(f"no Liberty at {liberty}")
         env = {**os.environ, "FLOW_LIBERTY": str(liberty), "FLOW_NETLIST": str(final / "6_final.v"),
                "FLOW_SDC": str(final / "6_final.sdc"), "FLOW_SPEF": str(final / "6_final.spef")}
-        text = run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "flow_timing.tcl")],
+        text = run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPTS / "timing.tcl")],
                    work / f"timing_{corner}.log", REPORT_TIMEOUT_S, env=env)
         figures[corner] = read_figures(text, TIMING_FIGURES)
     return figures
