@@ -8,7 +8,7 @@ import pytest
 from ugvale.cells.array import Footprint
 from ugvale.params import ROOT, Canvas
 from ugvale.soft import platform
-from ugvale.soft.flow import FlowError, read_cells, read_figures
+from ugvale.soft.flow import FlowError, cores, design_config, read_cells, read_figures
 from ugvale.soft.platform import (FILL_CELLS, PlatformError, checkerboard_distance, pdn_script, row_cells,
                                   track_script, views, worst_at, write_platform)
 
@@ -237,3 +237,17 @@ def test_cells_read_and_refused():
         read_cells("cell ug_inv_1 twelve\n")
     with pytest.raises(FlowError, match="no cell counts"):
         read_cells("core_um2 10\n")
+
+
+# FLOW SETTINGS
+def test_design_config_skips_synthesis_with_a_fixed_seed(tmp_path):
+    netlist = tmp_path / "ug_frame_soft.v"
+    text = design_config(tmp_path / "platform", netlist, tmp_path / "flow")
+    assert f"export SYNTH_NETLIST_FILES = {netlist}" in text
+    assert f"export PLATFORM_DIR = {tmp_path / 'platform'}" in text
+    assert re.search(r"^export OR_SEED = \d+$", text, re.MULTILINE)
+    assert "flow.sdc" in text
+
+
+def test_cores_follow_the_affinity():
+    assert cores() == len(os.sched_getaffinity(0))
