@@ -251,3 +251,10 @@ def test_design_config_skips_synthesis_with_a_fixed_seed(tmp_path):
 
 def test_cores_follow_the_affinity():
     assert cores() == len(os.sched_getaffinity(0))
+
+
+def test_partner_tie_is_mirrored_about_the_shared_edge():
+    from ugvale.soft.platform import end_distance
+    diffusion, tie = (0.0, 0.3, 1.0, 1.0), (0.0, 0.2, 1.0, 0.6)
+    assert end_distance(10.0, diffusion, tie) == pytest.approx((10.0 ** 2 + 0.4 ** 2) ** 0.5)
+    assert end_distance(10.0, diffusion, tie, shared_edge=0.0) == pytest.approx((10.0 ** 2 + 1.2 ** 2) ** 0.5)

@@ -12,7 +12,7 @@ FILL_CELLS = ("ug_fill_4", "ug_fill_2", "ug_fill_1")
 CLOCK_BUFFER = "ug_bufclk_1"
 WELLS = ("nwell", "substrate")
 
-# Files of the stock platform that the overlay replaces, and what it keeps of them
+# Stock files that the overlay writes itself
 OWN_FILES = ("config.mk", "pdn.tcl", "make_tracks.tcl", "tapcell.tcl")
 # One command with its continuation lines
 STRIPE = re.compile(r"^add_pdn_stripe [^\n]*-layer \{(\w+)\}(?:[^\n]*\\\n)*[^\n]*$", re.MULTILINE)
@@ -43,32 +43,28 @@ def snap(value, site):
     return math.floor(round(value / site, 6)) * site
 
 
-def end_distance(first_tie, diffusion, tie, height, partner):
-    """Distance from a diffusion box at the row's end to the first tie, whose left edge lies first_tie
-    from that end, in its own row or mirrored into the row that shares the well."""
+def end_distance(first_tie, diffusion, tie, shared_edge=None):
+    """Distance from a diffusion box at the row's end to a tie whose near edge lies first_tie from that
+    end, in the diffusion's own row or, given the shared edge, in the row mirrored about it."""
     left, bottom, _, top = diffusion
     tie_bottom, tie_top = tie[1], tie[3]
-    if partner:
-        # The partner row is mirrored about the shared edge, which is the row top for the NWell
-        # and the row bottom for the substrate.
-        edge = height if tie_bottom >= height / 2 else 0.0
-        tie_bottom, tie_top = 2 * edge - tie_top, 2 * edge - tie_bottom
+    if shared_edge is not None:
+        tie_bottom, tie_top = 2 * shared_edge - tie_top, 2 * shared_edge - tie_bottom
     return math.hypot(max(first_tie - left, 0.0), max(tie_bottom - bottom, top - tie_top, 0.0))
 
 
 def worst_at(distance, footprints, site, height):
-    """Farthest diffusion from a tie at the ends of the rows for tapcell's checkerboard at distance.
+    """Farthest diffusion from a tie at the ends of the rows, for tapcell's checkerboard at distance.
 
-    An inner row has its first tap at the distance or at twice it, and the row that shares each of its
-    wells has the other, so a diffusion at either end of the row is at most one snapped distance from
-    a tie in its own row or in its partner. A tap that would cross the row's end is left out, which
-    gives the same bound at the right end with the tie measured from the tap's right edge. Each
-    diffusion box is taken at the inset of its own cell from either edge, since a cell may be
-    mirrored, and the vertical part of the distance is the larger of its own row and the partner's."""
+    Of an inner row and the row that shares one of its wells, one has its first tap at the distance
+    and the other at twice it, so a diffusion at the row's start is one snapped distance from a tie of
+    either row. tapcell drops a tap that would cross the row's end, which leaves the same gap there.
+    Each box is taken at its inset from the nearer cell edge, since a cell may be mirrored."""
     tap = footprints.get(TAP.name)
     if tap is None:
         raise PlatformError(f"no footprint of {TAP.name}")
     pitch = snap(distance, site)
+    shared_edges = {"nwell": height, "substrate": 0.0}
     worst = (0.0, "", "")
     for well in WELLS:
         ties = tap.diffusion.get(well)
@@ -85,8 +81,8 @@ def worst_at(distance, footprints, site, height):
                 placed = (inset, box[1], inset + box[2] - box[0], box[3])
                 for tie in ties:
                     reach = max(pitch + tie[0], pitch + tap.width - tie[2])
-                    for partner in (False, True):
-                        distance_um = end_distance(reach, placed, tie, height, partner)
+                    for edge in (None, shared_edges[well]):
+                        distance_um = end_distance(reach, placed, tie, edge)
                         if distance_um > worst[0]:
                             worst = (distance_um, name, well)
     return worst
