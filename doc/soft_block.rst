@@ -59,7 +59,7 @@ Rows alternate N and FS, so every inner row shares its NWell with one neighbour 
 tapcell's ``-distance d`` is a checkerboard distance.
 It puts ug_tap every d in the first and last rows, and every 2d in the inner rows, starting at d in even rows and at 2d in odd rows, each position rounded down to the site.
 A tap that would cross the row's end is left out.
-A unit test runs tapcell on a 8-row floorplan and checks these positions.
+A unit test runs tapcell on an 8-row floorplan and checks these positions.
 
 Inside a row a diffusion is never much more than d/2 from a tie of its own row or of the row that shares its well, so the bound is set at the ends of the rows.
 There the first tie of a row or of its partner lies one d from the row's start, and a dropped tap at the right end leaves the same gap.
@@ -71,7 +71,8 @@ This is a bound from the cells' geometry and not a measurement of the placed blo
 Results
 -------
 
-The figures below come from ``make soft-block`` at commit 3fcdb9a, run under ``taskset -c 0-2`` so that the flow had three cores.
+The figures below come from ``make soft-block`` at commit 7c94619, run under ``taskset -c 0-2`` so that the flow had three cores, where the flow and its reports took 120 s.
+Runs at commits ac1235d and 3fcdb9a gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +101,7 @@ The figures below come from ``make soft-block`` at commit 3fcdb9a, run under ``t
      - 312
 
 The synthesised netlist holds one ug_bufclk_1, at the clock root.
-The flow removes it at the floorplan and adds its own: 22 port buffers, 3 clock-tree buffers and buffers that repair slew, capacitance and the reset net's long wire.
+The flow removes it at the floorplan and adds its own: 22 port buffers, 3 clock-tree buffers and one dummy clock load from CTS, and 10 buffers that repair slew, capacitance and long wires during placement (the reset net among them).
 
 .. list-table::
    :header-rows: 1
