@@ -72,7 +72,7 @@ Results
 -------
 
 The figures below come from ``make soft-block`` at commit 7c94619, run under ``taskset -c 0-2`` so that the flow had three cores, where the flow and its reports took 120 s.
-Runs at commits ac1235d and 3fcdb9a gave the same figures.
+Runs at commits ac1235d and 3fcdb9a gave the same figures, the first without the register-to-register rows.
 
 .. list-table::
    :header-rows: 1
