@@ -113,6 +113,30 @@ update-views: all glue
 	cp build/cells/ug_central_array.toml cells/
 	$(PY) -m ugvale compare --doc-only
 
+# SOFT BLOCK
+# The netlist is written only once Yosys has proved it equal to the RTL. soft-sim takes another netlist,
+# such as the routed one, as SOFT_SIM_NETLIST=path, and models of cells beyond verilog/ugvale.v in
+# SOFT_SIM_MODELS.
+SOFT_NETLIST := build/soft/ug_frame_soft.v
+SOFT_SIM_NETLIST ?= $(SOFT_NETLIST)
+SOFT_SIM_MODELS ?= verilog/ugvale.v
+.PHONY: soft-synth soft-sim
+soft-synth: $(SOFT_NETLIST)
+$(SOFT_NETLIST): $(wildcard rtl/*.v ugvale/soft/*.ys) ugvale/soft/techmap.v ugvale/soft/synth.py lib/ugvale_tt.lib | venv
+	$(PY) -m ugvale.soft synth --netlist $@
+
+soft-sim: $(SOFT_SIM_NETLIST) $(SOFT_SIM_MODELS) | venv
+	$(PY) -m ugvale.soft sim --netlist $(SOFT_SIM_NETLIST) --models $(SOFT_SIM_MODELS)
+
+# The routed block for the routed check, on a platform written under build/soft/platform. The flow's own
+# make lvs fails as installed, so it is never run: the routed check runs DRC and LVS itself.
+SOFT_SUMMARY := build/soft/summary.txt
+SOFT_FLOW := $(wildcard ugvale/soft/platform.py ugvale/soft/flow.* ugvale/soft/flow_scripts/*) params/canvas.toml params/sizing.toml
+.PHONY: soft-block
+soft-block: $(SOFT_SUMMARY)
+$(SOFT_SUMMARY): $(SOFT_NETLIST) $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ugvale_site.lef $(LIBS) $(SOFT_FLOW) | venv
+	$(PY) -m ugvale.soft.flow
+
 # CHECKS
 test: venv
 	$(PY) -m pytest -q
@@ -132,6 +156,7 @@ check: venv
 	$(TIMED) explore @build/explore/check.runs $(MAKE) --no-print-directory explore-check
 	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells site extract
 	$(TIMED) characterise @build/characterise/simulations $(MAKE) --no-print-directory characterise-count
+	$(TIMED) soft-block "1 flow" $(MAKE) --no-print-directory soft-block
 	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff
 	$(TIMED) crosscheck "pytest" $(MAKE) --no-print-directory crosscheck
 
