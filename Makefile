@@ -137,6 +137,12 @@ soft-block: $(SOFT_SUMMARY)
 $(SOFT_SUMMARY): $(SOFT_NETLIST) $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ugvale_site.lef $(LIBS) $(SOFT_FLOW) | venv
 	$(PY) -m ugvale.soft.flow
 
+# Gate-level check of the routed netlist, with the cells' specify delays
+SOFT_ROUTED := build/soft/flow/results/ihp-sg13g2/ug_frame_soft/base/6_final.v
+.PHONY: soft-routed-sim
+soft-routed-sim: soft-block
+	$(MAKE) --no-print-directory soft-sim SOFT_SIM_NETLIST=$(SOFT_ROUTED)
+
 # CHECKS
 test: venv
 	$(PY) -m pytest -q
@@ -144,7 +150,7 @@ test: venv
 crosscheck: lib
 	$(PY) -m pytest -q -s -o addopts="" tests/crosscheck
 
-signoff: all glue
+signoff: all glue soft-block
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -156,7 +162,7 @@ check: venv
 	$(TIMED) explore @build/explore/check.runs $(MAKE) --no-print-directory explore-check
 	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells site extract
 	$(TIMED) characterise @build/characterise/simulations $(MAKE) --no-print-directory characterise-count
-	$(TIMED) soft-block "1 flow" $(MAKE) --no-print-directory soft-block
+	$(TIMED) soft-block "1 flow" $(MAKE) --no-print-directory soft-block soft-routed-sim
 	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff
 	$(TIMED) crosscheck "pytest" $(MAKE) --no-print-directory crosscheck
 

@@ -269,6 +269,16 @@ Each row gives the failing case, the fix and the test or run that must show it, 
      - Partly in place.
        .ci/run prints characterisation against 8 minutes and ``signoff run`` against 9 minutes.
        The upset benches are not built yet (``plan:study:upset``).
+   * - R4-5
+     - The soft block was to run without fill cells until the remaining cells landed.
+       A 123-cell block of our cells routed with no router violations, but the kit's DRC found 44 well violations (NW.b, NW.b1 and NBL.d at empty sites, LU.a in NWell islands cut off from every tap), because a tapless row with gaps breaks its NWell.
+       ug_tap as filler failed on odd gaps.
+     - high
+     - ug_fill_1, ug_fill_2 and ug_fill_4 are drawn with the soft block, ahead of the remaining cells, and fill every empty site.
+     - The routed check's DRC on the soft block.
+     - Built.
+       The three fill cells pass every check of ``signoff run signoff/ugvale.toml``, and ``make soft-block`` fills every empty site of ug_frame_soft with them.
+       The routed check finds no violation in the kit's main and maximal decks on the routed block and a clean LVS (doc/soft_block.rst).
    * - EX-1
      - The plan lets a pair draw a PMOS as two fingers beside a one-finger NMOS (0.78 um NMOS and 1.56 um PMOS).
        flexcell's drive fingers both devices of a transistor column, so ug_inv_1 at drive 2 draws two NMOS fingers as well, and a 0.78 um NMOS would need two 0.39 um fingers, below the drawable minimum.

@@ -146,7 +146,9 @@ The flow removes it at the floorplan and adds its own: 22 port buffers, 3 clock-
      - 2
 
 On this block, ``signoff run signoff/ugvale.toml --only routed`` found every row cell used as now drawn, no violation in the kit's main and maximal DRC decks, and 988 matching devices in LVS.
-Its only failure was the pending row of the routed check, which nothing fails under any more.
+
+``make soft-routed-sim`` runs the gate-level simulation of ``make soft-sim`` on the routed netlist (6_final.v) with the cells' specify delays, after ``make soft-block`` in ``make check``.
+At commit 513f5a2 it matched the PRBS reference over 134 bits and the PISO and SIPO bytes at every sample.
 
 Violations left
 ---------------

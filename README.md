@@ -13,6 +13,9 @@ make check    # unit tests, the exploration check, the build, the cross-checks, 
 make explore  # the whole supply and sizing exploration (about 10 minutes on 8 cores, outside CI)
 make canvas-study  # every candidate row and rail through drawing, width search, DRC and abutment (outside CI)
 make array    # the central-cell test array ug_central_array from the drawn cells (part of make cells)
+make soft-synth  # the soft block ug_frame_soft synthesised onto ugvale cells, proved equal to its RTL
+make soft-sim    # its gate-level simulation with the cells' delays (SOFT_SIM_NETLIST=path for another netlist)
+make soft-block  # ug_frame_soft through OpenROAD flow scripts to the routed odb and GDS of the routed check (part of make check)
 ```
 
 `make cell-ug_inv_1` rebuilds one cell alone. `make lib` extracts the cells with `signoff extract` and characterises them (doc/characterisation.rst), and `make glue` does the same for the kit cells that the glue configuration compares with the kit's own Liberty. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change. `make kit-compare` runs the kit comparison bench (about seven minutes on three workers, outside CI) and writes doc/kit_comparison.csv and doc/kit_comparison.rst, and `make update-views` rewrites the document from the committed results. `make rail-current` prints the flip-flop's peak supply current at ff, which the rail check of the canvas study reads from params/canvas_study.toml (doc/canvas.rst).
@@ -22,6 +25,7 @@ make array    # the central-cell test array ug_central_array from the drawn cell
 The project needs these on the machine, and installs none of them itself:
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+- OpenROAD and OpenROAD flow scripts under `$FLOW_HOME`, whose stock ihp-sg13g2 platform the soft block's platform is written over at run time.
 - Magic (LEF abstracts and the extraction inside `signoff`), KLayout, ngspice, Icarus Verilog (tests of the specify delays and of the flip-flop's timing checks), Yosys and OpenSTA (tests that they read the flip-flop as a register with an asynchronous clear), and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic reads the GDS the same way as the extraction behind LVS, so the pins and obstructions are exactly the drawn Metal1, and the cell outline is fixed from the row canvas because NWell and pSD reach past the cell edge.
@@ -53,6 +57,9 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | signoff/pending | every unmet figure and every part of the plan not built yet |
 | tests/faults | planted bugs, each a patch that `signoff run` applies to a copy of the project and rebuilds with the narrowest make target |
 | doc/central_array.rst | the central-cell test array: rows, orientations, sequence, tap spacing, ports, logic vectors and its sign-off figures |
+| rtl/ | RTL of the soft block ug_frame_soft |
+| ugvale/soft | the soft block's synthesis, techmap, equivalence proof, PRBS reference and gate-level testbench, and the flow's platform writer with the tap distance, its runner, SDC and report scripts |
+| doc/soft_block.rst | the routed soft block: platform, tap distance, cells, area, timing at tt and ss and the violations left |
 | doc/ | supply and sizing note with its sweep figures, row canvas note with the canvas study, characterisation note with the kit comparison, design review table and CI stage times |
 
 ## Cells
@@ -90,3 +97,12 @@ The fill cells have LEF class CORE SPACER, Liberty by area alone and empty Veril
 
 The five central cells and ug_tap are tiled into ug_central_array, four abutting rows (N, FS, FN and S) with every ordered pair of cells in each and ug_tap at the 20 um tap distance (the worst diffusion lies 19.82 um from a tie).
 Every signal pin of every instance is a port, and the array is signed off as a block with its own LEF, Verilog and logic vectors (doc/central_array.rst).
+
+## Soft block
+
+The soft block ug_frame_soft holds the PISO, the SIPO and the PRBS7 in RTL, sharing CLK and RESET_B, and is the routed block of the library's sign-off.
+Yosys maps it onto the five logic cells through a techmap of its own, because ABC does not map onto a library without an AND2 or NAND2 cell, and the netlist is written only after Yosys's equivalence checker proves it equal to the RTL.
+The PRBS is x^7 + x^6 + 1 with XNOR feedback from the all-zero reset, Q is stage 7 through an inverter, the first bits from reset are 1111111000000100, and an all-ones detector forces a 0 into stage 1.
+OpenROAD flow scripts place and route it on a platform written under build/soft/platform from the stock ihp-sg13g2 platform and our views, with our site, Metal1 followpins on our rails, tracks fitted to the row, ug_tap placed by tapcell at a checkerboard distance that keeps every diffusion within 20 um of a tie, ug_bufclk_1 in the clock tree and the fill cells in every empty site.
+The gate-level simulation of the routed netlist checks the PRBS stream over its 127-bit period against a Python reference written from the recurrence, and one byte through each of the PISO and the SIPO.
+doc/soft_block.rst gives its cells, area, timing at tt and ss and the violations that the flow leaves.
