@@ -14,8 +14,7 @@ def params(tmp_path):
     return folder
 
 
-def set_value(path, table, key, value):
-    """Change one key of one table in a TOML file, keeping the rest as written."""
+def _key_line(path, table, key):
     lines = path.read_text().splitlines()
     section = None
     for index, line in enumerate(lines):
@@ -23,7 +22,18 @@ def set_value(path, table, key, value):
         if stripped.startswith("["):
             section = stripped.strip("[]")
         elif section == table and stripped.split("=")[0].strip() == key:
-            lines[index] = f"{key} = {value}"
-            path.write_text("\n".join(lines) + "\n")
-            return
+            return lines, index
     raise KeyError(f"{path}: no {key} in [{table}]")
+
+
+def set_value(path, table, key, value):
+    """Change one key of one table in a TOML file, keeping the rest as written."""
+    lines, index = _key_line(path, table, key)
+    lines[index] = f"{key} = {value}"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_key(path, table, key):
+    lines, index = _key_line(path, table, key)
+    del lines[index]
+    path.write_text("\n".join(lines) + "\n")

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, set_value
+from conftest import CASES, drop_key, set_value
 from ugvale.__main__ import main
 from ugvale.characterise.settings import Nominal, load_nominal
 from ugvale.params import ParamsError, load_canvas, load_sizing
@@ -73,20 +73,6 @@ def test_bad_params_leave_no_view(params, tmp_path, capsys, damage):
     assert main(["--params", str(params), "--build", str(build), "cell", "ug_inv_1"]) == 2
     assert "ugvale:" in capsys.readouterr().err
     assert not build.exists() or not any(path.is_file() for path in build.rglob("*"))
-
-
-def drop_key(path, table, key):
-    lines = path.read_text().splitlines()
-    section = None
-    for index, line in enumerate(lines):
-        stripped = line.strip()
-        if stripped.startswith("["):
-            section = stripped.strip("[]")
-        elif section == table and stripped.split("=")[0].strip() == key:
-            del lines[index]
-            path.write_text("\n".join(lines) + "\n")
-            return
-    raise KeyError(f"{path}: no {key} in [{table}]")
 
 
 # MISSING KEYS

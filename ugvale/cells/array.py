@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ugvale.cells.table import CENTRAL_CELLS, SUPPLY, TAP, Cell, CellError
+from ugvale.cells.tap import ACTIV, METAL1_PIN, METAL1_TEXT, NWELL, PSD
 from ugvale.params import write_atomic
 
 NAME = "ug_central_array"
@@ -12,11 +13,6 @@ MIRRORED = ("FN", "S")                  # mirrored about the vertical axis
 REVERSED_ROWS = (1, 3)                  # so that taps face cells across the shared rails
 WELLS = ("nwell", "substrate")
 
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 BOUNDARY = (189, 4)
