@@ -54,7 +54,7 @@ array: $(ARRAY_VIEWS)
 $(ARRAY_VIEWS): $(patsubst %,build/lef/%.lef,$(CELLS)) $(SOURCES) | venv
 	$(PY) -m ugvale array
 
-# signoff/ugvale.toml includes the array's entry, so every signoff call needs it built
+# The library's sign-off judges the array beside the cells, so extraction waits for it
 $(EXTRACTED): $(ARRAY_VIEWS)
 
 site: build/lef/ugvale_site.lef
