@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := ug_inv_1 ug_bufclk_1 ug_dfrq_1 ug_mux2_1 ug_xor2_1 ug_tap ug_fill_1 ug_fill_2 ug_fill_4
+CELLS := ug_inv_1 ug_bufclk_1 ug_dfrq_1 ug_mux2_1 ug_xor2_1 ug_tap ug_endcap ug_fill_1 ug_fill_2 ug_fill_4
 CORNERS := tt ss ff
 GLUE_CELLS := sg13g2_inv_1 sg13g2_buf_1
 GLUE_CORNERS := typ tt

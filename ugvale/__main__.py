@@ -14,8 +14,9 @@ def build_cell(name, build, params):
     from ugvale.cells.generate import generate
     from ugvale.cells.lef import write_lef
     from ugvale.cells.schematic import write_schematic
+    from ugvale.cells.endcap import build_endcap
     from ugvale.cells.fill import build_fill
-    from ugvale.cells.table import FILLS, TAP, lookup
+    from ugvale.cells.table import ENDCAP, FILLS, TAP, lookup
     from ugvale.cells.tap import build_tap
 
     canvas = load_canvas(params / "canvas.toml")
@@ -24,6 +25,9 @@ def build_cell(name, build, params):
     if name == TAP.name:
         size = build_tap(canvas, sizing.l, gds, build / "cells" / f"{name}.spice", build / "lef" / f"{name}.lef",
                          build / "work" / "lef")
+    elif name == ENDCAP.name:
+        size = build_endcap(canvas, sizing.l, gds, build / "cells" / f"{name}.spice", build / "lef" / f"{name}.lef",
+                            build / "work" / "lef")
     elif name in FILLS:
         size = build_fill(name, canvas, sizing.l, gds, build / "cells" / f"{name}.spice",
                           build / "lef" / f"{name}.lef", build / "work" / "lef")

@@ -192,6 +192,11 @@ CENTRAL_CELLS = {name: CELLS[name] for name in ("ug_inv_1", "ug_bufclk_1", "ug_d
 TAP = Cell(name="ug_tap", flexcell=None, pin_map=dict(SUPPLY_MAP), pins=SUPPLY, function={}, devices=())
 
 
+# END CAP
+# Closes a macro row with ug_tap's ties, and ends the NWell and the PMOS pSD band at its outer side
+ENDCAP = Cell(name="ug_endcap", flexcell=None, pin_map=dict(SUPPLY_MAP), pins=SUPPLY, function={}, devices=())
+
+
 # FILL CELLS
 # The rails, NWell and PMOS pSD band of a row cell over empty sites, with no devices and no tie
 FILL_SITES = {"ug_fill_1": 1, "ug_fill_2": 2, "ug_fill_4": 4}

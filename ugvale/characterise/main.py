@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from ugvale.cells.table import CELLS, FILLS, TAP
+from ugvale.cells.table import CELLS, ENDCAP, FILLS, TAP
 from ugvale.characterise.glue import kit_cell
 from ugvale.characterise.liberty import library
 from ugvale.characterise.measure import CharacteriseError, characterise
@@ -42,7 +42,8 @@ def characterise_command(params, build, glue=False, names=None):
         grids = load_grids(corners, settings)
         areas = {cell.name: lef_area(build / "lef" / f"{cell.name}.lef", cell.name) for cell in cells}
         physical = [(name, lef_area(build / "lef" / f"{name}.lef", name), footprint)
-                    for name, footprint in ((TAP.name, "tap"), *((fill, "fill") for fill in FILLS))]
+                    for name, footprint in ((TAP.name, "tap"), (ENDCAP.name, "endcap"),
+                                            *((fill, "fill") for fill in FILLS))]
         stem = "ugvale"
     if names:
         unknown = set(names) - set(corners)

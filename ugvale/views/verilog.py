@@ -3,7 +3,7 @@ import re
 from bisect import bisect_left
 from pathlib import Path
 
-from ugvale.cells.table import CELLS, FILLS, TAP, lookup
+from ugvale.cells.table import CELLS, ENDCAP, FILLS, TAP, lookup
 
 AXES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_AXES = ("constrained_pin_transition", "related_pin_transition")
@@ -398,6 +398,6 @@ def write_verilog(liberty_path, slew_ns, load_pf, cells=None):
         else:
             parts += [module(cell, timing=register_timing(library, cell, slew_ns, load_pf, templates)), ""]
     if cells is None:
-        for name in (TAP.name, *FILLS):
+        for name in (TAP.name, ENDCAP.name, *FILLS):
             parts += [f"module {name} ();", "endmodule", ""]
     return "\n".join(parts)
