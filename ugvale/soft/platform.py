@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ugvale.cells.table import CENTRAL_CELLS, TAP
+from ugvale.cells.table import CENTRAL_CELLS, ENDCAP, TAP
 from ugvale.params import write_atomic
 
 KIT = "ihp-sg13g2"
@@ -35,7 +35,7 @@ class TapSpacing:
 
 # TAP DISTANCE
 def row_cells():
-    return [*CENTRAL_CELLS, TAP.name, *FILL_CELLS]
+    return [*CENTRAL_CELLS, TAP.name, ENDCAP.name, *FILL_CELLS]
 
 
 def snap(value, site):
@@ -160,8 +160,8 @@ def track_script(stock_text, canvas, track=TRACK_PITCH):
 
 def tapcell_script(spacing):
     return "\n".join([
-        "cut_rows",
-        f"tapcell -distance {spacing.distance:g} -tapcell_master {TAP.name}",
+        f"cut_rows -endcap_master {ENDCAP.name}",
+        f"tapcell -distance {spacing.distance:g} -tapcell_master {TAP.name} -endcap_master {ENDCAP.name}",
         "",
     ])
 
@@ -180,7 +180,7 @@ def config_text(stock, found, fill, vdd):
         f"export GDS_FILES = {join(str(path) for path in found['gds'])}",
         "",
         "# CELLS",
-        f"export DONT_USE_CELLS = {TAP.name} {join(fill)}",
+        f"export DONT_USE_CELLS = {TAP.name} {ENDCAP.name} {join(fill)}",
         f"export FILL_CELLS = {join(fill)}",
         f"export MIN_BUF_CELL_AND_PORTS = {CLOCK_BUFFER} A X",
         f"export ABC_DRIVER_CELL = {CLOCK_BUFFER}",
@@ -222,6 +222,7 @@ def write_platform(folder, canvas, sizing, build, spacing, stock=None):
     write_atomic(folder / "make_tracks.tcl", f"{header} from params/canvas.toml\n"
                  + track_script((stock / "make_tracks.tcl").read_text(), canvas))
     write_atomic(folder / "tapcell.tcl",
-                 f"{header}: ug_tap at a checkerboard distance of {spacing.distance:g} um, which puts the "
+                 f"{header}: {ENDCAP.name} at both ends of every row and {TAP.name} at a checkerboard "
+                 f"distance of {spacing.distance:g} um, which puts the "
                  f"farthest diffusion {spacing.worst:g} um from a tie\n" + tapcell_script(spacing))
     return found

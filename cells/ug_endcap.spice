@@ -1,0 +1,3 @@
+* ug_endcap, written by ugvale.cells.endcap
+.subckt ug_endcap VDD VSS
+.ends
