@@ -12,7 +12,7 @@ Platform
 
 The platform is written at run time under build/soft/platform by ugvale.soft.platform and is never committed.
 Its config.mk includes the stock ihp-sg13g2 config.mk and then sets what differs, four scripts are our own, and every other file is a link to the stock platform.
-The writer stops when any view of the nine row cells is missing, fill cells included.
+The writer stops when any view of the ten row cells is missing, fill cells and the end cap included.
 
 .. list-table::
    :header-rows: 1
@@ -22,13 +22,13 @@ The writer stops when any view of the nine row cells is missing, fill cells incl
    * - PLACE_SITE
      - ugvale_site (0.48 x 4.62 um), from build/lef/ugvale_site.lef
    * - SC_LEF, ADDITIONAL_LEFS, GDS_FILES
-     - the site LEF, then the LEF and GDS of the nine row cells in build/
+     - the site LEF, then the LEF and GDS of the ten row cells in build/
    * - LIB_FILES
      - build/lib/ugvale_tt.lib
    * - FILL_CELLS
      - ug_fill_4, ug_fill_2, ug_fill_1
    * - DONT_USE_CELLS
-     - ug_tap and the three fill cells
+     - ug_tap, ug_endcap and the three fill cells
    * - CTS_BUF_LIST, MIN_BUF_CELL_AND_PORTS, ABC_DRIVER_CELL
      - ug_bufclk_1
    * - SKIP_REPAIR_TIE_FANOUT
@@ -40,7 +40,7 @@ The writer stops when any view of the nine row cells is missing, fill cells incl
    * - make_tracks.tcl
      - Metal1 to Metal5 with horizontal tracks every 0.42 um from 0.21 um and vertical tracks every 0.48 um from 0.24 um, TopMetal tracks as stock
    * - tapcell.tcl
-     - ``cut_rows``, then ``tapcell -distance 19.2 -tapcell_master ug_tap``
+     - ``cut_rows -endcap_master ug_endcap``, then ``tapcell -distance 19.2 -tapcell_master ug_tap -endcap_master ug_endcap``
 
 The stock straps on TopMetal1 and TopMetal2 have a 75.6 um pitch, which does not fit this core, so the followpins run out to the stock core ring and join it there.
 The track offsets put a track in the middle of every site and every 0.42 um slot of the row, so flexcell's full-height Metal1 pin columns lie within 0.05 um of a vertical track.
@@ -59,7 +59,8 @@ Rows alternate N and FS, so every inner row shares its NWell with one neighbour 
 tapcell's ``-distance d`` is a checkerboard distance.
 It puts ug_tap every d in the first and last rows, and every 2d in the inner rows, starting at d in even rows and at 2d in odd rows, each position rounded down to the site.
 A tap that would cross the row's end is left out.
-A unit test runs tapcell on an 8-row floorplan and checks these positions.
+With ``-endcap_master`` it also puts ug_endcap at both ends of every row, flipped at the right end, so the routed block holds every row cell.
+Unit tests run tapcell on an 8-row floorplan and check the tap positions and the end caps.
 
 Inside a row a diffusion is never much more than d/2 from a tie of its own row or of the row that shares its well, so the bound is set at the ends of the rows.
 There the first tie of a row or of its partner lies one d from the row's start, and a dropped tap at the right end leaves the same gap.
@@ -67,6 +68,11 @@ ugvale.soft.platform takes every Activ box of the five logic cells from their GD
 The largest d on the site grid that keeps every such distance within 20 um is 19.2 um (40 sites).
 The farthest diffusion is then 19.63 um from a tie (ug_inv_1's P+ Activ, to a tie across the shared VDD rail), and one site more gives 20.11 um.
 This is a bound from the cells' geometry and not a measurement of the placed block, and the kit's DRC on the routed block is the check.
+
+ug_endcap carries ug_tap's two ties, so every row now has a tie of each well at its start and at its end.
+The first tie of a row is then within about 0.6 um of the row's start, and the gap that set the bound above is shorter than the model assumes.
+The model was not changed and still places the first tie one d from the row's start, so 19.2 um stays a safe distance.
+A larger d that the end caps would allow has not been worked out.
 
 Results
 -------

@@ -1079,6 +1079,12 @@ library (ugvale_ss_0p585V_m40C) {
     dont_touch : true;
     dont_use : true;
   }
+  cell (ug_endcap) {
+    area : 4.4352;
+    cell_footprint : "endcap";
+    dont_touch : true;
+    dont_use : true;
+  }
   cell (ug_fill_1) {
     area : 2.2176;
     cell_footprint : "fill";

@@ -107,6 +107,9 @@ endmodule
 module ug_tap ();
 endmodule
 
+module ug_endcap ();
+endmodule
+
 module ug_fill_1 ();
 endmodule
 
