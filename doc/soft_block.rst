@@ -62,17 +62,16 @@ A tap that would cross the row's end is left out.
 With ``-endcap_master`` it also puts ug_endcap at both ends of every row, flipped at the right end, so the routed block holds every row cell.
 Unit tests run tapcell on an 8-row floorplan and check the tap positions and the end caps.
 
-Inside a row a diffusion is never much more than d/2 from a tie of its own row or of the row that shares its well, so the bound is set at the ends of the rows.
-There the first tie of a row or of its partner lies one d from the row's start, and a dropped tap at the right end leaves the same gap.
-ugvale.soft.platform takes every Activ box of the five logic cells from their GDS, at its inset from the nearer cell edge because a cell may be mirrored, and measures it to ug_tap's ties placed at d, both in its own row and mirrored into the partner row across the shared rail.
-The largest d on the site grid that keeps every such distance within 20 um is 19.2 um (40 sites).
-The farthest diffusion is then 19.63 um from a tie (ug_inv_1's P+ Activ, to a tie across the shared VDD rail), and one site more gives 20.11 um.
+ug_endcap carries ug_tap's two ties, so every row has a tie of each well at its start and at its end.
+Between a row and the row that shares its well, the taps of the two rows fall every d.
+The longest stretch between two ties therefore lies before the end cap at a row's right end, where the end cap may start just short of where the next tap would have ended, and it is d + 0.66 um long from tie to tie.
+ugvale.soft.platform slides every Activ box of the five logic cells from their GDS along that stretch, keeping it off the tap and the end cap by its inset from the nearer cell edge because a cell may be mirrored.
+It measures the farthest portion of the box to the nearer of the two ties, each taken in its own row or mirrored into the partner row across the shared rail, whichever is farther.
+The whole box is held to one tie, which is stricter than the rule.
+The largest d on the site grid that keeps every such distance within 20 um is 31.68 um (66 sites).
+The farthest diffusion is then 19.95 um from a tie (ug_dfrq_1's 7.49 um N+ Activ in the substrate), and one site more gives 20.19 um.
+Without the end caps the ends of the rows set the bound, and the same cells allowed only 19.2 um.
 This is a bound from the cells' geometry and not a measurement of the placed block, and the kit's DRC on the routed block is the check.
-
-ug_endcap carries ug_tap's two ties, so every row now has a tie of each well at its start and at its end.
-The first tie of a row is then within about 0.6 um of the row's start, and the gap that set the bound above is shorter than the model assumes.
-The model was not changed and still places the first tie one d from the row's start, so 19.2 um stays a safe distance.
-A larger d that the end caps would allow has not been worked out.
 
 Results
 -------

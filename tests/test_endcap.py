@@ -9,7 +9,7 @@ from test_generator import PIN_LAYER, boxes, labels
 from ugvale.cells.endcap import endcap_geometry, endcap_schematic, endcap_sites, generate_endcap
 from ugvale.cells.generate import PR_BOUNDARY, device_band
 from ugvale.cells.table import ENDCAP, CellError
-from ugvale.cells.tap import ACTIV, CONTACT, NWELL, PSD
+from ugvale.cells.tap import ACTIV, CONTACT, NWELL, PSD, tap_geometry
 from ugvale.params import ROOT, load_canvas, load_sizing
 from ugvale.soft.platform import TapSpacing, tapcell_script
 from ugvale.views.verilog import write_verilog
@@ -115,18 +115,36 @@ def test_tapcell_puts_an_endcap_at_both_ends_of_every_row(tmp_path):
         'initialize_floorplan -die_area "0 0 100 40" -core_area "0 0 98.9 37" -site ugvale_site',
         tapcell_script(TapSpacing(19.2, 19.63, "ug_inv_1", "nwell")),
         "foreach inst [[ord::get_db_block] getInsts] {",
-        "  if {[[$inst getMaster] getName] ne \"ug_endcap\"} continue",
-        "  puts \"END [join [$inst getLocation]] [$inst getOrient]\"",
+        "  puts \"[[$inst getMaster] getName] [join [$inst getLocation]] [$inst getOrient]\"",
         "}",
     ]) + "\n")
     result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
                             timeout=120)
     assert result.returncode == 0, result.stderr
     rows = {}
-    for x, y, orient in re.findall(r"^END (\d+) (\d+) (\w+)$", result.stdout, re.MULTILINE):
+    taps = {}
+    for x, y, orient in re.findall(r"^ug_endcap (\d+) (\d+) (\w+)$", result.stdout, re.MULTILINE):
         rows.setdefault(int(y), []).append((int(x) / 1000, orient))
+    for x, y in re.findall(r"^ug_tap (\d+) (\d+) \w+$", result.stdout, re.MULTILINE):
+        taps.setdefault(int(y), []).append(int(x) / 1000)
     assert len(rows) == 8
-    for ends in rows.values():
+    for y, ends in rows.items():
         (start, start_orient), (end, end_orient) = sorted(ends)
         assert start == 0 and start_orient in ("R0", "MX")
         assert end + 0.96 == pytest.approx(98.88) and end_orient in ("MY", "R180")
+
+        # the tap distance assumes the end cap within one distance and a tap's width of the last tap
+        # of the row or of a row that shares a well with it
+        for partner in (y - 4620, y + 4620):
+            if partner in rows:
+                last = max(taps[y] + taps[partner])
+                assert end - last <= 19.2 + 0.96 + 1e-6
+
+
+def test_ties_are_the_taps(band):
+    canvas = load_canvas()
+    tap_width, tap_boxes = tap_geometry(canvas, band, 2)
+    width, boxes = endcap_geometry(canvas, band, 2)
+    assert width == tap_width
+    assert [box for box in boxes if box[0] in (ACTIV, CONTACT)] == [box for box in tap_boxes
+                                                                   if box[0] in (ACTIV, CONTACT)]

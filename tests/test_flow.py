@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -40,10 +41,17 @@ def cell(left, width=1.44):
 
 
 # TAP DISTANCE
+def inverter_worst(distance, vertical=2.83):
+    """By hand for tap() and cell(0.105): the 0.935 um NWell box halfway along the 0.66 um longer
+    stretch before the end cap, to a tie across the shared VDD rail (6.28 - 3.45 um above it)."""
+    return math.hypot((distance + 0.66 + 0.935) / 2, vertical)
+
+
 def test_distance_is_the_last_site_within_the_limit():
     footprints = {"ug_tap": tap(), "ug_inv_1": cell(0.105)}
     spacing = checkerboard_distance(canvas(), footprints)
-    assert spacing.distance == pytest.approx(19.2)
+    assert spacing.distance == pytest.approx(37.92)
+    assert spacing.worst == pytest.approx(inverter_worst(37.92), abs=0.005)
     assert spacing.worst <= 20.0
     assert worst_at(spacing.distance + 0.48, footprints, 0.48, 4.62)[0] > 20.0
 
@@ -57,9 +65,9 @@ def test_limit_just_below_the_worst_takes_one_site_less():
 
 def test_partner_row_sets_the_worst():
     # The partner row's tie lies across the shared rail, so it is farther than the own row's
-    footprints = {"ug_tap": tap(), "ug_inv_1": cell(0.105)}
-    worst = worst_at(19.2, footprints, 0.48, 4.62)[0]
-    assert worst > 19.2 + 0.33 - 0.105
+    worst = worst_at(19.2, {"ug_tap": tap(), "ug_inv_1": cell(0.105)}, 0.48, 4.62)[0]
+    assert worst == pytest.approx(inverter_worst(19.2), abs=0.005)
+    assert worst > inverter_worst(19.2, vertical=1.37) + 0.1
 
 
 @pytest.mark.parametrize("order", [("ug_inv_1", "ug_mux2_1"), ("ug_mux2_1", "ug_inv_1")])
@@ -70,11 +78,16 @@ def test_worst_cell_in_either_order(order):
     assert spacing.cell == "ug_inv_1"
 
 
-def test_mirrored_cell_counts_its_right_inset():
-    right_heavy = Footprint(1.44, {"nwell": [(0.6, 3.45, 1.44, 4.33)], "substrate": [(0.6, 0.29, 1.44, 1.07)]}, {})
-    flush = worst_at(19.2, {"ug_tap": tap(), "ug_inv_1": right_heavy}, 0.48, 4.62)[0]
-    inset = worst_at(19.2, {"ug_tap": tap(), "ug_inv_1": cell(0.6)}, 0.48, 4.62)[0]
-    assert flush > inset + 0.3
+def test_wider_diffusion_is_farther():
+    wide = Footprint(1.44, {"nwell": [(0.0, 3.45, 1.44, 4.33)], "substrate": [(0.6, 0.29, 1.04, 1.07)]}, {})
+    narrow = worst_at(19.2, {"ug_tap": tap(), "ug_inv_1": cell(0.6)}, 0.48, 4.62)[0]
+    assert worst_at(19.2, {"ug_tap": tap(), "ug_inv_1": wide}, 0.48, 4.62)[0] > narrow + 0.4
+
+
+def test_cell_that_does_not_fit_between_ties_fails():
+    footprints = {"ug_tap": tap(), "ug_inv_1": cell(0.105, 3.84)}
+    assert worst_at(3.84, footprints, 0.48, 4.62)[0] < 20.0
+    assert worst_at(3.36, footprints, 0.48, 4.62)[0] == math.inf
 
 
 def test_missing_tie_or_tap_fails():
@@ -254,7 +267,15 @@ def test_cores_follow_the_affinity():
 
 
 def test_partner_tie_is_mirrored_about_the_shared_edge():
-    from ugvale.soft.platform import end_distance
-    diffusion, tie = (0.0, 0.3, 1.0, 1.0), (0.0, 0.2, 1.0, 0.6)
-    assert end_distance(10.0, diffusion, tie) == pytest.approx((10.0 ** 2 + 0.4 ** 2) ** 0.5)
-    assert end_distance(10.0, diffusion, tie, shared_edge=0.0) == pytest.approx((10.0 ** 2 + 1.2 ** 2) ** 0.5)
+    from ugvale.soft.platform import tie_distance
+    diffusion, tie = (0.0, 0.3, 1.0, 1.0), (11.0, 0.2, 12.0, 0.6)
+    assert tie_distance(diffusion, tie) == pytest.approx((11.0 ** 2 + 0.4 ** 2) ** 0.5)
+    assert tie_distance(diffusion, tie, shared_edge=0.0) == pytest.approx((11.0 ** 2 + 1.2 ** 2) ** 0.5)
+
+
+def test_tie_on_either_side_takes_the_farther_portion():
+    from ugvale.soft.platform import tie_distance
+    diffusion = (5.0, 0.3, 6.0, 0.6)
+    assert tie_distance(diffusion, (0.0, 0.3, 1.0, 0.6)) == pytest.approx(5.0)
+    assert tie_distance(diffusion, (10.0, 0.3, 11.0, 0.6)) == pytest.approx(5.0)
+    assert tie_distance(diffusion, (5.2, 0.3, 5.4, 0.6)) == pytest.approx(0.6)

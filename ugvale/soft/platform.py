@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ugvale.cells.table import CENTRAL_CELLS, ENDCAP, TAP
+from ugvale.cells.table import CENTRAL_CELLS, ENDCAP, GRID, TAP
 from ugvale.params import write_atomic
 
 KIT = "ihp-sg13g2"
@@ -43,33 +43,43 @@ def snap(value, site):
     return math.floor(round(value / site, 6)) * site
 
 
-def end_distance(first_tie, diffusion, tie, shared_edge=None):
-    """Distance from a diffusion box at the row's end to a tie whose near edge lies first_tie from that
-    end, in the diffusion's own row or, given the shared edge, in the row mirrored about it."""
-    left, bottom, _, top = diffusion
-    tie_bottom, tie_top = tie[1], tie[3]
+def tie_distance(diffusion, tie, shared_edge=None):
+    """Distance from the farthest portion of a diffusion box to a tie, in the diffusion's own row or,
+    given the shared edge, in the row mirrored about it."""
+    left, bottom, right, top = diffusion
+    tie_left, tie_bottom, tie_right, tie_top = tie
     if shared_edge is not None:
         tie_bottom, tie_top = 2 * shared_edge - tie_top, 2 * shared_edge - tie_bottom
-    return math.hypot(max(first_tie - left, 0.0), max(tie_bottom - bottom, top - tie_top, 0.0))
+    return math.hypot(max(right - tie_right, tie_left - left, 0.0), max(tie_bottom - bottom, top - tie_top, 0.0))
 
 
 def worst_at(distance, footprints, site, height):
-    """Farthest diffusion from a tie at the ends of the rows, for tapcell's checkerboard at distance.
+    """Farthest diffusion from a tie, for tapcell's checkerboard at distance with an end cap at both
+    ends of every row.
 
-    Of an inner row and the row that shares one of its wells, one has its first tap at the distance
-    and the other at twice it, so a diffusion at the row's start is one snapped distance from a tie of
-    either row. tapcell drops a tap that would cross the row's end, which leaves the same gap there.
-    Each box is taken at its inset from the nearer cell edge, since a cell may be mirrored."""
+    A row and the row that shares one of its wells have a tap every snapped distance between them,
+    and the end caps put a tie at both ends of every row. The longest stretch between two ties lies
+    before the end cap at a row's right end, which may start just short of where the next tap would
+    end. ug_endcap is ug_tap's geometry with its wells ended, so its ties are taken from ug_tap's,
+    flipped. Each diffusion box slides along that stretch at its inset from the nearer cell edge, since
+    a cell may be mirrored, and is measured to the nearer of the two ties, each taken in its own row
+    or in the partner row across the shared rail, whichever is farther."""
     tap = footprints.get(TAP.name)
     if tap is None:
         raise PlatformError(f"no footprint of {TAP.name}")
     pitch = snap(distance, site)
+    endcap = pitch + tap.width
     shared_edges = {"nwell": height, "substrate": 0.0}
     worst = (0.0, "", "")
     for well in WELLS:
         ties = tap.diffusion.get(well)
         if not ties:
             raise PlatformError(f"{TAP.name}: no tie in the {well}")
+        flipped = [(endcap + tap.width - tie[2], tie[1], endcap + tap.width - tie[0], tie[3]) for tie in ties]
+
+        def nearest(box, ties):
+            return min(max(tie_distance(box, tie), tie_distance(box, tie, shared_edges[well])) for tie in ties)
+
         for name, footprint in footprints.items():
             if name == TAP.name:
                 continue
@@ -78,20 +88,38 @@ def worst_at(distance, footprints, site, height):
                 raise PlatformError(f"{name}: no diffusion in the {well}")
             for box in boxes:
                 inset = min(box[0], footprint.width - box[2])
-                placed = (inset, box[1], inset + box[2] - box[0], box[3])
-                for tie in ties:
-                    reach = max(pitch + tie[0], pitch + tap.width - tie[2])
-                    for edge in (None, shared_edges[well]):
-                        distance_um = end_distance(reach, placed, tie, edge)
-                        if distance_um > worst[0]:
-                            worst = (distance_um, name, well)
+                width = box[2] - box[0]
+                room = endcap - tap.width - 2 * inset - width
+                if room < 0:
+                    return math.inf, name, well
+                steps = math.floor(room / GRID + 1e-6)
+
+                def at(step):
+                    left = tap.width + inset + step * GRID
+                    placed = (left, box[1], left + width, box[3])
+                    return nearest(placed, ties), nearest(placed, flipped)
+
+                # The left tie's distance grows and the right tie's shrinks, so the worst is where they cross
+                low, high = 0, steps
+                while low < high:
+                    middle = (low + high) // 2
+                    to_left, to_right = at(middle)
+                    if to_left >= to_right:
+                        high = middle
+                    else:
+                        low = middle + 1
+                for step in {max(low - 1, 0), low}:
+                    distance_um = min(at(step))
+                    if distance_um > worst[0]:
+                        worst = (distance_um, name, well)
     return worst
 
 
 def checkerboard_distance(canvas, footprints):
     """Largest tapcell distance, on the site grid, that keeps every diffusion within the canvas's
-    tap distance of a tie of its well."""
-    steps = math.floor(round(canvas.tap_distance / canvas.site, 6))
+    tap distance of a tie of its well. Between two ties a diffusion is at least half their spacing
+    from one of them, so the search starts at twice the tap distance."""
+    steps = math.floor(round(2 * canvas.tap_distance / canvas.site, 6))
     for step in range(steps, 0, -1):
         distance = round(step * canvas.site, 4)
         worst, cell, well = worst_at(distance, footprints, canvas.site, canvas.row_height)
