@@ -40,7 +40,7 @@ The writer stops when any view of the ten row cells is missing, fill cells and t
    * - make_tracks.tcl
      - Metal1 to Metal5 with horizontal tracks every 0.42 um from 0.21 um and vertical tracks every 0.48 um from 0.24 um, TopMetal tracks as stock
    * - tapcell.tcl
-     - ``cut_rows -endcap_master ug_endcap``, then ``tapcell -distance 19.2 -tapcell_master ug_tap -endcap_master ug_endcap``
+     - ``cut_rows -endcap_master ug_endcap``, then ``tapcell -distance 31.68 -tapcell_master ug_tap -endcap_master ug_endcap``
 
 The stock straps on TopMetal1 and TopMetal2 have a 75.6 um pitch, which does not fit this core, so the followpins run out to the stock core ring and join it there.
 The track offsets put a track in the middle of every site and every 0.42 um slot of the row, so flexcell's full-height Metal1 pin columns lie within 0.05 um of a vertical track.
@@ -76,8 +76,8 @@ This is a bound from the cells' geometry and not a measurement of the placed blo
 Results
 -------
 
-The figures below come from ``make soft-block`` at commit 7c94619, run under ``taskset -c 0-2`` so that the flow had three cores, where the flow and its reports took 120 s.
-Runs at commits ac1235d and 3fcdb9a gave the same figures, the first without the register-to-register rows.
+The figures below come from ``make soft-block`` at commit de3376b, run under ``taskset -c 0-1`` so that the flow had two cores, where the whole target took 161 s beside other jobs.
+A run at commit 7aa07e8 with the end caps and the earlier distance of 19.2 um placed 14 taps and 318 instances, and its routed check passed as well.
 
 .. list-table::
    :header-rows: 1
@@ -93,20 +93,23 @@ Runs at commits ac1235d and 3fcdb9a gave the same figures, the first without the
    * - ug_inv_1
      - 4
    * - ug_bufclk_1
-     - 36
+     - 37
    * - ug_tap
-     - 14
+     - 7
+   * - ug_endcap
+     - 24
    * - ug_fill_4
-     - 137
+     - 134
    * - ug_fill_2
-     - 38
+     - 32
    * - ug_fill_1
-     - 44
+     - 30
    * - all
-     - 312
+     - 307
 
 The synthesised netlist holds one ug_bufclk_1, at the clock root.
-The flow removes it at the floorplan and adds its own: 22 port buffers, 3 clock-tree buffers and one dummy clock load from CTS, and 10 buffers that repair slew, capacitance and long wires during placement (the reset net among them).
+The flow removes it at the floorplan and adds its own: 22 port buffers, 3 clock-tree buffers and one dummy clock load from CTS, and 11 buffers that repair slew, capacitance and long wires during placement (the reset net among them).
+The last figure is what is left of the 37 after the others, as the flow's logs give them.
 
 .. list-table::
    :header-rows: 1
@@ -117,10 +120,10 @@ The flow removes it at the floorplan and adds its own: 22 port buffers, 3 clock-
      - 3193.34 um²
    * - die area, with the core ring
      - 8623.91 um²
-   * - cell area, taps included and fill cells left out
-     - 1711.99 um²
+   * - cell area, taps and end caps included and fill cells left out
+     - 1796.26 um²
    * - utilisation of the core
-     - 53.6%
+     - 56.3%
 
 .. list-table::
    :header-rows: 1
@@ -129,20 +132,20 @@ The flow removes it at the floorplan and adds its own: 22 port buffers, 3 clock-
      - tt
      - ss
    * - worst setup slack
-     - 73.36 ns
-     - 27.07 ns
+     - 73.52 ns
+     - 28.35 ns
    * - worst hold slack
-     - 1.66 ns
-     - -3.27 ns
+     - 1.67 ns
+     - -1.48 ns
    * - worst setup slack, register to register
-     - 91.93 ns
-     - 34.23 ns
+     - 91.89 ns
+     - 33.83 ns
    * - worst hold slack, register to register
-     - 1.66 ns
-     - 13.76 ns
+     - 1.67 ns
+     - 13.72 ns
    * - largest slew at a flip-flop's CLK
-     - 1.96 ns
-     - 14.37 ns
+     - 1.84 ns
+     - 13.53 ns
    * - slew violations
      - 0
      - 0
@@ -150,7 +153,7 @@ The flow removes it at the floorplan and adds its own: 22 port buffers, 3 clock-
      - 2
      - 2
 
-On this block, ``signoff run signoff/ugvale.toml --only routed`` found every row cell used as now drawn, no violation in the kit's main and maximal DRC decks, and 988 matching devices in LVS.
+On this block, ``signoff run signoff/ugvale.toml --only routed`` found every row cell used as now drawn, ug_endcap among them, no violation in the kit's DRC, and 992 matching devices in LVS (LU.a and LU.b among the rules run).
 
 ``make soft-routed-sim`` runs the gate-level simulation of ``make soft-sim`` on the routed netlist (6_final.v) with the cells' specify delays, after ``make soft-block`` in ``make check``.
 At commit 513f5a2 it matched the PRBS reference over 134 bits and the PISO and SIPO bytes at every sample.
@@ -158,12 +161,13 @@ At commit 513f5a2 it matched the PRBS reference over 134 bits and the PISO and S
 Violations left
 ---------------
 
-- The clock tree has one root ug_bufclk_1 and two leaf ug_bufclk_1, which drive 10 and 13 flip-flops.
-  The leaves load 0.06 pF and 0.07 pF against their 0.04 pF limit, which are the two capacitance violations at both corners.
-  Their slew reaches 1.96 ns at tt, inside the tt slew index that ends at 2.5 ns, and 14.37 ns at ss, inside the ss index that ends at 20 ns.
-  On the placed block, ``clock_tree_synthesis`` with ``-sink_clustering_size 6 -sink_clustering_max_diameter 60``, with ``-sink_clustering_levels 1``, with ``-num_static_layers 1`` and with ``-sink_buffer_max_cap_derate 0.5`` gave the same tree, so the violations stay.
-- Hold at ss fails by 3.27 ns on paths from input ports (SIPO_SI to a SIPO flip-flop's D, and RESET_B's removal check).
-  The constraints give every input 20 ns after the clock at all corners, and at ss the clock reaches the flip-flops 17.3 ns late and their hold time is 10.7 ns.
+- The clock tree has one root ug_bufclk_1 and two leaf ug_bufclk_1, which drive 12 and 11 flip-flops.
+  The leaves load 0.06 pF each against their 0.04 pF limit, which are the two capacitance violations at both corners.
+  Their slew reaches 1.84 ns at tt, inside the tt slew index that ends at 2.5 ns, and 13.53 ns at ss, inside the ss index that ends at 20 ns.
+  On the block placed at commit 7c94619, ``clock_tree_synthesis`` with ``-sink_clustering_size 6 -sink_clustering_max_diameter 60``, with ``-sink_clustering_levels 1``, with ``-num_static_layers 1`` and with ``-sink_buffer_max_cap_derate 0.5`` gave the same tree, so the violations stay.
+- Hold at ss fails by 1.48 ns.
+  At commit 7c94619 it failed by 3.27 ns on paths from input ports (SIPO_SI to a SIPO flip-flop's D, and RESET_B's removal check), where the constraints give every input 20 ns after the clock at all corners, and at ss the clock reached the flip-flops 17.3 ns late and their hold time was 10.7 ns.
+  The paths of the present run were not traced again.
   The flow repairs hold at tt only, where it is met.
   Register-to-register hold is met at ss.
 
