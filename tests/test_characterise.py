@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES, ROOT, set_value
 from ugvale.__main__ import main
-from ugvale.cells.table import CELLS, FILLS, SUPPLY, TAP, Cell, Pin
+from ugvale.cells.table import CELLS, ENDCAP, FILLS, SUPPLY, TAP, Cell, Pin
 from ugvale.characterise.arcs import ArcError, arcs, evaluate, input_states, when, worst
 from ugvale.characterise.decks import POINT_FIGURES, DeckError, subckt_ports
 from ugvale.characterise.measure import (ArcResult, CharacteriseError, Table, assemble, check_slew_range,
@@ -201,7 +201,7 @@ def build(tmp_path):
     for name in CELLS:
         shutil.copy(ROOT / "lef" / f"{name}.lef", folder / "lef")
         shutil.copy(ROOT / "cells" / f"{name}.spice", folder / "extracted")
-    for name in (TAP.name, *FILLS):
+    for name in (TAP.name, ENDCAP.name, *FILLS):
         shutil.copy(ROOT / "lef" / f"{name}.lef", folder / "lef")
     (folder / "lib" / "ugvale_tt.lib").write_text("/* an older library */\n")
     return folder
