@@ -43,6 +43,7 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | benches/rail_*.sp | supply current of one flip-flop on a clock edge, and eight flip-flops on a resistive rail |
 | benches/tap_ties.sp | current and capacitance between the rails of the extracted ug_tap, which stand in for its logic and arcs |
 | benches/kit_compare | gate and register decks of the kit comparison, filled in by ugvale/views/kit_compare.py |
+| benches/endcap_ties.sp | current and capacitance between the rails of the extracted ug_endcap, which stand in for its logic and arcs |
 | benches/fill_ties.sp | current and capacitance between the rails of the three extracted fill cells, which stand in for their logic and arcs |
 | benches/path_dff_mux2.sp | register path ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 on the extracted cells, held to half the bit period by a spec row |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
@@ -72,13 +73,14 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | ug_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | 8 sites |
 | ug_xor2_1 | X = A ^ B | A B X | 8 sites |
 | ug_tap | ties the NWell to VDD and the substrate to VSS | none | 2 sites |
+| ug_endcap | closes a macro row, ties the NWell to VDD and the substrate to VSS as ug_tap does, and ends the NWell and the PMOS pSD band at its outer side | none | 2 sites |
 | ug_fill_1 | carries the rails, the NWell and the PMOS pSD band over an empty site | none | 1 site |
 | ug_fill_2 | the same over two sites | none | 2 sites |
 | ug_fill_4 | the same over four sites | none | 4 sites |
 
 ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
 ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
-Liberty at tt, ss and ff is in lib/ for all five logic cells, with ug_tap and the fill cells by their area alone.
+Liberty at tt, ss and ff is in lib/ for all five logic cells, with ug_tap, ug_endcap and the fill cells by their area alone.
 doc/kit_comparison.rst sets each central cell beside its kit counterpart (sg13g2_inv_1, sg13g2_buf_1, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_dfrbp_1) in one ngspice bench at tt and ss of V_C, on both extracted netlists at fanout of 4: area, pin capacitance, delay, slew, energy and leakage, and for the flip-flops clock to Q, setup and hold.
 The flip-flop's Liberty is a `ff` group with an asynchronous `clear`, CLK to Q and RESET_B to Q tables, and setup, hold, recovery, removal and pulse-width tables (doc/characterisation.rst, Registers). Its Verilog model has those checks in a specify block with a notifier that sets Q to x, and the same checks in procedural code for Icarus, which runs no timing check.
 Its area is 44.352 um² against 52.62 um² for sg13g2_dfrbp_1, and its delays, energy, setup and hold beside that cell's are in doc/kit_comparison.rst.
@@ -89,6 +91,9 @@ Its last stage is the complex gate itself, so its rising X at 40 fF is the slowe
 ug_tap is drawn together with the central cells, ahead of the remaining cells where the requirements list the tap slice, because a tapless cell cannot pass the kit's DRC without a tie.
 It closes with the five central cells.
 It is two sites wide and has LEF class CORE WELLTAP. params/canvas.toml states the tap distance that the blocks placing it will read (20 um, the kit's latch-up rules LU.a and LU.b).
+
+ug_endcap closes each end of a row, flipped at the right end, with ug_tap's ties and its wells ended at its outer edge, so anything outside a macro must keep a halo of 2 sites (0.96 um), set by NW.b against a neighbour's NWell that reaches 0.31 um past its edge.
+The soft block places it at both ends of every row.
 
 ug_fill_1, ug_fill_2 and ug_fill_4 are drawn with klayout.db from the tapless frame's own edges, also ahead of the remaining cells, because a placed row of tapless cells with empty sites breaks its NWell and fails the kit's well rules (NW.b, NW.b1, NBL.d and LU.a).
 Each carries the two rails, the NWell and the PMOS pSD band as every row cell draws them, with the NWell and the substrate labelled VDD and VSS as in the tapless cells, and holds no device.
@@ -103,6 +108,6 @@ Every signal pin of every instance is a port, and the array is signed off as a b
 The soft block ug_frame_soft holds the PISO, the SIPO and the PRBS7 in RTL, sharing CLK and RESET_B, and is the routed block of the library's sign-off.
 Yosys maps it onto the five logic cells through a techmap of its own, because ABC does not map onto a library without an AND2 or NAND2 cell, and the netlist is written only after Yosys's equivalence checker proves it equal to the RTL.
 The PRBS is x^7 + x^6 + 1 with XNOR feedback from the all-zero reset, Q is stage 7 through an inverter, the first bits from reset are 1111111000000100, and an all-ones detector forces a 0 into stage 1.
-OpenROAD flow scripts place and route it on a platform written under build/soft/platform from the stock ihp-sg13g2 platform and our views, with our site, Metal1 followpins on our rails, tracks fitted to the row, ug_tap placed by tapcell at a checkerboard distance that keeps every diffusion within 20 um of a tie, ug_bufclk_1 in the clock tree and the fill cells in every empty site.
+OpenROAD flow scripts place and route it on a platform written under build/soft/platform from the stock ihp-sg13g2 platform and our views, with our site, Metal1 followpins on our rails, tracks fitted to the row, ug_endcap at both ends of every row, ug_tap placed by tapcell at a checkerboard distance that keeps every diffusion within 20 um of a tie, ug_bufclk_1 in the clock tree and the fill cells in every empty site.
 The gate-level simulation of the routed netlist checks the PRBS stream over its 127-bit period against a Python reference written from the recurrence, and one byte through each of the PISO and the SIPO.
 doc/soft_block.rst gives its cells, area, timing at tt and ss and the violations that the flow leaves.
