@@ -1,0 +1,3 @@
+canvas = "canvas.toml"
+[ties
+tap_cell = "ug_tap"

@@ -1,0 +1,186 @@
+import shutil
+import tomllib
+from dataclasses import replace
+
+import pytest
+
+from conftest import CASES, set_value
+from ugvale.cells.array import Footprint
+from ugvale.params import ParamsError
+from ugvale.tiler.slice import Macro, Row, load_slices
+from ugvale.tiler.ties import bits_between_ties, footprints_of, group_reach, worst_reach
+
+SITE = 0.48
+HEIGHT = 4.62
+LIMIT = 20.0
+
+
+def case_footprints():
+    with open(CASES / "slice_footprints.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    return {name: Footprint(entry["width"], {"nwell": [tuple(box) for box in entry["nwell"]],
+                                             "substrate": [tuple(box) for box in entry["substrate"]]}, {})
+            for name, entry in table.items()}
+
+
+def one_row(name, cells, pitch, flips=("N",)):
+    return Macro(name, 8, pitch, round(pitch / SITE), 1, tuple(Row(flip, tuple(cells), 0) for flip in flips), (), {})
+
+
+# TEMPLATE
+def test_committed_template_loads():
+    template = load_slices()
+    assert {name: macro.pitch_sites for name, macro in template.macros.items()} == {
+        "ug_sipo8": 20, "ug_piso8": 28, "ug_prbs7": 20}
+    assert template.ties.tap_cell == "ug_tap" and template.ties.tap_sites == 2
+    for macro in template.macros.values():
+        assert {"link", "CLK", "RESET_B"} <= {track.net for track in macro.tracks}
+    assert template.macros["ug_prbs7"].slot_cells(6) == ("ug_inv_1", "ug_fill_1", "ug_xor2_1")
+    assert template.macros["ug_prbs7"].slot_cells(0) == ("ug_fill_4",) * 3
+
+
+def test_pitch_on_the_site_grid_loads(params):
+    set_value(params / "slice.toml", "macro.ug_sipo8", "pitch_um", "9.12")
+    assert load_slices(params / "slice.toml").macros["ug_sipo8"].pitch_sites == 19
+
+
+def test_pitch_just_off_the_site_grid_fails(params):
+    set_value(params / "slice.toml", "macro.ug_sipo8", "pitch_um", "9.605")
+    with pytest.raises(ParamsError, match=r"macro.ug_sipo8: 'pitch_um' of 9.605 um is not a whole number"):
+        load_slices(params / "slice.toml")
+
+
+def test_missing_key_fails_with_its_name(params):
+    path = params / "slice.toml"
+    path.write_text(path.read_text().replace("ties_every = 2\n", ""))
+    with pytest.raises(ParamsError, match=r"macro.ug_piso8: 'ties_every' is missing"):
+        load_slices(path)
+
+
+def test_garbled_value_fails_with_its_name(params):
+    set_value(params / "slice.toml", "macro.ug_piso8", "pitch_um", '"wide"')
+    with pytest.raises(ParamsError, match=r"'pitch_um' must be a number"):
+        load_slices(params / "slice.toml")
+    set_value(params / "slice.toml", "macro.ug_piso8", "pitch_um", "13.44")
+    set_value(params / "slice.toml", "macro.ug_piso8", "ties_every", "2.5")
+    with pytest.raises(ParamsError, match=r"'ties_every' must be a whole number"):
+        load_slices(params / "slice.toml")
+
+
+def test_garbled_file_fails(params):
+    shutil.copy(CASES / "slice_garbled.toml", params / "slice.toml")
+    with pytest.raises(ParamsError, match="not valid TOML"):
+        load_slices(params / "slice.toml")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParamsError, match="no such parameter file"):
+        load_slices(tmp_path / "slice.toml")
+
+
+def test_track_below_the_minimum_width_fails(params):
+    path = params / "slice.toml"
+    text = path.read_text()
+    path.write_text(text.replace("offset_um = 2.31\nwidth_um = 0.20", "offset_um = 2.31\nwidth_um = 0.195", 1))
+    with pytest.raises(ParamsError, match=r"'width_um' 0.195 um is below the Metal3 minimum of 0.2 um"):
+        load_slices(path)
+
+
+def test_tracks_just_too_close_fail(params):
+    path = params / "slice.toml"
+    text = path.read_text()
+    path.write_text(text.replace("offset_um = 1.89", "offset_um = 1.875", 1))
+    with pytest.raises(ParamsError, match=r"Metal3 tracks link and RESET_B are 0.205 um apart"):
+        load_slices(path)
+    path.write_text(text.replace("offset_um = 1.89", "offset_um = 1.88", 1))
+    load_slices(path)
+
+
+def test_drop_on_an_unknown_pin_fails(params):
+    path = params / "slice.toml"
+    path.write_text(path.read_text().replace('drops = ["ug_dfrq_1.CLK"]', 'drops = ["ug_dfrq_1.CK"]', 1))
+    with pytest.raises(ParamsError, match=r"drop 'ug_dfrq_1.CK' names no pin of ug_dfrq_1"):
+        load_slices(path)
+
+
+def test_unknown_cell_fails(params):
+    path = params / "slice.toml"
+    path.write_text(path.read_text().replace('cells = ["ug_dfrq_1"]', 'cells = ["ug_dff_1"]', 1))
+    with pytest.raises(ParamsError, match=r"unknown cell 'ug_dff_1'"):
+        load_slices(path)
+
+
+# BITS BETWEEN TIES
+def test_review_figures_on_the_case_cells():
+    footprints = case_footprints()
+    tap = footprints["ug_tap"]
+    count, at, past = bits_between_ties(one_row("sipo", ["ug_dfrq_1"], 9.6), footprints, SITE, HEIGHT, LIMIT, tap, tap)
+    assert (count, at.along, past.along) == (4, 19.425, 24.33)
+    assert at.distance == pytest.approx(19.4732, abs=2e-4) and past.distance == pytest.approx(24.3685, abs=2e-4)
+    count, at, past = bits_between_ties(one_row("piso", ["ug_mux2_1", "ug_dfrq_1"], 13.44), footprints, SITE, HEIGHT,
+                                        LIMIT, tap, tap)
+    assert (count, at.along, past.along) == (2, 13.665, 20.49)
+
+
+def test_just_past_the_limit_drops_a_bit():
+    footprints = case_footprints()
+    tap = footprints["ug_tap"]
+    macro = one_row("sipo", ["ug_dfrq_1"], 9.6)
+    reach = worst_reach(macro, footprints, SITE, HEIGHT, 4, tap, tap).distance
+    assert bits_between_ties(macro, footprints, SITE, HEIGHT, reach, tap, tap)[0] == 4
+    assert bits_between_ties(macro, footprints, SITE, HEIGHT, reach - 0.001, tap, tap)[0] == 3
+
+
+def test_unequal_rows_in_both_orders():
+    footprints = case_footprints()
+    footprints["ug_short"] = Footprint(9.6, {"nwell": [(3.0, 3.45, 6.6, 4.33)],
+                                             "substrate": [(3.0, 0.29, 6.6, 1.07)]}, {})
+    tap = footprints["ug_tap"]
+    long_first = Macro("two", 8, 9.6, 20, 1, (Row("N", ("ug_dfrq_1",), 0), Row("FS", ("ug_short",), 0)), (), {})
+    short_first = replace(long_first, rows=long_first.rows[::-1])
+    first = worst_reach(long_first, footprints, SITE, HEIGHT, 4, tap, tap)
+    second = worst_reach(short_first, footprints, SITE, HEIGHT, 4, tap, tap)
+    assert first.distance == pytest.approx(19.4732, abs=2e-4)
+    assert second.distance == pytest.approx(first.distance, abs=1e-6)
+    assert (first.row, first.cell) == (0, "ug_dfrq_1") and (second.row, second.cell) == (1, "ug_dfrq_1")
+
+
+def test_farther_end_cap_tie_rules_in_either_column():
+    footprints = case_footprints()
+    tap = footprints["ug_tap"]
+    deep = Footprint(1.92, {"nwell": [(1.2, 2.55, 1.5, 2.96)], "substrate": [(1.2, 0.185, 1.5, 0.595)]}, {})
+    macro = one_row("sipo", ["ug_dfrq_1"], 9.6)
+    plain = worst_reach(macro, footprints, SITE, HEIGHT, 4, tap, tap)
+    with_cap = worst_reach(macro, footprints, SITE, HEIGHT, 4, tap, deep)
+    assert with_cap.distance > plain.distance
+    left = group_reach(macro, footprints, SITE, HEIGHT, 4, (deep, True), (tap, False))
+    right = group_reach(macro, footprints, SITE, HEIGHT, 4, (tap, False), (deep, False))
+    both = group_reach(macro, footprints, SITE, HEIGHT, 4, (deep, True), (deep, False))
+    assert left.distance == pytest.approx(right.distance, abs=1e-6)
+    assert plain.distance < left.distance < both.distance == with_cap.distance
+
+
+def test_tie_cell_without_a_well_tie_fails():
+    footprints = case_footprints()
+    bare = Footprint(0.96, {"nwell": [], "substrate": [(0.33, 0.185, 0.63, 0.595)]}, {})
+    with pytest.raises(ParamsError, match="no tie in the nwell"):
+        bits_between_ties(one_row("sipo", ["ug_dfrq_1"], 9.6), footprints, SITE, HEIGHT, LIMIT, bare, bare)
+
+
+def test_row_that_does_not_fill_the_pitch_fails():
+    footprints = case_footprints()
+    tap = footprints["ug_tap"]
+    with pytest.raises(ParamsError, match="holds 9.6 um of cells in a 10.08 um pitch"):
+        bits_between_ties(one_row("sipo", ["ug_dfrq_1"], 10.08), footprints, SITE, HEIGHT, LIMIT, tap, tap)
+
+
+def test_one_bit_past_the_limit_fails():
+    footprints = case_footprints()
+    tap = footprints["ug_tap"]
+    with pytest.raises(ParamsError, match="one bit already reaches"):
+        bits_between_ties(one_row("sipo", ["ug_dfrq_1"], 9.6), footprints, SITE, HEIGHT, 4.0, tap, tap)
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(ParamsError, match="no GDS of ug_tap"):
+        footprints_of(["ug_tap"], tmp_path)
