@@ -6,6 +6,7 @@ from ugvale.params import ROOT, ParamsError, load_canvas, number, read_table
 
 FLIPS = ("N", "FS", "FN", "S")
 LAYERS = ("Metal2", "Metal3")
+KINDS = ("spine", "link", "local")
 GRID = 0.005
 SLOT_DEFAULT = "default"
 
@@ -24,6 +25,7 @@ class Wiring:
     metal_space: float
     track_step: float
     via: float
+    via_space: float
     via_end: float
     drop_length: float
 
@@ -38,6 +40,7 @@ class Row:
 @dataclass(frozen=True)
 class Track:
     net: str
+    kind: str           # spine, link or local
     layer: str
     offset: float       # centre above the slice's bottom edge, um
     width: float
@@ -128,9 +131,9 @@ def load_wiring(table, where):
     if not isinstance(entry, dict):
         raise ParamsError(f"{where}: [wiring] table is missing")
     place = f"{where}: [wiring]"
-    wiring = Wiring(*(number(entry, key, place) for key in (
-        "metal2_width_um", "metal3_width_um", "metal_space_um", "track_step_um", "via_um", "via_end_um",
-        "drop_length_um")))
+    keys = ("metal2_width_um", "metal3_width_um", "metal_space_um", "track_step_um", "via_um", "via_space_um",
+            "via_end_um", "drop_length_um")
+    wiring = Wiring(*(number(entry, key, place) for key in keys))
     for layer, width in (("Metal2", wiring.metal2_width), ("Metal3", wiring.metal3_width)):
         if width < wiring.via + 2 * 0.005 - 1e-9:
             raise ParamsError(f"{place}: {layer} width {width:g} um cannot enclose a {wiring.via:g} um via")
@@ -168,7 +171,10 @@ def load_track(entry, place, wiring, height, rows):
         if pin not in CELLS[cell].ports:
             raise ParamsError(f"{place}: drop {drop!r} names no pin of {cell}")
         pairs.append((cell, pin))
-    return Track(text(entry, "net", place), layer, offset, width, tuple(pairs))
+    kind = text(entry, "kind", place, KINDS)
+    if kind == "link" and len(pairs) != 2:
+        raise ParamsError(f"{place}: a link needs exactly two drops, from bit i and to bit i + 1")
+    return Track(text(entry, "net", place), kind, layer, offset, width, tuple(pairs))
 
 
 def check_spacing(tracks, wiring, where):
