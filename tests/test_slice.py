@@ -1,3 +1,4 @@
+import math
 import shutil
 import tomllib
 from dataclasses import replace
@@ -7,7 +8,8 @@ import pytest
 from conftest import CASES, set_value
 from ugvale.cells.array import Footprint
 from ugvale.params import ParamsError
-from ugvale.tiler.slice import Macro, Row, load_slices
+from ugvale.tiler.drops import check_drops, pin_shapes
+from ugvale.tiler.slice import Macro, Row, Track, load_slices
 from ugvale.tiler.ties import bits_between_ties, footprints_of, group_reach, worst_reach
 
 SITE = 0.48
@@ -184,3 +186,80 @@ def test_one_bit_past_the_limit_fails():
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(ParamsError, match="no GDS of ug_tap"):
         footprints_of(["ug_tap"], tmp_path)
+
+
+# DROPS
+def drop_case(offsets, flips=("N",), a0=(0.93, 1.23, 1.14, 3.88)):
+    """The drawn ug_mux2_1's S, A0 and X pins, S and A0 each on a track of its own."""
+    tracks = (Track("LOAD", "spine", "Metal3", offsets[0], 0.20, (("ug_mux2_1", "S"),)),
+              Track("link", "local", "Metal3", offsets[1], 0.20, (("ug_mux2_1", "A0"),)))
+    macro = Macro("case", 8, 3.84, 8, 1, tuple(Row(flip, ("ug_mux2_1",), 0) for flip in flips), tracks, {})
+    pins = {"ug_mux2_1": (3.84, {"S": [(0.54, 1.23, 0.75, 3.88)], "A0": [a0], "X": [(3.39, 0.74, 3.6, 3.88)]})}
+    return macro, {"ug_mux2_1": 3.84}, pins
+
+
+def test_pads_on_tracks_apart_pass():
+    macro, widths, pins = drop_case((3.57, 1.47))
+    assert check_drops(macro, load_slices().wiring, HEIGHT, widths, pins) == pytest.approx(math.hypot(0.19, 1.38))
+
+
+@pytest.mark.parametrize("offsets", [(3.57, 3.15), (3.15, 3.57)])
+def test_pads_side_by_side_fail_in_either_order(offsets):
+    macro, widths, pins = drop_case(offsets)
+    with pytest.raises(ParamsError, match=r"Metal2 pads of ug_mux2_1.A0 of bit 0 and ug_mux2_1.S of bit 0 are 0.190"):
+        check_drops(macro, load_slices().wiring, HEIGHT, widths, pins)
+
+
+def test_pads_at_the_least_space_pass_and_just_closer_fail():
+    macro, widths, pins = drop_case((2.31, 2.31), a0=(0.95, 1.23, 1.16, 3.88))
+    assert check_drops(macro, load_slices().wiring, HEIGHT, widths, pins) == pytest.approx(0.21)
+    macro, widths, pins = drop_case((2.31, 2.31), a0=(0.945, 1.23, 1.155, 3.88))
+    with pytest.raises(ParamsError, match=r"are 0.205 um apart"):
+        check_drops(macro, load_slices().wiring, HEIGHT, widths, pins)
+
+
+def test_via_just_past_the_pin_end_fails():
+    macro, widths, pins = drop_case((3.735, 1.47))
+    check_drops(macro, load_slices().wiring, HEIGHT, widths, pins)
+    macro, widths, pins = drop_case((3.74, 1.47))
+    with pytest.raises(ParamsError, match=r"Via1 of ug_mux2_1.S on track LOAD at 3.74 um does not land"):
+        check_drops(macro, load_slices().wiring, HEIGHT, widths, pins)
+
+
+def test_flipped_row_moves_the_landing():
+    macro, widths, pins = drop_case((3.57, 1.47), flips=("FS",))
+    with pytest.raises(ParamsError, match="does not land"):
+        check_drops(macro, load_slices().wiring, HEIGHT, widths, pins)
+
+
+def test_missing_pin_shape_fails():
+    macro, widths, pins = drop_case((3.57, 1.47))
+    del pins["ug_mux2_1"][1]["A0"]
+    with pytest.raises(ParamsError, match=r"no pin shape of ug_mux2_1.A0"):
+        check_drops(macro, load_slices().wiring, HEIGHT, widths, pins)
+
+
+def test_link_into_the_next_bits_link_fails():
+    macro, widths, pins = drop_case((3.57, 1.47))
+    forward = Track("link", "link", "Metal3", 1.47, 0.20, (("ug_mux2_1", "X"), ("ug_mux2_1", "S")))
+    assert check_drops(replace(macro, tracks=(forward,)), load_slices().wiring, HEIGHT, widths, pins) > 0.21
+    backward = Track("link", "link", "Metal3", 1.47, 0.20, (("ug_mux2_1", "S"), ("ug_mux2_1", "X")))
+    with pytest.raises(ParamsError, match=r"Metal3 of track link in neighbouring bits"):
+        check_drops(replace(macro, tracks=(backward,)), load_slices().wiring, HEIGHT, widths, pins)
+
+
+def test_pin_shapes_read_under_their_labels_and_a_missing_label_fails(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ug_case")
+    top.shapes(layout.layer(8, 2)).insert(db.DBox(0.54, 1.23, 0.75, 3.88))
+    top.shapes(layout.layer(8, 25)).insert(db.DText("S", db.DTrans(db.DVector(0.645, 2.3))))
+    layout.write(str(tmp_path / "case.gds"))
+    assert pin_shapes(tmp_path / "case.gds", ["S"]) == {"S": [pytest.approx((0.54, 1.23, 0.75, 3.88))]}
+    with pytest.raises(ParamsError, match="no Metal1 pin under the label of A0"):
+        pin_shapes(tmp_path / "case.gds", ["S", "A0"])
+    (tmp_path / "garbled.gds").write_bytes(b"not a stream")
+    with pytest.raises(ParamsError, match="not a readable GDS"):
+        pin_shapes(tmp_path / "garbled.gds", ["S"])
