@@ -43,7 +43,8 @@ def slice_boxes(macro, footprints, site, height, mirrored):
         fixed = sum(footprints[name].width for name in row.cells)
         for variant in variants if row.slot_sites else {()}:
             filled = fixed + sum(footprints[name].width for name in variant)
-            if abs(filled - macro.pitch) > 1e-6 or (row.slot_sites and abs(fixed + row.slot_sites * site - macro.pitch) > 1e-6):
+            slot_short = row.slot_sites and abs(fixed + row.slot_sites * site - macro.pitch) > 1e-6
+            if abs(filled - macro.pitch) > 1e-6 or slot_short:
                 raise ParamsError(f"{macro.name}: row {index} holds {filled:g} um of cells in a {macro.pitch:g} um pitch")
             x = 0.0
             for name in (*row.cells, *variant):
