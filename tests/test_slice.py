@@ -11,6 +11,7 @@ from ugvale.params import ParamsError
 from ugvale.tiler.drops import check_drops, pin_shapes
 from ugvale.tiler.slice import Macro, Row, Track, load_slices
 from ugvale.tiler.ties import bits_between_ties, footprints_of, group_reach, worst_reach
+from ugvale.tiler.ties import main as ties_main
 
 SITE = 0.48
 HEIGHT = 4.62
@@ -263,3 +264,31 @@ def test_pin_shapes_read_under_their_labels_and_a_missing_label_fails(tmp_path):
     (tmp_path / "garbled.gds").write_bytes(b"not a stream")
     with pytest.raises(ParamsError, match="not a readable GDS"):
         pin_shapes(tmp_path / "garbled.gds", ["S"])
+
+
+# COMMANDS
+def case_gds(folder):
+    """A GDS of each case cell, with its Activ, an NWell from the well edge up and its boundary."""
+    import klayout.db as db
+
+    (folder / "gds").mkdir()
+    for name, footprint in case_footprints().items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(name)
+        for box in footprint.diffusion["nwell"] + footprint.diffusion["substrate"]:
+            top.shapes(layout.layer(1, 0)).insert(db.DBox(*box))
+        top.shapes(layout.layer(31, 0)).insert(db.DBox(-0.31, 2.31, footprint.width + 0.31, 4.93))
+        top.shapes(layout.layer(189, 4)).insert(db.DBox(0, 0, footprint.width, HEIGHT))
+        layout.write(str(folder / "gds" / f"{name}.gds"))
+
+
+def test_tie_command_fails_when_the_template_differs(params, tmp_path, capsys):
+    case_gds(tmp_path)
+    assert ties_main([str(tmp_path), str(params / "slice.toml")]) == 0
+    assert "ug_sipo8: N = 4 (params 4)" in capsys.readouterr().out
+    set_value(params / "slice.toml", "macro.ug_sipo8", "ties_every", "5")
+    assert ties_main([str(tmp_path), str(params / "slice.toml")]) == 1
+    (tmp_path / "gds" / "ug_mux2_1.gds").unlink()
+    with pytest.raises(ParamsError, match="no GDS of ug_mux2_1"):
+        ties_main([str(tmp_path), str(params / "slice.toml")])

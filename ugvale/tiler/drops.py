@@ -180,7 +180,7 @@ def drawn_pins(template, folder):
 
 def main(arguments):
     folder = Path(arguments[0]) if arguments else ROOT / "build"
-    template = load_slices()
+    template = load_slices(*arguments[1:2])
     widths, pins = drawn_pins(template, folder)
     for name, macro in template.macros.items():
         closest = check_drops(macro, template.wiring, template.canvas.row_height, widths, pins)

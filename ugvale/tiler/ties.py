@@ -139,7 +139,7 @@ def tie_figures(template, folder):
 
 def main(arguments):
     folder = Path(arguments[0]) if arguments else ROOT / "build"
-    template = load_slices()
+    template = load_slices(*arguments[1:2])
     drawn, figures = tie_figures(template, folder)
     print(f"end cap: {'drawn' if drawn else 'not drawn, ties of ' + template.ties.tap_cell}")
     failed = False
