@@ -113,6 +113,13 @@ update-views: all glue
 	cp build/cells/ug_central_array.toml cells/
 	$(PY) -m ugvale compare --doc-only
 
+# SLICE TEMPLATE
+# Bits between ties and every drop of params/slice.toml, worked again on the drawn cells
+.PHONY: slice-check
+slice-check: cells | venv
+	$(PY) -m ugvale.tiler.ties
+	$(PY) -m ugvale.tiler.drops
+
 # SOFT BLOCK
 # The netlist is written only once Yosys has proved it equal to the RTL. soft-sim takes another netlist,
 # such as the routed one, as SOFT_SIM_NETLIST=path, and models of cells beyond verilog/ugvale.v in
@@ -160,7 +167,7 @@ check: venv
 	@rm -f build/stages.tsv
 	$(TIMED) tests "pytest" $(MAKE) --no-print-directory test
 	$(TIMED) explore @build/explore/check.runs $(MAKE) --no-print-directory explore-check
-	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells site extract
+	$(TIMED) cells "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells site extract slice-check
 	$(TIMED) characterise @build/characterise/simulations $(MAKE) --no-print-directory characterise-count
 	$(TIMED) soft-block "1 flow" $(MAKE) --no-print-directory soft-block soft-routed-sim
 	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff

@@ -13,6 +13,7 @@ make check    # unit tests, the exploration check, the build, the cross-checks, 
 make explore  # the whole supply and sizing exploration (about 10 minutes on 8 cores, outside CI)
 make canvas-study  # every candidate row and rail through drawing, width search, DRC and abutment (outside CI)
 make array    # the central-cell test array ug_central_array from the drawn cells (part of make cells)
+make slice-check  # bits between ties and every drop of params/slice.toml on the drawn cells (part of make check)
 make soft-synth  # the soft block ug_frame_soft synthesised onto ugvale cells, proved equal to its RTL
 make soft-sim    # its gate-level simulation with the cells' delays (SOFT_SIM_NETLIST=path for another netlist)
 make soft-block  # ug_frame_soft through OpenROAD flow scripts to the routed odb and GDS of the routed check (part of make check)
@@ -37,6 +38,7 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | params/canvas.toml | row canvas (site, row height, rails, well edge, drawable minimum) and each central cell's room, chosen by the canvas study |
 | params/canvas_study.toml | candidate rows and rails of the canvas study, and the Metal1 figures and peak current of its rail check |
 | params/explore.toml | inputs of the exploration (grid, path budget, floor margin, lengths, width step, iteration count, sweep sizes), edited by hand |
+| params/slice.toml | slice template of ug_sipo8, ug_piso8 and ug_prbs7 (rows, cells and flips, bit pitch, Metal2 and Metal3 tracks with their drops, bits between ties), edited by hand and read by the tiler |
 | params/sizing.toml | supply, gate length, test-circuit widths and corners with the figures that chose them, written by `make explore` |
 | params/characterise.toml | slew and load grid of each corner, settling windows of gates and registers, the nominal point of the Verilog delays and the kit cells of the glue |
 | benches/explore | INV, NAND2 and NOR2 test circuits at fanout of 4 and the kit register path bench |
@@ -58,6 +60,8 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | signoff/pending | every unmet figure and every part of the plan not built yet |
 | tests/faults | planted bugs, each a patch that `signoff run` applies to a copy of the project and rebuilds with the narrowest make target |
 | doc/central_array.rst | the central-cell test array: rows, orientations, sequence, tap spacing, ports, logic vectors and its sign-off figures |
+| ugvale/tiler | the slice template's reader, the bits between ties worked from the drawn cells, and the check of every drop on the drawn pins |
+| doc/slice_template.rst | the slice template in numbers, the tap policy with N and the tap slice |
 | rtl/ | RTL of the soft block ug_frame_soft |
 | ugvale/soft | the soft block's synthesis, techmap, equivalence proof, PRBS reference and gate-level testbench, and the flow's platform writer with the tap distance, its runner, SDC and report scripts |
 | doc/soft_block.rst | the routed soft block: platform, tap distance, cells, area, timing at tt and ss and the violations left |
