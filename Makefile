@@ -54,8 +54,16 @@ array: $(ARRAY_VIEWS)
 $(ARRAY_VIEWS): $(patsubst %,build/lef/%.lef,$(CELLS)) $(SOURCES) | venv
 	$(PY) -m ugvale array
 
-# signoff/ugvale.toml includes the array's entry, so every signoff call needs it built
-$(EXTRACTED): $(ARRAY_VIEWS)
+# The SIPO proof array: end cap, N bits, tap slice, one bit, end cap
+SLICE_ARRAY_VIEWS := build/lef/ug_sipo_array.lef
+.PHONY: slice-array
+cells: slice-array
+slice-array: $(SLICE_ARRAY_VIEWS)
+$(SLICE_ARRAY_VIEWS): $(patsubst %,build/lef/%.lef,$(CELLS)) $(SOURCES) $(wildcard ugvale/tiler/*.py) params/slice.toml | venv
+	$(PY) -m ugvale slice-array
+
+# signoff/ugvale.toml includes both arrays' entries, so every signoff call needs them built
+$(EXTRACTED): $(ARRAY_VIEWS) $(SLICE_ARRAY_VIEWS)
 
 site: build/lef/ugvale_site.lef
 build/lef/ugvale_site.lef: $(SOURCES) | venv
@@ -111,6 +119,8 @@ update-views: all glue
 	cp build/verilog/ugvale.v verilog/
 	cp build/verilog/ug_central_array.v verilog/
 	cp build/cells/ug_central_array.toml cells/
+	cp build/verilog/ug_sipo_array.v verilog/
+	cp build/cells/ug_sipo_array.toml cells/
 	$(PY) -m ugvale compare --doc-only
 
 # SOFT BLOCK

@@ -48,6 +48,7 @@ def main(argv=None):
     cell_command.add_argument("cells", nargs="+")
     commands.add_parser("site", help="write the site LEF")
     commands.add_parser("array", help="tile the drawn central cells and ug_tap into the test array")
+    commands.add_parser("slice-array", help="tile SIPO bits, a tap slice and end caps at the tap spacing's limit")
     verilog_command = commands.add_parser("verilog", help="write the cell models with Liberty delays")
     verilog_command.add_argument("--liberty", type=Path,
                                  help="Liberty with the delays (default lib/ugvale_tt.lib under --build)")
@@ -85,6 +86,15 @@ def main(argv=None):
                                                                     arguments.build / "work" / "lef")
             print(f"{NAME}: {size[0]:.2f} x {size[1]:.2f} um, {len(placed)} instances, worst {well} diffusion "
                   f"{distance:.3f} um from a tie ({placement.cell}, row {placement.row} column {placement.column})")
+        elif arguments.command == "slice-array":
+            from ugvale.tiler.array import NAME, build_array, template_from_slice
+            from ugvale.tiler.slice import load_slice
+            canvas = load_canvas(arguments.params / "canvas.toml")
+            template = template_from_slice(load_slice(arguments.params / "slice.toml"), canvas)
+            placed, size, (distance, instance, well) = build_array(canvas, template, arguments.build,
+                                                                   arguments.build / "work" / "lef")
+            print(f"{NAME}: {size[0]:.2f} x {size[1]:.2f} um, {len(placed)} instances, N = "
+                  f"{template.bits_between_taps}, worst {well} diffusion {distance:.3f} um from a tie ({instance})")
         elif arguments.command == "verilog":
             from ugvale.views.verilog import write_verilog
             liberty = arguments.liberty or arguments.build / "lib" / "ugvale_tt.lib"
