@@ -88,9 +88,9 @@ def main(argv=None):
                   f"{distance:.3f} um from a tie ({placement.cell}, row {placement.row} column {placement.column})")
         elif arguments.command == "slice-array":
             from ugvale.tiler.array import NAME, build_array, template_from_slice
-            from ugvale.tiler.slice import load_slice
+            from ugvale.tiler.slice import load_slices
             canvas = load_canvas(arguments.params / "canvas.toml")
-            template = template_from_slice(load_slice(arguments.params / "slice.toml"), canvas)
+            template = template_from_slice(load_slices(arguments.params / "slice.toml"))
             placed, size, (distance, instance, well) = build_array(canvas, template, arguments.build,
                                                                    arguments.build / "work" / "lef")
             print(f"{NAME}: {size[0]:.2f} x {size[1]:.2f} um, {len(placed)} instances, N = "

@@ -6,9 +6,9 @@ from ugvale.cells.table import ENDCAP, FILLS, SUPPLY, TAP, Cell, CellError, Pin,
 from ugvale.params import write_atomic
 
 NAME = "ug_sipo_array"
+MACRO = "ug_sipo8"
 BIT = "ug_dfrq_1"
 SPINES = ("CLK", "RESET_B")
-BIT_TRACK = "bit"                   # Q of one bit to D of the next
 WELLS = ("nwell", "substrate")
 
 ACTIV = (1, 0)
@@ -43,7 +43,9 @@ class Template:
     pitch: float                    # bit pitch
     bits_between_taps: int          # N
     orientation: str                # the bit row's flip, N or FS
-    tracks: dict                    # BIT_TRACK and each spine: Metal3 centre line
+    tracks: dict                    # pin of the bit: Metal3 centre line of the track it drops to
+    tap_cell: str = TAP.name
+    end_cell: str = ENDCAP.name
 
 
 @dataclass(frozen=True)
@@ -54,17 +56,28 @@ class Placement:
     orientation: str
 
 
-def template_from_slice(slice_params, canvas):
-    """The array's template from the slice reader's values."""
-    rows = list(slice_params.rows)
-    if len(rows) != 1:
-        raise TilerError(f"{NAME}: a SIPO bit is one {BIT} in one row, the slice has {len(rows)} rows")
-    tracks = {BIT_TRACK: slice_params.tracks["bit"]}
-    for spine in SPINES:
-        tracks[spine] = slice_params.tracks[spine]
-    return Template(pitch=round(slice_params.pitch_sites * canvas.site, 4),
-                    bits_between_taps=slice_params.bits_between_taps,
-                    orientation=rows[0], tracks=tracks)
+def template_from_slice(slices, macro=MACRO):
+    """The array's template from the slice reader's values for one macro."""
+    entry = slices.macros.get(macro)
+    if entry is None:
+        raise TilerError(f"{NAME}: the slice template has no {macro}")
+    if len(entry.rows) != 1 or tuple(entry.rows[0].cells) != (BIT,) or entry.rows[0].slot_sites:
+        raise TilerError(f"{NAME}: a SIPO bit is one {BIT} in one row, {macro}'s slice is not")
+    if entry.rows[0].flip not in ("N", "FS"):
+        raise TilerError(f"{NAME}: the bit row's flip {entry.rows[0].flip} is not N or FS")
+    tracks = {}
+    for track in entry.tracks:
+        if track.layer != "Metal3":
+            raise TilerError(f"{NAME}: the {track.net} track is on {track.layer}, the array draws Metal3 tracks")
+        for cell, pin in track.drops:
+            if cell != BIT or pin in tracks:
+                raise TilerError(f"{NAME}: the drop {cell}.{pin} of the {track.net} track is not one pin of {BIT}")
+            tracks[pin] = track.offset
+    missing = [pin for pin in ("D", "Q", *SPINES) if pin not in tracks]
+    if missing:
+        raise TilerError(f"{NAME}: no track takes the drop of {', '.join(missing)}")
+    return Template(pitch=entry.pitch, bits_between_taps=entry.ties_every, orientation=entry.rows[0].flip,
+                    tracks=tracks, tap_cell=slices.ties.tap_cell, end_cell=slices.ties.end_cell)
 
 
 # PLACEMENT
@@ -107,14 +120,14 @@ def placements(template, widths, site):
             put(f"fill{fills}", name)
             fills += 1
 
-    put("endcap_left", ENDCAP.name)
+    put("endcap_left", template.end_cell)
     for index in range(template.bits_between_taps):
         put_bit(index)
-    put("tap0", TAP.name)
+    put("tap0", template.tap_cell)
     put_bit(template.bits_between_taps)
     # The right end cap is mirrored, so its outer side is the array's edge
     mirrored = {"N": "FN", "FS": "S"}[template.orientation]
-    put("endcap_right", ENDCAP.name, mirrored)
+    put("endcap_right", template.end_cell, mirrored)
     return placed, round(x, 4)
 
 
@@ -139,9 +152,10 @@ def connection_table(placed):
 
 
 def cell_pins(name):
-    if name in (TAP.name, ENDCAP.name) or name in FILLS:
-        return [pin.name for pin in SUPPLY]
-    return list(lookup(name).ports)
+    """Every cell of the array but the bit has its supplies alone."""
+    if name == BIT:
+        return list(lookup(BIT).ports)
+    return [pin.name for pin in SUPPLY]
 
 
 def check_connections(table, placed):
@@ -208,12 +222,16 @@ STEP_NS = 30        # the flip-flop's CLK to Q at ss is about 12 ns unloaded
 
 
 def array_vectors(bits):
-    """Reset, then shift a pattern one bit longer than the array through it, D moving only with CLK low."""
-    pattern = [(1 if index % 3 != 2 else 0) for index in range(bits + 1)]
-    vectors = ["RESET_B=0", "RESET_B=1"]
-    for index, level in enumerate(pattern):
-        vectors += [f"D={level}", "CLK=1", "CLK=0"]
-    vectors += ["RESET_B=0"]
+    """Release the reset, shift a pattern three bits longer than the array through it with D moving only
+    while CLK is low, then clear. Each vector names only the inputs that change."""
+    pattern = [1 if index % 3 != 2 else 0 for index in range(bits + 3)]
+    vectors, data = ["RESET_B=1"], 0
+    for level in pattern:
+        if level != data:
+            vectors.append(f"D={level}")
+            data = level
+        vectors += ["CLK=1", "CLK=0"]
+    vectors.append("RESET_B=0")
     return vectors
 
 
@@ -229,12 +247,12 @@ def array_signoff(bits):
 
 
 # TIE DISTANCE
-def tie_distances(placed, footprints, height):
+def tie_distances(placed, footprints, height, tie_cells):
     """Worst distance from each bit's diffusion to a tie of its own well, as (distance, instance, well).
     The end caps and the tap slice hold the ties."""
     ties = {well: [] for well in WELLS}
     for placement in placed:
-        if placement.cell not in (TAP.name, ENDCAP.name):
+        if placement.cell not in tie_cells:
             continue
         footprint = footprints[placement.cell]
         for well in WELLS:
@@ -297,21 +315,21 @@ def track_box(start, end, track_y):
             snap(track_y + half))
 
 
-def check_tracks(tracks, height):
-    ordered = sorted(tracks.items(), key=lambda item: item[1])
-    for (first, low), (second, high) in zip(ordered, ordered[1:]):
+def check_tracks(offsets, height):
+    ordered = sorted(set(offsets))
+    for low, high in zip(ordered, ordered[1:]):
         if high - low < METAL_WIDTH + METAL_SPACE - GRID / 2:
-            raise TilerError(f"{NAME}: the {first} and {second} tracks are {high - low:.3f} um apart, "
+            raise TilerError(f"{NAME}: the tracks at {low:.3f} and {high:.3f} um are {high - low:.3f} um apart, "
                              f"Metal3 needs {METAL_WIDTH + METAL_SPACE:.2f} um")
-    for name, y in ordered:
+    for y in ordered:
         if not METAL_WIDTH / 2 <= y <= height - METAL_WIDTH / 2:
-            raise TilerError(f"{NAME}: the {name} track at {y:.3f} um lies outside the slice")
+            raise TilerError(f"{NAME}: the track at {y:.3f} um lies outside the slice")
 
 
 def wiring(placed, table, footprints, template, height):
     """Boxes of the bit-to-bit track, the spines and their drops, as (layer, box), with the pin labels
     as (layer, text layer, name, box, point)."""
-    check_tracks(template.tracks, height)
+    check_tracks(template.tracks.values(), height)
     nets = check_connections(table, placed)
     where = {}
     for placement in placed:
@@ -331,7 +349,10 @@ def wiring(placed, table, footprints, template, height):
     for net, pins in sorted(members.items()):
         if len(pins) < 2:
             continue
-        track = template.tracks[net if net in SPINES else BIT_TRACK]
+        tracks = {template.tracks[pin] for _, pin in pins}
+        if len(tracks) != 1:
+            raise TilerError(f"{NAME}: the pins of {net} drop to more than one track")
+        track = tracks.pop()
         xs = []
         for key in pins:
             via1, metal2, via2 = drop(where[key][0], track)
@@ -403,9 +424,41 @@ def write_array_gds(folder, placed, shapes, labels, width, height, rail, path):
     write_atomic(path, lambda partial: layout.write(str(partial)))
 
 
-def load_footprints(folder):
+LABELLED = {METAL1_TEXT: (8, 0), METAL3_TEXT: (30, 0)}     # text layer: drawing layer it must lie on
+
+
+def stray_labels(path, top_name=NAME):
+    """Labels of the top cell that lie on no shape of their metal, anywhere in the hierarchy, as
+    (name, x, y) in um. A layout that cannot be read, or a top cell with no label at all, stops."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise TilerError(f"{path}: not a readable GDS ({error})") from None
+    top = layout.cell(top_name)
+    if top is None:
+        raise TilerError(f"{path}: no cell {top_name}")
+    stray, count = [], 0
+    for text_layer, drawing in LABELLED.items():
+        metal = db.Region(top.begin_shapes_rec(layout.layer(*drawing))).merged()
+        for shape in top.shapes(layout.layer(*text_layer)).each():
+            if not shape.is_text():
+                continue
+            count += 1
+            point = shape.text.trans.disp
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            if (probe & metal).area() < probe.area():
+                stray.append((shape.text_string, round(point.x * layout.dbu, 4), round(point.y * layout.dbu, 4)))
+    if not count:
+        raise TilerError(f"{path}: {top_name} has no label")
+    return stray
+
+
+def load_footprints(folder, template):
     footprints = {}
-    for name in [BIT, TAP.name, ENDCAP.name, *FILLS]:
+    for name in [BIT, template.tap_cell, template.end_cell, *FILLS]:
         gds = Path(folder) / "gds" / f"{name}.gds"
         if not gds.is_file():
             raise TilerError(f"{NAME}: no GDS of {name} at {gds}")
@@ -419,17 +472,21 @@ def build_array(canvas, template, build, work):
     from ugvale.cells.lef import write_lef
 
     build = Path(build)
-    footprints = load_footprints(build)
+    footprints = load_footprints(build, template)
     placed, width = placements(template, {name: footprint.width for name, footprint in footprints.items()},
                                canvas.site)
     table = connection_table(placed)
     shapes, labels = wiring(placed, table, footprints, template, canvas.row_height)
     gds = build / "gds" / f"{NAME}.gds"
     write_array_gds(build, placed, shapes, labels, width, canvas.row_height, canvas.rail_width, gds)
+    stray = stray_labels(gds)
+    if stray:
+        listed = ", ".join(f"{name} at ({x:.3f}, {y:.3f})" for name, x, y in stray)
+        raise TilerError(f"{NAME}: labels on no shape of their metal: {listed}")
     write_atomic(build / "cells" / f"{NAME}.spice", array_schematic(table, placed))
     write_atomic(build / "verilog" / f"{NAME}.v", array_verilog(table, placed))
     write_atomic(build / "cells" / f"{NAME}.toml", array_signoff(bit_count(placed)))
     size = (width, canvas.row_height)
     write_lef(array_cell(table), canvas, size, gds, build / "lef" / f"{NAME}.lef", work, "BLOCK", site="")
-    distances = tie_distances(placed, footprints, canvas.row_height)
+    distances = tie_distances(placed, footprints, canvas.row_height, (template.tap_cell, template.end_cell))
     return placed, size, max(distances)
