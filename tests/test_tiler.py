@@ -61,11 +61,11 @@ def tiled(folder, chosen):
 
 
 def built(folder, chosen):
-    footprints, placed, width = tiled(folder, chosen)
+    footprints, placed, _ = tiled(folder, chosen)
     table = connection_table(placed)
     shapes, labels = wiring(placed, table, footprints, chosen, HEIGHT)
     path = folder / "gds" / f"{NAME}.gds"
-    write_array_gds(folder, placed, shapes, labels, width, HEIGHT, RAIL, path)
+    write_array_gds(folder, placed, shapes, labels, HEIGHT, RAIL, path)
     return path, placed, table
 
 
@@ -94,6 +94,13 @@ def test_template_without_a_clock_track_stops():
     tracks = tuple(track for track in macro.tracks if track.net != "CLK")
     changed = dataclasses.replace(slices, macros={"ug_sipo8": dataclasses.replace(macro, tracks=tracks)})
     with pytest.raises(TilerError, match="no track takes the drop of CLK"):
+        template_from_slice(changed)
+
+
+def test_template_with_other_wiring_rules_stops():
+    slices = load_slices(ROOT / "params" / "slice.toml")
+    changed = dataclasses.replace(slices, wiring=dataclasses.replace(slices.wiring, via=0.20))
+    with pytest.raises(TilerError, match="via of 0.2 um"):
         template_from_slice(changed)
 
 

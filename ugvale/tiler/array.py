@@ -11,8 +11,6 @@ BIT = "ug_dfrq_1"
 SPINES = ("CLK", "RESET_B")
 WELLS = ("nwell", "substrate")
 
-ACTIV = (1, 0)
-NWELL = (31, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
@@ -24,13 +22,14 @@ METAL3_TEXT = (30, 25)
 
 # KIT RULES (um)
 VIA_SIZE = 0.19             # V1.a, V2.a
-METAL_OVER_VIA = 0.005      # M2.c, M3.c, V2.c
 METAL_END = 0.05            # M2.c1, M3.c1, V1.c1, V2.c1
 METAL1_OVER_VIA1 = 0.01     # V1.c
 METAL_WIDTH = 0.20          # M2.a, M3.a
 METAL_SPACE = 0.21          # M2.b, M3.b
 METAL_AREA = 0.144          # M2.d, M3.d
 GRID = 0.005
+
+FILL_SITES = {name: int(name.rsplit("_", 1)[1]) for name in FILLS}
 
 
 class TilerError(CellError):
@@ -65,6 +64,15 @@ def template_from_slice(slices, macro=MACRO):
         raise TilerError(f"{NAME}: a SIPO bit is one {BIT} in one row, {macro}'s slice is not")
     if entry.rows[0].flip not in ("N", "FS"):
         raise TilerError(f"{NAME}: the bit row's flip {entry.rows[0].flip} is not N or FS")
+    # The drops are drawn to the rules above, so a slice that asks for others stops
+    wiring = slices.wiring
+    asked = {"Metal2 width": (wiring.metal2_width, METAL_WIDTH), "Metal3 width": (wiring.metal3_width, METAL_WIDTH),
+             "metal space": (wiring.metal_space, METAL_SPACE), "via": (wiring.via, VIA_SIZE),
+             "via end": (wiring.via_end, METAL_END),
+             "drop length": (wiring.drop_length, METAL_AREA / METAL_WIDTH)}
+    for what, (value, drawn) in asked.items():
+        if abs(value - drawn) > GRID / 2:
+            raise TilerError(f"{NAME}: the slice asks for a {what} of {value:g} um, the tiler draws {drawn:g} um")
     tracks = {}
     for track in entry.tracks:
         if track.layer != "Metal3":
@@ -87,14 +95,11 @@ def fill_cells(width, site):
     if abs(sites * site - width) > GRID / 2:
         raise TilerError(f"{NAME}: a gap of {width:.3f} um is no whole number of sites")
     cells = []
-    for name, size in sorted(((name, round(FILL_SITES[name])) for name in FILLS), key=lambda item: -item[1]):
+    for name, size in sorted(FILL_SITES.items(), key=lambda item: -item[1]):
         while sites >= size:
             cells.append(name)
             sites -= size
     return cells
-
-
-FILL_SITES = {name: int(name.rsplit("_", 1)[1]) for name in FILLS}
 
 
 def placements(template, widths, site):
@@ -371,7 +376,7 @@ def wiring(placed, table, footprints, template, height):
     return shapes, labels
 
 
-def write_array_gds(folder, placed, shapes, labels, width, height, rail, path):
+def write_array_gds(folder, placed, shapes, labels, height, rail, path):
     import klayout.db as db
 
     layout = db.Layout()
@@ -478,7 +483,7 @@ def build_array(canvas, template, build, work):
     table = connection_table(placed)
     shapes, labels = wiring(placed, table, footprints, template, canvas.row_height)
     gds = build / "gds" / f"{NAME}.gds"
-    write_array_gds(build, placed, shapes, labels, width, canvas.row_height, canvas.rail_width, gds)
+    write_array_gds(build, placed, shapes, labels, canvas.row_height, canvas.rail_width, gds)
     stray = stray_labels(gds)
     if stray:
         listed = ", ".join(f"{name} at ({x:.3f}, {y:.3f})" for name, x, y in stray)
