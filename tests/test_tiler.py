@@ -274,6 +274,10 @@ def shifted(vectors, bits):
     return seen
 
 
+def test_vectors_start_with_the_clear():
+    assert array_vectors(5)[:2] == ["RESET_B=0", "RESET_B=1"]
+
+
 def test_vectors_give_every_bit_both_levels():
     for bits in (2, 5, 6):
         assert all(levels == {0, 1} for levels in shifted(array_vectors(bits), bits))

@@ -227,10 +227,12 @@ STEP_NS = 30        # the flip-flop's CLK to Q at ss is about 12 ns unloaded
 
 
 def array_vectors(bits):
-    """Release the reset, shift a pattern three bits longer than the array through it with D moving only
-    while CLK is low, then clear. Each vector names only the inputs that change."""
+    """Clear, release, shift a pattern three bits longer than the array through it with D moving only
+    while CLK is low, then clear again. Each vector names only the inputs that change."""
     pattern = [1 if index % 3 != 2 else 0 for index in range(bits + 3)]
-    vectors, data = ["RESET_B=1"], 0
+    # The first vector names RESET_B low because the bench's inputs are unknown before it, and only
+    # an edge to 0 clears the flip-flops' models
+    vectors, data = ["RESET_B=0", "RESET_B=1"], 0
     for level in pattern:
         if level != data:
             vectors.append(f"D={level}")
