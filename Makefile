@@ -54,8 +54,16 @@ array: $(ARRAY_VIEWS)
 $(ARRAY_VIEWS): $(patsubst %,build/lef/%.lef,$(CELLS)) $(SOURCES) | venv
 	$(PY) -m ugvale array
 
-# The library's sign-off judges the array beside the cells, so extraction waits for it
-$(EXTRACTED): $(ARRAY_VIEWS)
+# The SIPO proof array: end cap, N bits, tap slice, one bit, end cap
+SLICE_ARRAY_VIEWS := build/lef/ug_sipo_array.lef
+.PHONY: slice-array
+cells: slice-array
+slice-array: $(SLICE_ARRAY_VIEWS)
+$(SLICE_ARRAY_VIEWS): $(patsubst %,build/lef/%.lef,$(CELLS)) $(SOURCES) $(wildcard ugvale/tiler/*.py) params/slice.toml | venv
+	$(PY) -m ugvale slice-array
+
+# The library's sign-off judges both arrays beside the cells, so extraction waits for them
+$(EXTRACTED): $(ARRAY_VIEWS) $(SLICE_ARRAY_VIEWS)
 
 site: build/lef/ugvale_site.lef
 build/lef/ugvale_site.lef: $(SOURCES) | venv
@@ -111,6 +119,8 @@ update-views: all glue
 	cp build/verilog/ugvale.v verilog/
 	cp build/verilog/ug_central_array.v verilog/
 	cp build/cells/ug_central_array.toml cells/
+	cp build/verilog/ug_sipo_array.v verilog/
+	cp build/cells/ug_sipo_array.toml cells/
 	$(PY) -m ugvale compare --doc-only
 
 # SLICE TEMPLATE
