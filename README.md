@@ -13,6 +13,7 @@ make check    # unit tests, the exploration check, the build, the cross-checks, 
 make explore  # the whole supply and sizing exploration (about 10 minutes on 8 cores, outside CI)
 make canvas-study  # every candidate row and rail through drawing, width search, DRC and abutment (outside CI)
 make array    # the central-cell test array ug_central_array from the drawn cells (part of make cells)
+make slice-array  # the SIPO proof array ug_sipo_array from params/slice.toml (part of make cells)
 make slice-check  # bits between ties and every drop of params/slice.toml on the drawn cells (part of make check)
 make soft-synth  # the soft block ug_frame_soft synthesised onto ugvale cells, proved equal to its RTL
 make soft-sim    # its gate-level simulation with the cells' delays (SOFT_SIM_NETLIST=path for another netlist)
@@ -60,7 +61,7 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | signoff/pending | every unmet figure and every part of the plan not built yet |
 | tests/faults | planted bugs, each a patch that `signoff run` applies to a copy of the project and rebuilds with the narrowest make target |
 | doc/central_array.rst | the central-cell test array: rows, orientations, sequence, tap spacing, ports, logic vectors and its sign-off figures |
-| ugvale/tiler | the slice template's reader, the bits between ties worked from the drawn cells, and the check of every drop on the drawn pins |
+| ugvale/tiler | the slice template's reader, the bits between ties worked from the drawn cells, the check of every drop on the drawn pins, and the tiler that places the SIPO proof array and draws its spines and bit-to-bit track |
 | doc/slice_template.rst | the slice template in numbers, the tap policy with N and the tap slice |
 | rtl/ | RTL of the soft block ug_frame_soft |
 | ugvale/soft | the soft block's synthesis, techmap, equivalence proof, PRBS reference and gate-level testbench, and the flow's platform writer with the tap distance, its runner, SDC and report scripts |
@@ -106,6 +107,13 @@ The fill cells have LEF class CORE SPACER, Liberty by area alone and empty Veril
 
 The five central cells and ug_tap are tiled into ug_central_array, four abutting rows (N, FS, FN and S) with every ordered pair of cells in each and ug_tap at the 20 um tap distance (the worst diffusion lies 19.82 um from a tie).
 Every signal pin of every instance is a port, and the array is signed off as a block with its own LEF, Verilog and logic vectors (doc/central_array.rst).
+
+ug_sipo_array proves the slice template of ug_sipo8 in layout.
+It holds ug_endcap, N bits of ug_dfrq_1 at the bit pitch of params/slice.toml, a tap slice of ug_tap, one more bit and a mirrored ug_endcap, so the bits between ties sit at the latch-up limit (the worst NWell diffusion lies 19.43 um from a tie at N = 4).
+Q of each bit reaches D of the next on a Metal3 track with Metal2 drops, and CLK and RESET_B run on Metal3 spines with Metal2 drops, at the offsets of params/slice.toml.
+Its schematic and gate-level Verilog come from the tiler's connection table, never from the layout.
+Its ports are D, CLK, RESET_B and Q0 to Q4, and it is signed off as a block with its own LEF, Verilog and logic vectors.
+A planted fault that raises N by one fails drc on it (LU.a).
 
 ## Soft block
 
