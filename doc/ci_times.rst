@@ -77,3 +77,51 @@ The signoff stage holds the spec row of the register path, whose bench runs abou
 ``make explore`` and ``make canvas-study`` run outside CI.
 At revision 7fe9daf the exploration took 1791 ngspice runs in 910 s on 8 cores, shared with a canvas study, and at revision a1b2efa the canvas study took 44 signoff runs and 11 ngspice runs for 65 canvases.
 On the tapless frame, at revision 190e2d6, the canvas study took 45 signoff runs and 720 ngspice runs for 36 canvases in 18 min 31 s with four candidates at once, and at e267d20 the exploration took 1815 ngspice runs in 1129 s, the two sharing the 8 cores.
+
+With ug_xor2_1, the central-cell test array, the fill cells, ug_endcap, the soft block and the SIPO proof array, a run on a clean clone at 8658498 with an empty HOME ended SIGNOFF PASS for both configurations in about 31 minutes.
+It shared the 8 cores with a second CI run for the whole time, so its stage times are high, and three stages passed their rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - runs
+     - seconds
+     - budget on 8 cores
+   * - install
+     - 1 environment
+     - 79.8
+     - 3 min
+   * - tests
+     - pytest
+     - 63.6
+     - 2 min, with the cross-checks
+   * - explore
+     - 285 ngspice runs
+     - 198.1
+     - 3 min
+   * - cells
+     - 10 cells, both arrays, extraction and the slice check
+     - 62.9
+     - 3 min
+   * - characterise
+     - 4,176 ngspice simulations
+     - 519.3
+     - 8 min
+   * - soft-block
+     - 1 flow and the routed gate-level check
+     - 97.1
+     - 5 min (macros-layout and soft block)
+   * - signoff
+     - 2 configurations
+     - 586.4
+     - 9 min
+   * - crosscheck
+     - pytest
+     - 108.2
+     - within the tests' 2 min
+
+The logic check of signoff/ugvale.toml took 567 s of the signoff stage, most of it on the two arrays, whose hundreds of ports and flip-flops it steps through one vector at a time.
+The corners took 1,327, 1,323 and 1,320 simulations in 183.4 s, 159.3 s and 144.8 s.
+An earlier clean clone at e8bd74b, which shared the cores with three engineers' flows, took 38 minutes, with characterise at 835.1 s and signoff at 737.4 s.
+The two faults took 8.4 s (mux2_select_data_swapped) and 11.1 s (sipo_ties_every_plus_one) to plant, rebuild and check.

@@ -269,6 +269,24 @@ Each row gives the failing case, the fix and the test or run that must show it, 
      - Partly in place.
        .ci/run prints characterisation against 8 minutes and ``signoff run`` against 9 minutes.
        The upset benches are not built yet (``plan:study:upset``).
+   * - R4-2
+     - N was counted between two tap slices, but the bits beside an end cap have a tie on one side only.
+       With a 9.6 um pitch, N = 4 leaves bit 0 of end cap, four bits and a tap slice 38.6 um from a tie, and a two-bit proof array passes whatever N is.
+     - medium
+     - ug_endcap carries an NWell and a substrate tie, so every group has ties on both sides, N is the largest count that passes, and the proof array is end cap, N bits, tap slice, one bit, end cap.
+     - A fault raising N by one in params/slice.toml, built by the array's target, must fail drc.
+     - Built.
+       ug_endcap has ug_tap's ties in two sites, and ``python -m ugvale.tiler.ties`` works N on the drawn cells: 4 bits at the 20-site pitch (19.47 um at N, 24.37 um at N + 1) and 2 bits at the 28-site pitch (13.73 and 20.54 um).
+       The fault sipo_ties_every_plus_one, built by ``make slice-array``, fails drc (LU.a) on ug_sipo_array in ``signoff run signoff/ugvale.toml``.
+   * - R4-3
+     - Every cell of a cells configuration is also judged by lef, logic and liberty, and a ``row = false`` array with layout and schematic only failed all three in a copy of the configuration.
+     - medium
+     - The array's first code writes its block LEF and gate-level Verilog, and its entry has its own ``lef`` and ``verilog`` keys and ``joined = ""``.
+     - ``signoff run signoff/ugvale.toml`` whole with the array present.
+     - Built.
+       ug_sipo_array and ug_central_array each have a block LEF from Magic and gate-level Verilog from their own connection tables, and their committed entries carry their logic vectors.
+       The logic check passes on both, but on ug_sipo_array the shifted bits turn x in the zero-delay simulation and were compared on only 5 to 15 of 22 steps (``logic:sipo_array_shift`` in signoff/pending).
+       Its listing in the upset benches' configuration waits for that configuration.
    * - R4-5
      - The soft block was to run without fill cells until the remaining cells landed.
        A 123-cell block of our cells routed with no router violations, but the kit's DRC found 44 well violations (NW.b, NW.b1 and NBL.d at empty sites, LU.a in NWell islands cut off from every tap), because a tapless row with gaps breaks its NWell.

@@ -156,7 +156,7 @@ The last figure is what is left of the 37 after the others, as the flow's logs g
 On this block, ``signoff run signoff/ugvale.toml --only routed`` found every row cell used as now drawn, ug_endcap among them, no violation in the kit's DRC, and 992 matching devices in LVS (LU.a and LU.b among the rules run).
 
 ``make soft-routed-sim`` runs the gate-level simulation of ``make soft-sim`` on the routed netlist (6_final.v) with the cells' specify delays, after ``make soft-block`` in ``make check``.
-At commit 513f5a2 it matched the PRBS reference over 134 bits and the PISO and SIPO bytes at every sample.
+In the CI run on a clean clone at 8658498 it matched the PRBS reference over 134 bits and the PISO and SIPO bytes at every sample.
 
 Violations left
 ---------------
