@@ -121,7 +121,7 @@ It shared the 8 cores with a second CI run for the whole time, so its stage time
      - 108.2
      - within the tests' 2 min
 
-The logic check of signoff/ugvale.toml took 567 s of the signoff stage, most of it on the two arrays, whose hundreds of ports and flip-flops it steps through one vector at a time.
+The logic check of signoff/ugvale.toml took 567 s of the signoff stage. The central-cell test array alone took 312 s of logic in a run of its own at 616a432, about 230 s of it before any simulation.
 The corners took 1,327, 1,323 and 1,320 simulations in 183.4 s, 159.3 s and 144.8 s.
 An earlier clean clone at e8bd74b, which shared the cores with three engineers' flows, took 38 minutes, with characterise at 835.1 s and signoff at 737.4 s.
 The two faults took 8.4 s (mux2_select_data_swapped) and 11.1 s (sipo_ties_every_plus_one) to plant, rebuild and check.
