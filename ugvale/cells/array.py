@@ -432,27 +432,33 @@ def load_footprints(folder, cells):
     return footprints
 
 
-def write_array_gds(folder, placed, footprints, height, rail, path):
-    """The array from the drawn cells' GDS, with each signal pin and the rails labelled in the
-    top cell and a Metal2 strap over the end taps for each supply."""
+def unlabelled_cells(folder, names):
+    """A layout holding the drawn cells' GDS with their signal labels removed, for an array that
+    labels its own ports; returns it with its Metal1 text layer."""
     import klayout.db as db
 
     layout = db.Layout()
     layout.dbu = 0.001
     options = db.LoadLayoutOptions()
     options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
-    names = sorted({placement.cell for placement in placed})
-    for name in names:
+    for name in sorted(names):
         layout.read(str(Path(folder) / "gds" / f"{name}.gds"), options)
-
-    # The cells' own signal labels go, because each instance's pins are separate ports of the array
     text_layer = layout.layer(*METAL1_TEXT)
-    for name in names:
+    for name in sorted(names):
         shapes = layout.cell(name).shapes(text_layer)
         for shape in list(shapes.each()):
             if shape.is_text() and shape.text_string not in ("VDD", "VSS"):
                 shapes.erase(shape)
+    return layout, text_layer
 
+
+def write_array_gds(folder, placed, footprints, height, rail, path):
+    """The array from the drawn cells' GDS, with each signal pin and the rails labelled in the
+    top cell and a Metal2 strap over the end taps for each supply."""
+    import klayout.db as db
+
+    # Each instance's pins are separate ports of the array
+    layout, text_layer = unlabelled_cells(folder, {placement.cell for placement in placed})
     top = layout.create_cell(NAME)
     pin_layer = layout.layer(*METAL1_PIN)
 

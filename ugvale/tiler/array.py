@@ -1,8 +1,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from ugvale.cells.array import farthest_gap, place_box, place_point, read_footprint
+from ugvale.cells.array import farthest_gap, place_box, place_point, read_footprint, unlabelled_cells
 from ugvale.cells.table import ENDCAP, FILLS, SUPPLY, TAP, Cell, CellError, Pin, lookup
+from ugvale.cells.tap import METAL1_PIN, METAL1_TEXT
 from ugvale.params import write_atomic
 
 NAME = "ug_sipo_array"
@@ -11,8 +12,6 @@ BIT = "ug_dfrq_1"
 SPINES = ("CLK", "RESET_B")
 WELLS = ("nwell", "substrate")
 
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
@@ -381,22 +380,7 @@ def wiring(placed, table, footprints, template, height):
 def write_array_gds(folder, placed, shapes, labels, height, rail, path):
     import klayout.db as db
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    options = db.LoadLayoutOptions()
-    options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
-    names = sorted({placement.cell for placement in placed})
-    for name in names:
-        layout.read(str(Path(folder) / "gds" / f"{name}.gds"), options)
-
-    # The cells' own signal labels go, because the array labels its own ports
-    text_layer = layout.layer(*METAL1_TEXT)
-    for name in names:
-        cell_shapes = layout.cell(name).shapes(text_layer)
-        for shape in list(cell_shapes.each()):
-            if shape.is_text() and shape.text_string not in ("VDD", "VSS"):
-                cell_shapes.erase(shape)
-
+    layout, text_layer = unlabelled_cells(folder, {placement.cell for placement in placed})
     top = layout.create_cell(NAME)
     for placement in placed:
         cell = layout.cell(placement.cell)
