@@ -25,6 +25,13 @@ def test_share_is_the_array_net_less_both_pins():
     assert share == pytest.approx(1.55 - (0.15 + 0.15 + 0.25) - (0.10 + 0.20))
 
 
+def test_share_to_the_rails_alone():
+    array = capacitors((CASES / "track_cap_array.spice").read_text(), "ug_sipo_array")
+    cell = capacitors((CASES / "track_cap_cell.spice").read_text(), "ug_dfrq_1")
+    share = track_share(array, cell, "Q0", [("bit0", "Q"), ("bit1", "D")], only=("VDD", "VSS"))
+    assert share == pytest.approx(0.40 + 0.30 - (0.15 + 0.15) - 0.10)
+
+
 def test_net_missing_from_the_netlist_fails():
     caps = capacitors((CASES / "track_cap_array.spice").read_text(), "ug_sipo_array")
     with pytest.raises(TrackCapacitanceError, match="no capacitor on net Q3"):

@@ -12,6 +12,7 @@ KIT_TECH = Path("ihp-sg13g2") / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech
 VARIANT = "()"                  # the nominal capacitances, Magic's extraction style ngspice()
 MAGIC_LAYERS = {METAL2: ("Metal2", "allm2", "metal2"), METAL3: ("Metal3", "allm3", "metal3")}
 FACTOR = 2.0                    # the hand figure must catch a factor of 2
+RAILS = ("VDD", "VSS")
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([afpnum]?)$", re.IGNORECASE)
 
@@ -36,6 +37,7 @@ class NetFigure:
     metal2: tuple           # Metal2 boxes of the net
     terms: dict             # (layer name, term): aF
     extracted_ff: float     # the net in the array less the pins' own capacitance in the cell alone
+    rails_ff: float = 0.0   # the part of it to VDD and VSS
 
     @property
     def hand_ff(self):
@@ -308,19 +310,20 @@ def capacitors(text, cell):
     return found
 
 
-def net_capacitance(caps, net, cell):
-    """Every capacitor on the net, in fF. One to a rail counts as to ground and one to another signal
-    in full, as a quiet neighbour loads the net."""
-    touching_net = [value for first, second, value in caps if net in (first, second)]
+def net_capacitance(caps, net, cell, only=None):
+    """Every capacitor on the net, or those to the nets in only, in fF. One to a rail counts as to
+    ground and one to another signal in full, as a quiet neighbour loads the net."""
+    touching_net = [(second if first == net else first, value) for first, second, value in caps
+                    if net in (first, second)]
     if not touching_net:
         raise TrackCapacitanceError(f"{cell}: no capacitor on net {net}")
-    return sum(touching_net)
+    return sum(value for other, value in touching_net if only is None or other in only)
 
 
-def track_share(array_caps, cell_caps, net, pins, array=NAME, cell=BIT):
+def track_share(array_caps, cell_caps, net, pins, array=NAME, cell=BIT, only=None):
     """The net's capacitance in the array less what its pins carry in the cell alone, in fF."""
-    own = sum(net_capacitance(cell_caps, pin, cell) for _, pin in pins)
-    return net_capacitance(array_caps, net, array) - own
+    own = sum(net_capacitance(cell_caps, pin, cell, only) for _, pin in pins)
+    return net_capacitance(array_caps, net, array, only) - own
 
 
 # COMPARISON
@@ -382,7 +385,8 @@ def link_figures(placed, table, footprints, shapes, height, array_text, cell_tex
                   for layer in MAGIC_LAYERS}
         terms = hand_capacitance(own, others, coefficients, halo)
         extracted = track_share(array_caps, cell_caps, net, members)
-        figures.append(NetFigure(net, tuple(own[METAL3]), tuple(own[METAL2]), terms, extracted))
+        rails = track_share(array_caps, cell_caps, net, members, only=RAILS)
+        figures.append(NetFigure(net, tuple(own[METAL3]), tuple(own[METAL2]), terms, extracted, rails))
     return figures
 
 
@@ -391,7 +395,8 @@ def describe(figure):
     metal2 = ", ".join(f"{box[3] - box[1]:.3f}" for box in figure.metal2)
     terms = ", ".join(f"{layer} {term} {value / 1000:.4f}" for (layer, term), value in figure.terms.items())
     return (f"{figure.net}: Metal3 {metal3} um, Metal2 stubs {metal2} um; hand {figure.hand_ff:.4f} fF "
-            f"({terms}), extracted share {figure.extracted_ff:.4f} fF, ratio {figure.ratio:.3f}")
+            f"({terms}), extracted share {figure.extracted_ff:.4f} fF ({figure.rails_ff:.4f} fF of it to the "
+            f"rails), ratio {figure.ratio:.3f}")
 
 
 def main(argv=None):
