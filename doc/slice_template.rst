@@ -239,6 +239,116 @@ ug_tap holds Metal1 only (its rails and the strap at x 0.33 to 0.63 um) and no M
 Every spine and link crosses it on Metal3 and no drop falls on it, so it needs no cell of its own.
 A link that crosses a tap slice is 0.96 um longer, which only widens the gap to the next bit's link.
 
+Bit-to-bit track capacitance
+----------------------------
+
+Each link of ug_sipo_array is a Metal3 run on the link track at 1.47 um with a drop at each end, and each drop's Metal2 is a 0.20 by 0.73 um pad, because the Via1 sits at the track's own height on both pins.
+We compare the capacitance of every link with a hand figure worked from the tiler's own shapes (``ugvale.tiler.array.wiring`` on the placement), so a factor of 2 in the extraction or in the drawing shows up.
+The longest run is Q3, from Q of bit 3 to D of bit 4 across the tap slice.
+
+The hand figure takes, for each Metal2 and Metal3 box of the net:
+
+- area times the area capacitance and perimeter times the fringe capacitance to the substrate,
+- sidewall coupling to the nearest facing edge of another net on the same metal, the sidewall value times the facing length divided by the separation plus the offset, as Magic applies it, within the sidewall halo (8 um). A nearer edge hides a farther one behind it.
+
+The values are read by ``ugvale.tiler.track_capacitance`` from the extract section of the kit's Magic rules, libs.tech/magic/ihp-sg13g2-extract.tech, which ihp-sg13g2.tech includes.
+The section states units of microns and cscale 1, so the values are aF/um² and aF/um.
+Its nominal variant is read, because the .ext file of the sign-off extraction names the style ngspice().
+The run below read these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - metal
+     - defaultareacap
+     - defaultperimeter
+     - defaultsidewall, offset
+   * - Metal2 (allm2)
+     - 18.180 aF/um²
+     - 34.798 aF/um
+     - 40.981, −0.033 um
+   * - Metal3 (allm3)
+     - 11.994 aF/um²
+     - 31.352 aF/um
+     - 37.679, −0.045 um
+
+The extracted figure is the net's capacitance in build/extracted/ug_sipo_array.spice less the capacitance of Q and of D in build/extracted/ug_dfrq_1.spice, so what is left is the track's own share.
+Magic writes every capacitor as a two-node line between named nets and writes none to a separate ground node.
+A capacitor to VDD or VSS is counted as to ground, and one to another signal net (mostly the RESET_B spine 0.22 um above the link) is counted in full as a load, as from a quiet neighbour.
+
+The figures below were printed by ``.venv/bin/python -m ugvale.tiler.track_capacitance`` at commit 30a4280, after ``make cells site slice-array`` and ``signoff extract signoff/ugvale.toml ug_sipo_array ug_dfrq_1``.
+``make crosscheck`` runs the same comparison in tests/crosscheck/test_track_capacitance.py and fails when a link's ratio lies outside 0.5 to 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - Metal3 run
+     - hand figure
+     - of it, sidewall
+     - extracted share
+     - of it, to the rails
+     - ratio
+   * - Q0
+     - 3.41 um
+     - 1.120 fF
+     - 0.751 fF
+     - 1.032 fF
+     - 0.101 fF
+     - 0.921
+   * - Q1
+     - 3.41 um
+     - 1.124 fF
+     - 0.755 fF
+     - 1.030 fF
+     - 0.095 fF
+     - 0.916
+   * - Q2
+     - 3.41 um
+     - 1.124 fF
+     - 0.755 fF
+     - 1.030 fF
+     - 0.095 fF
+     - 0.916
+   * - Q3 (longest)
+     - 4.37 um
+     - 1.389 fF
+     - 0.957 fF
+     - 1.259 fF
+     - 0.193 fF
+     - 0.907
+
+Every Metal3 run and Metal2 pad is 0.20 um wide.
+The coupling to the RESET_B spine is most of the load, and the hand figure's sidewall term agrees with it to about 10%.
+The area and fringe terms alone (0.432 fF for Q3) are 2.2 times the extracted share to the rails (0.193 fF).
+The hand figure does not model the fringe that the spine and the cell's Metal1 under the pads take from the substrate, and we have not separated that part of the extraction further.
+Because the two errors partly cancel, the overall ratio is closer than either part.
+
+The cross-check also applies three slips to a copy of Q3's figures and expects each one to fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - hand figure
+     - extracted share
+     - ratio
+   * - Metal3 run counted twice
+     - 2.628 fF
+     - 1.259 fF
+     - 0.479
+   * - sidewall to the spine left out
+     - 0.432 fF
+     - 1.259 fF
+     - 2.916
+   * - the cell's own pin capacitance not subtracted
+     - 1.389 fF
+     - 3.621 fF
+     - 2.607
+
+The doubled run fails by a small margin (0.479 against 0.5).
+Metal1's rules read in place of Metal3's give a ratio of 0.959 and are not caught, because the two metals' coefficients are close.
+
 Open points
 -----------
 
