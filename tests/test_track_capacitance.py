@@ -81,6 +81,13 @@ def test_garbled_tech_value_fails(tmp_path):
         kit_capacitance(path)
 
 
+def test_second_style_fails(tmp_path):
+    path = tmp_path / "styles.tech"
+    path.write_text(TECH.read_text().replace(" cscale 1\n", " cscale 1\n style other\n"))
+    with pytest.raises(TrackCapacitanceError, match="a second extraction style"):
+        kit_capacitance(path)
+
+
 def test_missing_tech_file_fails(tmp_path):
     with pytest.raises(TrackCapacitanceError, match="no such file"):
         kit_capacitance(tmp_path / "absent.tech")

@@ -94,7 +94,11 @@ def kit_capacitance(path, layers=tuple(MAGIC_LAYERS), variant=VARIANT):
     for number, words in lines:
         where = f"{path}:{number}"
         keyword = words[0]
-        if keyword == "variants":
+        if keyword == "style" and "style" in settings:
+            raise TrackCapacitanceError(f"{where}: a second extraction style, the reader takes one")
+        if keyword == "style":
+            settings["style"] = (words[1:], where)
+        elif keyword == "variants":
             names = "".join(words[1:]).split(",")
             active = names == ["*"] or variant in names
         elif keyword in ("units", "cscale", "sidehalo") and len(words) == 2:
