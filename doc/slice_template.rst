@@ -354,4 +354,4 @@ Open points
 
 - The slot gates of ug_prbs7, the macro ports (D[i] and SO of ug_piso8, SI, Q[7:0] of ug_sipo8, Q of ug_prbs7) and bit 0's D in ug_prbs7 are wired by the tiler, and their tracks are not in the template yet. The drop check does not see them.
 - The drop check takes the Via1 spacing and the Metal2 spacing as straight-line distances, as the kit's deck measures them. It does not check Metal2 density (Mn.j), which is a property of the whole chip.
-- No array has been drawn from this template, so DRC and LVS have not run on it.
+- Only the SIPO proof array has been drawn from this template. The PISO and PRBS slices have not been through DRC and LVS.

@@ -57,7 +57,7 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
 | signoff/ugvale.toml | sign-off configuration of the cell library |
 | signoff/glue.toml | sign-off configuration of the kit cells characterised by ugvale's code, with the reference check against the kit's Liberty |
-| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy, rail current, the register path's three parts and the flip-flop's setup, hold and recovery, and the width check on the skeleton's rooms, run after `make lib` |
+| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy, rail current, the register path's three parts and the flip-flop's setup, hold and recovery, the width check on the skeleton's rooms, and the SIPO proof array's bit-to-bit track capacitance against a hand figure, run after `make lib` |
 | signoff/pending | every unmet figure and every part of the plan not built yet |
 | tests/faults | planted bugs, each a patch that `signoff run` applies to a copy of the project and rebuilds with the narrowest make target |
 | doc/central_array.rst | the central-cell test array: rows, orientations, sequence, tap spacing, ports, logic vectors and its sign-off figures |
