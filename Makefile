@@ -105,6 +105,16 @@ build/kit_compare/extracted: signoff/glue.toml
 kit-compare: $(EXTRACTED) build/kit_compare/extracted | venv
 	$(PY) -m ugvale compare
 
+# SIPO PROOF ARRAY SHIFT RUN
+# A bit walked from D to Q4 through the extracted array at tt, its figures reported and not gated
+SIPO_EXTRACTED := build/extracted/ug_sipo_array.spice
+.PHONY: sipo-shift
+$(SIPO_EXTRACTED): $(SLICE_ARRAY_VIEWS) signoff/ugvale.toml
+	signoff extract signoff/ugvale.toml ug_sipo_array
+
+sipo-shift: $(SIPO_EXTRACTED) build/extracted/ug_bufclk_1.spice build/extracted/ug_inv_1.spice | venv
+	$(PY) -m ugvale shift
+
 verilog: build/verilog/ugvale.v
 build/verilog/ugvale.v: $(SOURCES) build/lib/ugvale_tt.lib params/characterise.toml | venv
 	$(PY) -m ugvale verilog
@@ -164,7 +174,7 @@ soft-routed-sim: soft-block
 test: venv
 	$(PY) -m pytest -q
 
-crosscheck: lib
+crosscheck: lib $(SIPO_EXTRACTED)
 	$(PY) -m pytest -q -s -o addopts="" tests/crosscheck
 
 signoff: all glue soft-block

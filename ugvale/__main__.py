@@ -6,6 +6,7 @@ from ugvale.cells.lef import LefError
 from ugvale.cells.table import CellError
 from ugvale.characterise.settings import load_nominal
 from ugvale.params import ROOT, ParamsError, load_canvas, load_sizing, write_atomic
+from ugvale.tiler.shift import ShiftError
 from ugvale.views.kit_compare import KitCompareError
 from ugvale.views.verilog import ViewError
 
@@ -49,6 +50,7 @@ def main(argv=None):
     commands.add_parser("site", help="write the site LEF")
     commands.add_parser("array", help="tile the drawn central cells and ug_tap into the test array")
     commands.add_parser("slice-array", help="tile SIPO bits, a tap slice and end caps at the tap spacing's limit")
+    commands.add_parser("shift", help="shift a bit through the extracted SIPO proof array in ngspice at tt")
     verilog_command = commands.add_parser("verilog", help="write the cell models with Liberty delays")
     verilog_command.add_argument("--liberty", type=Path,
                                  help="Liberty with the delays (default lib/ugvale_tt.lib under --build)")
@@ -95,6 +97,9 @@ def main(argv=None):
                                                                    arguments.build / "work" / "lef")
             print(f"{NAME}: {size[0]:.2f} x {size[1]:.2f} um, {len(placed)} instances, N = "
                   f"{template.bits_between_taps}, worst {well} diffusion {distance:.3f} um from a tie ({instance})")
+        elif arguments.command == "shift":
+            from ugvale.tiler.shift import shift_command
+            return shift_command(arguments.params, arguments.build)
         elif arguments.command == "verilog":
             from ugvale.views.verilog import write_verilog
             liberty = arguments.liberty or arguments.build / "lib" / "ugvale_tt.lib"
@@ -117,7 +122,7 @@ def main(argv=None):
         elif arguments.command == "explore":
             from ugvale.explore.main import explore_command
             return explore_command(arguments.params, arguments.build, arguments.doc, arguments.check)
-    except (ParamsError, CellError, LefError, ViewError, KitCompareError) as error:
+    except (ParamsError, CellError, LefError, ViewError, KitCompareError, ShiftError) as error:
         print(f"ugvale: {error}", file=sys.stderr)
         return 2
     return 0
