@@ -81,7 +81,7 @@ def measure_names():
     names = [f"q{bit}_{state}" for state in state_names() for bit in range(BITS)]
     names += [f"rise_delay{bit}" for bit in range(BITS)] + [f"rise_slew{bit}" for bit in range(BITS)]
     names += [f"fall_delay{bit}" for bit in range(1, BITS)] + [f"fall_slew{bit}" for bit in range(1, BITS)]
-    names += ["clock_slew", "reset_delay", "reset_slew"]
+    names += ["clock_slew", "reset_delay", "reset_slew", "reset_low"]
     names += [f"{supply}_{name}" for name, _ in cycles() for supply in ("array", "clock")]
     return names
 
@@ -132,6 +132,9 @@ def _measures(vdd):
                          f"targ v(q{bit - 1}) val={low:.6g} fall=1 td={after}")
 
     # RESET
+    # The CLK spine runs beside the RESET_B spine, so the lowest RESET_B between release and reset is kept
+    lines.append(f"meas tran reset_low min v(rb) from={_ns(plan.edges[0] - 0.25 * PERIOD_NS)} "
+                 f"to={_ns(plan.assert_reset)}")
     after = _ns(plan.assert_reset - 0.25 * PERIOD_NS)
     last = BITS - 1
     lines.append(f"meas tran reset_delay trig v(rb) val={mid:.6g} fall=1 td={after} "
@@ -262,6 +265,7 @@ def figures(values, vdd):
     if bad:
         raise ShiftError(f"not positive: {', '.join(sorted(bad))}")
     result = {name: value * 1e12 for name, value in timed.items()}
+    result["reset_low"] = values["reset_low"]
     for name, _ in cycles():
         array = -values[f"array_{name}"] * vdd * 1e15
         clock = -values[f"clock_{name}"] * vdd * 1e15
@@ -312,6 +316,7 @@ def report(values, result, corner, slew_ns, commit, seconds):
         "",
         f"CLK rise slew at the array: {result['clock_slew']:.1f} ps",
         f"RESET_B to Q4 fall: {result['reset_delay']:.1f} ps, slew {result['reset_slew']:.1f} ps",
+        f"RESET_B lowest while released: {result['reset_low']:.4f} V",
         "",
         "cycle    array (fJ)  clock buffer (fJ)  both (fJ)",
     ]
