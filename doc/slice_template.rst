@@ -239,6 +239,89 @@ ug_tap holds Metal1 only (its rails and the strap at x 0.33 to 0.63 um) and no M
 Every spine and link crosses it on Metal3 and no drop falls on it, so it needs no cell of its own.
 A link that crosses a tap slice is 0.96 um longer, which only widens the gap to the next bit's link.
 
+Shift run
+---------
+
+We walk one bit through the extracted ug_sipo_array in ngspice at tt (0.65 V, 25 C) with ``make sipo-shift``.
+D, CLK and RESET_B are each driven by an extracted ug_bufclk_1 from a straight ramp at the library's nominal slew (0.18 ns from 20% to 80%), so every pin of the array sees a cell's own edge.
+Every Q is loaded by four extracted ug_inv_1, and Q0 to Q3 also drive the next bit's D through the link track.
+
+RESET_B is released at 5 ns and the clock runs with a 10 ns period.
+Two clock edges pass with D low, D then holds a 1 for one period, and five more edges walk it from Q0 to Q4.
+RESET_B falls 12.5 ns after the last edge, with the clock stopped.
+The run reads every Q 9 ns after each rising edge.
+It fails unless the Q of that edge's bit is above 90% of V_C and every other Q is below 10%, and unless every Q is below 10% after the release, after both idle edges and after the reset.
+The delays, slews and energies are reported and not gated.
+
+The figures below come from ``make sipo-shift`` (``python -m ugvale shift``) at commit 346b0b0, which also writes them to build/shift/report.txt.
+Delays run from CLK or RESET_B at the array's pin to Q at 50% of V_C, and slews from 20% to 80%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Q0
+     - Q1
+     - Q2
+     - Q3
+     - Q4
+   * - CLK to Q rise at the bit's edge (ps)
+     - 2497
+     - 2499
+     - 2498
+     - 2503
+     - 2424
+   * - Q rise slew (ps)
+     - 828
+     - 829
+     - 829
+     - 836
+     - 677
+   * - CLK to Q fall at the next edge (ps)
+     - 2169
+     - 2168
+     - 2168
+     - 2172
+     - none
+   * - Q fall slew (ps)
+     - 610
+     - 610
+     - 610
+     - 616
+     - none
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - RESET_B to Q4 fall
+     - 1517 ps, slew 464 ps
+   * - CLK rise slew at the array's pin
+     - 793 ps
+   * - lowest RESET_B between release and reset
+     - 0.611 V
+   * - energy of an idle clock cycle (array and clock buffer)
+     - 64.3 fJ (47.2 fJ and 17.1 fJ)
+   * - energy of a shift cycle
+     - 85.3 to 95.1 fJ
+
+Q4 drives only its four inverters, while Q0 to Q3 also carry the next bit's D and the link track, and Q4 rises about 75 ps sooner with a sharper edge.
+The clock-to-Q delays lie above the 1735 ps (rise) and 1392 ps (fall) of the kit comparison in the characterisation note, which drives one flip-flop's CLK through ug_bufclk_1 and loads Q with four flip-flops.
+Here a single ug_bufclk_1 drives the CLK spine and all five clock pins, and the CLK edge at the array has a 793 ps slew.
+The CLK and RESET_B spines run side by side on Metal3, and the extraction gives 7.4 fF between them.
+RESET_B is lowest (0.611 V, 39 mV below V_C) at 36.05 ns, just after the falling clock edge of the second idle cycle, while its own ug_bufclk_1 holds it high.
+
+An energy window opens 1 ns ahead of its cycle's rising edge and holds that edge and the falling edge after it.
+It takes the charge of the array's own supply and of the clock buffer's.
+The second idle cycle (66.6 fJ) also holds D's rising edge, so the first idle cycle is the one taken as clock energy.
+
+tests/crosscheck/test_sipo_shift.py runs the same bench again, asserts the shift and sets the first idle cycle against a hand figure.
+That figure is C V² of the clock nets: 45.0 fF of extracted wiring on CLK, on the two inner clock phases of each bit and on the clock buffer's inner node, and 58.4 um of gates on those nets at 1.60 fF/um.
+The gate figure is ug_inv_1's input capacitance in the committed tt Liberty, less its own extracted wiring on A, divided by its gate width.
+The hand figure is 58.5 fJ, and the run's 64.3 fJ lies 10% above it.
+Drain junctions and crowbar current are not in the hand figure, and the test allows 30%, so a factor of 2 fails it.
+
 Open points
 -----------
 
