@@ -127,8 +127,22 @@ def test_missing_netlist_fails(build):
 def test_command_reports_missing_netlist(build, capsys):
     from ugvale.__main__ import main
     (build / "extracted" / "ug_sipo_array.spice").unlink()
+    old_report = build / "shift" / "report.txt"
+    old_report.parent.mkdir()
+    old_report.write_text("an earlier run\n")
     assert main(["--build", str(build), "shift"]) == 2
     assert "ug_sipo_array.spice is missing" in capsys.readouterr().err
+    assert not old_report.exists()
+
+
+def test_report_lists_every_bit():
+    values = shift.parse(log("right"))
+    corner = load_sizing().corners["tt"]
+    text = shift.report(values, shift.figures(values, VDD), corner, 0.18, "abc1234", 10.0)
+    assert "commit abc1234" in text.splitlines()[0]
+    assert re.search(r"^Q2 +2498\.3 +828\.8 +2167\.7 +610\.1$", text, re.MULTILINE)
+    assert re.search(r"^Q4 +2424\.1 +677\.2 +at reset", text, re.MULTILINE)
+    assert re.search(r"^idle0 +47\.24 +17\.09 +64\.34$", text, re.MULTILINE)
 
 
 def test_changed_ports_fail(build):

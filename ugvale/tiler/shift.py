@@ -28,8 +28,8 @@ FIRST_EDGE_NS = 20.0
 IDLE_EDGES = 2          # clock edges with D low before the bit is put on it
 SAMPLE_SHARE = 0.9      # a state is read this share of a period after its rising edge
 LEAD_SHARE = 0.1        # each cycle's energy window opens this share of a period ahead of its rising edge
-# A step limit of a fifth of the source ramp moved no figure by more than 0.3% against a twentieth, and
-# runs in a third of the time
+# A step limit of a fifth of the source ramp instead of a twentieth moved none of eight figures compared
+# (delays, slews and the idle cycle's energy) by more than 0.3%, and took a third of the time
 STEPS_PER_RAMP = 5
 
 HIGH_SHARE = 0.9
@@ -360,8 +360,11 @@ def run(params, build):
 
 
 def shift_command(params, build):
+    # A failed run must not leave the last good report in place
+    path = Path(build) / "shift" / "report.txt"
+    path.unlink(missing_ok=True)
     corner, slew, values, result, seconds = run(params, build)
     text = report(values, result, corner, slew, commit_of(), seconds)
-    write_atomic(Path(build) / "shift" / "report.txt", text)
+    write_atomic(path, text)
     sys.stdout.write(text)
     return 0
