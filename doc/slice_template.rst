@@ -253,7 +253,7 @@ The run reads every Q 9 ns after each rising edge.
 It fails unless the Q of that edge's bit is above 90% of V_C and every other Q is below 10%, and unless every Q is below 10% after the release, after both idle edges and after the reset.
 The delays, slews and energies are reported and not gated.
 
-The figures below come from ``make sipo-shift`` (``python -m ugvale shift``) at commit 346b0b0, which also writes them to build/shift/report.txt.
+The figures below come from ``make sipo-shift`` (``python -m ugvale shift``) at commit 8834257, which also writes them to build/shift/report.txt.
 Delays run from CLK or RESET_B at the array's pin to Q at 50% of V_C, and slews from 20% to 80%.
 
 .. list-table::
