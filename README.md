@@ -14,6 +14,7 @@ make explore  # the whole supply and sizing exploration (about 10 minutes on 8 c
 make canvas-study  # every candidate row and rail through drawing, width search, DRC and abutment (outside CI)
 make array    # the central-cell test array ug_central_array from the drawn cells (part of make cells)
 make slice-array  # the SIPO proof array ug_sipo_array from params/slice.toml (part of make cells)
+make sipo-shift  # a bit walked through the extracted ug_sipo_array in ngspice at tt, figures in build/shift/report.txt
 make slice-check  # bits between ties and every drop of params/slice.toml on the drawn cells (part of make check)
 make soft-synth  # the soft block ug_frame_soft synthesised onto ugvale cells, proved equal to its RTL
 make soft-sim    # its gate-level simulation with the cells' delays (SOFT_SIM_NETLIST=path for another netlist)
@@ -48,6 +49,7 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | benches/kit_compare | gate and register decks of the kit comparison, filled in by ugvale/views/kit_compare.py |
 | benches/endcap_ties.sp | current and capacitance between the rails of the extracted ug_endcap, which stand in for its logic and arcs |
 | benches/fill_ties.sp | current and capacitance between the rails of the three extracted fill cells, which stand in for their logic and arcs |
+| benches/sipo_array_shift.sp | shift run of the extracted SIPO proof array, filled in by ugvale/tiler/shift.py |
 | benches/path_dff_mux2.sp | register path ug_dfrq_1 to ug_mux2_1 to ug_dfrq_1 on the extracted cells, held to half the bit period by a spec row |
 | ugvale/explore | exploration: ngspice runs, width search, supply and length choice, CI check |
 | ugvale/cells | cell table, generator with the tapless frame, the drawing of ug_tap and the fill cells, schematic writer, LEF writer |
@@ -57,7 +59,7 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
 | signoff/ugvale.toml | sign-off configuration of the cell library |
 | signoff/glue.toml | sign-off configuration of the kit cells characterised by ugvale's code, with the reference check against the kit's Liberty |
-| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy, rail current, the register path's three parts and the flip-flop's setup, hold and recovery, the width check on the skeleton's rooms, and the SIPO proof array's bit-to-bit track capacitance against a hand figure, run after `make lib` |
+| tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy, rail current, the register path's three parts and the flip-flop's setup, hold and recovery, the width check on the skeleton's rooms, the SIPO proof array's bit-to-bit track capacitance against a hand figure, and its shift run in ngspice with the clock energy against a hand figure, run after `make lib` |
 | signoff/pending | every unmet figure and every part of the plan not built yet |
 | tests/faults | planted bugs, each a patch that `signoff run` applies to a copy of the project and rebuilds with the narrowest make target |
 | doc/central_array.rst | the central-cell test array: rows, orientations, sequence, tap spacing, ports, logic vectors and its sign-off figures |
