@@ -5,7 +5,7 @@ CELLS := ug_inv_1 ug_bufclk_1 ug_dfrq_1 ug_mux2_1 ug_xor2_1 ug_tap ug_endcap ug_
 CORNERS := tt ss ff
 GLUE_CELLS := sg13g2_inv_1 sg13g2_buf_1
 GLUE_CORNERS := typ tt
-CONFIGS := signoff/ugvale.toml signoff/glue.toml
+CONFIGS := signoff/ugvale.toml signoff/glue_typ.toml signoff/glue.toml
 TIMED := scripts/timed
 
 # A cell's inputs: the generator and its parameters, not the canvas study in ugvale/canvas
@@ -16,7 +16,7 @@ GLUE_EXTRACTED := $(patsubst %,build/extracted/%.spice,$(GLUE_CELLS))
 LIBS := $(patsubst %,build/lib/ugvale_%.lib,$(CORNERS))
 GLUE_LIBS := $(patsubst %,build/lib/glue_%.lib,$(GLUE_CORNERS))
 
-.PHONY: all venv explore explore-check canvas-study rail-current cells array site extract lib glue verilog update-views kit-compare test crosscheck signoff check clean
+.PHONY: all venv explore explore-check canvas-study rail-current cells array site extract lib glue verilog update-views kit-compare test crosscheck signoff reference check clean
 
 all: cells site lib verilog
 
@@ -87,10 +87,11 @@ lib: $(LIBS)
 $(LIBS) &: $(EXTRACTED) $(CHARACTERISER) | venv
 	$(PY) -m ugvale characterise
 
-# Kit cells, characterised by the same code for the kit comparison
+# Kit cells, characterised by the same code at the kit's typical corner and at V_C. Both glue configurations
+# extract the kit's layouts the same way, so one extraction serves the two.
 glue: $(GLUE_LIBS)
-$(GLUE_EXTRACTED) &: signoff/glue.toml
-	signoff extract signoff/glue.toml $(GLUE_CELLS)
+$(GLUE_EXTRACTED) &: signoff/glue_typ.toml signoff/glue.toml
+	signoff extract signoff/glue_typ.toml $(GLUE_CELLS)
 
 $(GLUE_LIBS) &: $(GLUE_EXTRACTED) $(CHARACTERISER) | venv
 	$(PY) -m ugvale characterise --glue
@@ -173,6 +174,10 @@ signoff: all glue soft-block
 	    signoff run $$config || exit 1; \
 	done
 
+# Each kit cell's median and worst error against the kit's tables, from the reference check of glue_typ
+reference: | venv
+	$(PY) -m ugvale.views.reference build/signoff/glue_typ/models/reference.typ.csv build/lib/glue_typ.lib
+
 check: venv
 	@rm -f build/stages.tsv
 	$(TIMED) tests "pytest" $(MAKE) --no-print-directory test
@@ -181,6 +186,7 @@ check: venv
 	$(TIMED) characterise @build/characterise/simulations $(MAKE) --no-print-directory characterise-count
 	$(TIMED) soft-block "1 flow" $(MAKE) --no-print-directory soft-block soft-routed-sim
 	$(TIMED) signoff "$(words $(CONFIGS)) config" $(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory reference
 	$(TIMED) crosscheck "pytest" $(MAKE) --no-print-directory crosscheck
 
 # The stage's count is every ngspice simulation of both libraries
