@@ -9,7 +9,7 @@ Cells are drawn by c4m-flexcell on PDKMaster and c4m-pdk-ihpsg13g2 (all three in
 
 ```
 make          # virtual environment, every cell with its schematic and LEF, Liberty at tt, ss and ff, Verilog
-make check    # unit tests, the exploration check, the build, the cross-checks, then signoff run on every configuration
+make check    # unit tests, the exploration check, the build, signoff run on every configuration, the kit cells' errors, the cross-checks
 make explore  # the whole supply and sizing exploration (about 10 minutes on 8 cores, outside CI)
 make canvas-study  # every candidate row and rail through drawing, width search, DRC and abutment (outside CI)
 make array    # the central-cell test array ug_central_array from the drawn cells (part of make cells)
@@ -20,7 +20,7 @@ make soft-sim    # its gate-level simulation with the cells' delays (SOFT_SIM_NE
 make soft-block  # ug_frame_soft through OpenROAD flow scripts to the routed odb and GDS of the routed check (part of make check)
 ```
 
-`make cell-ug_inv_1` rebuilds one cell alone. `make lib` extracts the cells with `signoff extract` and characterises them (doc/characterisation.rst), and `make glue` does the same for the kit cells that the glue configuration compares with the kit's own Liberty. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change. `make kit-compare` runs the kit comparison bench (about seven minutes on three workers, outside CI) and writes doc/kit_comparison.csv and doc/kit_comparison.rst, and `make update-views` rewrites the document from the committed results. `make rail-current` prints the flip-flop's peak supply current at ff, which the rail check of the canvas study reads from params/canvas_study.toml (doc/canvas.rst).
+`make cell-ug_inv_1` rebuilds one cell alone. `make lib` extracts the cells with `signoff extract` and characterises them (doc/characterisation.rst), and `make glue` does the same for the kit cells sg13g2_inv_1 and sg13g2_buf_1 at the kit's typical corner and at V_C. `make reference`, which `make check` runs after `signoff`, prints each kit cell's entry count, median and worst error against the kit's tables beside the pooled median, read from the table that signoff's reference check writes for glue_typ. `make explore-check` sweeps V_C and its two grid neighbours again, searches the widths at V_C and fails when params/sizing.toml would differ, and CI runs it. `make update-views` copies freshly built views over the committed ones after a deliberate change. `make kit-compare` runs the kit comparison bench (about seven minutes on three workers, outside CI) and writes doc/kit_comparison.csv and doc/kit_comparison.rst, and `make update-views` rewrites the document from the committed results. `make rail-current` prints the flip-flop's peak supply current at ff, which the rail check of the canvas study reads from params/canvas_study.toml (doc/canvas.rst).
 
 ## Tools
 
@@ -53,10 +53,12 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 | ugvale/cells | cell table, generator with the tapless frame, the drawing of ug_tap and the fill cells, schematic writer, LEF writer |
 | ugvale/canvas | canvas study with its tap array, and the runner of its rail-current benches |
 | ugvale/characterise | characteriser: decks, arcs and side states, the register's table decks and constraint searches, Liberty writer |
-| ugvale/views | Verilog models with specify delays and the flip-flop's timing checks, the kit comparison bench's runner and table writer |
+| ugvale/views | Verilog models with specify delays and the flip-flop's timing checks, the kit comparison bench's runner and table writer, and the per-cell printer of the kit reference |
 | cells/, lef/, lib/, verilog/ | committed views, each with a first line naming its generator |
 | signoff/ugvale.toml | sign-off configuration of the cell library |
-| signoff/glue.toml | sign-off configuration of the kit cells characterised by ugvale's code, with the reference check against the kit's Liberty |
+| signoff/glue_typ.toml | sign-off configuration of the kit cells characterised by ugvale's code at the kit's typical corner (1.2 V), with the reference check against the kit's Liberty |
+| signoff/glue.toml | sign-off configuration of the same kit cells at tt of V_C |
+| signoff/edges | the driver edge of each configuration as `[models] waveform`, written by `python -m ugvale edge` from the points of params/characterise.toml and included by the configuration of the same name |
 | tests/crosscheck | second simulations and hand calculations of pin capacitance, leakage, energy, rail current, the register path's three parts and the flip-flop's setup, hold and recovery, and the width check on the skeleton's rooms, run after `make lib` |
 | signoff/pending | every unmet figure and every part of the plan not built yet |
 | tests/faults | planted bugs, each a patch that `signoff run` applies to a copy of the project and rebuilds with the narrowest make target |
