@@ -144,13 +144,44 @@ Two more read the committed tt library: Yosys's ``dfflibmap`` maps a register wi
 Kit cells
 ---------
 
-sg13g2_inv_1 and sg13g2_buf_1 are characterised by the same code (``make glue``) on the netlists that ``signoff extract`` writes from the kit's layouts (``parasitics = "c"`` in signoff/glue.toml).
-At the kit's typical corner (tt, 1.2 V, 25 °C) the grid is the kit's own 7 by 7 index, and ``signoff``'s reference check compares our tables with the kit's.
-In ``signoff run signoff/glue.toml`` at 82dcba8 the median error over the 392 delay and slew entries was 1.88%, against the 10% bound for extracted netlists.
-Our delays run 1% to 5% faster than the kit's by the median of each table, and the largest single difference is −18.7%, in the fall transition of sg13g2_inv_1.
+sg13g2_inv_1 and sg13g2_buf_1 are characterised by the same code (``make glue``) on the netlists that ``signoff extract`` writes from the kit's layouts (``parasitics = "c"``).
+They are signed off in two configurations, because each supply needs a driver edge of its own and ``signoff`` takes one edge a configuration:
 
-At V_C the kit cells are characterised at tt on a 7 by 7 grid.
-A 5 by 5 grid failed ``signoff``'s check between grid points there, with the rise transition of sg13g2_inv_1 5.5% off at 340 ps and 4 fF.
+- signoff/glue_typ.toml holds the kit's typical corner (tt, 1.2 V, 25 °C) on the kit's own 7 by 7 index, and ``signoff``'s reference check compares our tables with the kit's there.
+- signoff/glue.toml holds tt at V_C on a 7 by 7 grid of its own, with no kit table to compare (``unlike_kit``).
+
+The reference check bounds the median error over both cells at 10% for extracted netlists, and that pooled figure hides its worst member.
+``make reference``, which ``make check`` runs after ``signoff``, therefore reads ``signoff``'s table of every compared entry (build/signoff/glue_typ/models/reference.typ.csv) and prints each cell's median and worst error beside the pooled median.
+The error of an entry is our figure less the kit's, over the kit's, and a median is taken over the absolute errors as ``signoff`` takes it.
+Our aim is a median of 2% or less on each cell.
+
+The figures below are from ``signoff run signoff/glue_typ.toml`` and ``make reference`` at a906d97, with every input still driven by the straight ramp in both the characteriser and ``signoff``.
+They must be taken again once the driver edge replaces the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit cell
+     - entries
+     - median
+     - worst entry
+   * - sg13g2_inv_1
+     - 196
+     - 5.35%
+     - −18.65%, fall_transition at 1.263 ns and 180 fF
+   * - sg13g2_buf_1
+     - 196
+     - 1.30%
+     - −7.85%, cell_rise at 0.0186 ns and 1 fF
+   * - both, pooled
+     - 392
+     - 1.88%
+     -
+
+sg13g2_inv_1 misses the aim by more than a factor of two, while sg13g2_buf_1 meets it.
+Worked from the same table, the signed median of each of the eight tables puts our delays and slews 0.9% to 4.7% below the kit's.
+
+At V_C a 5 by 5 grid failed ``signoff``'s check between grid points, with the rise transition of sg13g2_inv_1 5.5% off at 340 ps and 4 fF, so the grid there is 7 by 7 as well.
 The comparison below comes from an ngspice bench of its own (``make kit-compare``), not from these tables.
 
 .. include:: kit_comparison.rst

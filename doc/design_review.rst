@@ -269,6 +269,19 @@ Each row gives the failing case, the fix and the test or run that must show it, 
      - Partly in place.
        .ci/run prints characterisation against 8 minutes and ``signoff run`` against 9 minutes.
        The upset benches are not built yet (``plan:study:upset``).
+   * - R4-1
+     - ``signoff`` takes one ``[models] waveform`` a configuration, scaled to each slew and mirrored for a falling input, so one shape serves tt, ss and ff and both directions.
+       An inverter's edge taken at tt and used at ss put an entry at 3.5 ns and 2 fF 23.7% above the same inverter driven by its own ss edge, and one edge cannot serve both the kit's typical corner at 1.2 V and V_C (30% off at 1.4 ns and 0.5 fF).
+       The arcs check passes either way, since it simulates the same edge as the characteriser.
+     - medium
+     - The edge is taken at the corner and in the direction with the smallest worst residual over the configuration's corners, and the residual at each corner is stated and listed above 5%.
+       The kit comparison at 1.2 V moves to a configuration of its own with its own edge.
+     - The cross-check tests/crosscheck/test_driver_edge.py at tt, ss and ff, in which two of our cells in a chain drive ug_inv_1 and CLK of ug_dfrq_1 and the delay is held against the Liberty entry at the chain's slew and load, failing when the tt edge is swapped in at ss.
+       The residual table of each configuration's edge in the characterisation note.
+     - Partly in place.
+       signoff/glue_typ.toml (typ at 1.2 V) and signoff/glue.toml (tt at V_C) each include their own edge file, as signoff/ugvale.toml does, and tests/test_edges_config.py requires every edge file to equal its points in params/characterise.toml.
+       Both pass ``signoff run`` whole at a906d97 with the straight ramp in every edge file.
+       The edge itself, its residual table and the cross-check come with ``python -m ugvale edge``, which this change does not hold.
    * - R4-2
      - N was counted between two tap slices, but the bits beside an end cap have a tie on one side only.
        With a 9.6 um pitch, N = 4 leaves bit 0 of end cap, four bits and a tap slice 38.6 um from a tie, and a two-bit proof array passes whatever N is.
@@ -287,6 +300,16 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        ug_sipo_array and ug_central_array each have a block LEF from Magic and gate-level Verilog from their own connection tables, and their committed entries carry their logic vectors.
        The logic check passes on both, but on ug_sipo_array the shifted bits turn x in the zero-delay simulation and were compared on only 5 to 15 of 22 steps (``logic:sipo_array_shift`` in signoff/pending).
        Its listing in the upset benches' configuration waits for that configuration.
+   * - R4-4
+     - The plan put ``[models] waveform`` in every configuration, and ``signoff validate`` on a block configuration holding it gave SIGNOFF ERROR (unknown setting models).
+     - medium
+     - The key goes only into cells and models configurations.
+       It stands in signoff/edges, which only signoff/ugvale.toml (cells), signoff/glue_typ.toml and signoff/glue.toml (models) include, and a block takes the edge through the Liberty it reads.
+     - The demonstrator's configuration validated in CI, as every configuration is by ``signoff run``.
+     - Partly in place.
+       ``make check`` runs ``signoff run`` on every configuration of the Makefile's CONFIGS, and the three that include an edge file passed ``signoff validate`` and ``signoff run`` at a906d97.
+       ``signoff validate`` on a block configuration outside the project that includes an edge file still gives SIGNOFF ERROR (unknown setting models).
+       The demonstrator's configuration is not written yet (``plan:config:telemetry``).
    * - R4-5
      - The soft block was to run without fill cells until the remaining cells landed.
        A 123-cell block of our cells routed with no router violations, but the kit's DRC found 44 well violations (NW.b, NW.b1 and NBL.d at empty sites, LU.a in NWell islands cut off from every tap), because a tapless row with gaps breaks its NWell.
