@@ -141,6 +141,8 @@ def table_indices(library, entry):
         raise ReferenceTableError(str(error)) from None
 
 
+# signoff names an entry by its place in the table alone, so slew and load are read from the Liberty it
+# compared. At typ that Liberty is on the kit's own index, so both tables agree on every place.
 def locate(library, entry, cache):
     key = (entry.cell, entry.arc, entry.timing_type, entry.table)
     if key not in cache:
