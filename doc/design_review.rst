@@ -307,7 +307,8 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        It stands in signoff/edges, which only signoff/ugvale.toml (cells), signoff/glue_typ.toml and signoff/glue.toml (models) include, and a block takes the edge through the Liberty it reads.
      - The demonstrator's configuration validated in CI, as every configuration is by ``signoff run``.
      - Partly in place.
-       ``make check`` runs ``signoff run`` on every configuration of the Makefile's CONFIGS, and the three that include an edge file passed ``signoff validate`` and ``signoff run`` at a906d97.
+       ``make check`` runs ``signoff run`` on every configuration of the Makefile's CONFIGS.
+       All three that include an edge file pass ``signoff validate``, signoff/glue_typ.toml and signoff/glue.toml passed ``signoff run`` whole at a906d97, and signoff/ugvale.toml passed ``signoff run --only liberty,arcs`` at 9b9c9b4 with its arcs on the included waveform.
        ``signoff validate`` on a block configuration outside the project that includes an edge file still gives SIGNOFF ERROR (unknown setting models).
        The demonstrator's configuration is not written yet (``plan:config:telemetry``).
    * - R4-5
