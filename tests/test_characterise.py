@@ -243,12 +243,16 @@ def test_missing_model_file_leaves_no_liberty(build, capsys, tmp_path, monkeypat
 
 
 def test_glue_configuration_corners_match_the_parameters():
-    with open(ROOT / "signoff" / "glue.toml", "rb") as handle:
-        configuration = tomllib.load(handle)
     cells, corners = load_glue()
     corners["tt"] = load_sizing().corners["tt"]
-    assert configuration["library"]["cells"] == cells
-    found = {corner["name"]: corner for corner in configuration["corner"]}
+    found = {}
+    for name in ("glue_typ", "glue"):
+        with open(ROOT / "signoff" / f"{name}.toml", "rb") as handle:
+            configuration = tomllib.load(handle)
+        assert configuration["library"]["cells"] == cells
+        for corner in configuration["corner"]:
+            assert corner["name"] not in found
+            found[corner["name"]] = corner
     assert set(found) == set(corners)
     for name, corner in corners.items():
         assert (found[name]["process"], found[name]["vdd"], found[name]["temp"]) == \
