@@ -4,6 +4,7 @@ from conftest import CASES, ROOT
 from ugvale.characterise.constraints import (BISECTION_STEPS, EXPANSIONS, RESOLUTION_SHARE, ConstraintError,
                                              kind, parse_search, search_deck)
 from ugvale.characterise.decks import subckt_ports
+from ugvale.characterise.edge import RAMP, load_edge
 from ugvale.characterise.measure import Table
 from ugvale.characterise.register import (RegisterError, clock_windows, parse_leakage, parse_windows,
                                           register_states, worst_table)
@@ -17,11 +18,12 @@ CORNER = load_sizing().corners["ff"]
 GRID = load_grids(["ff"])["ff"]
 POINT = [(0, 0, GRID["slew_ns"][0], GRID["slew_ns"][0])]
 FLOP = (ROOT / "cells" / "ug_dfrq_1.spice").read_text()
+EDGE = load_edge("ugvale")
 
 
-def search(netlist, name, tmp_path, label, **options):
+def search(netlist, name, tmp_path, label, edge=EDGE, **options):
     deck = search_deck("ug_dfrq_1", subckt_ports(netlist, "ug_dfrq_1"), kind(name), CORNER, POINT,
-                       GRID["slew_ns"][0], GRID["register_settle_ns"], 0.006, "cell.spice", **options)
+                       GRID["slew_ns"][0], GRID["register_settle_ns"], 0.006, "cell.spice", edge, **options)
     return parse_search(simulate(deck, {"cell.spice": netlist}, tmp_path / "failed", label), POINT, label)
 
 
@@ -35,7 +37,7 @@ def test_bracket_without_a_crossing_fails(tmp_path):
 def test_far_seed_converges_within_the_count(tmp_path):
     near_ns, reference_ns, near_runs = search(FLOP, "setup_rise", tmp_path, "near")[0, 0]
     # The seed lies at the bottom of the search's reach, about 2.7 reference delays below the answer
-    reach_ns = GRID["register_settle_ns"] + GRID["slew_ns"][0] / 0.6
+    reach_ns = GRID["register_settle_ns"] + EDGE.span * GRID["slew_ns"][0]
     far_ns, _, far_runs = search(FLOP, "setup_rise", tmp_path, "far", first_seed_ns=-reach_ns)[0, 0]
     print(f"setup {near_ns:.5f} ns in {near_runs} runs from 0, {far_ns:.5f} ns in {far_runs} runs "
           f"from {-reach_ns:.3f} ns, reference {reference_ns:.4f} ns")
@@ -104,20 +106,20 @@ def window_line(q_levels, vdd, delay="1e-9", extra=""):
 def test_clock_windows_are_read_and_unsettled_q_fails():
     vdd = CORNER.vdd
     settled = [window.q for window in clock_windows()]
-    points = parse_windows(window_line(settled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+    points = parse_windows(window_line(settled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
     assert points[0, 0]["capture_rise"]["delay"] == pytest.approx(1.0)
     # Q within 2% of the supply of its rail has settled, and just past it has not
     inside = list(settled)
     inside[2] = 1 - 0.019
-    parse_windows(window_line(inside, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+    parse_windows(window_line(inside, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
     unsettled = list(settled)
     unsettled[2] = 1 - 0.021
     with pytest.raises(RegisterError, match="not settled"):
-        parse_windows(window_line(unsettled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+        parse_windows(window_line(unsettled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
     with pytest.raises(RegisterError, match="unparsed line"):
-        parse_windows(window_line(settled, vdd, extra=" 1"), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+        parse_windows(window_line(settled, vdd, extra=" 1"), clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
     with pytest.raises(RegisterError, match="1 grid points have no figures"):
-        parse_windows("", clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+        parse_windows("", clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
 
 
 def test_leakage_of_a_state_that_lost_its_bit_fails():

@@ -1,7 +1,7 @@
 import re
 from dataclasses import dataclass
 
-from ugvale.characterise.decks import DELAY_PCT, header, ramp_ns
+from ugvale.characterise.decks import DELAY_PCT, header
 
 # SEARCH
 # A constraint is the least margin at which the register still works. The margin grows the easy way
@@ -30,9 +30,10 @@ class Kind:
 
 # KINDS
 # Stimulus of every kind, in .param expressions of the margin m, the constrained and related
-# ramps rc and rr, the fast ramp rf, the settle time p and the tested edge te of the related pin.
-# The register is brought to its start state before 3p, and te lies far enough after it that the
-# margin can reach the settle time plus the constrained ramp either way.
+# slews sc and sr, the fast slew sf, the settle time p and the tested edge te of the related pin.
+# An edge at a time has its 50% crossing there. The register is brought to its start state before 3p,
+# and te lies far enough after it that the margin can reach the settle time plus the constrained edge
+# either way.
 KINDS = (
     Kind("setup_rise", "setup_rising", "D", "CLK", "rise", "zero"),
     Kind("setup_fall", "setup_rising", "D", "CLK", "fall", "zero"),
@@ -54,70 +55,166 @@ def kind(name):
     raise KeyError(name)
 
 
-def _rise(time, ramp):
-    return [(f"{time}-{ramp}/2", "0"), (f"{time}+{ramp}/2", "v")]
+# EDGES
+NUDGE = 1e-6    # units of the edge's 20% to 80% time between points that a cut pulse squeezes together
 
 
-def _fall(time, ramp):
-    return [(f"{time}-{ramp}/2", "v"), (f"{time}+{ramp}/2", "0")]
+def _number(value):
+    return f"{value:.12g}"
 
 
-def _pulse(time, ramp, high):
-    """A pulse whose 50% crossings lie m apart from time on, a triangle when m is under the ramp."""
+def _edge(time, slew, edge, base, top):
+    """The edge from level base to level top with its 50% crossing at time."""
+    middle = edge.crossing(0.5)
+    return [(f"{time}+({_number(at - middle)})*{slew}", f"{base}+({top}-{base})*{_number(share)}")
+            for at, share in edge.points]
+
+
+def _rise(time, slew, edge):
+    return _edge(time, slew, edge, "0", "v")
+
+
+def _fall(time, slew, edge):
+    return _edge(time, slew, edge, "v", "0")
+
+
+def _share(edge, time):
+    points = edge.points
+    if time <= points[0][0]:
+        return 0.0
+    if time >= points[-1][0]:
+        return 1.0
+    for (at, share), (later, next_share) in zip(points, points[1:]):
+        if at <= time <= later:
+            return share + (next_share - share) * (time - at) / (later - at)
+    raise ValueError(time)
+
+
+def _inverses(edge, share):
+    """Every knot-bounded time at which the edge stands at share: both ends of a flat, else its crossing."""
+    times = set()
+    points = edge.points
+    for (at, level), (later, next_level) in zip(points, points[1:]):
+        if level == next_level == share:
+            times |= {at, later}
+        elif level <= share <= next_level and next_level > level:
+            times.add(at + (later - at) * (share - level) / (next_level - level))
+    return times
+
+
+def meeting(edge, apart):
+    """Time and share, in units from the rising edge's start, where the rising edge meets the falling
+    edge whose 50% crossing lies apart units after its own."""
+    low, high = edge.points[0][0], edge.points[-1][0] + apart
+    for _ in range(200):
+        middle = (low + high) / 2
+        if _share(edge, middle) + _share(edge, middle - apart) >= 1.0:
+            high = middle
+        else:
+            low = middle
+    return high, _share(edge, high)
+
+
+def meeting_table(edge):
+    """(apart, time, share) at every bend of the meeting point below the edge's span, between which
+    both move in straight lines."""
+    span = edge.span
+    candidates = {0.0, span}
+    for at, share in edge.points:
+        for other in _inverses(edge, 1.0 - share):
+            candidates |= {at - other, other - at}
+    aparts = sorted(apart for apart in candidates if 0.0 <= apart <= span)
+    table = [(apart, *meeting(edge, apart)) for apart in aparts]
+    return [row for index, row in enumerate(table) if index == 0 or row[0] - table[index - 1][0] > 1e-12]
+
+
+def _piecewise(table, column, beyond):
+    """A .param expression of pd that follows one column of the meeting table, and beyond it past the span."""
+    expression = beyond
+    for (apart, *values), (next_apart, *next_values) in reversed(list(zip(table, table[1:]))):
+        value, next_value = values[column], next_values[column]
+        slope = (next_value - value) / (next_apart - apart)
+        expression = (f"(pd<{_number(next_apart)}?{_number(value)}+(pd-({_number(apart)}))*{_number(slope)}"
+                      f":{expression})")
+    return expression
+
+
+def meeting_params(edge, slew):
+    """.param lines of pd, pu and pl, the pulse's width, meeting time and meeting share in units of the
+    edge's 20% to 80% time."""
+    table = meeting_table(edge)
+    span = _number(edge.span)
+    return [f".param pd={{m/{slew}}}",
+            f".param pu={{{_piecewise(table, 0, f'({span}+pd)/2')}}}",
+            f".param pl={{{_piecewise(table, 1, '1')}}}"]
+
+
+def _pulse(time, slew, high, edge):
+    """A pulse whose 50% crossings lie m apart from time on. Where m is under the edge's span, the
+    rising and falling edges are cut where they meet, so it never reaches the far rail."""
     base, top = ("0", "v") if high else ("v", "0")
-    half = f"min(m,{ramp})/2"
-    level = f"{base}+({top}-{base})*(0.5+{half}/{ramp})"
-    return [(f"{time}-{ramp}/2", base), (f"{time}+{half}", level),
-            (f"{time}+max(m-{half},{half}+{ramp}*1e-3)", level), (f"{time}+m+{ramp}/2", base)]
+    count = len(edge.points)
+    start = f"{time}-({_number(edge.crossing(0.5))})*{slew}"
+
+    def point(units, share):
+        return f"{start}+({units})*{slew}", f"{base}+({top}-{base})*({share})"
+
+    rising = [point(f"min({_number(at)},pu-{count - index}*{NUDGE:g})", f"min({_number(share)},pl)")
+              for index, (at, share) in enumerate(edge.points)]
+    falling = [point(f"max(pd+{_number(at)},pu+{index + 1}*{NUDGE:g})", f"min({_number(1 - share)},pl)")
+               for index, (at, share) in enumerate(edge.points)]
+    return rising + [point("pu", "pl")] + falling
 
 
-def _clock_pulse():
-    """One clock pulse with fast ramps, from p/2 to 1.5p, that stores D."""
-    return _rise("p/2", "rf") + _fall("1.5*p", "rf")
+def _clock_pulse(edge):
+    """One clock pulse with fast edges, from p/2 to 1.5p, that stores D."""
+    return _rise("p/2", "sf", edge) + _fall("1.5*p", "sf", edge)
 
 
-def _released():
-    return _rise("p/4", "rf")
+def _released(edge):
+    return _rise("p/4", "sf", edge)
 
 
-def stimulus(item):
+def stimulus(item, edge):
     """PWL points of D, CLK and RESET_B, and the stored bit before te and after it."""
     te = "te"
     low = [("0", "0")]
     high = [("0", "v")]
     name = item.name
     if name == "setup_rise":
-        waves = {"D": low + _rise(f"{te}-m", "rc"), "CLK": low + _rise(te, "rr"), "RESET_B": low + _released()}
+        waves = {"D": low + _rise(f"{te}-m", "sc", edge), "CLK": low + _rise(te, "sr", edge),
+                 "RESET_B": low + _released(edge)}
         q = (0, 1)
     elif name == "setup_fall":
-        waves = {"D": high + _fall(f"{te}-m", "rc"), "CLK": low + _clock_pulse() + _rise(te, "rr"),
-                 "RESET_B": low + _released()}
+        waves = {"D": high + _fall(f"{te}-m", "sc", edge), "CLK": low + _clock_pulse(edge) + _rise(te, "sr", edge),
+                 "RESET_B": low + _released(edge)}
         q = (1, 0)
     elif name == "hold_rise":
-        waves = {"D": high + _fall("2.5*p", "rf") + _rise(f"{te}+m", "rc"),
-                 "CLK": low + _clock_pulse() + _rise(te, "rr"), "RESET_B": low + _released()}
+        waves = {"D": high + _fall("2.5*p", "sf", edge) + _rise(f"{te}+m", "sc", edge),
+                 "CLK": low + _clock_pulse(edge) + _rise(te, "sr", edge), "RESET_B": low + _released(edge)}
         q = (1, 0)
     elif name == "hold_fall":
-        waves = {"D": low + _rise("2.5*p", "rf") + _fall(f"{te}+m", "rc"), "CLK": low + _rise(te, "rr"),
-                 "RESET_B": low + _released()}
+        waves = {"D": low + _rise("2.5*p", "sf", edge) + _fall(f"{te}+m", "sc", edge),
+                 "CLK": low + _rise(te, "sr", edge), "RESET_B": low + _released(edge)}
         q = (0, 1)
     elif name == "recovery":
-        waves = {"D": high, "CLK": low + _rise(te, "rr"), "RESET_B": low + _rise(f"{te}-m", "rc")}
+        waves = {"D": high, "CLK": low + _rise(te, "sr", edge), "RESET_B": low + _rise(f"{te}-m", "sc", edge)}
         q = (0, 1)
     elif name == "removal":
-        waves = {"D": high, "CLK": low + _rise(te, "rr"), "RESET_B": low + _rise(f"{te}+m", "rc")}
+        waves = {"D": high, "CLK": low + _rise(te, "sr", edge), "RESET_B": low + _rise(f"{te}+m", "sc", edge)}
         q = (0, 0)
     elif name == "width_clk_high":
-        waves = {"D": high, "CLK": low + _pulse(te, "rr", True), "RESET_B": low + _released()}
+        waves = {"D": high, "CLK": low + _pulse(te, "sr", True, edge), "RESET_B": low + _released(edge)}
         q = (0, 1)
     elif name == "width_clk_low":
         # The first edge stores 0, D rises while CLK is high, and the low pulse ends at te
-        waves = {"D": low + _rise("2*p", "rf"), "CLK": low + _rise("p/2", "rf") + _pulse(f"{te}-m", "rr", False),
-                 "RESET_B": low + _released()}
+        waves = {"D": low + _rise("2*p", "sf", edge),
+                 "CLK": low + _rise("p/2", "sf", edge) + _pulse(f"{te}-m", "sr", False, edge),
+                 "RESET_B": low + _released(edge)}
         q = (0, 1)
     elif name in ("width_reset_clk_low", "width_reset_clk_high"):
-        clock = _clock_pulse() if item.state == "!CLK" else _rise("p/2", "rf")
-        waves = {"D": high, "CLK": low + clock, "RESET_B": low + _released() + _pulse(te, "rr", False)}
+        clock = _clock_pulse(edge) if item.state == "!CLK" else _rise("p/2", "sf", edge)
+        waves = {"D": high, "CLK": low + clock, "RESET_B": low + _released(edge) + _pulse(te, "sr", False, edge)}
         q = (1, 0)
     else:
         raise KeyError(name)
@@ -128,17 +225,18 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{{{time}}} {{{level}}}" for time, level in points) + ")"
 
 
-def _trigger(item):
+def _trigger(item, edge):
     """The related pin's edge at te, as a measure's trig, and the time after which it is the first."""
     if item.name == "width_clk_low":
         return "rise", "te_s - m_s/2"
+    lead = f"te_s - {_number(edge.crossing(0.5))}*sr_s"
     if item.related == "RESET_B":
-        return "fall", "te_s - rr_s/2"
-    return "rise", "te_s - rr_s/2"
+        return "fall", lead
+    return "rise", lead
 
 
 # DECK
-def search_deck(cell, ports, item, corner, points, fast_slew, settle_ns, load_pf, netlist, first_seed_ns=None):
+def search_deck(cell, ports, item, corner, points, fast_slew, settle_ns, load_pf, netlist, edge, first_seed_ns=None):
     """One deck that searches every point of a constraint table, each seeded from its neighbour.
 
     points is a list of (row, column, constrained slew, related slew) in ns. A point is seeded from
@@ -148,20 +246,22 @@ def search_deck(cell, ports, item, corner, points, fast_slew, settle_ns, load_pf
     UNMEASURED line that gives the reason.
     """
     vdd = corner.vdd
-    waves, (q_start, q_end) = stimulus(item)
+    waves, (q_start, q_end) = stimulus(item, edge)
     lines = [f"* {cell} {item.name}, {corner.name}"]
     lines += header(cell, ports, corner, netlist)
-    lines.append(".param m=1n rc=1n rr=1n rf=1n p=10n te=40n v=" + f"{vdd:g}")
+    lines.append(".param m=1n sc=1n sr=1n sf=1n p=10n te=40n v=" + f"{vdd:g}")
+    if item.timing_type == "min_pulse_width":
+        lines += meeting_params(edge, "sr")
     for pin in ("D", "CLK", "RESET_B"):
         lines.append(f"v{pin} {pin} 0 {_pwl(waves[pin])}")
     lines.append(f"cload Q 0 {load_pf * 1e-12:.6g}")
 
-    edge, trigger_after = _trigger(item)
+    edge_word, trigger_after = _trigger(item, edge)
     q_edge = "rise" if q_end > q_start else "fall"
     half = vdd * DELAY_PCT / 100
     removal = item.name == "removal"
     settle_s = settle_ns * 1e-9
-    ramp_f = ramp_ns(fast_slew) * 1e-9
+    span = _number(edge.span)
     if first_seed_ns is not None:
         first_seed = f"{first_seed_ns * 1e-9:.6g}"
     else:
@@ -178,7 +278,7 @@ def search_deck(cell, ports, item, corner, points, fast_slew, settle_ns, load_pf
         *(f"let found_{row}_{column} = 0" for row, column, _, _ in points),
         # Every vector used inside the loop is made here, in the constant plot, so it outlives each run
         *(f"let {name} = 0" for name in (
-            "m_s", "rc_s", "rr_s", "rf_s", "te_s", "stop_s", "end_s", "after_s", "step_s",
+            "m_s", "sc_s", "sr_s", "sf_s", "te_s", "stop_s", "end_s", "after_s", "step_s",
             "reach", "bottom", "reference", "limit", "low", "high", "span", "phase", "coming", "grown_low",
             "grown_high", "grow", "steps", "runs", "passes", "settled", "delay_s", "peak", "seed_first")),
     ]
@@ -189,24 +289,22 @@ def search_deck(cell, ports, item, corner, points, fast_slew, settle_ns, load_pf
             seed = f"found_{row}_{column - 1}"
         else:
             seed = f"found_{row - 1}_{column}"
-        ramp_c = ramp_ns(constrained) * 1e-9
-        ramp_r = ramp_ns(related) * 1e-9
         lines += [
             f"* POINT {row} {column}: {item.pin} slew {constrained:g} ns, {item.related} slew {related:g} ns",
             "if going",
-            f"  let rc_s = {ramp_c:.6g}",
-            f"  let rr_s = {ramp_r:.6g}",
-            f"  let rf_s = {ramp_f:.6g}",
-            "  let reach = settle_s + rc_s",
-            "  let te_s = 3*settle_s + reach + rr_s",
-            "  let stop_s = te_s + reach + settle_s + rc_s",
+            f"  let sc_s = {constrained * 1e-9:.6g}",
+            f"  let sr_s = {related * 1e-9:.6g}",
+            f"  let sf_s = {fast_slew * 1e-9:.6g}",
+            f"  let reach = settle_s + {span}*sc_s",
+            f"  let te_s = 3*settle_s + reach + {span}*sr_s",
+            f"  let stop_s = te_s + reach + settle_s + {span}*sc_s",
             "  let end_s = stop_s - settle_s/10",
-            # A pulse is never narrower than a thousandth of the fast ramp; other margins may be negative
-            f"  let bottom = {'rf_s*1e-3' if item.timing_type == 'min_pulse_width' else '-reach'}",
+            # A pulse is never narrower than a thousandth of the fast edge; other margins may be negative
+            f"  let bottom = {f'{span}*sf_s*1e-3' if item.timing_type == 'min_pulse_width' else '-reach'}",
             f"  let step_s = settle_s*{STEP_SHARE:.6g}",
-            "  alterparam rc = $&rc_s",
-            "  alterparam rr = $&rr_s",
-            "  alterparam rf = $&rf_s",
+            "  alterparam sc = $&sc_s",
+            "  alterparam sr = $&sr_s",
+            "  alterparam sf = $&sf_s",
             "  alterparam te = $&te_s",
             "  alterparam p = $&settle_s",
             "  let phase = 0",
@@ -248,7 +346,7 @@ def search_deck(cell, ports, item, corner, points, fast_slew, settle_ns, load_pf
         else:
             lines += [
                 "    if settled",
-                f"      meas tran q_delay trig v({item.related}) val={half:.6g} td=$&after_s {edge}=1 "
+                f"      meas tran q_delay trig v({item.related}) val={half:.6g} td=$&after_s {edge_word}=1 "
                 f"targ v(Q) val={half:.6g} td=$&after_s {q_edge}=1",
                 "      let delay_s = q_delay",
                 "      let passes = delay_s le limit",

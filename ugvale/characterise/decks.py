@@ -1,6 +1,7 @@
 import re
 
 from ugvale.characterise.arcs import evaluate
+from ugvale.characterise.edge import edge_points
 
 DELAY_PCT = 50
 SLEW_LOW_PCT = 20
@@ -9,7 +10,7 @@ RAMP_SHARE = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100    # a straight ramp spends th
 LEAD_NS = 0.05
 TAIL_SHARE = 0.05       # last part of each window, where the settled supply current is read
 END_MARGIN_SHARE = 0.01    # the run goes on past the last window, so a find at its end lies inside
-STEPS_PER_RAMP = 20
+STEPS_PER_SLEW = 12     # largest time step against the edge's 20% to 80% time, that of 20 steps a ramp
 STEPS_PER_WINDOW = 400
 
 POINT_FIGURES = ("delay", "slew", "charge", "tail", "level", "pin_charge")
@@ -47,9 +48,13 @@ def ramp_ns(slew_ns):
     return slew_ns / RAMP_SHARE
 
 
-def window_ns(slew_ns, load_pf, settle):
+def window_ns(slew_ns, load_pf, settle, edge):
     """Time from the start of one input edge to the start of the next."""
-    return ramp_ns(slew_ns) + settle["settle_ns"] + settle["settle_ns_per_pf"] * load_pf
+    return edge.span * slew_ns + settle["settle_ns"] + settle["settle_ns_per_pf"] * load_pf
+
+
+def step_ns(slew_ns, window):
+    return min(slew_ns / STEPS_PER_SLEW, window / STEPS_PER_WINDOW)
 
 
 def header(cell, ports, corner, netlist):
@@ -89,7 +94,7 @@ def _edge_measures(index, pin, output, rises, start_ns, end_ns, vdd):
     ]
 
 
-def table_deck(cell, ports, function, arc, state, corner, grid, netlist):
+def table_deck(cell, ports, function, arc, state, corner, grid, netlist, edge):
     """One deck that sweeps the arc's whole table for one side state.
 
     The pin rises and then falls at each point, so one transient gives both output edges.
@@ -107,13 +112,12 @@ def table_deck(cell, ports, function, arc, state, corner, grid, netlist):
 
     for row, slew in enumerate(grid["slew_ns"]):
         for column, load in enumerate(grid["load_pf"]):
-            ramp = ramp_ns(slew)
-            window = window_ns(slew, load, grid)
+            window = window_ns(slew, load, grid, edge)
             first = LEAD_NS
             second = first + window
             end = second + window
-            wave = [(0, 0), (first, 0), (first + ramp, vdd), (second, vdd), (second + ramp, 0)]
-            step = min(ramp / STEPS_PER_RAMP, window / STEPS_PER_WINDOW)
+            wave = [(0, 0), *edge_points(edge, first, slew, 0, vdd), *edge_points(edge, second, slew, vdd, 0)]
+            step = step_ns(slew, window)
             stop = end + END_MARGIN_SHARE * window
             lines += [
                 f"alter @v{arc.pin}[pwl] = [ {_pwl(wave)} ]",

@@ -1,6 +1,6 @@
 from ugvale.characterise.arcs import when
 from ugvale.characterise.constraints import GLITCH_SHARE, PUSH_OUT
-from ugvale.characterise.decks import DELAY_PCT, RAMP_SHARE, SLEW_HIGH_PCT, SLEW_LOW_PCT
+from ugvale.characterise.decks import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT
 from ugvale.characterise.register import CONSTRAINT_POINTS, RegisterResult
 
 
@@ -167,11 +167,13 @@ def physical_group(name, area, footprint):
             "    dont_touch : true;", "    dont_use : true;", "  }"]
 
 
-def library(name, corner, grid, results, generator, physical=()):
+def library(name, corner, grid, results, generator, edge, physical=()):
     delay, energy, templates = _templates(grid)
     registers = any(isinstance(result, RegisterResult) for result in results)
     comment = (f"Delays at {DELAY_PCT}% of the supply, slews from {SLEW_LOW_PCT}% to {SLEW_HIGH_PCT}%, "
-               f"each input driven by a straight ramp from rail to rail in the slew over {RAMP_SHARE:g}. "
+               f"each input driven by the edge of params/characterise.toml [edge.{edge.name}], the {edge.direction} "
+               f"output of {edge.cell} into {edge.load} at {edge.corner} (mirrored for the other direction), "
+               f"scaled so that its {SLEW_LOW_PCT}% to {SLEW_HIGH_PCT}% time is the index slew. "
                f"Internal energy is the supply energy less leakage and, on a rising output, the load charge.")
     if registers:
         names, more = _register_templates(grid)

@@ -4,6 +4,7 @@ import time
 from pathlib import Path
 
 from ugvale.cells.table import CELLS, ENDCAP, FILLS, TAP
+from ugvale.characterise.edge import load_edge
 from ugvale.characterise.glue import kit_cell
 from ugvale.characterise.liberty import library
 from ugvale.characterise.measure import CharacteriseError, characterise
@@ -36,6 +37,8 @@ def characterise_command(params, build, glue=False, names=None):
         areas = {cell.name: lef_area(lef, cell.name) for cell in cells}
         physical = []
         stem = "glue"
+        # Kit cells at our own corners take the edge of V_C, and at the kit's corners one of their own
+        edge_names = {name: "glue" if name in sizing.corners else f"glue_{name}" for name in corners}
     else:
         cells = list(CELLS.values())
         corners = dict(sizing.corners)
@@ -45,11 +48,13 @@ def characterise_command(params, build, glue=False, names=None):
                     for name, footprint in ((TAP.name, "tap"), (ENDCAP.name, "endcap"),
                                             *((fill, "fill") for fill in FILLS))]
         stem = "ugvale"
+        edge_names = {name: "ugvale" for name in corners}
     if names:
         unknown = set(names) - set(corners)
         if unknown:
             raise ParamsError(f"unknown corner {', '.join(sorted(unknown))}; there are {', '.join(corners)}")
         corners = {name: corners[name] for name in names}
+    edges = {name: load_edge(edge_names[name], settings) for name in corners}
 
     # Stale libraries go first, so a failed run leaves none behind
     outputs = {name: build / "lib" / f"{stem}_{name}.lib" for name in corners}
@@ -58,10 +63,12 @@ def characterise_command(params, build, glue=False, names=None):
     netlists = _netlists(cells, build)
     started = time.monotonic()
     nominal = load_nominal(settings)
-    results, runs = characterise(cells, list(corners.values()), grids, netlists, areas, nominal_load=nominal.load)
+    results, runs = characterise(cells, list(corners.values()), grids, netlists, areas, edges,
+                                 nominal_load=nominal.load)
 
     for name, corner in corners.items():
-        text = library(stem, corner, grids[name], [results[name, cell.name] for cell in cells], GENERATOR, physical)
+        text = library(stem, corner, grids[name], [results[name, cell.name] for cell in cells], GENERATOR,
+                       edges[name], physical)
         write_atomic(outputs[name], text)
     lines = [f"{name}\t{run.decks}\t{run.simulations}\t{run.seconds:.1f}" for name, run in runs.items()]
     write_atomic(build / "characterise" / f"{stem}.runs.tsv", "\n".join(lines) + "\n")

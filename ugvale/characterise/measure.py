@@ -141,21 +141,21 @@ def _run_job(job):
     return simulate(deck, {"cell.spice": netlist}, FAILED, label)
 
 
-def _register_job(cell, text, ports, plan, corner, grid, nominal_load):
+def _register_job(cell, text, ports, plan, corner, grid, nominal_load, edge):
     """Deck of one register plan."""
     if plan.what == "windows":
         return register.window_deck(cell.name, ports, plan.name, plan.windows, plan.slews, plan.loads,
-                                    corner, grid, "cell.spice")
+                                    corner, grid, "cell.spice", edge)
     if plan.what == "leakage":
         return register.leakage_deck(cell.name, ports, text, plan.states, corner, "cell.spice")
     return search_deck(cell.name, ports, plan.kind, corner, plan.points, grid["slew_ns"][0],
-                       grid["register_settle_ns"], nominal_load, "cell.spice")
+                       grid["register_settle_ns"], nominal_load, "cell.spice", edge)
 
 
-def _register_figures(plan, log, grid, vdd, label):
+def _register_figures(plan, log, grid, vdd, label, edge):
     """Parsed figures of one register plan and its count of simulations."""
     if plan.what == "windows":
-        return (register.parse_windows(log, plan.windows, plan.slews, plan.loads, grid, vdd, label),
+        return (register.parse_windows(log, plan.windows, plan.slews, plan.loads, grid, vdd, label, edge),
                 len(plan.slews) * len(plan.loads))
     if plan.what == "leakage":
         powers = register.parse_leakage(log, plan.states, vdd, label)
@@ -173,8 +173,9 @@ def _runs_expected(arc, points):
     return points if arc is not None else 1
 
 
-def characterise(cells, corners, grids, netlists, areas, progress=print, nominal_load=None):
-    """Liberty figures of every cell at every corner, with the run counts of each corner.
+def characterise(cells, corners, grids, netlists, areas, edges, progress=print, nominal_load=None):
+    """Liberty figures of every cell at every corner, each input driven by that corner's edge, with the
+    run counts of each corner.
 
     Nothing is returned unless every run of every corner succeeded.
     """
@@ -200,6 +201,7 @@ def characterise(cells, corners, grids, netlists, areas, progress=print, nominal
             raise CharacteriseError(str(error)) from None
         for corner in corners:
             grid = grids[corner.name]
+            edge = edges[corner.name]
             points = len(grid["slew_ns"]) * len(grid["load_pf"])
             started = time.monotonic()
             jobs = []
@@ -214,7 +216,7 @@ def characterise(cells, corners, grids, netlists, areas, progress=print, nominal
                     try:
                         ports = subckt_ports(text, cell.name)
                         for plan in register.plans(cell, grid, nominal_load):
-                            deck = _register_job(cell, text, ports, plan, corner, grid, nominal_load)
+                            deck = _register_job(cell, text, ports, plan, corner, grid, nominal_load, edge)
                             jobs.append((deck, text, f"{corner.name}/{cell.name}/{plan.name}"))
                             plans.append((cell, plan, None))
                     except (DeckError, register.RegisterError) as error:
@@ -227,7 +229,7 @@ def characterise(cells, corners, grids, netlists, areas, progress=print, nominal
                         for state in arc.states:
                             label = f"{corner.name}/{cell.name}/{arc.pin}_{arc.output}_{_state_name(state)}"
                             deck = table_deck(cell.name, ports, cell.function[arc.output], arc, state,
-                                              corner, grid, "cell.spice")
+                                              corner, grid, "cell.spice", edge)
                             jobs.append((deck, text, label))
                             plans.append((cell, arc, state))
                             simulations += points
@@ -260,7 +262,7 @@ def characterise(cells, corners, grids, netlists, areas, progress=print, nominal
             for (_, _, label), (cell, arc, state), log in zip(jobs, plans, logs):
                 if isinstance(arc, register.Plan):
                     try:
-                        figures, count = _register_figures(arc, log, grid, corner.vdd, label)
+                        figures, count = _register_figures(arc, log, grid, corner.vdd, label, edge)
                     except (register.RegisterError, ConstraintError) as error:
                         raise CharacteriseError(str(error)) from None
                     parsed.setdefault(cell.name, {})[arc.name] = figures
@@ -272,7 +274,7 @@ def characterise(cells, corners, grids, netlists, areas, progress=print, nominal
                     result.leakage = [(state[index], powers[index]) for index in range(len(state))]
                     continue
                 tables.setdefault((cell.name, arc), {})[state] = _state_points(
-                    parse_points(log, grid, label), grid, corner.vdd, label)
+                    parse_points(log, grid, label), grid, corner.vdd, label, edge)
             for (name, arc), by_state in tables.items():
                 result = results[corner.name, name]
                 arc_result, capacitance = assemble(arc, by_state, grid)
@@ -301,11 +303,11 @@ def _state_name(state):
     return "_".join(f"{name}{level}" for name, level in state) or "alone"
 
 
-def _state_points(points, grid, vdd, label):
+def _state_points(points, grid, vdd, label, edge):
     figures = {}
     for (row, column), point in points.items():
         slew, load = grid["slew_ns"][row], grid["load_pf"][column]
-        figures[row, column] = edge_figures(point, load, window_ns(slew, load, grid), vdd, label)
+        figures[row, column] = edge_figures(point, load, window_ns(slew, load, grid, edge), vdd, label)
     return figures
 
 

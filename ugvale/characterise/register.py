@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
 from ugvale.characterise.decks import (DELAY_PCT, END_MARGIN_SHARE, LEAD_NS, SLEW_HIGH_PCT, SLEW_LOW_PCT,
-                                       TAIL_SHARE, header, leakage_pw, ramp_ns, state_lines)
+                                       TAIL_SHARE, header, leakage_pw, state_lines)
+from ugvale.characterise.edge import edge_points
 
 STEP_SHARE = 1 / 50     # largest time step, as a share of the register's settle time
 
@@ -14,7 +15,7 @@ class RegisterError(Exception):
 class Window:
     pin: str            # pin that switches at the start of the window
     rises: bool
-    tested: bool        # with the table's slew, else with the fast ramp of the corner
+    tested: bool        # with the table's slew, else with the corner's fastest slew
     q: int              # Q at the end of the window
     name: str           # figures of the window are known by this name
 
@@ -76,20 +77,20 @@ def _start_levels(windows):
     return levels
 
 
-def register_window_ns(slew_ns, load_pf, grid):
+def register_window_ns(slew_ns, load_pf, grid, edge):
     """Time from the start of one edge to the start of the next, long enough for a capture to settle."""
-    return ramp_ns(slew_ns) + grid["register_settle_ns"] + grid["settle_ns_per_pf"] * load_pf
+    return edge.span * slew_ns + grid["register_settle_ns"] + grid["settle_ns_per_pf"] * load_pf
 
 
-def _waves(windows, window, tested_ramp, fast_ramp, vdd):
+def _waves(windows, window, tested_slew, fast_slew, vdd, edge):
     """PWL points of every pin, each edge starting at its window's start."""
     levels = _start_levels(windows)
     points = {pin: [(0.0, level * vdd)] for pin, level in levels.items()}
     for index, item in enumerate(windows):
         start = LEAD_NS + index * window
-        ramp = tested_ramp if item.tested else fast_ramp
+        slew = tested_slew if item.tested else fast_slew
         before, after = (0.0, vdd) if item.rises else (vdd, 0.0)
-        points[item.pin] += [(start, before), (start + ramp, after)]
+        points[item.pin] += edge_points(edge, start, slew, before, after)
     return points
 
 
@@ -133,10 +134,10 @@ def _outputs(windows):
     return outputs
 
 
-def window_deck(cell, ports, title, windows, slews, loads, corner, grid, netlist):
+def window_deck(cell, ports, title, windows, slews, loads, corner, grid, netlist, edge):
     """One deck that runs the windows at every pair of tested slew and load."""
     vdd = corner.vdd
-    fast = ramp_ns(grid["slew_ns"][0])
+    fast = grid["slew_ns"][0]
     outputs = _outputs(windows)
     lines = [f"* {cell} {title}, {corner.name}"]
     lines += header(cell, ports, corner, netlist)
@@ -147,8 +148,8 @@ def window_deck(cell, ports, title, windows, slews, loads, corner, grid, netlist
     step = grid["register_settle_ns"] * STEP_SHARE
     for row, slew in enumerate(slews):
         for column, load in enumerate(loads):
-            window = register_window_ns(slew, load, grid)
-            waves = _waves(windows, window, ramp_ns(slew), fast, vdd)
+            window = register_window_ns(slew, load, grid, edge)
+            waves = _waves(windows, window, slew, fast, vdd, edge)
             stop = LEAD_NS + len(windows) * window + END_MARGIN_SHARE * window
             lines += [f"alter @v{pin}[pwl] = [ {_pwl(points)} ]" for pin, points in waves.items()]
             lines += [f"alter cload {load * 1e-12:.6g}", f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n"]
@@ -162,7 +163,7 @@ def window_deck(cell, ports, title, windows, slews, loads, corner, grid, netlist
     return "\n".join(lines)
 
 
-def parse_windows(log_text, windows, slews, loads, grid, vdd, label):
+def parse_windows(log_text, windows, slews, loads, grid, vdd, label, edge):
     """Figures of every window at every point: energy in pJ, pin charge over the supply in pF,
     and delay and slew in ns where Q switched."""
     outputs = _outputs(windows)
@@ -181,7 +182,7 @@ def parse_windows(log_text, windows, slews, loads, grid, vdd, label):
         if len(values) != sum(counts) or (row, column) not in expected:
             raise RegisterError(f"{label}: unparsed line '{line.strip()}'")
         slew, load = slews[row], loads[column]
-        window = register_window_ns(slew, load, grid)
+        window = register_window_ns(slew, load, grid, edge)
         figures = {}
         at = 0
         for item, output, count in zip(windows, outputs, counts):
