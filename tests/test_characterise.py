@@ -8,7 +8,8 @@ from conftest import CASES, ROOT, set_value
 from ugvale.__main__ import main
 from ugvale.cells.table import CELLS, ENDCAP, FILLS, SUPPLY, TAP, Cell, Pin
 from ugvale.characterise.arcs import ArcError, arcs, evaluate, input_states, when, worst
-from ugvale.characterise.decks import POINT_FIGURES, DeckError, subckt_ports
+from ugvale.characterise.decks import LEAD_NS, POINT_FIGURES, DeckError, subckt_ports, table_deck
+from ugvale.characterise.edge import RAMP, load_edge
 from ugvale.characterise.measure import (ArcResult, CharacteriseError, Table, assemble, check_slew_range,
                                          edge_figures, parse_points, parse_states, slowest)
 from ugvale.characterise.settings import lef_area, load_glue, load_grids
@@ -96,6 +97,52 @@ def test_output_slew_on_the_last_index_passes():
 def test_output_slew_just_past_the_last_index_fails():
     with pytest.raises(CharacteriseError, match="past the largest slew index"):
         check_slew_range(arc_with_slew(0.401), GRID, "case")
+
+
+# DRIVER EDGE
+TAILED = load_edge("tailed", CASES / "edge_tailed.toml")
+
+
+def pwl_waves(deck):
+    """Each PWL of a deck's alter lines as a list of (ns, volts)."""
+    waves = []
+    for line in deck.splitlines():
+        if line.startswith("alter @v") and "[pwl]" in line:
+            numbers = [float(value) for value in line.split("[ ")[1].split(" ]")[0].split()]
+            waves.append([(time * 1e9, level) for time, level in zip(numbers[::2], numbers[1::2])])
+    return waves
+
+
+def band_time(points, low, high):
+    """20% to 80% time of the part of a wave that runs from level low to level high."""
+    def crossing(share):
+        level = low + share * (high - low)
+        for (time, value), (later, next_value) in zip(points, points[1:]):
+            if min(value, next_value) <= level <= max(value, next_value) and value != next_value:
+                return time + (later - time) * (level - value) / (next_value - value)
+        raise AssertionError(f"no crossing of {level}")
+    return crossing(0.8) - crossing(0.2)
+
+
+@pytest.mark.parametrize("edge", [RAMP, TAILED], ids=["ramp", "tailed"])
+def test_table_deck_drives_the_pin_with_the_edge(edge):
+    corner = load_sizing().corners["tt"]
+    inverter = CELLS["ug_inv_1"]
+    arc, = arcs(inverter)
+    deck = table_deck(inverter.name, ["A", "Y", "VDD", "VSS"], inverter.function["Y"], arc, (), corner, GRID,
+                      "cell.spice", edge)
+    waves = pwl_waves(deck)
+    assert len(waves) == len(GRID["slew_ns"]) * len(GRID["load_pf"])
+    for index, wave in enumerate(waves):
+        slew, load = GRID["slew_ns"][index // 2], GRID["load_pf"][index % 2]
+        window = edge.span * slew + GRID["settle_ns"] + GRID["settle_ns_per_pf"] * load
+        count = len(edge.points)
+        rising, falling = wave[1:1 + count], wave[1 + count:]
+        assert len(falling) == count
+        assert rising[0][0] == pytest.approx(LEAD_NS, abs=1e-6)
+        assert falling[0][0] == pytest.approx(LEAD_NS + window, rel=1e-5)
+        assert band_time(rising, 0, corner.vdd) == pytest.approx(slew, rel=1e-4)
+        assert band_time(falling, corner.vdd, 0) == pytest.approx(slew, rel=1e-4)
 
 
 # LOG PARSING

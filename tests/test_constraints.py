@@ -2,12 +2,12 @@ import pytest
 
 from conftest import CASES, ROOT
 from ugvale.characterise.constraints import (BISECTION_STEPS, EXPANSIONS, RESOLUTION_SHARE, ConstraintError,
-                                             kind, parse_search, search_deck)
+                                             kind, parse_search, search_deck, stimulus)
 from ugvale.characterise.decks import subckt_ports
 from ugvale.characterise.edge import RAMP, load_edge
 from ugvale.characterise.measure import Table
 from ugvale.characterise.register import (RegisterError, clock_windows, parse_leakage, parse_windows,
-                                          register_states, worst_table)
+                                          register_states, window_deck, worst_table)
 from ugvale.characterise.settings import load_grids
 from ugvale.cells.table import CELLS
 from ugvale.params import load_sizing
@@ -51,6 +51,55 @@ def test_reference_that_does_not_work_fails(tmp_path):
     stuck = FLOP.replace(".ends", "rstuck Q VSS 1\n.ends")
     with pytest.raises(ConstraintError, match="the reference run at a margin of .* does not work"):
         search(stuck, "setup_rise", tmp_path, "stuck")
+
+
+# DRIVER EDGE
+TAILED = load_edge("tailed", CASES / "edge_tailed.toml")
+
+
+def band_time(points, low, high):
+    def crossing(share):
+        level = low + share * (high - low)
+        for (time, value), (later, next_value) in zip(points, points[1:]):
+            if min(value, next_value) <= level <= max(value, next_value) and value != next_value:
+                return time + (later - time) * (level - value) / (next_value - value)
+        raise AssertionError(f"no crossing of {level}")
+    return crossing(0.8) - crossing(0.2)
+
+
+def test_register_windows_take_the_edge_at_the_tested_and_the_fast_slew():
+    slew, fast = GRID["slew_ns"][2], GRID["slew_ns"][0]
+    deck = window_deck("ug_dfrq_1", ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], "clock", clock_windows(), [slew],
+                       [0.006], CORNER, GRID, "cell.spice", TAILED)
+    waves = {}
+    for line in deck.splitlines():
+        if line.startswith("alter @v") and "[pwl]" in line:
+            numbers = [float(value) for value in line.split("[ ")[1].split(" ]")[0].split()]
+            waves[line.split("@v")[1].split("[")[0]] = list(zip(numbers[::2], numbers[1::2]))
+    count = len(TAILED.points)
+    vdd = CORNER.vdd
+    # RESET_B and D switch with the fast slew, CLK with the tested one
+    for pin, expected in (("RESET_B", fast), ("D", fast), ("CLK", slew)):
+        edges = waves[pin][1:]
+        assert len(edges) % count == 0
+        for start in range(0, len(edges), count):
+            part = [(time * 1e9, level) for time, level in edges[start:start + count]]
+            low, high = part[0][1], part[-1][1]
+            assert {low, high} == {0.0, vdd}
+            assert band_time(part, low, high) == pytest.approx(expected, rel=1e-4)
+
+
+def test_constraint_edges_cross_half_at_their_time():
+    values = {"te": 40.0, "m": 0.3, "sc": 0.5, "sr": 2.0, "sf": 0.01, "p": 2.5, "v": 0.65}
+    waves, _ = stimulus(kind("setup_rise"), TAILED)
+    data = [(eval(time, {}, values), eval(level, {}, values)) for time, level in waves["D"][1:]]
+    clock = [(eval(time, {}, values), eval(level, {}, values)) for time, level in waves["CLK"][1:]]
+    assert band_time(data, 0, 0.65) == pytest.approx(0.5) and band_time(clock, 0, 0.65) == pytest.approx(2.0)
+    assert band_time(data, 0, 0.65) != pytest.approx(band_time(clock, 0, 0.65))
+    for wave, half in ((data, 40.0 - 0.3), (clock, 40.0)):
+        below = max(index for index, (_, level) in enumerate(wave) if level <= 0.325)
+        (time, level), (later, next_level) = wave[below], wave[below + 1]
+        assert time + (later - time) * (0.325 - level) / (next_level - level) == pytest.approx(half)
 
 
 # WORST OF SIDE STATES

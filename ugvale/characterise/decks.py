@@ -71,7 +71,8 @@ def header(cell, ports, corner, netlist):
 
 
 def _pwl(points):
-    return " ".join(f"{time * 1e-9:.6g} {level:.6g}" for time, level in points)
+    # Nine digits, so the points of a fast edge late in a long run stay apart
+    return " ".join(f"{time * 1e-9:.9g} {level:.9g}" for time, level in points)
 
 
 def _edge_measures(index, pin, output, rises, start_ns, end_ns, vdd):

@@ -95,7 +95,8 @@ def _waves(windows, window, tested_slew, fast_slew, vdd, edge):
 
 
 def _pwl(points):
-    return " ".join(f"{time * 1e-9:.6g} {level:.6g}" for time, level in points)
+    # Nine digits, so the points of a fast edge late in a long run stay apart
+    return " ".join(f"{time * 1e-9:.9g} {level:.9g}" for time, level in points)
 
 
 FIGURES = ("charge", "tail", "level", "pin_charge")
