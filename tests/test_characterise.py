@@ -10,6 +10,7 @@ from ugvale.cells.table import CELLS, ENDCAP, FILLS, SUPPLY, TAP, Cell, Pin
 from ugvale.characterise.arcs import ArcError, arcs, evaluate, input_states, when, worst
 from ugvale.characterise.decks import LEAD_NS, POINT_FIGURES, DeckError, subckt_ports, table_deck
 from ugvale.characterise.edge import RAMP, load_edge
+from ugvale.characterise.liberty import library
 from ugvale.characterise.measure import (ArcResult, CharacteriseError, Table, assemble, check_slew_range,
                                          edge_figures, parse_points, parse_states, slowest)
 from ugvale.characterise.settings import lef_area, load_glue, load_grids
@@ -319,6 +320,24 @@ def test_crashed_constraint_search_leaves_no_liberty(build, capsys, tmp_path, mo
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     characterise_fails(build, capsys, "exit 139")
+
+
+def test_missing_edge_leaves_no_liberty(build, params, capsys):
+    path = params / "characterise.toml"
+    path.write_text(path.read_text().replace("[edge.ugvale]", "[edge.other]"))
+    assert main(["--params", str(params), "--build", str(build), "characterise", "--corner", "tt"]) == 2
+    assert "[edge.ugvale] table is missing" in capsys.readouterr().err
+    assert sorted(path.name for path in (build / "lib").iterdir()) == []
+
+
+def test_library_header_names_the_edge():
+    corner = load_sizing().corners["ss"]
+    edge = load_edge("tailed", CASES / "edge_tailed.toml")
+    text = library("ugvale", corner, GRID, [], "a test", edge)
+    assert ("each input driven by the edge of params/characterise.toml [edge.tailed], the falling output of "
+            "ug_inv_1 into 4 x ug_inv_1 A at ss, mirrored for the other direction and scaled so that its "
+            "20% to 80% time is the index slew.") in text
+    assert "straight ramp" not in text
 
 
 def test_register_without_its_settle_time_fails(build, params, capsys):

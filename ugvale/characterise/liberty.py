@@ -3,6 +3,8 @@ from ugvale.characterise.constraints import GLITCH_SHARE, PUSH_OUT
 from ugvale.characterise.decks import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT
 from ugvale.characterise.register import CONSTRAINT_POINTS, RegisterResult
 
+WORDS = {"rise": "rising", "fall": "falling"}
+
 
 def corner_tag(corner):
     """Corner name with its supply and temperature, as in tt_0p65V_25C."""
@@ -171,8 +173,9 @@ def library(name, corner, grid, results, generator, edge, physical=()):
     delay, energy, templates = _templates(grid)
     registers = any(isinstance(result, RegisterResult) for result in results)
     comment = (f"Delays at {DELAY_PCT}% of the supply, slews from {SLEW_LOW_PCT}% to {SLEW_HIGH_PCT}%, "
-               f"each input driven by the edge of params/characterise.toml [edge.{edge.name}], the {edge.direction} "
-               f"output of {edge.cell} into {edge.load} at {edge.corner} (mirrored for the other direction), "
+               f"each input driven by the edge of params/characterise.toml [edge.{edge.name}], the "
+               f"{WORDS[edge.direction]} output of {edge.cell} into {edge.load} at {edge.corner}, mirrored for "
+               f"the other direction and "
                f"scaled so that its {SLEW_LOW_PCT}% to {SLEW_HIGH_PCT}% time is the index slew. "
                f"Internal energy is the supply energy less leakage and, on a rising output, the load charge.")
     if registers:

@@ -54,12 +54,12 @@ def characterise_command(params, build, glue=False, names=None):
         if unknown:
             raise ParamsError(f"unknown corner {', '.join(sorted(unknown))}; there are {', '.join(corners)}")
         corners = {name: corners[name] for name in names}
-    edges = {name: load_edge(edge_names[name], settings) for name in corners}
 
     # Stale libraries go first, so a failed run leaves none behind
     outputs = {name: build / "lib" / f"{stem}_{name}.lib" for name in corners}
     for path in outputs.values():
         path.unlink(missing_ok=True)
+    edges = {name: load_edge(edge_names[name], settings) for name in corners}
     netlists = _netlists(cells, build)
     started = time.monotonic()
     nominal = load_nominal(settings)
