@@ -2,11 +2,12 @@ import pytest
 
 from conftest import CASES, ROOT
 from ugvale.characterise.constraints import (BISECTION_STEPS, EXPANSIONS, RESOLUTION_SHARE, ConstraintError,
-                                             kind, parse_search, search_deck)
+                                             kind, parse_search, search_deck, stimulus)
 from ugvale.characterise.decks import subckt_ports
+from ugvale.characterise.edge import RAMP, load_edge
 from ugvale.characterise.measure import Table
 from ugvale.characterise.register import (RegisterError, clock_windows, parse_leakage, parse_windows,
-                                          register_states, worst_table)
+                                          register_states, window_deck, worst_table)
 from ugvale.characterise.settings import load_grids
 from ugvale.cells.table import CELLS
 from ugvale.params import load_sizing
@@ -17,11 +18,12 @@ CORNER = load_sizing().corners["ff"]
 GRID = load_grids(["ff"])["ff"]
 POINT = [(0, 0, GRID["slew_ns"][0], GRID["slew_ns"][0])]
 FLOP = (ROOT / "cells" / "ug_dfrq_1.spice").read_text()
+EDGE = load_edge("ugvale")
 
 
-def search(netlist, name, tmp_path, label, **options):
+def search(netlist, name, tmp_path, label, edge=EDGE, **options):
     deck = search_deck("ug_dfrq_1", subckt_ports(netlist, "ug_dfrq_1"), kind(name), CORNER, POINT,
-                       GRID["slew_ns"][0], GRID["register_settle_ns"], 0.006, "cell.spice", **options)
+                       GRID["slew_ns"][0], GRID["register_settle_ns"], 0.006, "cell.spice", edge, **options)
     return parse_search(simulate(deck, {"cell.spice": netlist}, tmp_path / "failed", label), POINT, label)
 
 
@@ -35,7 +37,7 @@ def test_bracket_without_a_crossing_fails(tmp_path):
 def test_far_seed_converges_within_the_count(tmp_path):
     near_ns, reference_ns, near_runs = search(FLOP, "setup_rise", tmp_path, "near")[0, 0]
     # The seed lies at the bottom of the search's reach, about 2.7 reference delays below the answer
-    reach_ns = GRID["register_settle_ns"] + GRID["slew_ns"][0] / 0.6
+    reach_ns = GRID["register_settle_ns"] + EDGE.span * GRID["slew_ns"][0]
     far_ns, _, far_runs = search(FLOP, "setup_rise", tmp_path, "far", first_seed_ns=-reach_ns)[0, 0]
     print(f"setup {near_ns:.5f} ns in {near_runs} runs from 0, {far_ns:.5f} ns in {far_runs} runs "
           f"from {-reach_ns:.3f} ns, reference {reference_ns:.4f} ns")
@@ -49,6 +51,55 @@ def test_reference_that_does_not_work_fails(tmp_path):
     stuck = FLOP.replace(".ends", "rstuck Q VSS 1\n.ends")
     with pytest.raises(ConstraintError, match="the reference run at a margin of .* does not work"):
         search(stuck, "setup_rise", tmp_path, "stuck")
+
+
+# DRIVER EDGE
+TAILED = load_edge("tailed", CASES / "edge_tailed.toml")
+
+
+def band_time(points, low, high):
+    def crossing(share):
+        level = low + share * (high - low)
+        for (time, value), (later, next_value) in zip(points, points[1:]):
+            if min(value, next_value) <= level <= max(value, next_value) and value != next_value:
+                return time + (later - time) * (level - value) / (next_value - value)
+        raise AssertionError(f"no crossing of {level}")
+    return crossing(0.8) - crossing(0.2)
+
+
+def test_register_windows_take_the_edge_at_the_tested_and_the_fast_slew():
+    slew, fast = GRID["slew_ns"][2], GRID["slew_ns"][0]
+    deck = window_deck("ug_dfrq_1", ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], "clock", clock_windows(), [slew],
+                       [0.006], CORNER, GRID, "cell.spice", TAILED)
+    waves = {}
+    for line in deck.splitlines():
+        if line.startswith("alter @v") and "[pwl]" in line:
+            numbers = [float(value) for value in line.split("[ ")[1].split(" ]")[0].split()]
+            waves[line.split("@v")[1].split("[")[0]] = list(zip(numbers[::2], numbers[1::2]))
+    count = len(TAILED.points)
+    vdd = CORNER.vdd
+    # RESET_B and D switch with the fast slew, CLK with the tested one
+    for pin, expected in (("RESET_B", fast), ("D", fast), ("CLK", slew)):
+        edges = waves[pin][1:]
+        assert len(edges) % count == 0
+        for start in range(0, len(edges), count):
+            part = [(time * 1e9, level) for time, level in edges[start:start + count]]
+            low, high = part[0][1], part[-1][1]
+            assert {low, high} == {0.0, vdd}
+            assert band_time(part, low, high) == pytest.approx(expected, rel=1e-4)
+
+
+def test_constraint_edges_cross_half_at_their_time():
+    values = {"te": 40.0, "m": 0.3, "sc": 0.5, "sr": 2.0, "sf": 0.01, "p": 2.5, "v": 0.65}
+    waves, _ = stimulus(kind("setup_rise"), TAILED)
+    data = [(eval(time, {}, values), eval(level, {}, values)) for time, level in waves["D"][1:]]
+    clock = [(eval(time, {}, values), eval(level, {}, values)) for time, level in waves["CLK"][1:]]
+    assert band_time(data, 0, 0.65) == pytest.approx(0.5) and band_time(clock, 0, 0.65) == pytest.approx(2.0)
+    assert band_time(data, 0, 0.65) != pytest.approx(band_time(clock, 0, 0.65))
+    for wave, half in ((data, 40.0 - 0.3), (clock, 40.0)):
+        below = max(index for index, (_, level) in enumerate(wave) if level <= 0.325)
+        (time, level), (later, next_level) = wave[below], wave[below + 1]
+        assert time + (later - time) * (0.325 - level) / (next_level - level) == pytest.approx(half)
 
 
 # WORST OF SIDE STATES
@@ -104,20 +155,20 @@ def window_line(q_levels, vdd, delay="1e-9", extra=""):
 def test_clock_windows_are_read_and_unsettled_q_fails():
     vdd = CORNER.vdd
     settled = [window.q for window in clock_windows()]
-    points = parse_windows(window_line(settled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+    points = parse_windows(window_line(settled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
     assert points[0, 0]["capture_rise"]["delay"] == pytest.approx(1.0)
     # Q within 2% of the supply of its rail has settled, and just past it has not
     inside = list(settled)
     inside[2] = 1 - 0.019
-    parse_windows(window_line(inside, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+    parse_windows(window_line(inside, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
     unsettled = list(settled)
     unsettled[2] = 1 - 0.021
     with pytest.raises(RegisterError, match="not settled"):
-        parse_windows(window_line(unsettled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+        parse_windows(window_line(unsettled, vdd), clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
     with pytest.raises(RegisterError, match="unparsed line"):
-        parse_windows(window_line(settled, vdd, extra=" 1"), clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+        parse_windows(window_line(settled, vdd, extra=" 1"), clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
     with pytest.raises(RegisterError, match="1 grid points have no figures"):
-        parse_windows("", clock_windows(), [0.02], [0.006], GRID, vdd, "clock")
+        parse_windows("", clock_windows(), [0.02], [0.006], GRID, vdd, "clock", RAMP)
 
 
 def test_leakage_of_a_state_that_lost_its_bit_fails():
