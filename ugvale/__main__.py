@@ -69,6 +69,7 @@ def main(argv=None):
     explore_command.add_argument("--check", action="store_true",
                                  help="sweep V_C and its neighbours again and compare with params/sizing.toml")
     explore_command.add_argument("--doc", type=Path, default=ROOT / "doc")
+    commands.add_parser("edge", help="choose each configuration's driver edge from ug_inv_1's output edges")
     arguments = parser.parse_args(argv)
 
     try:
@@ -117,6 +118,14 @@ def main(argv=None):
         elif arguments.command == "explore":
             from ugvale.explore.main import explore_command
             return explore_command(arguments.params, arguments.build, arguments.doc, arguments.check)
+        elif arguments.command == "edge":
+            from ugvale.characterise.edge_gen import EdgeError, edge_command
+            from ugvale.spice import SpiceError
+            try:
+                return edge_command(arguments.params, arguments.build)
+            except (EdgeError, SpiceError) as error:
+                print(f"ugvale: edge: {error}", file=sys.stderr)
+                return 2
     except (ParamsError, CellError, LefError, ViewError, KitCompareError) as error:
         print(f"ugvale: {error}", file=sys.stderr)
         return 2
