@@ -95,6 +95,13 @@ $(GLUE_EXTRACTED) &: signoff/glue.toml
 $(GLUE_LIBS) &: $(GLUE_EXTRACTED) $(CHARACTERISER) | venv
 	$(PY) -m ugvale characterise --glue
 
+# DRIVER EDGES
+# ug_inv_1's output edges at every corner and the choice of each configuration's driver edge, outside CI.
+# It rewrites the driver edges section of params/characterise.toml and signoff/edges.
+.PHONY: edge
+edge: build/extracted/ug_inv_1.spice | venv
+	$(PY) -m ugvale edge
+
 # KIT COMPARISON
 # Both sides of every pair on their extracted netlists at tt and ss, on three workers, outside CI
 KIT_COMPARE_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_dfrbp_1

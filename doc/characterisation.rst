@@ -32,6 +32,39 @@ The grids before the XOR2 ended at 1.4, 10 and 0.55 ns, and a review run had the
 The ss window settles for 15 ns, not 6 ns.
 The falling output of ug_mux2_1 from A1 (A0 low, S high) goes through the two series PMOS of the NOR2 pair onto X_N and then the output inverter, and took 6.5 ns at 0.5 fF, so with 6 ns it ended the window at 0.19 V and the run stopped.
 
+Driver edge
+-----------
+
+Each configuration has one driver edge, the shape that every input of its decks follows and that ``signoff`` takes as ``[models] waveform``.
+It is the output of ug_inv_1 at a fanout of 4, simulated on the extracted netlists: ug_inv_1 is driven by another ug_inv_1 from a ramp of the grid's middle slew and loaded by the A pins of four more, at every corner of the configuration, and its rising and its falling output are the candidates.
+The configurations are ugvale (tt, ss and ff at V_C), glue_typ (the kit's typical corner at 1.2 V) and glue (tt at V_C).
+
+Each candidate is stored rising, in units of its own 20% to 80% time.
+Its tails are cut at 0.5% and 99.5% of the swing, the part between is stretched to the full swing, and it is reduced to at most 40 points that stay within 0.2% of the swing of the stretched edge, with the 20% and 80% points kept as vertices so that the unit is exact.
+Against the simulated edge the stored points then lie within 0.50% to 0.64% of the swing, and each edge needs 15 to 20 points.
+
+The residual of a candidate at corner k is the largest relative difference in delay or output slew of ug_inv_1 between a run driven by the candidate and a run driven by corner k's own edge of the input's direction (its rising edge for a rising input, its falling edge for a falling one).
+Both runs cover the four corners of corner k's grid (smallest and largest slew by smallest and largest load) and both input directions.
+The candidate with the smallest worst residual over the configuration's corners is written to params/characterise.toml as ``[edge.NAME]`` and to signoff/edges/NAME.toml.
+``make edge`` runs ``python -m ugvale edge``, which prints every candidate's residual at every corner and keeps the table in build/edge/residuals.txt.
+
+Chosen edges from ``python -m ugvale edge`` at 190462d (27 simulations on 3 workers, 56 s):
+
+============  ===================  ==========  ======  =======================================
+config        taken at             fanout      points  residual
+============  ===================  ==========  ======  =======================================
+ugvale        ss, falling output   14.16 fF    17      tt 22.52%, ss 16.97%, ff 23.12%
+glue_typ      typ, rising output   15.31 fF    20      typ 10.76%
+glue          tt, rising output    14.66 fF    17      tt 13.38%
+============  ===================  ==========  ======  =======================================
+
+The fanout is the charge that the four A pins took over the chosen edge, divided by the supply.
+Every residual is above 5%, so each corner is a row in signoff/pending.
+The worst entry is always at the largest slew and the smallest load, where the receiving inverter switches while its input crosses its own threshold slowly.
+A fanout-of-4 edge flattens there, because the four receivers pass the same threshold and their Miller charge holds the node: at ss the falling edge takes 1.5 units to go from 87% to 94% of the swing.
+The receiver's delay and output slew follow the length of that flat part, and it differs between the rising and the falling edge of one corner, so no single shape reaches 5%.
+At ss at 20 ns and 0.5 fF the tt edge gives ug_inv_1 an output slew of 7.67 ns against 3.84 ns with the ss falling edge (99.58% worst), and either ss edge set against ss's edge of the other direction still differs by 16.97% (falling) and 23.96% (rising).
+
 Registers
 ---------
 
