@@ -65,6 +65,24 @@ A fanout-of-4 edge flattens there, because the four receivers pass the same thre
 The receiver's delay and output slew follow the length of that flat part, and it differs between the rising and the falling edge of one corner, so no single shape reaches 5%.
 At ss at 20 ns and 0.5 fF the tt edge gives ug_inv_1 an output slew of 7.67 ns against 3.84 ns with the ss falling edge (99.58% worst), and either ss edge set against ss's edge of the other direction still differs by 16.97% (falling) and 23.96% (rising).
 
+The cross-check of review row R4-1 (tests/crosscheck/test_driver_edge.py) drives ug_inv_1's A (at 0.5 fF) and ug_dfrq_1's CLK (Q at 2 fF) from a chain of two ug_inv_1 with 17 fF more on the net, so that the chain's slew lies near the fourth slew index at every corner.
+It compares each delay with the Liberty at the chain's measured slew and load, and beside it prints a run of the cell alone on the ugvale driver edge and on the straight ramp at that slew.
+The tolerance is 5%, the bound that ``signoff``'s arcs check allows between a Liberty entry and its own simulation.
+Figures from ``pytest tests/crosscheck/test_driver_edge.py`` at ae38809, with build/lib still on the straight ramp, as the worst difference from the chain over the four delays:
+
+======  ===========  ===============  ===============  ===========================
+corner  chain slew   Liberty (ramp)   driver edge      ramp, run alone
+======  ===========  ===============  ===============  ===========================
+tt      0.730 ns     −12.8%           +5.6%            −12.9%
+ss      5.216 ns     −20.5%           +25.1%           −20.4%
+ff      0.294 ns     −7.8%            +1.6%            −7.9%
+======  ===========  ===============  ===============  ===========================
+
+The driver edge passes at ff and misses at tt (ug_dfrq_1 cell_fall) and at ss (every delay, +8.7% to +25.1%), and the ramp misses at every corner.
+The chain's own edge therefore lies between the ramp and the fanout-of-4 edge in its effect on the receivers, and one shape a configuration cannot follow the receivers' share of a net's load.
+With the tt edge swapped in at ss the four delays move by +12.8% to +49.8%, so the test catches that copy, but only a tolerance above 25% would also pass the chosen edge.
+Both misses are listed in signoff/pending, and the test marks them as expected failures.
+
 Registers
 ---------
 
