@@ -8,13 +8,14 @@ The corners are those of params/sizing.toml: tt at 0.65 V and 25 °C, ss at 0.58
 Method
 ------
 
-Each input of each arc is driven by a straight ramp from rail to rail, which takes the slew index divided by 0.6, so its 20% to 80% time is the index.
+Each input of each arc is driven by the configuration's driver edge (Driver edge, below), scaled so that its 20% to 80% time is the slew index and mirrored for a falling input.
+This holds for the table decks and their side states, the register's windows, its constraint searches and its pulse widths.
 Delays are taken at 50% of the supply on input and output, and slews from 20% to 80%.
 The library header states the thresholds, the driver and the energy definition.
 
 One deck sweeps a whole table of one arc in a ``.control`` loop, so the models load once.
 At every grid point the input rises and then falls, so one transient gives both output edges.
-Each edge has a window of the input ramp plus ``settle_ns`` plus ``settle_ns_per_pf`` times the load (params/characterise.toml), and the output must end the window within 2% of the supply of its rail, or the run stops.
+Each edge has a window of the whole input edge plus ``settle_ns`` plus ``settle_ns_per_pf`` times the load (params/characterise.toml), and the output must end the window within 2% of the supply of its rail, or the run stops.
 
 - Delay and slew tables are 5 by 5 in input slew and output load.
   Where a side input can take more than one sensitising level, every level is run and each grid point takes the delay and slew of the slowest level.

@@ -3,8 +3,9 @@ import tomllib
 import pytest
 
 from conftest import CASES, ROOT
+from ugvale.characterise.edge import edge_points
 from ugvale.characterise.edge_gen import (
-    MOST_POINTS, POINT_ERROR_SHARE, SECTION, TAIL_SHARE, Candidate, EdgeError, _edge_points, choose, normalise,
+    MOST_POINTS, POINT_ERROR_SHARE, SECTION, TAIL_SHARE, Candidate, EdgeError, choose, normalise,
     parse_measures, parse_waveform, replace_section, residual_pct, residual_table, section_text, waveform_text)
 
 VDD = 0.65
@@ -93,12 +94,12 @@ def test_a_log_missing_a_point_fails():
 # SCALING
 def test_an_edge_scaled_to_a_slew_crosses_20_and_80_percent_that_slew_apart():
     candidate = _candidate("tt", "rise")
-    rising = _edge_points(candidate, 2.0, 0.3, 0.0, VDD)
+    rising = edge_points(candidate, 2.0, 0.3, 0.0, VDD)
     assert rising[0] == (2.0, 0.0)
     shares = [(time, level / VDD) for time, level in rising]
     assert _crossing(shares, 0.8) - _crossing(shares, 0.2) == pytest.approx(0.3)
 
-    falling = _edge_points(candidate, 2.0, 0.3, VDD, 0.0)
+    falling = edge_points(candidate, 2.0, 0.3, VDD, 0.0)
     mirrored = [(time, 1 - level / VDD) for time, level in falling]
     assert _crossing(mirrored, 0.8) - _crossing(mirrored, 0.2) == pytest.approx(0.3)
 

@@ -7,7 +7,6 @@ from conftest import CASES, ROOT
 
 NAMES = ("ugvale", "glue_typ", "glue")
 PARAMS = ROOT / "params" / "characterise.toml"
-SECTION = "# DRIVER EDGES"
 
 
 def read(path):
@@ -111,9 +110,6 @@ def test_configuration_includes_its_own_edge(name):
     assert f"signoff/edges/{name}.toml" in ([include] if isinstance(include, str) else include)
 
 
-# The edge command writes the section and the three files together, so this runs once both are on the branch
-@pytest.mark.xfail(SECTION not in PARAMS.read_text(), strict=True,
-                   reason="params/characterise.toml has no driver edge section yet, only the ramp placeholders")
 @pytest.mark.parametrize("name", NAMES)
 def test_signoff_edges_equal_the_parameters(name):
     path = ROOT / "signoff" / "edges" / f"{name}.toml"

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 import pytest
 
 from .conftest import FAILED, ROOT, single
-from ugvale.characterise.edge_gen import _edge_points, candidates_at, load_configurations
+from ugvale.characterise.edge import RAMP, edge_points
+from ugvale.characterise.edge_gen import candidates_at, load_configurations
 from ugvale.params import load_sizing
 from ugvale.spice import simulate
 
@@ -22,7 +23,6 @@ STEPS_PER_SLEW = 200
 SHAPE_MISS = "listed miss crosscheck:driver_edge in signoff/pending: the fanout-of-4 edge is not the chain's edge"
 RAMP_MISS = ("build/lib is on the straight ramp until the characteriser drives its decks with the driver edge; "
              "the one-point run on the edge stands for its entry meanwhile")
-RAMP = ((0.0, 0.0), (1 / 0.6, 1.0))
 MEASURES = ("slew_rise", "slew_fall", "slew_again", "charge", "inv_fall", "inv_rise", "q_rise", "q_fall",
             "q_level", "q_cleared")
 ENTRIES = (("ug_inv_1", "Y", "cell_fall", "inv_fall", "slew_rise", INV_LOAD_PF),
@@ -111,9 +111,9 @@ def deck(corner, grid, driver):
         step = grid["slew_ns"][3] / STEPS_PER_SLEW
     else:
         shape, slews = driver
-        wave = [(0, 0), *_edge_points(shape, t1, slews["slew_rise"], 0, vdd),
-                *_edge_points(shape, t2, slews["slew_fall"], vdd, 0),
-                *_edge_points(shape, t3, slews["slew_again"], 0, vdd)]
+        wave = [(0, 0), *edge_points(shape, t1, slews["slew_rise"], 0, vdd),
+                *edge_points(shape, t2, slews["slew_fall"], vdd, 0),
+                *edge_points(shape, t3, slews["slew_again"], 0, vdd)]
         lines.append("vin drive 0 pwl(" + " ".join(f"{time:.9g}n {level:.6g}" for time, level in wave) + ")")
         step = min(slews.values()) / STEPS_PER_SLEW
     lines += [
@@ -177,7 +177,7 @@ def runs():
     configuration = load_configurations()["ugvale"]
     corners, grids = configuration.corners, configuration.grids
     chosen = _edge_table()
-    shapes = {"ramp": Shape(RAMP), "edge": Shape(tuple(tuple(point) for point in chosen["points"]))}
+    shapes = {"ramp": Shape(RAMP.points), "edge": Shape(tuple(tuple(point) for point in chosen["points"]))}
 
     def run(corner, label, driver):
         text = simulate(deck(corners[corner], grids[corner], driver), files, FAILED, f"driver_{label}_{corner}")

@@ -52,8 +52,8 @@ def test_energy_grows_by_the_extra_load(setting):
     assert abs(fall_fj) <= ENERGY_SHARE * expected_fj
 
 
-# Only a straight ramp is read, the input that the bench's device-under-test part drives
-ITEM = re.compile(r"the table gives [\d.]+ ps at slew ([\d.]+) (ps|ns) \(a straight ramp\), load ([\d.]+) fF; "
+# Only the library's driver edge is read, which the bench puts on the pin of its device-under-test part
+ITEM = re.compile(r"the table gives [\d.]+ ps at slew ([\d.]+) (ps|ns) \(models\.waveform\), load ([\d.]+) fF; "
                   r"ngspice ([\d.]+) ps$")
 
 
@@ -92,7 +92,7 @@ def arcs_items(report_path):
 def test_inverter_delay_against_signoff_arcs(setting):
     misses = []
     for name, edge, slew_ns, load_pf, signoff_ps in arcs_items(REPORT):
-        found = run_inverter(setting, f"kit_compare/arcs_{slew_ns:g}_{load_pf:g}", drive="ramp", load=load_pf,
+        found = run_inverter(setting, f"kit_compare/arcs_{slew_ns:g}_{load_pf:g}", drive="edge", load=load_pf,
                              slew_ns=slew_ns)
         bench_ps = found[edge]["delay"]
         print(f"{name}: slew {slew_ns * 1e3:g} ps, load {load_pf * 1e3:g} fF, signoff {signoff_ps:.1f} ps, "

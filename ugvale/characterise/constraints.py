@@ -262,6 +262,9 @@ def search_deck(cell, ports, item, corner, points, fast_slew, settle_ns, load_pf
     removal = item.name == "removal"
     settle_s = settle_ns * 1e-9
     span = _number(edge.span)
+    # The margin reaches past the end of the related edge's tail either way, because a slow clock edge
+    # can store D, and hold Q short of its rail, well after its 50% crossing
+    tail = _number(edge.span - edge.crossing(0.5))
     if first_seed_ns is not None:
         first_seed = f"{first_seed_ns * 1e-9:.6g}"
     else:
@@ -295,7 +298,7 @@ def search_deck(cell, ports, item, corner, points, fast_slew, settle_ns, load_pf
             f"  let sc_s = {constrained * 1e-9:.6g}",
             f"  let sr_s = {related * 1e-9:.6g}",
             f"  let sf_s = {fast_slew * 1e-9:.6g}",
-            f"  let reach = settle_s + {span}*sc_s",
+            f"  let reach = settle_s + {span}*sc_s + {tail}*sr_s",
             f"  let te_s = 3*settle_s + reach + {span}*sr_s",
             f"  let stop_s = te_s + reach + settle_s + {span}*sc_s",
             "  let end_s = stop_s - settle_s/10",

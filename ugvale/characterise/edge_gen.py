@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ugvale.characterise.decks import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, header, subckt_ports
+from ugvale.characterise.edge import edge_points
 from ugvale.characterise.settings import load_grids
 from ugvale.params import ROOT, ParamsError, load_corners, load_sizing, read_table, write_atomic
 from ugvale.spice import run_folder, simulate, workers
@@ -78,14 +79,6 @@ def load_configurations(params=ROOT / "params"):
 
 
 # EDGE SCALING
-def _edge_points(edge, start_ns, slew_ns, low, high):
-    """The edge with its 20% to 80% time set to slew_ns, from start_ns, going from level low to level high.
-
-    Kept to the contract of edge_points in ugvale/characterise/edge.py until that module is merged.
-    """
-    return [(start_ns + time * slew_ns, low + share * (high - low)) for time, share in edge.points]
-
-
 def _span(points):
     return points[-1][0] - points[0][0]
 
@@ -340,7 +333,7 @@ def residual_deck(edge, corner, grid, netlist):
         first = LEAD_NS
         second = first + window
         end = second + window
-        wave = [(0, 0), *_edge_points(edge, first, slew, 0, vdd), *_edge_points(edge, second, slew, vdd, 0)]
+        wave = [(0, 0), *edge_points(edge, first, slew, 0, vdd), *edge_points(edge, second, slew, vdd, 0)]
         step = min(slew / STEPS_PER_EDGE, window / STEPS_PER_WINDOW)
         lines += [
             f"alter @vA[pwl] = [ {_pwl(wave)} ]",

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ugvale.characterise.arcs import ArcError, evaluate, worst
+from ugvale.characterise.edge import RAMP, edge_points, load_edge
 from ugvale.characterise.decks import (DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, DeckError, leakage_deck,
                                        leakage_pw, ramp_ns, state_lines, subckt_ports)
 from ugvale.characterise.settings import lef_area, load_grids
@@ -187,8 +188,9 @@ def gate_deck(part, pin, states, corner, grid, netlists, drive="cell", load="fan
               slew_ns=None):
     """Deck of one switched input over its side states, and the netlist files it reads.
 
-    drive is "cell" for a driver cell's own edge or "ramp" for a straight ramp on the pin, and load is
-    "fanout" for four copies of the cell at the pin, or a capacitance in pF.
+    drive is "cell" for a driver cell's own edge, "ramp" for a straight ramp on the pin or "edge" for the
+    library's driver edge on the pin, and load is "fanout" for four copies of the cell at the pin, or a
+    capacitance in pF.
     """
     vdd = corner.vdd
     driver = driver_of(part)
@@ -196,11 +198,14 @@ def gate_deck(part, pin, states, corner, grid, netlists, drive="cell", load="fan
     ports = {cell: _ports(netlists, cell) for cell in cells}
     middle, window = gate_window_ns(corner, grid, FANOUT_LOAD_PF if load == "fanout" else load + extra_pf)
     slew = slew_ns or middle
-    ramp = ramp_ns(slew)
+    shape = load_edge("ugvale") if drive == "edge" else RAMP
+    ramp = shape.span * slew
+    # The window grows with the edge, so a slow pin edge ends inside it
+    window += ramp - ramp_ns(middle)
     start1 = LEAD_NS
     start2 = start1 + window
     end = start2 + window
-    wave = [(0, 0), (start1, 0), (start1 + ramp, vdd), (start2, vdd), (start2 + ramp, 0)]
+    wave = [(0, 0), *edge_points(shape, start1, slew, 0, vdd), *edge_points(shape, start2, slew, vdd, 0)]
 
     # edges
     if drive == "cell":
@@ -213,7 +218,7 @@ def gate_deck(part, pin, states, corner, grid, netlists, drive="cell", load="fan
                                _supplies({through: "ramp", driver.output: "drive",
                                           **{name: "0" for name in driver_levels}}, "vdd"))
         ramp_node = "ramp"
-    elif drive == "ramp":
+    elif drive in ("ramp", "edge"):
         pin_rises_first = True
         driver_line = ""
         ramp_node = "drive"

@@ -15,6 +15,7 @@ make canvas-study  # every candidate row and rail through drawing, width search,
 make array    # the central-cell test array ug_central_array from the drawn cells (part of make cells)
 make slice-array  # the SIPO proof array ug_sipo_array from params/slice.toml (part of make cells)
 make sipo-shift  # a bit walked through the extracted ug_sipo_array in ngspice at tt, figures in build/shift/report.txt
+make edge     # ug_inv_1's output edges at fanout of 4 and each configuration's driver edge with its residuals (outside CI)
 make slice-check  # bits between ties and every drop of params/slice.toml on the drawn cells (part of make check)
 make soft-synth  # the soft block ug_frame_soft synthesised onto ugvale cells, proved equal to its RTL
 make soft-sim    # its gate-level simulation with the cells' delays (SOFT_SIM_NETLIST=path for another netlist)
