@@ -10,7 +10,7 @@ from ugvale.cells.lef import LefError, site_lef, write_lef
 from ugvale.cells.schematic import write_schematic
 from ugvale.cells.table import CELLS, lookup
 from ugvale.params import load_canvas, load_sizing
-from ugvale.views.verilog import ViewError, table_value, verilog_expression, write_verilog
+from ugvale.views.verilog import TIMING_DEFINE, ViewError, table_value, verilog_expression, write_verilog
 
 LIBERTY = CASES / "specify_tt.lib"
 SLEW = (0.05, 0.1, 0.2)
@@ -142,8 +142,8 @@ module bench;
   end
 endmodule
 """)
-    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "ugvale.v", "bench.v"],
-                   cwd=tmp_path, check=True)
+    subprocess.run(["iverilog", "-g2012", "-gspecify", f"-D{TIMING_DEFINE}", "-o", "bench.vvp", "ugvale.v",
+                    "bench.v"], cwd=tmp_path, check=True)
     run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True,
                          capture_output=True, text=True)
     changes = [line for line in run.stdout.splitlines() if line[:2] in ("Y ", "X ")]
@@ -277,10 +277,64 @@ module bench;
 endmodule
 """)
     (tmp_path / "ugvale.v").write_text(model)
-    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "ugvale.v", "bench.v"],
+    subprocess.run(["iverilog", "-g2012", "-gspecify", f"-D{TIMING_DEFINE}", "-o", "bench.vvp", "ugvale.v", "bench.v"],
                    cwd=tmp_path, check=True, capture_output=True)
     run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
     assert [line for line in run.stdout.splitlines() if line[:4] in ("viol", "met ")] == ["violated x", "met 1"]
+
+
+# Two registers in a row, a 100 ns clock, D of the first rising LEAD ns before the second clock edge
+SHIFT_BENCH = """`timescale 1ns/1ps
+module bench;
+  parameter real LEAD = 50.0;
+  reg d = 0, clk = 0, reset_b = 1;
+  wire q0, q1;
+  ug_dfrq_1 first (.D(d), .CLK(clk), .RESET_B(reset_b), .Q(q0));
+  ug_dfrq_1 second (.D(q0), .CLK(clk), .RESET_B(reset_b), .Q(q1));
+  always #50 clk = ~clk;
+  initial begin
+    #1 reset_b = 0;
+    #19 reset_b = 1;
+    #(130 - LEAD) d = 1;
+    #(LEAD + 100) d = 0;
+  end
+  always @(posedge clk) #20 $display("EDGE %0d %b%b", $time - 20, q0, q1);
+  initial #620 $finish;
+endmodule
+"""
+
+
+def shift(tmp_path, model, lead, timing):
+    (tmp_path / "ugvale.v").write_text(model)
+    (tmp_path / "bench.v").write_text(SHIFT_BENCH)
+    flags = ["-gspecify", f"-D{TIMING_DEFINE}"] if timing else []
+    subprocess.run(["iverilog", "-g2012", *flags, f"-Pbench.LEAD={lead}", "-o", "bench.vvp", "ugvale.v", "bench.v"],
+                   cwd=tmp_path, check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    return [line.split()[2] for line in run.stdout.splitlines() if line.startswith("EDGE ")]
+
+
+def test_icarus_registers_in_a_row_shift_without_delays(tmp_path):
+    model = (ROOT / "verilog" / "ugvale.v").read_text()
+    assert shift(tmp_path, model, 50, timing=False) == ["00", "10", "01", "00", "00", "00"]
+
+
+def test_icarus_registers_in_a_row_without_the_guard_give_x(tmp_path):
+    """A copy with the procedural checks always compiled, as before the guard, gives x in the second register."""
+    model = (ROOT / "verilog" / "ugvale.v").read_text()
+    guard = f"`ifdef {TIMING_DEFINE}\n"
+    assert model.count(guard) == 1
+    start = model.index(guard)
+    end = model.index("`endif\n`endif\n", start)
+    unguarded = model[:start] + model[start + len(guard):end] + "`endif\n" + model[end + len("`endif\n`endif\n"):]
+    assert "x" in "".join(shift(tmp_path, unguarded, 50, timing=False))
+
+
+def test_icarus_registers_in_a_row_with_timing_flag_a_setup_violation(tmp_path):
+    model = (ROOT / "verilog" / "ugvale.v").read_text()
+    setup = specify(model, "ug_dfrq_1")["setuphold", "posedge CLK", "posedge D"][0]
+    assert shift(tmp_path, model, 50, timing=True) == ["00", "10", "01", "00", "00", "00"]
+    assert shift(tmp_path, model, 0.5 * setup, timing=True)[1][0] == "x"
 
 
 def test_yosys_maps_an_asynchronous_clear_register_onto_the_flip_flop(tmp_path):

@@ -40,10 +40,13 @@ module ug_dfrq_1 (input D, input CLK, input RESET_B, output reg Q);
     $width(negedge RESET_B, 1.106, 0, notifier);
   endspecify
 
+`ifdef UGVALE_TIMING
 `ifdef __ICARUS__
   // Icarus reads the timing checks above without running them, so the same limits are
   // checked here. An offset is a data or reset edge's time less the clock edge's, and a
   // check is violated when the offset lies between minus the setup (lead) and the hold (lag).
+  // Only a timing run compiles them: with zero delays Q of one register moves in the time
+  // step of the clock edge and would fail the hold check of the next.
   realtime clock_rise = -1.0e9, clock_fall = -1.0e9, data_rise = -1.0e9, data_fall = -1.0e9;
   realtime clear_rise = -1.0e9, clear_fall = -1.0e9;
   function in_window(input real offset, input real lead, input real lag);
@@ -82,6 +85,7 @@ module ug_dfrq_1 (input D, input CLK, input RESET_B, output reg Q);
   end
   always @(negedge RESET_B)
     clear_fall = $realtime;
+`endif
 `endif
 endmodule
 

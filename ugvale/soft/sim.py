@@ -6,6 +6,7 @@ from pathlib import Path
 from ugvale.params import ROOT
 from ugvale.soft.prbs import prbs7
 from ugvale.soft.synth import NETLIST, SoftError
+from ugvale.views.verilog import TIMING_DEFINE
 
 HERE = Path(__file__).resolve().parent
 MODELS = (ROOT / "verilog" / "ugvale.v",)
@@ -106,7 +107,7 @@ def simulate(netlist, models=MODELS, work=None):
         f"{reset_b}{load}{d:08b}{piso_si}{sipo_si}\n" for reset_b, load, d, piso_si, sipo_si in stimulus()))
     sources = [str(Path(path).resolve()) for path in models] + [str(netlist), str(HERE / "bench.v")]
     try:
-        subprocess.run(["iverilog", "-g2012", "-gspecify", f"-Pbench.CYCLES={SAMPLES - 1}", "-s", "bench",
+        subprocess.run(["iverilog", "-g2012", "-gspecify", f"-D{TIMING_DEFINE}", f"-Pbench.CYCLES={SAMPLES - 1}", "-s", "bench",
                         "-o", "bench.vvp", *sources], cwd=work, check=True, capture_output=True, text=True,
                        timeout=TIMEOUT)
         run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=work, check=True, capture_output=True, text=True,

@@ -273,6 +273,9 @@ def register_timing(library, cell, slew, load, templates):
 
 
 # VERILOG WRITING
+TIMING_DEFINE = "UGVALE_TIMING"     # set beside -gspecify by a simulation with delays
+
+
 def _ns(value):
     return f"{value:.4g}"
 
@@ -313,10 +316,13 @@ def _register_body(register, timing):
         f"    $width(negedge {clear}, {_ns(cleared)}, 0, notifier);",
         "  endspecify",
         "",
+        f"`ifdef {TIMING_DEFINE}",
         "`ifdef __ICARUS__",
         "  // Icarus reads the timing checks above without running them, so the same limits are",
         "  // checked here. An offset is a data or reset edge's time less the clock edge's, and a",
         "  // check is violated when the offset lies between minus the setup (lead) and the hold (lag).",
+        "  // Only a timing run compiles them: with zero delays Q of one register moves in the time",
+        "  // step of the clock edge and would fail the hold check of the next.",
         "  realtime clock_rise = -1.0e9, clock_fall = -1.0e9, data_rise = -1.0e9, data_fall = -1.0e9;",
         "  realtime clear_rise = -1.0e9, clear_fall = -1.0e9;",
         "  function in_window(input real offset, input real lead, input real lag);",
@@ -357,6 +363,7 @@ def _register_body(register, timing):
         "  end",
         f"  always @(negedge {clear})",
         "    clear_fall = $realtime;",
+        "`endif",
         "`endif",
     ]
     return lines

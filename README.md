@@ -87,7 +87,7 @@ ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, 
 ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
 Liberty at tt, ss and ff is in lib/ for all five logic cells, with ug_tap, ug_endcap and the fill cells by their area alone.
 doc/kit_comparison.rst sets each central cell beside its kit counterpart (sg13g2_inv_1, sg13g2_buf_1, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_dfrbp_1) in one ngspice bench at tt and ss of V_C, on both extracted netlists at fanout of 4: area, pin capacitance, delay, slew, energy and leakage, and for the flip-flops clock to Q, setup and hold.
-The flip-flop's Liberty is a `ff` group with an asynchronous `clear`, CLK to Q and RESET_B to Q tables, and setup, hold, recovery, removal and pulse-width tables (doc/characterisation.rst, Registers). Its Verilog model has those checks in a specify block with a notifier that sets Q to x, and the same checks in procedural code for Icarus, which runs no timing check.
+The flip-flop's Liberty is a `ff` group with an asynchronous `clear`, CLK to Q and RESET_B to Q tables, and setup, hold, recovery, removal and pulse-width tables (doc/characterisation.rst, Registers). Its Verilog model has those checks in a specify block with a notifier that sets Q to x, and the same checks in procedural code for Icarus, which runs no timing check. The procedural checks are compiled only when `UGVALE_TIMING` is defined, so a timing simulation in Icarus is run with `-gspecify -DUGVALE_TIMING`. Without both the model has zero delays and no checks, as a functional gate-level simulation expects: there the Q of one flip-flop moves in the time step of the clock edge, and a hold check on the next flip-flop would set it to x.
 Its area is 44.352 um² against 52.62 um² for sg13g2_dfrbp_1, and its delays, energy, setup and hold beside that cell's are in doc/kit_comparison.rst.
 ug_mux2_1 is flexcell's MUX2 with the INV pair in its select and output inverters, the NAND2 pair in its NMOS stacks and the NOR2 pair in its PMOS stacks. flexcell's select net passes its second data input when high, which a generator test checks in ngspice before the pin map names them A1 and S.
 ug_xor2_1 is flexcell's XOR2, two input inverters and a two-high complex gate onto X, with every device drawn at the pair of its stage through the same explicit-width classes (INV pair in the input inverters, NAND2 pair in the NMOS stacks, NOR2 pair in the PMOS stacks).
