@@ -1,6 +1,6 @@
 /* glue at tt_0p65V_25C, written by ugvale.characterise from ngspice runs on the netlists that signoff extract writes */
 library (glue_tt_0p65V_25C) {
-  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by a straight ramp from rail to rail in the slew over 0.6. Internal energy is the supply energy less leakage and, on a rising output, the load charge.";
+  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by the edge of params/characterise.toml [edge.glue], the rising output of ug_inv_1 into 4 x ug_inv_1 A at tt, mirrored for the other direction and scaled so that its 20% to 80% time is the index slew. Internal energy is the supply energy less leakage and, on a rising output, the load charge.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -52,9 +52,9 @@ library (glue_tt_0p65V_25C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00291872;
-      rise_capacitance : 0.00291635;
-      fall_capacitance : 0.00292108;
+      capacitance : 0.00291208;
+      rise_capacitance : 0.00291232;
+      fall_capacitance : 0.00291185;
       max_transition : 1.4;
     }
     pin (Y) {
@@ -69,52 +69,52 @@ library (glue_tt_0p65V_25C) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.0719301, 0.0887244, 0.129366, 0.193504, 0.305234, 0.480536, 0.703557", \
-            "0.0855482, 0.102578, 0.14357, 0.207929, 0.319804, 0.495189, 0.718231", \
-            "0.116713, 0.133865, 0.17518, 0.239794, 0.351904, 0.527444, 0.750551", \
-            "0.175088, 0.192025, 0.233342, 0.298233, 0.410536, 0.586161, 0.809428", \
-            "0.281947, 0.306354, 0.351122, 0.415855, 0.52832, 0.704168, 0.927307", \
-            "0.453089, 0.494892, 0.569935, 0.652304, 0.765006, 0.940803, 1.16419", \
-            "0.661413, 0.72664, 0.842564, 0.968215, 1.11877, 1.29695, 1.51999" \
+            "0.0813075, 0.0979774, 0.138491, 0.202558, 0.314246, 0.489526, 0.712514", \
+            "0.106495, 0.123357, 0.164113, 0.228322, 0.340099, 0.515429, 0.738441", \
+            "0.160982, 0.179463, 0.220851, 0.285182, 0.397065, 0.572464, 0.795517", \
+            "0.236761, 0.268572, 0.321251, 0.389128, 0.500971, 0.676338, 0.899388", \
+            "0.314606, 0.37062, 0.480806, 0.581852, 0.708007, 0.884786, 1.1076", \
+            "0.429439, 0.500222, 0.65121, 0.849413, 1.07317, 1.29167, 1.52541", \
+            "0.572795, 0.657014, 0.838289, 1.08215, 1.4352, 1.8148, 2.11524" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.0521509, 0.0740612, 0.128829, 0.216452, 0.369797, 0.61077, 0.91746", \
-            "0.052179, 0.0740885, 0.128836, 0.216458, 0.369796, 0.610762, 0.917453", \
-            "0.0521923, 0.0740912, 0.128851, 0.216484, 0.369795, 0.61076, 0.917448", \
-            "0.0566435, 0.0755866, 0.128832, 0.216489, 0.36984, 0.610804, 0.917471", \
-            "0.0895646, 0.10171, 0.140845, 0.21838, 0.369818, 0.610785, 0.917491", \
-            "0.158143, 0.176565, 0.21037, 0.261744, 0.384059, 0.610917, 0.917476", \
-            "0.254193, 0.279941, 0.326882, 0.379279, 0.463033, 0.646378, 0.92342" \
+            "0.0521513, 0.0740633, 0.128829, 0.216452, 0.369797, 0.61077, 0.91746", \
+            "0.0523995, 0.0740723, 0.128836, 0.216458, 0.369795, 0.610761, 0.917452", \
+            "0.0637387, 0.0808092, 0.130929, 0.216635, 0.369795, 0.61076, 0.917449", \
+            "0.11912, 0.131097, 0.159698, 0.228306, 0.37231, 0.610813, 0.91747", \
+            "0.184862, 0.229396, 0.277496, 0.322056, 0.414508, 0.624503, 0.920183", \
+            "0.23722, 0.303234, 0.441805, 0.555748, 0.642612, 0.76269, 0.983358", \
+            "0.296281, 0.371808, 0.541317, 0.767176, 0.987486, 1.13072, 1.27703" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.0762166, 0.0940734, 0.137163, 0.205061, 0.323273, 0.508712, 0.744593", \
-            "0.0899492, 0.108124, 0.151679, 0.219872, 0.338279, 0.523833, 0.759769", \
-            "0.121779, 0.140099, 0.184078, 0.252619, 0.371351, 0.557116, 0.793169", \
-            "0.181783, 0.199859, 0.243888, 0.312786, 0.431808, 0.617719, 0.853938", \
-            "0.297245, 0.32067, 0.365345, 0.434106, 0.553371, 0.739592, 0.975793", \
-            "0.487129, 0.528088, 0.600725, 0.679254, 0.797886, 0.98409, 1.22056", \
-            "0.723401, 0.787939, 0.90176, 1.02356, 1.16719, 1.35232, 1.58844" \
+            "0.0863585, 0.10409, 0.147025, 0.214838, 0.332998, 0.518409, 0.754276", \
+            "0.112542, 0.130566, 0.173866, 0.241882, 0.360175, 0.545664, 0.781568", \
+            "0.170454, 0.189689, 0.233334, 0.30159, 0.420067, 0.60567, 0.841636", \
+            "0.260458, 0.28859, 0.340556, 0.410837, 0.529327, 0.714953, 0.950968", \
+            "0.360252, 0.423365, 0.526413, 0.620322, 0.748765, 0.934343, 1.17014", \
+            "0.492063, 0.574459, 0.747784, 0.955004, 1.15309, 1.36911, 1.61047", \
+            "0.65323, 0.752552, 0.964775, 1.24549, 1.62418, 1.95806, 2.24984" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.0544727, 0.0774325, 0.134827, 0.22666, 0.387374, 0.639924, 0.961351", \
-            "0.0544839, 0.0774525, 0.13484, 0.226665, 0.38737, 0.639919, 0.961349", \
-            "0.054497, 0.0774473, 0.134854, 0.226701, 0.387398, 0.639924, 0.961347", \
-            "0.056892, 0.0777406, 0.134858, 0.226688, 0.387395, 0.639992, 0.961363", \
-            "0.0863947, 0.0988211, 0.142215, 0.226899, 0.387428, 0.640021, 0.961462", \
-            "0.158677, 0.174526, 0.203067, 0.260153, 0.394585, 0.640025, 0.961483", \
-            "0.260925, 0.28383, 0.324242, 0.367747, 0.459087, 0.661071, 0.962181" \
+            "0.0544785, 0.0774333, 0.134827, 0.226659, 0.387374, 0.639924, 0.961351", \
+            "0.0545041, 0.0774499, 0.134833, 0.226672, 0.387372, 0.63992, 0.961348", \
+            "0.0625765, 0.081974, 0.136064, 0.226701, 0.387395, 0.639937, 0.961344", \
+            "0.115359, 0.123613, 0.156315, 0.234696, 0.388751, 0.639958, 0.961391", \
+            "0.213449, 0.242416, 0.271524, 0.308438, 0.418947, 0.64891, 0.962457", \
+            "0.287733, 0.363495, 0.493097, 0.561674, 0.623664, 0.749602, 1.00835", \
+            "0.360218, 0.452437, 0.649313, 0.872454, 1.00792, 1.10582, 1.23684" \
           );
         }
       }
@@ -124,26 +124,26 @@ library (glue_tt_0p65V_25C) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.00115923, 0.00116774, 0.00117607, 0.0011782, 0.00118127, 0.00118236, 0.00118285", \
-            "0.00114116, 0.00115293, 0.00116703, 0.00117254, 0.00117653, 0.00117995, 0.00118103", \
-            "0.00111597, 0.00113202, 0.00115076, 0.0011618, 0.00117035, 0.00117488, 0.00117719", \
-            "0.00109443, 0.00110959, 0.00113159, 0.00114851, 0.00115904, 0.00116487, 0.00116926", \
-            "0.00107557, 0.00108858, 0.0011089, 0.00112817, 0.00114441, 0.0011559, 0.00115964", \
-            "0.00106027, 0.00107079, 0.00108776, 0.00110512, 0.00112393, 0.00113919, 0.00114898", \
-            "0.0010507, 0.00105922, 0.00107369, 0.00108873, 0.0011054, 0.00112195, 0.00113428" \
+            "0.00116565, 0.00117196, 0.00117693, 0.00117923, 0.00118049, 0.00118119, 0.00118175", \
+            "0.00115113, 0.00116146, 0.00117097, 0.00117572, 0.00117848, 0.00117989, 0.0011807", \
+            "0.00113135, 0.00114596, 0.00116168, 0.00117052, 0.00117594, 0.00117898, 0.00117869", \
+            "0.0011087, 0.00112468, 0.001145, 0.00115866, 0.00116755, 0.00117234, 0.00117531", \
+            "0.00108796, 0.00110246, 0.00112432, 0.00114213, 0.00115624, 0.00116486, 0.00116945", \
+            "0.00107021, 0.00108228, 0.00110188, 0.00112063, 0.00113868, 0.00115205, 0.00116022", \
+            "0.00105883, 0.00106897, 0.00108574, 0.00110282, 0.00112151, 0.00113774, 0.00114883" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "-4.6405e-05, -3.61926e-05, -2.73934e-05, -2.3068e-05, -2.07231e-05, -1.94898e-05, -1.88736e-05", \
-            "-7.03601e-05, -5.42707e-05, -3.83219e-05, -2.97741e-05, -2.45864e-05, -2.17427e-05, -2.03635e-05", \
-            "-0.000100392, -8.17696e-05, -5.82004e-05, -4.326e-05, -3.25855e-05, -2.67712e-05, -2.36595e-05", \
-            "-0.000126229, -0.000108828, -8.26662e-05, -6.18095e-05, -4.55853e-05, -3.51235e-05, -2.95399e-05", \
-            "-0.000148054, -0.000133713, -0.000109961, -8.72232e-05, -6.59091e-05, -4.99697e-05, -4.01502e-05", \
-            "-0.000165021, -0.000153833, -0.000134627, -0.000114387, -9.24725e-05, -7.19448e-05, -5.7886e-05", \
-            "-0.000174845, -0.000166133, -0.000150527, -0.000133728, -0.000113772, -9.34201e-05, -7.71285e-05" \
+            "-3.65062e-05, -2.87306e-05, -2.2754e-05, -1.99323e-05, -1.84894e-05, -1.77437e-05, -1.736e-05", \
+            "-5.5321e-05, -4.17189e-05, -3.00359e-05, -2.42904e-05, -2.09102e-05, -1.91037e-05, -1.82495e-05", \
+            "-8.29497e-05, -6.52968e-05, -4.50131e-05, -3.30804e-05, -2.61638e-05, -2.23662e-05, -2.03366e-05", \
+            "-0.000109382, -9.07363e-05, -6.55402e-05, -4.81451e-05, -3.55235e-05, -2.7852e-05, -2.4154e-05", \
+            "-0.00013384, -0.000117354, -9.15853e-05, -6.96471e-05, -5.14846e-05, -3.89726e-05, -3.14843e-05", \
+            "-0.000153722, -0.000140492, -0.00011826, -9.60759e-05, -7.3946e-05, -5.63511e-05, -4.50672e-05", \
+            "-0.000166155, -0.000155444, -0.000136834, -0.000117331, -9.54233e-05, -7.51751e-05, -6.064e-05" \
           );
         }
       }
@@ -162,9 +162,9 @@ library (glue_tt_0p65V_25C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00250679;
-      rise_capacitance : 0.00250492;
-      fall_capacitance : 0.00250866;
+      capacitance : 0.00250187;
+      rise_capacitance : 0.00250205;
+      fall_capacitance : 0.00250169;
       max_transition : 1.4;
     }
     pin (X) {
@@ -179,52 +179,52 @@ library (glue_tt_0p65V_25C) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.297701, 0.318344, 0.364039, 0.431356, 0.54487, 0.720929, 0.944177", \
-            "0.311813, 0.332407, 0.378151, 0.445606, 0.559256, 0.735356, 0.958586", \
-            "0.343741, 0.364323, 0.409993, 0.477389, 0.591198, 0.767431, 0.990698", \
-            "0.403095, 0.423553, 0.468999, 0.536311, 0.65015, 0.826469, 1.0499", \
-            "0.523909, 0.544154, 0.589278, 0.656493, 0.770485, 0.947161, 1.17069", \
-            "0.769298, 0.78944, 0.834424, 0.901554, 1.01563, 1.19257, 1.41647", \
-            "1.12118, 1.14223, 1.18777, 1.25431, 1.36778, 1.54453, 1.76861" \
+            "0.307795, 0.328423, 0.374144, 0.441538, 0.555123, 0.73118, 0.954406", \
+            "0.334345, 0.354944, 0.400622, 0.468121, 0.581911, 0.758092, 0.98134", \
+            "0.39342, 0.413833, 0.459249, 0.526642, 0.640663, 0.817183, 1.04062", \
+            "0.501964, 0.522148, 0.567227, 0.634506, 0.748696, 0.925621, 1.14939", \
+            "0.713606, 0.734025, 0.779285, 0.846429, 0.960552, 1.13765, 1.36174", \
+            "1.06493, 1.08883, 1.13717, 1.20497, 1.318, 1.49381, 1.71698", \
+            "1.3762, 1.41119, 1.47682, 1.55655, 1.67432, 1.84856, 2.06859" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.0862108, 0.106434, 0.158557, 0.244204, 0.396305, 0.636723, 0.943183", \
-            "0.0862036, 0.106448, 0.158555, 0.244204, 0.396307, 0.636723, 0.943181", \
-            "0.0862206, 0.106445, 0.158602, 0.244211, 0.396331, 0.636741, 0.943192", \
-            "0.0862521, 0.106488, 0.158622, 0.244255, 0.396368, 0.636743, 0.943227", \
-            "0.0863909, 0.106638, 0.158746, 0.244302, 0.396368, 0.636822, 0.943248", \
-            "0.0868944, 0.107003, 0.15895, 0.244414, 0.396408, 0.636773, 0.943369", \
-            "0.100199, 0.117558, 0.164874, 0.246918, 0.39692, 0.63681, 0.943239" \
+            "0.0862082, 0.106431, 0.158557, 0.244202, 0.396306, 0.636724, 0.943183", \
+            "0.0862221, 0.106459, 0.158574, 0.244205, 0.396306, 0.636724, 0.943185", \
+            "0.0862832, 0.106527, 0.158636, 0.24427, 0.396319, 0.636731, 0.94319", \
+            "0.0864758, 0.106744, 0.158797, 0.244322, 0.396346, 0.636795, 0.943191", \
+            "0.0912847, 0.110528, 0.160991, 0.245287, 0.396627, 0.636777, 0.943244", \
+            "0.132663, 0.145613, 0.185167, 0.259957, 0.40391, 0.639901, 0.944722", \
+            "0.215706, 0.231506, 0.268001, 0.328565, 0.450889, 0.667309, 0.960498" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.29375, 0.315955, 0.364887, 0.436466, 0.556809, 0.743262, 0.979594", \
-            "0.307695, 0.329852, 0.378862, 0.450576, 0.571027, 0.75749, 0.993756", \
-            "0.33898, 0.361107, 0.410133, 0.48192, 0.602556, 0.789115, 1.02537", \
-            "0.396715, 0.418683, 0.467444, 0.539243, 0.660032, 0.846726, 1.08318", \
-            "0.513562, 0.53529, 0.583721, 0.655498, 0.776597, 0.96375, 1.20029", \
-            "0.748482, 0.770171, 0.81857, 0.890376, 1.01169, 1.19929, 1.43634", \
-            "1.07015, 1.09322, 1.1431, 1.21525, 1.33584, 1.52308, 1.76028" \
+            "0.303016, 0.32522, 0.374193, 0.445837, 0.566214, 0.752652, 0.988939", \
+            "0.328435, 0.35056, 0.3995, 0.471291, 0.591866, 0.778392, 1.01467", \
+            "0.384659, 0.406558, 0.455285, 0.527169, 0.648108, 0.834959, 1.0714", \
+            "0.487329, 0.508997, 0.557429, 0.629338, 0.750692, 0.93804, 1.17483", \
+            "0.680722, 0.702827, 0.751823, 0.824027, 0.945486, 1.13313, 1.37014", \
+            "0.960196, 0.98706, 1.04125, 1.11547, 1.23681, 1.42332, 1.65917", \
+            "1.19849, 1.23016, 1.29206, 1.37239, 1.49792, 1.68726, 1.92412" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.0926325, 0.114726, 0.170512, 0.26093, 0.420637, 0.672703, 0.993927", \
-            "0.0926253, 0.114712, 0.170504, 0.260922, 0.420638, 0.672705, 0.993927", \
-            "0.0926313, 0.114729, 0.170532, 0.260949, 0.420637, 0.67271, 0.993933", \
-            "0.0926493, 0.114769, 0.170571, 0.260945, 0.420665, 0.672727, 0.993948", \
-            "0.0927967, 0.114902, 0.170665, 0.260985, 0.420651, 0.672759, 0.994017", \
-            "0.0935609, 0.115498, 0.170982, 0.261115, 0.420694, 0.672744, 0.993966", \
-            "0.109655, 0.129294, 0.180197, 0.266123, 0.422541, 0.672976, 0.994076" \
+            "0.0926323, 0.114726, 0.170512, 0.260928, 0.420635, 0.672703, 0.993926", \
+            "0.0926332, 0.114732, 0.170512, 0.260925, 0.420636, 0.672704, 0.993928", \
+            "0.0926736, 0.1148, 0.170592, 0.260974, 0.420644, 0.672704, 0.993935", \
+            "0.0929143, 0.115031, 0.170724, 0.26101, 0.420665, 0.672742, 0.993942", \
+            "0.0987931, 0.119831, 0.173757, 0.262562, 0.4212, 0.672851, 0.993963", \
+            "0.148426, 0.163912, 0.207202, 0.285237, 0.434077, 0.679061, 0.996957", \
+            "0.1885, 0.205776, 0.249958, 0.325999, 0.470297, 0.707514, 1.0179" \
           );
         }
       }
@@ -234,26 +234,26 @@ library (glue_tt_0p65V_25C) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.00122301, 0.00124618, 0.00127943, 0.00130131, 0.0013116, 0.00131329, 0.00131205", \
-            "0.00121024, 0.00123348, 0.00126732, 0.00129098, 0.00130315, 0.00130543, 0.00130379", \
-            "0.00118954, 0.0012119, 0.00124455, 0.00126853, 0.0012839, 0.00128826, 0.00128734", \
-            "0.00116445, 0.00118489, 0.00121367, 0.00123632, 0.00125302, 0.0012609, 0.00126251", \
-            "0.00112936, 0.00114611, 0.00117045, 0.00119152, 0.00121025, 0.00122286, 0.00122857", \
-            "0.00108844, 0.00110323, 0.0011255, 0.00114617, 0.00116636, 0.00118528, 0.00119489", \
-            "0.00105958, 0.00107322, 0.00109387, 0.00111311, 0.00113254, 0.00114977, 0.00116087" \
+            "0.00122842, 0.00125149, 0.00128508, 0.00130817, 0.00131946, 0.00132122, 0.00131965", \
+            "0.00121879, 0.00124166, 0.00127442, 0.00129893, 0.00131322, 0.00131673, 0.00131536", \
+            "0.00119839, 0.00121787, 0.00124681, 0.00127102, 0.00128936, 0.00129801, 0.00129963", \
+            "0.0011641, 0.00117966, 0.00120338, 0.00122579, 0.00124867, 0.00126622, 0.0012731", \
+            "0.00111623, 0.00113033, 0.00115307, 0.00117588, 0.00120004, 0.0012213, 0.00123188", \
+            "0.00107991, 0.00109382, 0.00111609, 0.00113815, 0.00116147, 0.00118286, 0.00119682", \
+            "0.00105728, 0.00107059, 0.00109177, 0.00111278, 0.00113472, 0.00115481, 0.00116923" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.045, 0.1, 0.2, 0.4, 0.8, 1.4");
           index_2 ("0.0005, 0.0015, 0.004, 0.008, 0.015, 0.026, 0.04");
           values ( \
-            "0.0022394, 0.00226611, 0.00230366, 0.00232407, 0.00233529, 0.00233771, 0.00233752", \
-            "0.00223077, 0.00225559, 0.00229446, 0.00231678, 0.00232811, 0.00233186, 0.00233101", \
-            "0.00221386, 0.00223945, 0.00227621, 0.00230104, 0.00231634, 0.0023203, 0.00231951", \
-            "0.00219266, 0.00221574, 0.00224873, 0.00227415, 0.00228994, 0.0022964, 0.00229796", \
-            "0.00215865, 0.00217805, 0.00220623, 0.00223111, 0.0022513, 0.0022643, 0.00226839", \
-            "0.00211833, 0.00213523, 0.00216107, 0.00218495, 0.0022081, 0.00222526, 0.00223744", \
-            "0.00208947, 0.00210463, 0.00212846, 0.00215129, 0.00217437, 0.00219453, 0.00220825" \
+            "0.00224171, 0.00226841, 0.00230529, 0.00232795, 0.00233839, 0.00234066, 0.00234034", \
+            "0.00223448, 0.00225958, 0.002296, 0.00232077, 0.00233381, 0.00233715, 0.00233659", \
+            "0.00221852, 0.0022404, 0.00227289, 0.00229886, 0.00231723, 0.00232528, 0.00232483", \
+            "0.002184, 0.00220187, 0.00222948, 0.00225559, 0.00227908, 0.00229285, 0.00229941", \
+            "0.00214006, 0.00215674, 0.00218457, 0.00221212, 0.0022399, 0.00226022, 0.00227104", \
+            "0.00210903, 0.00212514, 0.00215156, 0.00217779, 0.0022052, 0.00222784, 0.00224131", \
+            "0.00208806, 0.00210332, 0.00212814, 0.00215277, 0.00217899, 0.00220208, 0.00221789" \
           );
         }
       }

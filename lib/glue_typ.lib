@@ -1,6 +1,6 @@
 /* glue at typ_1p2V_25C, written by ugvale.characterise from ngspice runs on the netlists that signoff extract writes */
 library (glue_typ_1p2V_25C) {
-  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by a straight ramp from rail to rail in the slew over 0.6. Internal energy is the supply energy less leakage and, on a rising output, the load charge.";
+  comment : "Delays at 50% of the supply, slews from 20% to 80%, each input driven by the edge of params/characterise.toml [edge.glue_typ], the rising output of ug_inv_1 into 4 x ug_inv_1 A at typ, mirrored for the other direction and scaled so that its 20% to 80% time is the index slew. Internal energy is the supply energy less leakage and, on a rising output, the load charge.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -52,9 +52,9 @@ library (glue_typ_1p2V_25C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00309243;
-      rise_capacitance : 0.00309232;
-      fall_capacitance : 0.00309254;
+      capacitance : 0.00309388;
+      rise_capacitance : 0.00309386;
+      fall_capacitance : 0.00309389;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -69,52 +69,52 @@ library (glue_typ_1p2V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0191656, 0.0819695, 0.125016, 0.196096, 0.315035, 0.513215, 0.843482", \
-            "0.03975, 0.115447, 0.158597, 0.22978, 0.348774, 0.547034, 0.877356", \
-            "0.0502956, 0.149121, 0.192252, 0.263429, 0.382467, 0.580689, 0.910999", \
-            "0.063704, 0.206038, 0.259389, 0.331295, 0.450292, 0.648519, 0.978765", \
-            "0.0795266, 0.283754, 0.362799, 0.460944, 0.586598, 0.784764, 1.11491", \
-            "0.0961679, 0.383628, 0.500293, 0.64667, 0.829868, 1.05723, 1.38761", \
-            "0.109535, 0.506497, 0.673978, 0.889062, 1.1627, 1.50312, 1.92414" \
+            "0.0231808, 0.0862865, 0.129299, 0.200355, 0.319277, 0.517447, 0.847707", \
+            "0.0454378, 0.136903, 0.180625, 0.251793, 0.370782, 0.568996, 0.899293", \
+            "0.0523837, 0.181711, 0.229895, 0.302877, 0.42197, 0.620199, 0.950497", \
+            "0.0622449, 0.25417, 0.316541, 0.399895, 0.524294, 0.72309, 1.05341", \
+            "0.0755904, 0.340505, 0.448837, 0.564573, 0.712992, 0.926403, 1.25969", \
+            "0.0915664, 0.410433, 0.580068, 0.797609, 1.02133, 1.28906, 1.659", \
+            "0.107441, 0.499633, 0.699809, 0.996004, 1.4147, 1.8573, 2.35035" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011816, 0.10094, 0.163277, 0.266377, 0.439018, 0.726751, 1.2063", \
-            "0.029052, 0.101913, 0.163298, 0.266403, 0.439034, 0.726745, 1.20628", \
-            "0.0416667, 0.112625, 0.166672, 0.266411, 0.43905, 0.726768, 1.2063", \
-            "0.0613441, 0.149748, 0.192471, 0.27756, 0.439556, 0.726798, 1.20634", \
-            "0.0925305, 0.222032, 0.270455, 0.338266, 0.472382, 0.732277, 1.20637", \
-            "0.143347, 0.333024, 0.404837, 0.493945, 0.60994, 0.818798, 1.2323", \
-            "0.230529, 0.50095, 0.609033, 0.743111, 0.90989, 1.11992, 1.44483" \
+            "0.0131558, 0.10094, 0.163277, 0.266376, 0.439018, 0.726751, 1.2063", \
+            "0.0402231, 0.107865, 0.166105, 0.26694, 0.439036, 0.726749, 1.20628", \
+            "0.050694, 0.127784, 0.178543, 0.273037, 0.440631, 0.726792, 1.20631", \
+            "0.0634426, 0.190078, 0.224378, 0.302593, 0.456023, 0.731804, 1.20658", \
+            "0.0848277, 0.304145, 0.352889, 0.408684, 0.525831, 0.770972, 1.2222", \
+            "0.122047, 0.42657, 0.556545, 0.660218, 0.763229, 0.934213, 1.31995", \
+            "0.184169, 0.537359, 0.738245, 1.00871, 1.23834, 1.43892, 1.69925" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0177552, 0.067728, 0.101974, 0.158539, 0.253204, 0.410947, 0.673833", \
-            "0.0389904, 0.103024, 0.137333, 0.193958, 0.288646, 0.446426, 0.709343", \
-            "0.0508131, 0.138137, 0.172705, 0.229301, 0.323988, 0.481714, 0.744611", \
-            "0.0669441, 0.194499, 0.241269, 0.300604, 0.395169, 0.552843, 0.815633", \
-            "0.0882359, 0.274493, 0.344571, 0.430889, 0.538433, 0.695761, 0.958344", \
-            "0.115621, 0.382938, 0.48796, 0.618309, 0.77997, 0.979051, 1.24439", \
-            "0.150334, 0.526219, 0.680091, 0.874911, 1.11962, 1.42101, 1.79077" \
+            "0.0217126, 0.0721494, 0.106373, 0.162923, 0.257578, 0.415315, 0.678198", \
+            "0.0454166, 0.124687, 0.160113, 0.216729, 0.311391, 0.469133, 0.732021", \
+            "0.0535057, 0.17028, 0.210583, 0.269991, 0.364932, 0.522633, 0.785485", \
+            "0.0653937, 0.244167, 0.298617, 0.368962, 0.471108, 0.630264, 0.892963", \
+            "0.0825923, 0.333789, 0.43374, 0.536252, 0.663147, 0.839773, 1.10886", \
+            "0.105772, 0.413061, 0.57232, 0.775059, 0.976386, 1.20818, 1.518", \
+            "0.137172, 0.518777, 0.710183, 0.990053, 1.38094, 1.78689, 2.21931" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00904586, 0.0749719, 0.121268, 0.19784, 0.326059, 0.53976, 0.895926", \
-            "0.0250436, 0.0767964, 0.121297, 0.197874, 0.326107, 0.539786, 0.895937", \
-            "0.0371069, 0.088954, 0.126578, 0.198124, 0.326114, 0.539817, 0.895976", \
-            "0.0564787, 0.126488, 0.155106, 0.213257, 0.328486, 0.539817, 0.896021", \
-            "0.0875725, 0.193248, 0.230794, 0.278915, 0.368465, 0.551229, 0.896021", \
-            "0.13872, 0.298797, 0.355902, 0.425525, 0.513561, 0.650287, 0.937029", \
-            "0.226316, 0.463415, 0.55193, 0.659416, 0.790581, 0.952664, 1.17193" \
+            "0.0102697, 0.0749724, 0.121269, 0.197838, 0.326059, 0.53976, 0.895926", \
+            "0.036641, 0.0834866, 0.125278, 0.199017, 0.326128, 0.539786, 0.895934", \
+            "0.0475064, 0.103939, 0.139585, 0.206962, 0.328991, 0.540049, 0.895976", \
+            "0.0605985, 0.165487, 0.18611, 0.239719, 0.348308, 0.548091, 0.897198", \
+            "0.0824919, 0.278442, 0.312984, 0.346557, 0.423114, 0.595444, 0.919558", \
+            "0.120775, 0.39996, 0.514992, 0.594939, 0.660194, 0.765699, 1.03333", \
+            "0.185922, 0.514725, 0.697131, 0.939834, 1.12983, 1.26676, 1.42101" \
           );
         }
       }
@@ -124,26 +124,26 @@ library (glue_typ_1p2V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00376401, 0.00409928, 0.00412686, 0.00415156, 0.00416427, 0.00416665, 0.00416922", \
-            "0.00376773, 0.00392083, 0.00398742, 0.00403902, 0.00407676, 0.00410683, 0.00411916", \
-            "0.00396372, 0.00389671, 0.00394337, 0.00399607, 0.00404323, 0.00406261, 0.00407988", \
-            "0.00446614, 0.00403614, 0.00400696, 0.0040082, 0.00403373, 0.00405929, 0.00405636", \
-            "0.00563513, 0.0046084, 0.0044231, 0.00427881, 0.00418751, 0.00414152, 0.00411394", \
-            "0.00819692, 0.00621084, 0.00574247, 0.00530456, 0.00492327, 0.00463063, 0.0044277", \
-            "0.0135945, 0.0101819, 0.00921027, 0.00822276, 0.00726211, 0.00639771, 0.00567788" \
+            "0.00382673, 0.00413228, 0.00415422, 0.00416825, 0.00417632, 0.00417996, 0.00417662", \
+            "0.00375736, 0.00399367, 0.00405005, 0.0040921, 0.00412855, 0.00414697, 0.00415493", \
+            "0.0039064, 0.00395694, 0.00401165, 0.00406283, 0.0041023, 0.00412703, 0.00414148", \
+            "0.00432973, 0.00402485, 0.00403612, 0.00406404, 0.00409408, 0.00411573, 0.00413214", \
+            "0.00533206, 0.00442622, 0.00430885, 0.0042379, 0.00420219, 0.00418844, 0.0041763", \
+            "0.00752503, 0.00571329, 0.00530348, 0.00497153, 0.00472177, 0.00454882, 0.00442779", \
+            "0.0121415, 0.00911242, 0.00817869, 0.0072627, 0.00646646, 0.00583519, 0.00535498" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000538164, -0.000218433, -0.000193763, -0.000177691, -0.000167447, -0.000161365, -0.000157728", \
-            "-0.000596078, -0.000378118, -0.000312061, -0.000258594, -0.000219388, -0.000194068, -0.000177804", \
-            "-0.000417669, -0.000414861, -0.000357907, -0.000302683, -0.000252165, -0.000215478, -0.000191514", \
-            "6.73019e-05, -0.000310841, -0.000317648, -0.000297268, -0.000263706, -0.00023022, -0.00020269", \
-            "0.00122112, 0.000209346, 4.78897e-05, -6.54549e-05, -0.000129469, -0.000157834, -0.000163142", \
-            "0.00376912, 0.00174612, 0.00128946, 0.000877892, 0.000538151, 0.000288687, 0.00012093", \
-            "0.0091575, 0.00563895, 0.00464923, 0.00366626, 0.0027372, 0.00192678, 0.00127727" \
+            "-0.000478765, -0.000201259, -0.000183882, -0.000172761, -0.000165782, -0.000161658, -0.000159237", \
+            "-0.00057296, -0.000304376, -0.000253484, -0.00021787, -0.000194592, -0.000179514, -0.000170048", \
+            "-0.000420361, -0.000322931, -0.000272365, -0.000231963, -0.000202644, -0.000183628, -0.000172895", \
+            "3.86239e-05, -0.000236973, -0.000219997, -0.000196563, -0.000176804, -0.000164403, -0.000161494", \
+            "0.00113299, 0.000201635, 9.6995e-05, 3.2875e-05, -7.34476e-06, -3.86157e-05, -6.63118e-05", \
+            "0.00352904, 0.0016082, 0.00118921, 0.000864144, 0.000620739, 0.000436831, 0.000291119", \
+            "0.00857816, 0.00535357, 0.00435173, 0.00338265, 0.00257786, 0.00194687, 0.00145081" \
           );
         }
       }
@@ -162,9 +162,9 @@ library (glue_typ_1p2V_25C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00263682;
-      rise_capacitance : 0.0026367;
-      fall_capacitance : 0.00263694;
+      capacitance : 0.00263793;
+      rise_capacitance : 0.00263791;
+      fall_capacitance : 0.00263796;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -179,52 +179,52 @@ library (glue_typ_1p2V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0458015, 0.110186, 0.153278, 0.224369, 0.343307, 0.541482, 0.871744", \
-            "0.0778911, 0.142264, 0.185483, 0.256705, 0.375747, 0.573976, 0.904271", \
-            "0.100367, 0.165672, 0.208804, 0.280003, 0.399066, 0.597384, 0.927705", \
-            "0.132106, 0.199614, 0.242796, 0.313994, 0.432914, 0.63115, 0.961576", \
-            "0.174836, 0.248021, 0.290868, 0.361836, 0.480841, 0.678923, 1.00917", \
-            "0.231521, 0.316943, 0.359701, 0.430336, 0.548955, 0.746877, 1.07713", \
-            "0.306983, 0.414084, 0.459449, 0.530743, 0.649974, 0.848218, 1.17815" \
+            "0.0503246, 0.114728, 0.157834, 0.228936, 0.34788, 0.546059, 0.876324", \
+            "0.0934538, 0.158097, 0.201329, 0.272546, 0.391593, 0.589837, 0.92014", \
+            "0.120747, 0.187079, 0.230232, 0.301382, 0.420324, 0.618467, 0.94872", \
+            "0.145473, 0.219765, 0.262578, 0.333448, 0.45215, 0.650086, 0.980172", \
+            "0.175804, 0.256457, 0.29955, 0.370778, 0.489724, 0.687612, 1.01767", \
+            "0.219545, 0.309123, 0.352679, 0.424231, 0.544135, 0.74333, 1.07369", \
+            "0.281586, 0.38684, 0.432495, 0.504618, 0.625457, 0.826515, 1.15999" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0152767, 0.103396, 0.165695, 0.268774, 0.441398, 0.729121, 1.20867", \
-            "0.0169963, 0.103417, 0.16571, 0.268796, 0.441426, 0.729139, 1.20868", \
-            "0.0205431, 0.103919, 0.165892, 0.268802, 0.441437, 0.72915, 1.20867", \
-            "0.0271158, 0.105338, 0.166808, 0.269443, 0.441669, 0.729157, 1.20866", \
-            "0.0374068, 0.108559, 0.168587, 0.270616, 0.442646, 0.72984, 1.20884", \
-            "0.0527332, 0.117913, 0.173781, 0.273468, 0.444407, 0.731143, 1.20989", \
-            "0.0758655, 0.141487, 0.1904, 0.283736, 0.45127, 0.735831, 1.21244" \
+            "0.0152853, 0.103396, 0.165695, 0.268775, 0.441399, 0.729122, 1.20867", \
+            "0.0182612, 0.103641, 0.16581, 0.268821, 0.441428, 0.729141, 1.20868", \
+            "0.0262815, 0.104505, 0.166268, 0.269066, 0.441515, 0.729179, 1.2087", \
+            "0.0368196, 0.108911, 0.168459, 0.270217, 0.442174, 0.729441, 1.2088", \
+            "0.0436801, 0.114641, 0.17281, 0.273492, 0.444463, 0.730873, 1.20943", \
+            "0.0539069, 0.123016, 0.178401, 0.278141, 0.449504, 0.73529, 1.21228", \
+            "0.0717216, 0.140116, 0.190657, 0.286524, 0.456832, 0.744289, 1.22162" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0495011, 0.103163, 0.137577, 0.19424, 0.288964, 0.446741, 0.709648", \
-            "0.0805423, 0.134646, 0.169151, 0.225886, 0.320685, 0.478468, 0.741395", \
-            "0.101774, 0.157891, 0.192346, 0.249021, 0.343798, 0.501675, 0.764601", \
-            "0.130524, 0.189665, 0.2244, 0.281421, 0.376006, 0.533713, 0.796705", \
-            "0.166902, 0.232349, 0.267026, 0.323715, 0.418589, 0.57658, 0.839215", \
-            "0.210691, 0.288209, 0.323787, 0.380474, 0.475023, 0.632624, 0.895568", \
-            "0.26029, 0.357596, 0.397215, 0.45591, 0.551664, 0.710074, 0.972883" \
+            "0.0539686, 0.107666, 0.142088, 0.198756, 0.293482, 0.451262, 0.71417", \
+            "0.0953256, 0.150256, 0.184802, 0.241517, 0.336293, 0.494096, 0.757022", \
+            "0.120438, 0.178214, 0.212803, 0.269544, 0.364214, 0.521876, 0.784727", \
+            "0.141704, 0.207587, 0.242373, 0.299075, 0.393646, 0.551153, 0.813792", \
+            "0.167014, 0.238282, 0.273661, 0.330636, 0.42576, 0.583641, 0.846347", \
+            "0.201543, 0.280641, 0.316983, 0.374469, 0.470139, 0.628986, 0.892676", \
+            "0.24526, 0.3383, 0.377334, 0.43616, 0.532884, 0.693332, 0.959569" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0147361, 0.0792332, 0.12529, 0.201771, 0.329954, 0.543634, 0.899787", \
-            "0.016469, 0.0793367, 0.12532, 0.201801, 0.329978, 0.543648, 0.899798", \
-            "0.0200893, 0.0805163, 0.125855, 0.201844, 0.32998, 0.543669, 0.899805", \
-            "0.0264851, 0.0831509, 0.127892, 0.203229, 0.330709, 0.543739, 0.89984", \
-            "0.036563, 0.0881495, 0.13083, 0.205218, 0.332524, 0.54523, 0.900568", \
-            "0.0517144, 0.0999666, 0.138713, 0.209835, 0.335139, 0.547224, 0.902392", \
-            "0.0749045, 0.125241, 0.159006, 0.22455, 0.345124, 0.554136, 0.906198" \
+            "0.0147486, 0.0792347, 0.12529, 0.201772, 0.329954, 0.543634, 0.899787", \
+            "0.0178139, 0.0798641, 0.125588, 0.201884, 0.329995, 0.543653, 0.899802", \
+            "0.0255534, 0.0817613, 0.126684, 0.20248, 0.330244, 0.543752, 0.899834", \
+            "0.0348989, 0.0883148, 0.130844, 0.204944, 0.33172, 0.544488, 0.900089", \
+            "0.0411036, 0.0942657, 0.13567, 0.208973, 0.334951, 0.547178, 0.901672", \
+            "0.0509952, 0.102846, 0.142214, 0.21381, 0.339777, 0.551926, 0.90567", \
+            "0.0674649, 0.12061, 0.15633, 0.224195, 0.347883, 0.560432, 0.9155" \
           );
         }
       }
@@ -234,26 +234,26 @@ library (glue_typ_1p2V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00383951, 0.00425415, 0.00427991, 0.00429243, 0.00429718, 0.00429689, 0.0042919", \
-            "0.00356061, 0.0039383, 0.00399886, 0.00404381, 0.00407529, 0.00409192, 0.00409789", \
-            "0.00361583, 0.00394093, 0.00401793, 0.00407851, 0.00412821, 0.00419302, 0.0041164", \
-            "0.00390547, 0.00414251, 0.00422084, 0.00429394, 0.00435401, 0.0044132, 0.00432629", \
-            "0.00469952, 0.00479875, 0.0048694, 0.00494229, 0.00501186, 0.00506697, 0.00510835", \
-            "0.00656234, 0.0064417, 0.00648919, 0.00655142, 0.00661875, 0.00668542, 0.00672138", \
-            "0.0106737, 0.0101422, 0.0101464, 0.0101775, 0.0102294, 0.0102892, 0.0103448" \
+            "0.00387282, 0.00429423, 0.00432431, 0.0043396, 0.00434644, 0.0043474, 0.0043437", \
+            "0.00359202, 0.00393697, 0.00401662, 0.00407518, 0.00411513, 0.00413816, 0.00414821", \
+            "0.00366284, 0.00392592, 0.00400809, 0.00407605, 0.00411894, 0.0041352, 0.0041807", \
+            "0.00394234, 0.00412701, 0.00420486, 0.00427416, 0.00432676, 0.00434374, 0.00431725", \
+            "0.00468569, 0.00477063, 0.00484572, 0.00492871, 0.00500121, 0.00510284, 0.00523058", \
+            "0.00641912, 0.00632548, 0.00638341, 0.00645043, 0.00653111, 0.00658375, 0.0066996", \
+            "0.0102129, 0.00979121, 0.00981973, 0.0098498, 0.00991008, 0.00996513, 0.00998888" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00750845, 0.00790366, 0.00792302, 0.00793991, 0.00794736, 0.00794686, 0.00795333", \
-            "0.00726941, 0.00767017, 0.00772932, 0.00776853, 0.00780927, 0.00782864, 0.00783442", \
-            "0.00733813, 0.00769587, 0.00776732, 0.00782057, 0.00785829, 0.00789973, 0.00787767", \
-            "0.00764506, 0.00791914, 0.00799835, 0.00806365, 0.00811505, 0.00815067, 0.00817433", \
-            "0.0084622, 0.00859065, 0.00866725, 0.00873786, 0.00880064, 0.008847, 0.00886986", \
-            "0.0103589, 0.0102372, 0.0102969, 0.0103663, 0.0104322, 0.0104866, 0.0105361", \
-            "0.0145111, 0.0139314, 0.0139495, 0.0139929, 0.0140507, 0.0141091, 0.0141586" \
+            "0.0075529, 0.00796002, 0.00798579, 0.00800028, 0.00800888, 0.00801334, 0.00801615", \
+            "0.00726676, 0.00765123, 0.00771907, 0.0077684, 0.00780804, 0.00782616, 0.00783885", \
+            "0.00734157, 0.00765266, 0.00772948, 0.00778925, 0.00783169, 0.00786177, 0.00787924", \
+            "0.00760542, 0.00783602, 0.00791633, 0.00798258, 0.00803194, 0.00806708, 0.00810418", \
+            "0.00827939, 0.00839903, 0.00847873, 0.00855075, 0.00860778, 0.00864861, 0.00866638", \
+            "0.00985047, 0.00978162, 0.00984989, 0.00992374, 0.00999107, 0.0100454, 0.010082", \
+            "0.0132815, 0.0128737, 0.012916, 0.0129757, 0.0130425, 0.0131031, 0.0131592" \
           );
         }
       }

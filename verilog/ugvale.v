@@ -5,7 +5,7 @@ module ug_inv_1 (input A, output Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.3063, 0.2644);
+    (A => Y) = (0.4119, 0.3678);
   endspecify
 endmodule
 
@@ -13,7 +13,7 @@ module ug_bufclk_1 (input A, output X);
   assign X = A;
 
   specify
-    (A => X) = (0.4832, 0.5037);
+    (A => X) = (0.5965, 0.6187);
   endspecify
 endmodule
 
@@ -30,14 +30,14 @@ module ug_dfrq_1 (input D, input CLK, input RESET_B, output reg Q);
     Q <= 1'bx;
 
   specify
-    (posedge CLK => (Q +: D)) = (1.574, 1.243);
-    (negedge RESET_B => (Q +: 1'b0)) = (1.439, 1.439);
-    $setuphold(posedge CLK, posedge D, 0.7637, 0.158, notifier,,, CLK_d, D_d);
-    $setuphold(posedge CLK, negedge D, 1.051, -0.4619, notifier,,, CLK_d, D_d);
-    $recrem(posedge RESET_B, posedge CLK, -0.1849, 0.6489, notifier,,, RESET_B_d, CLK_d);
-    $width(posedge CLK, 0.883, 0, notifier);
-    $width(negedge CLK, 1.409, 0, notifier);
-    $width(negedge RESET_B, 1.106, 0, notifier);
+    (posedge CLK => (Q +: D)) = (1.718, 1.391);
+    (negedge RESET_B => (Q +: 1'b0)) = (1.571, 1.571);
+    $setuphold(posedge CLK, posedge D, 0.7148, 0.1857, notifier,,, CLK_d, D_d);
+    $setuphold(posedge CLK, negedge D, 1.063, -0.5309, notifier,,, CLK_d, D_d);
+    $recrem(posedge RESET_B, posedge CLK, -0.2689, 0.7276, notifier,,, RESET_B_d, CLK_d);
+    $width(posedge CLK, 0.9202, 0, notifier);
+    $width(negedge CLK, 1.382, 0, notifier);
+    $width(negedge RESET_B, 1.224, 0, notifier);
   endspecify
 
 `ifdef UGVALE_TIMING
@@ -56,30 +56,30 @@ module ug_dfrq_1 (input D, input CLK, input RESET_B, output reg Q);
     notifier = notifier === 1'b0;
   endtask
   always @(posedge CLK) begin
-    if (RESET_B && (in_window(data_rise - $realtime, 0.7637, 0.158)
-        || in_window(data_fall - $realtime, 1.051, -0.4619)))
+    if (RESET_B && (in_window(data_rise - $realtime, 0.7148, 0.1857)
+        || in_window(data_fall - $realtime, 1.063, -0.5309)))
       violated;
-    if (in_window(clear_rise - $realtime, -0.1849, 0.6489) || $realtime - clock_fall < 1.409)
+    if (in_window(clear_rise - $realtime, -0.2689, 0.7276) || $realtime - clock_fall < 1.382)
       violated;
     clock_rise = $realtime;
   end
   always @(negedge CLK) begin
-    if ($realtime - clock_rise < 0.883)
+    if ($realtime - clock_rise < 0.9202)
       violated;
     clock_fall = $realtime;
   end
   always @(posedge D) begin
-    if (RESET_B && in_window($realtime - clock_rise, 0.7637, 0.158))
+    if (RESET_B && in_window($realtime - clock_rise, 0.7148, 0.1857))
       violated;
     data_rise = $realtime;
   end
   always @(negedge D) begin
-    if (RESET_B && in_window($realtime - clock_rise, 1.051, -0.4619))
+    if (RESET_B && in_window($realtime - clock_rise, 1.063, -0.5309))
       violated;
     data_fall = $realtime;
   end
   always @(posedge RESET_B) begin
-    if (in_window($realtime - clock_rise, -0.1849, 0.6489) || $realtime - clear_fall < 1.106)
+    if (in_window($realtime - clock_rise, -0.2689, 0.7276) || $realtime - clear_fall < 1.224)
       violated;
     clear_rise = $realtime;
   end
@@ -93,9 +93,9 @@ module ug_mux2_1 (input A0, input A1, input S, output X);
   assign X = (A0&~S)|(A1&S);
 
   specify
-    (A0 => X) = (0.7513, 0.8874);
-    (A1 => X) = (0.7376, 0.9267);
-    (S => X) = (0.9586, 1.08);
+    (A0 => X) = (0.8455, 0.9742);
+    (A1 => X) = (0.8423, 1.011);
+    (S => X) = (1.081, 1.195);
   endspecify
 endmodule
 
@@ -103,8 +103,8 @@ module ug_xor2_1 (input A, input B, output X);
   assign X = A^B;
 
   specify
-    (A => X) = (0.7287, 0.6435);
-    (B => X) = (0.7968, 0.6897);
+    (A => X) = (0.8376, 0.7587);
+    (B => X) = (0.9124, 0.8104);
   endspecify
 endmodule
 
