@@ -15,9 +15,9 @@ FIGURES = ("path_ns", "launch_ns", "mux_ns", "setup_ns", "capture_ns")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def bench_deck(corner, cells, extra=()):
-    """The bench at one corner on the given cell netlists, with extra lines ahead of its .end."""
-    lines = BENCH.read_text().splitlines()
+def bench_deck(corner, cells, extra=(), bench=None):
+    """The bench, or a changed copy, at one corner on the given cell netlists, with extra lines ahead of its .end."""
+    lines = (bench or BENCH.read_text()).splitlines()
     header = [lines[0], f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
               f".param vdd={corner.vdd:g}", *(f".include {cell}.spice" for cell in cells)]
     return "\n".join([*header, *lines[1:lines.index(".end")], *extra, ".end", ""])
@@ -30,6 +30,18 @@ def printed(log):
         if name in FIGURES:
             found.setdefault(name, []).append(float(value))
     return found
+
+
+def changed(text, old, new):
+    assert text.count(old) == 1
+    return text.replace(old, new)
+
+
+def drifting(schematics, case):
+    """The flip-flop under a wrapper from tests/cases whose Q drifts through the end of the capture window."""
+    core = re.sub(r"^\.subckt ug_dfrq_1 ", ".subckt ug_dfrq_1_core ", schematics["ug_dfrq_1.spice"], flags=re.MULTILINE)
+    assert core != schematics["ug_dfrq_1.spice"]
+    return schematics | {"ug_dfrq_1.spice": core + (CASES / case).read_text()}
 
 
 def default(name):
@@ -70,6 +82,24 @@ def runs(ff, schematics, tmp_path_factory):
         return {label: job.result() for label, job in jobs.items()}
 
 
+@pytest.fixture(scope="module")
+def drifts(ff, schematics, tmp_path_factory):
+    """Captures still moving at the end of the window, on the bench and on a copy without the abs()."""
+    folder = tmp_path_factory.mktemp("path_bench_drift")
+    bench = BENCH.read_text()
+    without_abs = changed(bench, "abs(q2_end - q2_early) lt settled", "(q2_end - q2_early) lt settled")
+    cases = {
+        "still_falling": (bench, "capture_still_falling.spice"),
+        "still_rising": (bench, "capture_still_rising.spice"),
+        "still_falling_without_abs": (without_abs, "capture_still_falling.spice"),
+    }
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        jobs = {label: pool.submit(simulate, bench_deck(ff, CELLS, [".param bisection_steps=1"], text),
+                                   drifting(schematics, case), folder, label)
+                for label, (text, case) in cases.items()}
+        return {label: job.result() for label, job in jobs.items()}
+
+
 # NORMAL RUN
 def test_normal_run_prints_each_figure_once(ff, runs):
     log = runs["normal"]
@@ -94,6 +124,29 @@ def test_bracket_that_does_not_hold_leaves_the_path_unprinted(runs):
     assert "missed the push-out at the high end of the bracket" in log
     assert printed(log) == {}
     assert "path_ns" not in log
+
+
+# CAPTURE STILL MOVING
+# Storing 0 over a 1, Q falls 3.6% of the supply between the early and the end reads and ends 4.8% below
+# 0 V, inside the 10% band, so only the 1% steadiness test can refuse the capture
+def test_capture_still_falling_is_not_captured(drifts):
+    log = drifts["still_falling"]
+    assert "path_dff_mux2 old bit 0: path" in log
+    assert "old bit 1 not captured at the reference separation" in log
+    assert printed(log) == {}
+
+
+def test_capture_still_rising_is_not_captured(drifts):
+    log = drifts["still_rising"]
+    assert "unmeasured: no capture with units up to" in log
+    assert printed(log) == {}
+
+
+def test_bench_without_the_abs_takes_a_capture_still_falling(drifts):
+    # The mutant of issue 30, on which the falling case above fails
+    log = drifts["still_falling_without_abs"]
+    assert "not captured" not in log
+    assert sorted(printed(log)) == sorted(FIGURES)
 
 
 # BROKEN INPUTS
