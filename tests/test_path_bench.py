@@ -12,6 +12,7 @@ from ugvale.spice import SpiceError, simulate
 BENCH = ROOT / "benches" / "path_dff_mux2.sp"
 CELLS = ("ug_dfrq_1", "ug_mux2_1", "ug_bufclk_1")
 FIGURES = ("path_ns", "launch_ns", "mux_ns", "setup_ns", "capture_ns")
+STEADY = "abs(q2_end - q2_early) lt settled"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -30,11 +31,6 @@ def printed(log):
         if name in FIGURES:
             found.setdefault(name, []).append(float(value))
     return found
-
-
-def changed(text, old, new):
-    assert text.count(old) == 1
-    return text.replace(old, new)
 
 
 def drifting(schematics, case):
@@ -87,7 +83,7 @@ def drifts(ff, schematics, tmp_path_factory):
     """Captures still moving at the end of the window, on the bench and on a copy without the abs()."""
     folder = tmp_path_factory.mktemp("path_bench_drift")
     bench = BENCH.read_text()
-    without_abs = changed(bench, "abs(q2_end - q2_early) lt settled", "(q2_end - q2_early) lt settled")
+    without_abs = bench.replace(STEADY, STEADY.replace("abs", ""))
     cases = {
         "still_falling": (bench, "capture_still_falling.spice"),
         "still_rising": (bench, "capture_still_rising.spice"),
@@ -144,6 +140,7 @@ def test_capture_still_rising_is_not_captured(drifts):
 
 def test_bench_without_the_abs_takes_a_capture_still_falling(drifts):
     # The mutant of issue 30, on which the falling case above fails
+    assert BENCH.read_text().count(STEADY) == 1
     log = drifts["still_falling_without_abs"]
     assert "not captured" not in log
     assert sorted(printed(log)) == sorted(FIGURES)
