@@ -98,6 +98,7 @@ The abutment check of `signoff` puts ug_tap beside every cell.
 ug_tap has no logic, so its LEF class is CORE WELLTAP, its Liberty holds only its area with ``dont_use``, and its Verilog model is an empty module.
 benches/tap_ties.sp stands in for the logic and arcs checks.
 It ramps the supply of the extracted tap and reports the current between the rails and the capacitance that it adds across them, which two spec rows bound (no more than 1 pA, and at least 0.05 fF, so that both rails are present).
+tests/crosscheck/test_tap_rails.py holds the bench's capacitance within 5% of the capacitors between VDD and VSS in the extracted netlist, and both gave 0.1828 fF in ``pytest tests/crosscheck/test_tap_rails.py`` at bd15134.
 
 ug_tap is drawn with the central cells, ahead of the remaining cells where the requirements list the tap slice, because a tapless cell cannot pass the kit's DRC without a tie.
 signoff/ugvale.toml names it as the library's tap, so the DRC judges each row cell between two taps.
@@ -163,6 +164,7 @@ Eight flip-flops are taken on one rail, all switching on one clock edge at ff (0
 ``make rail-current`` runs benches/rail_current_dff.sp on the extracted ug_dfrq_1 at ff with a 0.18 ns clock edge and 6 fF on Q.
 At revision 52e2fd2 its worst peak is 44.72 uA, into VSS on the edge that stores 1 (41.88 uA from VDD), and that edge draws 17.20 fC from VDD.
 params/canvas_study.toml holds 44.7 uA.
+tests/crosscheck/test_rail_current.py holds each edge's charge from VDD, less leakage, and from CLK within 10% of the committed ff Liberty of ug_dfrq_1 (CLK to Q and CLK energies at the 0.09 ns slew and 6 fF, plus C V of the load on a rising Q, and the CLK pin's C V). At 5a6db7a the bench gave 17.20 and 11.82 fC from VDD on the edges storing 1 and 0 against 17.27 and 11.92 fC, and 3.24 fC from CLK against 3.22 fC.
 The study's table was written with 43.8 uA, the peak of the flip-flop on the first canvas, which puts its rail figures 2% low.
 
 The kit's Metal1 figures are from SG13G2 Process Specification Rev. 1.2, sections 2.13 and 2.15: 135 mΩ/sq at most at 27 °C with a temperature coefficient of 3400 ppm/K, a line width loss of up to 64 nm, and a DC current limit of 1 mA/um above 0.36 um of width for 11 years at 105 °C.

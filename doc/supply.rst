@@ -21,6 +21,8 @@ The device under test has its own supply source, so its energy is read alone.
   A phase longer than 40 delays is run again at 20 delays, because a long phase coarsens the time step.
 - An output that settles more than 10% from its rail, or never settles, marks the gate as not working at that point.
 
+tests/test_explore_energy.py holds the rise plus fall energy of each input at tt and the widths of params/sizing.toml within 35% of C V², where C is taken by hand from the kit's model cards: the four loads' gates with the whole oxide over the effective length, and the device's own drain junctions at zero bias and gate-drain overlaps. That C is an upper figure, and at 6b428dd the simulation lay 12 to 22% below it.
+
 The sweep sizes follow the usual first sizing, series stacks doubled against the inverter:
 
 .. list-table::
@@ -141,6 +143,7 @@ benches/path_dff_mux2.sp times ug_dfrq_1, ug_mux2_1 (A0 to X, S low, as in the P
 The path delay has the same definition as the kit's, and the deck finds it by itself in its ``.control`` loop.
 A reference run far from setup gives the launch CLK to Q and the MUX2 delay, the bracket runs from their sum (which must miss the push-out) to three times it (which must meet it), and ten bisection steps follow.
 Where the bracket does not hold, the deck prints no path figure, so the spec row fails instead of taking the bracket's edge.
+tests/test_path_bench.py runs the deck with a capturing register whose Q is still rising, or still falling, by 3.6% of the supply between the two reads at the end of the window, and neither is counted as a capture.
 The spec row ``path_dff_mux2`` in signoff/ugvale.toml holds the path to 50 ns at tt, ss and ff.
 
 In ``signoff run signoff/ugvale.toml`` at 52e2fd2, on the cells of the 4.62 um canvas, the path took 3.23 ns at tt, 27.96 ns at ss and 1.05 ns at ff.
