@@ -27,8 +27,10 @@ Each edge has a window of the whole input edge plus ``settle_ns`` plus ``settle_
 
 Output slews at the largest load must stay inside the slew index, so that a cell driving another stays inside its tables, and the characteriser stops when one does not.
 The slowest output of the library is the rising X of ug_xor2_1, whose last stage is the two-high complex gate itself with no output inverter.
-With the XOR2 characterised (``ugvale characterise`` on the grids below, at the commit that widened them) its largest rise transition is 2.20 ns at tt against an index that ends at 2.5 ns, 17.7 ns at ss against 20 ns and 0.84 ns at ff against 1.0 ns.
-The grids before the XOR2 ended at 1.4, 10 and 0.55 ns, and a review run had the characteriser stop on a two-input cell past them, as it should.
+On the ramp its largest rise transition was 2.20 ns at tt against an index that ended at 2.5 ns, 17.7 ns at ss against 20 ns and 0.84 ns at ff against 1.0 ns.
+The driver edge's tail lengthens the output edges of slow inputs, and on it the characteriser stopped at tt on ug_xor2_1 (2.885 ns against 2.5 ns) and at ss on ug_inv_1 (32.4 ns at 28 ns and 40 fF), so the indices now end at 3.5 ns at tt and 48 ns at ss.
+At ss the inverter's output slew at 40 fF stays above its input slew up to about 40 ns on the driver edge (24.1 ns at 20 ns, 40.3 ns at 40 ns, 48.2 ns at 60 ns, one-off runs of the inverter's table deck), where a straight ramp gives 8.9 ns, so the index must pass that point.
+In ``make lib`` at 807f48a the largest rise transition is ug_xor2_1's, 3.02 ns at tt, 41.2 ns at ss and 0.96 ns at ff.
 
 The ss window settles for 15 ns, not 6 ns.
 The falling output of ug_mux2_1 from A1 (A0 low, S high) goes through the two series PMOS of the NOR2 pair onto X_N and then the output inverter, and took 6.5 ns at 0.5 fF, so with 6 ns it ended the window at 0.19 V and the run stopped.
@@ -49,15 +51,31 @@ Both runs cover the four corners of corner k's grid (smallest and largest slew b
 The candidate with the smallest worst residual over the configuration's corners is written to params/characterise.toml as ``[edge.NAME]`` and to signoff/edges/NAME.toml.
 ``make edge`` runs ``python -m ugvale edge``, which prints every candidate's residual at every corner and keeps the table in build/edge/residuals.txt.
 
-Chosen edges from ``python -m ugvale edge`` at 190462d (27 simulations on 3 workers, 56 s):
+Chosen edges from ``python -m ugvale edge`` on the grids of 807f48a (27 simulations on 3 workers, 56 s):
 
 ============  ===================  ==========  ======  =======================================
 config        taken at             fanout      points  residual
 ============  ===================  ==========  ======  =======================================
-ugvale        ss, falling output   14.16 fF    17      tt 22.52%, ss 16.97%, ff 23.12%
+ugvale        ss, falling output   14.16 fF    17      tt 25.16%, ss 23.06%, ff 23.12%
 glue_typ      typ, rising output   15.31 fF    20      typ 10.76%
 glue          tt, rising output    14.66 fF    17      tt 13.38%
 ============  ===================  ==========  ======  =======================================
+
+Every candidate of the ugvale configuration in the same run (worst residual in percent at tt, ss and ff):
+
+==========  =====  =====  =====
+candidate   tt     ss     ff
+==========  =====  =====  =====
+tt rise     11.10  99.58  18.64
+tt fall     12.99  62.54  14.09
+ss rise     24.12  26.65  22.13
+ss fall     25.16  23.06  23.12
+ff rise     53.77  65.27   4.12
+ff fall     37.69  65.54   4.91
+==========  =====  =====  =====
+
+The edge follows the grid, since the source ramp takes the grid's middle slew and the residual is taken at the grid's corners, and the grid's last slew follows the edge.
+The first run, on the ss grid ending at 20 ns, chose the same ss falling edge, and a run with the ss grid ending at 28 ns chose the ss rising edge (worst 24.69%).
 
 The fanout is the charge that the four A pins took over the chosen edge, divided by the supply.
 Every residual is above 5%, so each corner is a row in signoff/pending.
@@ -69,19 +87,19 @@ At ss at 20 ns and 0.5 fF the tt edge gives ug_inv_1 an output slew of 7.67 ns a
 The cross-check of review row R4-1 (tests/crosscheck/test_driver_edge.py) drives ug_inv_1's A (at 0.5 fF) and ug_dfrq_1's CLK (Q at 2 fF) from a chain of two ug_inv_1 with 17 fF more on the net, so that the chain's slew lies near the fourth slew index at every corner.
 It compares each delay with the Liberty at the chain's measured slew and load, and beside it prints a run of the cell alone on the ugvale driver edge and on the straight ramp at that slew.
 The tolerance is 5%, the bound that ``signoff``'s arcs check allows between a Liberty entry and its own simulation.
-Figures from ``pytest tests/crosscheck/test_driver_edge.py`` at ae38809, with build/lib still on the straight ramp, as the worst difference from the chain over the four delays:
+Figures from ``pytest tests/crosscheck/test_driver_edge.py`` on the Liberty of d865c5d, which is characterised on the ugvale driver edge, as the worst difference from the chain over the four delays:
 
 ======  ===========  ===============  ===============  ===========================
-corner  chain slew   Liberty (ramp)   driver edge      ramp, run alone
+corner  chain slew   Liberty          edge, run alone  ramp, run alone
 ======  ===========  ===============  ===============  ===========================
-tt      0.730 ns     −12.8%           +5.6%            −12.9%
-ss      5.216 ns     −20.5%           +25.1%           −20.4%
-ff      0.294 ns     −7.8%            +1.6%            −7.9%
+tt      0.730 ns     +5.4%            +5.6%            −12.9%
+ss      5.216 ns     +18.9%           +25.1%           −20.4%
+ff      0.294 ns     −3.3%            +1.6%            −7.9%
 ======  ===========  ===============  ===============  ===========================
 
-The driver edge passes at ff and misses at tt (ug_dfrq_1 cell_fall) and at ss (every delay, +8.7% to +25.1%), and the ramp misses at every corner.
+The Liberty passes at ff and misses at tt (ug_dfrq_1 cell_fall, +5.4%) and at ss (+6.4% to +18.9%), and the ramp misses at every corner, on the other side.
 The chain's own edge therefore lies between the ramp and the fanout-of-4 edge in its effect on the receivers, and one shape a configuration cannot follow the receivers' share of a net's load.
-With the tt edge swapped in at ss the four delays move by +12.8% to +49.8%, so the test catches that copy, but only a tolerance above 25% would also pass the chosen edge.
+With the tt edge swapped in at ss the four delays move by +12.8% to +49.8%, so the test catches that copy, but only a tolerance above 20% would also pass the chosen edge.
 Both misses are listed in signoff/pending, and the test marks them as expected failures.
 
 Registers
@@ -92,11 +110,12 @@ Every run starts from RESET_B low, so the stored bit is known, and brings the re
 
 - CLK to Q delay and slew are 5 by 5 tables of clock slew and Q load.
   One transient at each grid point stores 1 and then 0, and runs clock edges with D equal to Q, which store nothing.
-  Each window lasts the clock ramp plus ``register_settle_ns`` plus ``settle_ns_per_pf`` times the load (2.5 ns at tt, 20 ns at ss, 0.8 ns at ff), and Q must end it within 2% of the supply of its rail.
+  Each window lasts the whole clock edge plus ``register_settle_ns`` plus ``settle_ns_per_pf`` times the load (2.5 ns at tt, 20 ns at ss, 0.8 ns at ff), and Q must end it within 2% of the supply of its rail.
 - RESET_B to Q is the ``clear`` arc, a 5 by 5 table of reset slew and load, run with a stored 1 at all four levels of CLK and D, each grid point taking the slowest.
 - Setup and hold for both data edges, recovery and removal of RESET_B are 3 by 3 tables of the constrained and the clock slew, at the first, middle and last points of the slew index.
   Minimum pulse widths of CLK high, CLK low and RESET_B low are tables of three points of their own slew; the RESET_B pulse is run with CLK low and with CLK high, and each point takes the wider.
-- A constraint is the least margin at which the clock-to-Q delay stays within 10% of its delay at a wide margin (the settle time plus the constrained ramp), and Q ends at the stored value.
+- A constraint is the least margin at which the clock-to-Q delay stays within 10% of its delay at a wide margin (the settle time plus the constrained edge and the part of the clock edge after its 50% point), and Q ends at the stored value.
+  A slow clock edge on the driver edge stores D, and lets Q reach its rail, well after its 50% crossing, so the margin must reach past the clock edge's tail (at ss, 48 ns clock slew and 0.14 ns D slew, setup of D rising is −25 ns and hold +34 ns).
   Removal is the least margin at which Q stays within 10% of the supply of its cleared level.
   The library header states both criteria.
 - Internal energy of Q from CLK is that of the capturing clock edge less the energy of the same edge with D equal to Q, and pin CLK carries that clock-only energy, so a tool that adds the clock pin's energy on every edge does not count it twice.
@@ -109,7 +128,7 @@ A bracket whose low end still works or whose high end still fails is doubled on 
 Bisection then runs until the bracket is a thousandth of the reference delay wide, at most 16 steps, and the table takes the bracket's working end.
 The largest time step is a fiftieth of the register settle time, about a thirtieth of the clock-to-Q delay at each corner.
 
-Figures of ug_dfrq_1 from ``ugvale characterise`` at 52e2fd2 (lib/ugvale_*.lib), on the 4.62 um canvas, at the middle slew of each corner and 6 fF, in ns (constraints at the middle slew of both pins):
+Figures of ug_dfrq_1 from ``ugvale characterise`` at 52e2fd2, on the straight ramp and the 4.62 um canvas, at the middle slew of each corner and 6 fF, in ns (constraints at the middle slew of both pins). They have not been taken again from the Liberty on the driver edge, whose grids and inputs differ:
 
 .. list-table::
    :header-rows: 1
@@ -174,10 +193,10 @@ The slews follow each corner's speed, so that the smallest sits below the fastes
      - input slew (ns)
      - output load (pF)
    * - tt
-     - 0.02, 0.07, 0.22, 0.75, 2.5
+     - 0.02, 0.07, 0.22, 0.75, 3.5
      - 0.0005, 0.002, 0.006, 0.016, 0.04
    * - ss
-     - 0.14, 0.5, 1.7, 5.8, 20
+     - 0.14, 0.6, 2.4, 10, 48
      - 0.0005, 0.002, 0.006, 0.016, 0.04
    * - ff
      - 0.008, 0.028, 0.09, 0.3, 1.0
@@ -190,7 +209,9 @@ In the CI run at 82dcba8 the bends it found lay on the second to fourth slew poi
 The Verilog models (verilog/ugvale.v) take their ``specify`` delays from the tt tables at the nominal point of params/characterise.toml, 0.18 ns and 6 fF.
 The flip-flop's model takes its CLK to Q and RESET_B to Q paths there, and its ``$setuphold`` for each data edge, ``$recrem`` and ``$width`` checks from the constraint tables with both pins at 0.18 ns, with delayed signals as the kit's models have them and a notifier that sets Q to x.
 Icarus 13 reads timing checks without running them (it warns "Timing checks are not supported"), so under ``__ICARUS__`` the model checks the same limits in procedural code and toggles the same notifier.
+That code is compiled only when ``UGVALE_TIMING`` is defined, which a timing simulation sets beside ``-gspecify``, because with zero delays Q of one flip-flop moves in the time step of the clock edge and the next flip-flop's hold check would set it to x.
 A unit test runs the committed model in Icarus with D rising half its setup before CLK, which gives x, and one and a half setups before, which stores 1.
+Another runs two flip-flops in a row without delays and finds the bit shifted with no x at any clock edge, while a copy with the guard taken out gives x, and the same bench with the guard and ``-gspecify`` gives x for a D edge half a setup before CLK.
 Two more read the committed tt library: Yosys's ``dfflibmap`` maps a register with an asynchronous active-low clear onto ug_dfrq_1, and OpenSTA times two flip-flops in a row as edge-triggered registers with a setup check equal to the table's entry at the slews it reports, and a recovery check on RESET_B.
 
 Kit cells
@@ -207,31 +228,39 @@ The reference check bounds the median error over both cells at 10% for extracted
 The error of an entry is our figure less the kit's, over the kit's, and a median is taken over the absolute errors as ``signoff`` takes it.
 Our aim is a median of 2% or less on each cell.
 
-The figures below are from ``signoff run signoff/glue_typ.toml`` and ``make reference`` at a906d97, with every input still driven by the straight ramp in both the characteriser and ``signoff``.
-They must be taken again once the driver edge replaces the ramp.
+The figures below are from ``signoff run signoff/glue_typ.toml`` and ``make reference`` on the glue libraries of d865c5d, driven by the glue_typ edge (ug_inv_1's rising edge at typ), beside those of a906d97 on the straight ramp.
 
 .. list-table::
    :header-rows: 1
 
    * - kit cell
      - entries
-     - median
-     - worst entry
+     - median, driver edge
+     - worst entry, driver edge
+     - median, ramp
+     - worst entry, ramp
    * - sg13g2_inv_1
      - 196
+     - 4.28%
+     - +45.97%, fall_transition at 0.0966 ns and 1 fF
      - 5.35%
      - −18.65%, fall_transition at 1.263 ns and 180 fF
    * - sg13g2_buf_1
      - 196
+     - 1.25%
+     - +31.85%, fall_transition at 0.3294 ns and 1 fF
      - 1.30%
      - −7.85%, cell_rise at 0.0186 ns and 1 fF
    * - both, pooled
      - 392
+     - 2.13%
+     -
      - 1.88%
      -
 
-sg13g2_inv_1 misses the aim by more than a factor of two, while sg13g2_buf_1 meets it.
-Worked from the same table, the signed median of each of the eight tables puts our delays and slews 0.9% to 4.7% below the kit's.
+On the driver edge sg13g2_inv_1 still misses the aim by a factor of two, and it is a row in signoff/pending, while sg13g2_buf_1 meets it.
+The edge moved the inverter's worst entries from the largest slews and loads to the smallest load, where the output edge of a lightly loaded cell follows the tail of its input.
+In the review run behind R4-1 a kit inverter's own output edge, scaled the same way, gave the inverter a median of 0.54%, so the figure follows the choice of edge.
 
 At V_C a 5 by 5 grid failed ``signoff``'s check between grid points, with the rise transition of sg13g2_inv_1 5.5% off at 340 ps and 4 fF, so the grid there is 7 by 7 as well.
 The comparison below comes from an ngspice bench of its own (``make kit-compare``), not from these tables.

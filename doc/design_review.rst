@@ -278,10 +278,11 @@ Each row gives the failing case, the fix and the test or run that must show it, 
        The kit comparison at 1.2 V moves to a configuration of its own with its own edge.
      - The cross-check tests/crosscheck/test_driver_edge.py at tt, ss and ff, in which two of our cells in a chain drive ug_inv_1 and CLK of ug_dfrq_1 and the delay is held against the Liberty entry at the chain's slew and load, failing when the tt edge is swapped in at ss.
        The residual table of each configuration's edge in the characterisation note.
-     - Partly in place.
-       signoff/glue_typ.toml (typ at 1.2 V) and signoff/glue.toml (tt at V_C) each include their own edge file, as signoff/ugvale.toml does, and tests/test_edges_config.py requires every edge file to equal its points in params/characterise.toml.
-       Both pass ``signoff run`` whole at a906d97 with the straight ramp in every edge file.
-       The edge itself, its residual table and the cross-check come with ``python -m ugvale edge``, which this change does not hold.
+     - Built, with its figures short of the plan.
+       ``python -m ugvale edge`` takes ug_inv_1's fanout-of-4 edges at every corner and chooses the ss falling edge for ugvale, the typ rising edge for glue_typ and the tt rising edge for glue, and the characteriser and ``signoff`` both drive that edge (signoff/edges, required equal to params/characterise.toml by tests/test_edges_config.py).
+       Every residual is above 5% (ugvale 25.16%, 23.06% and 23.12% at tt, ss and ff), and each is a row in signoff/pending.
+       tests/crosscheck/test_driver_edge.py passes at ff, misses by 5.4% at tt and 18.9% at ss on the Liberty of d865c5d, and catches the tt edge swapped in at ss (+12.8% to +49.8%).
+       The misses are listed as ``crosscheck:driver_edge``.
    * - R4-2
      - N was counted between two tap slices, but the bits beside an end cap have a tie on one side only.
        With a 9.6 um pitch, N = 4 leaves bit 0 of end cap, four bits and a tap slice 38.6 um from a tie, and a two-bit proof array passes whatever N is.
@@ -298,7 +299,8 @@ Each row gives the failing case, the fix and the test or run that must show it, 
      - ``signoff run signoff/ugvale.toml`` whole with the array present.
      - Built.
        ug_sipo_array and ug_central_array each have a block LEF from Magic and gate-level Verilog from their own connection tables, and their committed entries carry their logic vectors.
-       The logic check passes on both, but on ug_sipo_array the shifted bits turn x in the zero-delay simulation and were compared on only 5 to 15 of 22 steps (``logic:sipo_array_shift`` in signoff/pending).
+       The logic check passes on both.
+       On ug_sipo_array it compared every Q on all 24 steps at tt, ss and ff in ``signoff run signoff/ugvale.toml`` on d865c5d, once the flip-flop's procedural checks were put under ``UGVALE_TIMING``; before that the shifted bits turned x in the zero-delay simulation and were compared on only 5 to 15 of 22 steps.
        Its listing in the upset benches' configuration waits for that configuration.
    * - R4-4
      - The plan put ``[models] waveform`` in every configuration, and ``signoff validate`` on a block configuration holding it gave SIGNOFF ERROR (unknown setting models).

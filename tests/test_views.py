@@ -373,12 +373,14 @@ report_checks -to [get_pins second/RESET_B] -digits 5
                          text=True)
     assert "Endpoint: second (rising edge-triggered flip-flop clocked by clk)" in run.stdout, run.stdout
     assert "recovery check against rising-edge clock clk" in run.stdout, run.stdout
-    slew = float(re.search(r"^\s*([\d.]+)\s+[\d.]+\s+[\d.]+ \^ second/D", run.stdout, re.MULTILINE).group(1))
+    arrival = re.search(r"^\s*([\d.]+)\s+[\d.]+\s+[\d.]+ ([\^v]) second/D", run.stdout, re.MULTILINE)
+    slew, edge = float(arrival.group(1)), "rise" if arrival.group(2) == "^" else "fall"
     setup = float(re.search(r"-([\d.]+)\s+[\d.]+\s+library setup time", run.stdout).group(1))
 
-    # The committed table of D rising, D's slew along index_1 and CLK's along index_2
+    # The committed table of D's reported edge, D's slew along index_1 and CLK's along index_2
     cell = re.search(r"cell \(ug_dfrq_1\) \{.*?\n  \}\n", (ROOT / "lib" / "ugvale_tt.lib").read_text(), re.S).group(0)
-    table = re.search(r"timing_type : setup_rising;\s*rise_constraint \(\w+\) \{\s*index_1 \(\"([^\"]+)\"\);\s*"
+    table = re.search(r"timing_type : setup_rising;(?:\s*\w+_constraint \(\w+\) \{.*?\}\s*?)??\s*"
+                      rf"{edge}_constraint \(\w+\) \{{\s*index_1 \(\"([^\"]+)\"\);\s*"
                       r"index_2 \(\"([^\"]+)\"\);\s*values \( \\\s*(.*?)\);", cell, re.S)
     index_1, index_2 = ([float(value) for value in table.group(group).split(",")] for group in (1, 2))
     values = [[float(value) for value in row.split(",")] for row in re.findall(r"\"([^\"]+)\"", table.group(3))]

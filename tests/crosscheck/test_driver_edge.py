@@ -21,8 +21,6 @@ Q_LOAD_PF = 0.002
 TOLERANCE = 0.05
 STEPS_PER_SLEW = 200
 SHAPE_MISS = "listed miss crosscheck:driver_edge in signoff/pending: the fanout-of-4 edge is not the chain's edge"
-RAMP_MISS = ("build/lib is on the straight ramp until the characteriser drives its decks with the driver edge; "
-             "the one-point run on the edge stands for its entry meanwhile")
 MEASURES = ("slew_rise", "slew_fall", "slew_again", "charge", "inv_fall", "inv_rise", "q_rise", "q_fall",
             "q_level", "q_cleared")
 ENTRIES = (("ug_inv_1", "Y", "cell_fall", "inv_fall", "slew_rise", INV_LOAD_PF),
@@ -122,7 +120,8 @@ def deck(corner, grid, driver):
         f"cinv yinv 0 {INV_LOAD_PF}p",
         "xdff D pins RESET_B q VDD 0 ug_dfrq_1",
         f"cq q 0 {Q_LOAD_PF}p",
-        f".tran {step:.6g}n {end:.6g}n 0 {step:.6g}n",
+        # The run goes on past the last find, which ngspice refuses at the very end of a run
+        f".tran {step:.6g}n {1.01 * end:.6g}n 0 {step:.6g}n",
         *([f".meas tran slew_first trig v(between) val={high:.6g} td={t1 - ramp:.6g}n fall=1 "
            f"targ v(between) val={low:.6g} td={t1 - ramp:.6g}n fall=1"] if driver is None else []),
         *(f".meas tran {name} trig v(pins) val={first:.6g} td={start:.6g}n {edge}=1 "
@@ -256,9 +255,9 @@ def test_one_point_on_the_driver_edge_matches_the_chain(corner, runs, libraries)
 
 
 @pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(reason=SHAPE_MISS)),
-    pytest.param("ss", marks=pytest.mark.xfail(reason=SHAPE_MISS)),
-    pytest.param("ff", marks=pytest.mark.xfail(reason=RAMP_MISS)),
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=SHAPE_MISS)),
+    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason=SHAPE_MISS)),
+    "ff",
 ])
 def test_the_liberty_entry_matches_the_chain(corner, runs, libraries):
     misses = [f"{name}: {liberty:.4g} ns against {measured:.4g} ns"
