@@ -4,28 +4,39 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from .conftest import FAILED, ROOT, single
+from ugvale.characterise.edge import edge_points, load_edge
 from ugvale.characterise.settings import load_grids
 from ugvale.spice import simulate
 
 NETLIST = ROOT / "build" / "extracted" / "ug_dfrq_1.spice"
 STEP_NS = 0.005         # a tenth of the characteriser's step at tt
-EDGE_NS = 8.0           # the clock's 50% crossing
-WIDE_NS = 3.0           # margin of the reference run
+EDGE_NS = 20.0          # the clock's 50% crossing
+WIDE_NS = 3.0           # margin of the reference run past both edges' tails
 PUSH_OUT = 0.10         # the library's criterion, as its header states it
 SHARE = 0.05            # each run lies this share of the tabled figure to either side
 SETTLED_SHARE = 0.1
 SLEWS = load_grids(["tt"])["tt"]["slew_ns"]
+SHAPE = load_edge("ugvale")     # the library's driver edge, as the characteriser drives it
 
 
-def ramp(slew_ns):
-    return slew_ns / 0.6
+def lead(slew_ns):
+    """Time from the start of an edge to its 50% crossing."""
+    return SHAPE.crossing(0.5) * slew_ns
+
+
+def tail(slew_ns):
+    return SHAPE.span * slew_ns - lead(slew_ns)
 
 
 def edge(at_ns, slew_ns, rising, vdd):
-    """PWL points of one edge whose 50% crossing lies at at_ns."""
-    half = ramp(slew_ns) / 2
+    """PWL points of one driver edge whose 50% crossing lies at at_ns."""
     low, high = (0, vdd) if rising else (vdd, 0)
-    return [(at_ns - half, low), (at_ns + half, high)]
+    return edge_points(SHAPE, at_ns - lead(slew_ns), slew_ns, low, high)
+
+
+def wide_ns(constrained_ns, related_ns):
+    """Margin of the reference run, past the whole constrained edge and the clock edge's tail."""
+    return WIDE_NS + SHAPE.span * constrained_ns + tail(related_ns)
 
 
 def pwl(start, *edges):
@@ -70,7 +81,7 @@ def capture(corner, kind, margin_ns, constrained_ns, related_ns, netlist, label)
     """Delay from the clock's 50% to Q's 50% in ns, or None when Q does not end at the new value."""
     vdd = corner.vdd
     sources, (before, after) = stimulus(kind, margin_ns, vdd, constrained_ns, related_ns)
-    end_ns = EDGE_NS + WIDE_NS + 6.0
+    end_ns = EDGE_NS + wide_ns(constrained_ns, related_ns) + tail(related_ns) + 6.0
     q_edge = "rise" if after > before else "fall"
     deck = "\n".join([
         f"* ug_dfrq_1 {kind} at a margin of {margin_ns:.6g} ns",
@@ -83,8 +94,8 @@ def capture(corner, kind, margin_ns, constrained_ns, related_ns, netlist, label)
         "cload Q 0 6f",
         f".tran {STEP_NS}n {end_ns:.6g}n 0 {STEP_NS}n",
         f".meas tran q_end find v(Q) at={end_ns - 0.1:.6g}n",
-        f".meas tran q_delay trig v(CLK) val={vdd / 2:g} rise=1 td={EDGE_NS - ramp(related_ns):.6g}n "
-        f"targ v(Q) val={vdd / 2:g} {q_edge}=1 td={EDGE_NS - ramp(related_ns):.6g}n",
+        f".meas tran q_delay trig v(CLK) val={vdd / 2:g} rise=1 td={EDGE_NS - lead(related_ns):.6g}n "
+        f"targ v(Q) val={vdd / 2:g} {q_edge}=1 td={EDGE_NS - lead(related_ns):.6g}n",
         ".end", "",
     ])
     log = simulate(deck, {"cell.spice": netlist}, FAILED, label)
@@ -113,12 +124,13 @@ def test_constraint_holds_on_one_side_and_fails_on_the_other(library, corner, fl
     tabled = constraint(library, pin, timing_type, "rise_constraint", constrained_ns, related_ns)
     assert tabled > 0, f"the chosen point's {kind} of {tabled} ns is not positive"
     # The three runs share nothing, so they run side by side, each waiting on its own ngspice process
-    margins = {"reference": WIDE_NS, "wider": (1 + SHARE) * tabled, "narrower": (1 - SHARE) * tabled}
+    wide = wide_ns(constrained_ns, related_ns)
+    margins = {"reference": wide, "wider": (1 + SHARE) * tabled, "narrower": (1 - SHARE) * tabled}
     with ThreadPoolExecutor(max_workers=len(margins)) as pool:
         futures = {name: pool.submit(capture, corner, kind, margin, constrained_ns, related_ns, flop, f"{kind}_{name}")
                    for name, margin in margins.items()}
     reference, wider, narrower = (futures[name].result() for name in margins)
-    assert reference is not None, f"the {kind} reference run at {WIDE_NS} ns does not work"
+    assert reference is not None, f"the {kind} reference run at {wide:.4g} ns does not work"
     limit = (1 + PUSH_OUT) * reference
     print(f"{kind} at {pin} {constrained_ns} ns, CLK {related_ns} ns: table {tabled:.4f} ns, reference "
           f"CLK to Q {reference:.4f} ns, limit {limit:.4f} ns; at {(1 + SHARE) * tabled:.4f} ns "

@@ -91,6 +91,7 @@ LEF abstracts come from Magic's `lef write` with the kit's Magic set-up. Magic r
 ug_inv_1 and ug_bufclk_1 take the INV pair of params/sizing.toml (NMOS 0.78 um, PMOS 0.88 um, L 0.13 um at V_C = 0.65 V).
 ug_dfrq_1 is flexcell's reset flip-flop with each device at the pair of its stage: inverters and the slave's transmission gate take the INV pair, series NMOS the NAND2 pair and series PMOS the NOR2 pair.
 Liberty at tt, ss and ff is in lib/ for all five logic cells, with ug_tap, ug_endcap and the fill cells by their area alone.
+Every input of the characteriser's decks is driven by the library's driver edge, the falling output of ug_inv_1 at fanout of 4 at ss, kept in params/characterise.toml and scaled so its 20% to 80% time is the index slew, and `signoff` takes the same edge from signoff/edges (doc/characterisation.rst, Driver edge).
 doc/kit_comparison.rst sets each central cell beside its kit counterpart (sg13g2_inv_1, sg13g2_buf_1, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_dfrbp_1) in one ngspice bench at tt and ss of V_C, on both extracted netlists at fanout of 4: area, pin capacitance, delay, slew, energy and leakage, and for the flip-flops clock to Q, setup and hold.
 The flip-flop's Liberty is a `ff` group with an asynchronous `clear`, CLK to Q and RESET_B to Q tables, and setup, hold, recovery, removal and pulse-width tables (doc/characterisation.rst, Registers). Its Verilog model has those checks in a specify block with a notifier that sets Q to x, and the same checks in procedural code for Icarus, which runs no timing check. The procedural checks are compiled only when `UGVALE_TIMING` is defined, so a timing simulation in Icarus is run with `-gspecify -DUGVALE_TIMING`. Without both the model has zero delays and no checks, as a functional gate-level simulation expects: there the Q of one flip-flop moves in the time step of the clock edge, and a hold check on the next flip-flop would set it to x.
 Its area is 44.352 um² against 52.62 um² for sg13g2_dfrbp_1, and its delays, energy, setup and hold beside that cell's are in doc/kit_comparison.rst.
