@@ -371,7 +371,7 @@ Limits
 ------
 
 - The pin capacitance of the whole edge is pessimistic for the driving cell's timing.
-  A constant current into A finds 2.43 fF over the 20% to 80% band against 3.66 fF (make crosscheck at 52e2fd2, and 2.34 against 3.52 fF on the first canvas), because most of the Miller charge of Y's edge arrives after A's edge.
+  A constant current into A finds 2.43 fF over the 20% to 80% band against 3.66 fF (make crosscheck at 52e2fd2, and 2.34 against 3.52 fF on the first canvas), and 2.44 fF against 3.66 fF once the Liberty is on the driver edge (the cross-checks on the Liberty of d865c5d), because most of the Miller charge of Y's edge arrives after A's edge.
   The case stays in tests/crosscheck as an expected failure and is listed as ``crosscheck:pin_capacitance_band`` in signoff/pending.
   ``signoff`` measures the whole edge, so the Liberty keeps that figure.
 - ``rise_capacitance`` equals ``fall_capacitance`` by this definition, since the charge of a settled swing depends only on its two end states.
