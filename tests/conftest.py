@@ -37,3 +37,14 @@ def drop_key(path, table, key):
     lines, index = _key_line(path, table, key)
     del lines[index]
     path.write_text("\n".join(lines) + "\n")
+
+
+def band_time(points, low, high):
+    """20% to 80% time of the part of a wave that runs from level low to level high."""
+    def crossing(share):
+        level = low + share * (high - low)
+        for (time, value), (later, next_value) in zip(points, points[1:]):
+            if min(value, next_value) <= level <= max(value, next_value) and value != next_value:
+                return time + (later - time) * (level - value) / (next_value - value)
+        raise AssertionError(f"no crossing of {level}")
+    return crossing(0.8) - crossing(0.2)

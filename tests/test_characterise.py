@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT, set_value
+from conftest import CASES, ROOT, band_time, set_value
 from ugvale.__main__ import main
 from ugvale.cells.table import CELLS, ENDCAP, FILLS, SUPPLY, TAP, Cell, Pin
 from ugvale.characterise.arcs import ArcError, arcs, evaluate, input_states, when, worst
@@ -112,17 +112,6 @@ def pwl_waves(deck):
             numbers = [float(value) for value in line.split("[ ")[1].split(" ]")[0].split()]
             waves.append([(time * 1e9, level) for time, level in zip(numbers[::2], numbers[1::2])])
     return waves
-
-
-def band_time(points, low, high):
-    """20% to 80% time of the part of a wave that runs from level low to level high."""
-    def crossing(share):
-        level = low + share * (high - low)
-        for (time, value), (later, next_value) in zip(points, points[1:]):
-            if min(value, next_value) <= level <= max(value, next_value) and value != next_value:
-                return time + (later - time) * (level - value) / (next_value - value)
-        raise AssertionError(f"no crossing of {level}")
-    return crossing(0.8) - crossing(0.2)
 
 
 @pytest.mark.parametrize("edge", [RAMP, TAILED], ids=["ramp", "tailed"])

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, band_time
 from ugvale.characterise.constraints import (BISECTION_STEPS, EXPANSIONS, RESOLUTION_SHARE, ConstraintError,
                                              kind, parse_search, search_deck, stimulus)
 from ugvale.characterise.decks import subckt_ports
@@ -55,16 +55,6 @@ def test_reference_that_does_not_work_fails(tmp_path):
 
 # DRIVER EDGE
 TAILED = load_edge("tailed", CASES / "edge_tailed.toml")
-
-
-def band_time(points, low, high):
-    def crossing(share):
-        level = low + share * (high - low)
-        for (time, value), (later, next_value) in zip(points, points[1:]):
-            if min(value, next_value) <= level <= max(value, next_value) and value != next_value:
-                return time + (later - time) * (level - value) / (next_value - value)
-        raise AssertionError(f"no crossing of {level}")
-    return crossing(0.8) - crossing(0.2)
 
 
 def test_register_windows_take_the_edge_at_the_tested_and_the_fast_slew():

@@ -89,7 +89,7 @@ def header(corner, title):
             ".include cell.spice"]
 
 
-def figures(log, names):
+def figures(log, names, label=None):
     """Values of named measures or printed vectors in an ngspice log."""
     values = {}
     for name in names:
@@ -97,7 +97,7 @@ def figures(log, names):
         try:
             values[name] = float(match.group(1))
         except (AttributeError, ValueError):
-            pytest.fail(f"the ngspice log has no value of {name}", pytrace=False)
+            pytest.fail(f"{label + ': ' if label else ''}the ngspice log has no value of {name}", pytrace=False)
     return values
 
 

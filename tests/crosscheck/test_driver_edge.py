@@ -1,11 +1,10 @@
-import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import pytest
 
-from .conftest import FAILED, ROOT, single
+from .conftest import FAILED, ROOT, figures, single
 from ugvale.characterise.edge import RAMP, edge_points
 from ugvale.characterise.edge_gen import candidates_at, load_configurations
 from ugvale.params import load_sizing
@@ -141,17 +140,6 @@ def deck(corner, grid, driver):
         ".end", "",
     ]
     return "\n".join(lines)
-
-
-def figures(log, names, label):
-    values = {}
-    for name in names:
-        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
-        try:
-            values[name] = float(match.group(1))
-        except (AttributeError, ValueError):
-            pytest.fail(f"{label}: the ngspice log has no value of {name}", pytrace=False)
-    return values
 
 
 # RUNS
