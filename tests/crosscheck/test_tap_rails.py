@@ -34,7 +34,7 @@ def changed(text, old, new):
     return text.replace(old, new)
 
 
-def test_bench_rail_capacitance_is_the_netlist_s(netlist):
+def test_bench_rail_capacitance_equals_the_netlist(netlist):
     bench_ff = run(BENCH.read_text(), netlist, "tap_ties")
     try:
         netlist_ff = rail_capacitance(netlist, NAME)
