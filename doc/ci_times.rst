@@ -125,3 +125,51 @@ The logic check of signoff/ugvale.toml took 567 s of the signoff stage. The cent
 The corners took 1,327, 1,323 and 1,320 simulations in 183.4 s, 159.3 s and 144.8 s.
 An earlier clean clone at e8bd74b, which shared the cores with three engineers' flows, took 38 minutes, with characterise at 835.1 s and signoff at 737.4 s.
 The two faults took 8.4 s (mux2_select_data_swapped) and 11.1 s (sipo_ties_every_plus_one) to plant, rebuild and check.
+
+With the driver edge in the characteriser, the two glue configurations and the shift and track capacitance cross-checks, a run on a clean clone at 9d6b3d7 with an empty HOME ended SIGNOFF PASS for all three configurations in 33 minutes on the 8 cores, with no other run beside it.
+Four stages passed their rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - runs
+     - seconds
+     - budget on 8 cores
+   * - install
+     - 1 environment
+     - 77.7
+     - 3 min
+   * - tests
+     - pytest
+     - 121.2
+     - 2 min, with the cross-checks
+   * - explore
+     - 285 ngspice runs
+     - 122.9
+     - 3 min
+   * - cells
+     - 10 cells, both arrays, extraction and the slice check
+     - 63.3
+     - 3 min
+   * - characterise
+     - 4,225 ngspice simulations
+     - 576.8
+     - 8 min
+   * - soft-block
+     - 1 flow and the routed gate-level check
+     - 95.4
+     - 5 min (macros-layout and soft block)
+   * - signoff
+     - 3 configurations
+     - 652.2
+     - 9 min
+   * - crosscheck
+     - pytest
+     - 262.8
+     - within the tests' 2 min
+
+The logic check of signoff/ugvale.toml took 613 s of the signoff stage.
+The corners took 1,341, 1,359 and 1,319 simulations in 177.6 s, 218.5 s and 155.6 s, and the glue corners 7.9 s and 12.2 s.
+On the driver edge each edge lasts 3.63 times its slew against 1.67 for the ramp, the ss index ends at 48 ns, and the constraint searches run past the clock edge's tail, so the stage grew from 246.5 s at 7280163 on the same cores.
+The cross-check stage holds the R4-1 chain at three corners (about 120 s of ngspice) and the shift run of the SIPO proof array.
