@@ -115,7 +115,7 @@ Every run starts from RESET_B low, so the stored bit is known, and brings the re
 - Setup and hold for both data edges, recovery and removal of RESET_B are 3 by 3 tables of the constrained and the clock slew, at the first, middle and last points of the slew index.
   Minimum pulse widths of CLK high, CLK low and RESET_B low are tables of three points of their own slew; the RESET_B pulse is run with CLK low and with CLK high, and each point takes the wider.
 - A constraint is the least margin at which the clock-to-Q delay stays within 10% of its delay at a wide margin (the settle time plus the constrained edge and the part of the clock edge after its 50% point), and Q ends at the stored value.
-  A slow clock edge on the driver edge stores D, and lets Q reach its rail, well after its 50% crossing, so the margin must reach past the clock edge's tail (at ss, 48 ns clock slew and 0.14 ns D slew, setup of D rising is −25 ns and hold +34 ns).
+  A slow clock edge on the driver edge stores D, and lets Q reach its rail, well after its 50% crossing, so the margin must reach past the clock edge's tail (in lib/ugvale_ss.lib at 48 ns clock slew and 0.14 ns D slew, setup of D rising is −35.4 ns and hold +43.8 ns).
   Removal is the least margin at which Q stays within 10% of the supply of its cleared level.
   The library header states both criteria.
 - Internal energy of Q from CLK is that of the capturing clock edge less the energy of the same edge with D equal to Q, and pin CLK carries that clock-only energy, so a tool that adds the clock pin's energy on every edge does not count it twice.
