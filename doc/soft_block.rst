@@ -170,6 +170,8 @@ Violations left
   The paths of the present run were not traced again.
   The flow repairs hold at tt only, where it is met.
   Register-to-register hold is met at ss.
+- On the Liberty of the driver edge (``make soft-block`` in the CI run at e6f824b) hold at ss fails by 5.96 ns, register-to-register hold at ss is met by 20.13 ns, the worst setup slack at ss is 7.59 ns and the two capacitance violations remain.
+  The clock's slew at a flip-flop's CLK is 1.90 ns at tt and 13.98 ns at ss, inside the indices that now end at 3.5 ns and 48 ns.
 
 Only tt is known to the flow, so its own timing repair never sees ss.
 The block's antennas, density and timing are not judged by the routed check.
