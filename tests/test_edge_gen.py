@@ -179,6 +179,16 @@ def test_the_written_edge_keeps_its_fields_and_points():
     assert table["points"] == [[0.0, 0.0], [0.25, 0.2], [1.25, 0.8], [2.5, 1.0]]
 
 
+@pytest.mark.parametrize("points, message", [
+    (((0.0, 0.0), (0.25, 0.2), (1.27, 0.8), (2.5, 1.0)), "20% to 80% time must be 1.0"),
+    (((0.0, 0.0), (0.25, 0.2), (1.25, 0.8), (1.25, 0.9), (2.5, 1.0)), "times must rise strictly"),
+])
+def test_an_edge_the_reader_refuses_is_not_written(points, message):
+    candidate = Candidate("ugvale", "ss", "fall", points, 0.0147, 0.002)
+    with pytest.raises(EdgeError, match=message):
+        section_text([(candidate, {"tt": 3.2, "ss": 0.5, "ff": 4.1})])
+
+
 def test_the_signoff_waveform_holds_the_same_points():
     candidate, _ = _chosen()[0]
     text = waveform_text(candidate)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ugvale.characterise.decks import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, header, subckt_ports
-from ugvale.characterise.edge import edge_points
+from ugvale.characterise.edge import check_points, edge_points
 from ugvale.characterise.settings import load_grids
 from ugvale.params import ROOT, ParamsError, load_corners, load_sizing, read_table, write_atomic
 from ugvale.spice import run_folder, simulate, workers
@@ -57,6 +57,10 @@ class Candidate:
     def key(self):
         return self.corner, self.direction
 
+    @property
+    def span(self):
+        return self.points[-1][0] - self.points[0][0]
+
 
 # CONFIGURATIONS
 def load_configurations(params=ROOT / "params"):
@@ -79,10 +83,6 @@ def load_configurations(params=ROOT / "params"):
 
 
 # EDGE SCALING
-def _span(points):
-    return points[-1][0] - points[0][0]
-
-
 def _pwl(points):
     return " ".join(f"{time * 1e-9:.9g} {level:.6g}" for time, level in points)
 
@@ -328,7 +328,7 @@ def residual_deck(edge, corner, grid, netlist):
     lines += header(CELL, ports, corner, "cell.spice")
     lines += ["vA A 0 pwl(0 0 1 0)", "cload Y 0 1f", ".control", "set noaskquit"]
     for index, (slew, load) in enumerate(grid_corners(grid)):
-        span = _span(edge.points) * slew
+        span = edge.span * slew
         window = span + grid["settle_ns"] + grid["settle_ns_per_pf"] * load
         first = LEAD_NS
         second = first + window
@@ -455,6 +455,11 @@ def section_text(chosen):
         f"{POINT_ERROR_SHARE:.1%} of the swing of the edge between the cuts.",
     ]
     for candidate, residuals in chosen:
+        # The points go through the reader's own checks, so a section the characteriser refuses is never written
+        try:
+            check_points(candidate.points, f"[edge.{candidate.configuration}]")
+        except ParamsError as error:
+            raise EdgeError(str(error)) from None
         lines += ["", *edge_table(candidate, residuals)]
     return "\n".join(lines) + "\n"
 

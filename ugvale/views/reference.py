@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ugvale.params import ROOT
-from ugvale.views.verilog import AXES, ViewError, _index, _templates, _text, read_liberty
+from ugvale.views.verilog import AXES, ViewError, liberty_text, read_liberty, table_index, table_templates
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 AIM_PCT = 2.0
@@ -109,7 +109,7 @@ def _group(parent, kind, match, where):
 
 
 def _names(group):
-    return [_text(argument) for argument in group.args]
+    return [liberty_text(argument) for argument in group.args]
 
 
 def table_indices(library, entry):
@@ -122,21 +122,21 @@ def table_indices(library, entry):
     def matches(timing):
         def attribute(key, default=""):
             values = timing.get_attributes(key)
-            return _text(values[0]) if values else default
+            return liberty_text(values[0]) if values else default
         return (attribute("related_pin").split() == [related]
                 and attribute("timing_type", "combinational") == entry.timing_type)
 
     timing = _group(pin_group, "timing", matches, where)
     table = _group(timing, entry.table, lambda group: True, where)
-    templates = _templates(library)
-    name = _text(table.args[0]) if table.args else ""
+    templates = table_templates(library)
+    name = liberty_text(table.args[0]) if table.args else ""
     if name not in templates:
         raise ReferenceTableError(f"{where}: no lu_table_template '{name}'")
     template, axes = templates[name]
     if axes != AXES:
         raise ReferenceTableError(f"{where}: template '{name}' has variables {axes}, not slew and load {AXES}")
     try:
-        return _index(table, template, "index_1", where), _index(table, template, "index_2", where)
+        return table_index(table, template, "index_1", where), table_index(table, template, "index_2", where)
     except ViewError as error:
         raise ReferenceTableError(str(error)) from None
 

@@ -49,7 +49,7 @@ def table_value(index_1, index_2, values, x1, x2):
 
 
 # LIBERTY READING
-def _text(value):
+def liberty_text(value):
     from liberty.types import EscapedString, WithUnit
 
     if isinstance(value, EscapedString):
@@ -74,16 +74,16 @@ def _rows(entry, where):
     rows = []
     for item in entry if isinstance(entry, list) else [entry]:
         try:
-            row = [float(number) for number in _text(item).replace("\\\n", "").split(",")]
+            row = [float(number) for number in liberty_text(item).replace("\\\n", "").split(",")]
         except ValueError:
-            raise ViewError(f"{where}: '{_text(item)}' is not a list of numbers") from None
+            raise ViewError(f"{where}: '{liberty_text(item)}' is not a list of numbers") from None
         if not all(math.isfinite(number) for number in row):
-            raise ViewError(f"{where}: '{_text(item)}' holds a number that is not finite")
+            raise ViewError(f"{where}: '{liberty_text(item)}' holds a number that is not finite")
         rows.append(row)
     return rows
 
 
-def _index(table, template, key, where):
+def table_index(table, template, key, where):
     for group in (table, template):
         if key in group:
             return [number for row in _rows(_single(group, key, where), f"{where} {key}")
@@ -91,19 +91,19 @@ def _index(table, template, key, where):
     raise ViewError(f"{where}: no {key} in the table or its template")
 
 
-def _templates(library):
+def table_templates(library):
     templates = {}
     for group in library.get_groups("lu_table_template"):
-        name = _text(group.args[0]) if group.args else ""
+        name = liberty_text(group.args[0]) if group.args else ""
         where = f"lu_table_template {name}"
-        axes = tuple(_text(_optional(group, f"variable_{axis}", where)) for axis in (1, 2))
+        axes = tuple(liberty_text(_optional(group, f"variable_{axis}", where)) for axis in (1, 2))
         templates[name] = (group, axes)
     return templates
 
 
 def _check_units(library, path):
-    time_unit = _text(_optional(library, "time_unit", path)).lower()
-    load_unit = [_text(part).lower() for part in _optional(library, "capacitive_load_unit", path, [])]
+    time_unit = liberty_text(_optional(library, "time_unit", path)).lower()
+    load_unit = [liberty_text(part).lower() for part in _optional(library, "capacitive_load_unit", path, [])]
     if time_unit != "1ns":
         raise ViewError(f"{path}: time_unit must be 1ns, not '{time_unit or 'missing'}'")
     if load_unit not in (["1", "pf"], ["1.0", "pf"]):
@@ -134,17 +134,17 @@ def _lookup(timing, name, templates, x1, x2, where, expected=AXES):
         raise ViewError(f"{where}: expected one {name} table, found {len(tables)}")
     table = tables[0]
     where = f"{where} {name}"
-    template_name = _text(table.args[0]) if table.args else ""
+    template_name = liberty_text(table.args[0]) if table.args else ""
     if template_name not in templates:
         raise ViewError(f"{where}: no lu_table_template '{template_name}'")
     template, axes = templates[template_name]
     if axes != expected:
         raise ViewError(f"{where}: template '{template_name}' has variables {axes}, "
                         f"ugvale needs {expected}")
-    index_1 = _index(table, template, "index_1", where)
+    index_1 = table_index(table, template, "index_1", where)
     values = _rows(_single(table, "values", where), f"{where} values")
     if expected[1]:
-        index_2 = _index(table, template, "index_2", where)
+        index_2 = table_index(table, template, "index_2", where)
     else:
         if len(values) != 1:
             raise ViewError(f"{where}: a table along index_1 alone must hold one row, not {len(values)}")
@@ -164,16 +164,16 @@ def _delay(timing, name, templates, slew, load, where):
 
 def _cell_group(library, cell):
     groups = [group for group in library.get_groups("cell")
-              if group.args and _text(group.args[0]) == cell.name]
+              if group.args and liberty_text(group.args[0]) == cell.name]
     if not groups:
-        raise ViewError(f"Liberty {_text(library.args[0])} has no cell {cell.name}")
+        raise ViewError(f"Liberty {liberty_text(library.args[0])} has no cell {cell.name}")
     if len(groups) > 1:
-        raise ViewError(f"Liberty {_text(library.args[0])} has {len(groups)} cells {cell.name}")
+        raise ViewError(f"Liberty {liberty_text(library.args[0])} has {len(groups)} cells {cell.name}")
     return groups[0]
 
 
 def _pin_group(cell_group, pin, where):
-    pins = [group for group in cell_group.get_groups("pin") if pin in (_text(arg) for arg in group.args)]
+    pins = [group for group in cell_group.get_groups("pin") if pin in (liberty_text(arg) for arg in group.args)]
     if len(pins) != 1:
         raise ViewError(f"{where}: expected one pin group {pin} in the Liberty, found {len(pins)}")
     return pins[0]
@@ -188,7 +188,7 @@ def cell_arcs(library, cell, slew, load, templates):
         where = f"{cell.name} pin {output}"
         related = []
         for timing in _pin_group(group, output, where).get_groups("timing"):
-            names = _text(_optional(timing, "related_pin", where)).split()
+            names = liberty_text(_optional(timing, "related_pin", where)).split()
             if not names:
                 raise ViewError(f"{where}: timing group without related_pin")
             related += [(name, timing) for name in names]
@@ -209,7 +209,7 @@ def cell_arcs(library, cell, slew, load, templates):
                 raise ViewError(f"{arc}: more than one timing arc, state-dependent arcs "
                                 f"cannot be written as one path")
             seen.add(name)
-            kind = _text(_optional(timing, "timing_type", arc, "combinational"))
+            kind = liberty_text(_optional(timing, "timing_type", arc, "combinational"))
             if kind != "combinational":
                 raise ViewError(f"{arc}: timing_type {kind} is not written to Verilog")
             arcs.append((name, output,
@@ -220,8 +220,8 @@ def cell_arcs(library, cell, slew, load, templates):
 
 def _timings(cell_group, pin, related, timing_type, where):
     found = [timing for timing in _pin_group(cell_group, pin, where).get_groups("timing")
-             if _text(_optional(timing, "related_pin", where)) == related
-             and _text(_optional(timing, "timing_type", where, "combinational")) == timing_type]
+             if liberty_text(_optional(timing, "related_pin", where)) == related
+             and liberty_text(_optional(timing, "timing_type", where, "combinational")) == timing_type]
     if len(found) != 1:
         raise ViewError(f"{where}: expected one {timing_type} timing of pin {pin} from {related}, "
                         f"found {len(found)}")
@@ -393,8 +393,8 @@ def module(cell, arcs=(), timing=None):
 
 def write_verilog(liberty_path, slew_ns, load_pf, cells=None):
     library = read_liberty(liberty_path)
-    templates = _templates(library)
-    name = _text(library.args[0])
+    templates = table_templates(library)
+    name = liberty_text(library.args[0])
     parts = [f"// ugvale cell models, written by ugvale.views.verilog from the cell table, with the "
              f"delays and checks of Liberty {name} at the nominal slew of {slew_ns:g} ns and load of "
              f"{load_pf:g} pF",
