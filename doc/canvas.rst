@@ -50,7 +50,8 @@ Each central cell has a room, the widest device it can draw, and the width searc
 
 The flip-flop's room of 1.08 um bounds the INV pair, because its inverting stages take that pair, and the NAND2 and NOR2 pairs through its stacks.
 On this canvas the width search gives INV 0.78/0.88 um at a rise over fall of 1.089, NAND2 1.04/0.78 um at 0.9245 and NOR2 0.78/1.08 um at 1.421 (params/sizing.toml, ``make explore`` at e267d20).
-INV and NAND2 balance within ±10%.
+INV and NAND2 balance within ±10% at tt, where the width search runs.
+On the same test circuit the NAND2 falls outside the band at ss and the INV at ff.
 NOR2 does not, since it needs about 2.45 um of series PMOS, and the miss is listed in signoff/pending.
 
 Tapless cells

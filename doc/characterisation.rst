@@ -370,7 +370,7 @@ The falling output returns a little charge to VDD, because the input's edge coup
 Limits
 ------
 
-- The pin capacitance of the whole edge is pessimistic for the driving cell's timing.
+- The pin capacitance of the whole edge lengthens the driving cell's delay, which is pessimistic for setup checks and optimistic for hold checks.
   A constant current into A finds 2.43 fF over the 20% to 80% band against 3.66 fF (make crosscheck at 52e2fd2, and 2.34 against 3.52 fF on the first canvas), and 2.44 fF against 3.66 fF once the Liberty is on the driver edge (the cross-checks on the Liberty of d865c5d), because most of the Miller charge of Y's edge arrives after A's edge.
   The case stays in tests/crosscheck as an expected failure and is listed as ``crosscheck:pin_capacitance_band`` in signoff/pending.
   ``signoff`` measures the whole edge, so the Liberty keeps that figure.
@@ -378,6 +378,8 @@ Limits
 - ``signoff`` checks our own 5 by 5 tables only on grid points and bends, not between points.
   The kit inverter at V_C was 5.5% off between points on the same spacing, so interpolated delays and slews of our cells may be off by about as much.
 - The flip-flop's constraints are taken at a Q load of 6 fF alone, and its CLK to Q tables with D settled long before the edge.
+- The constraint tables hold for inputs of the driver edge's shape.
+  With D and CLK driven by a lone ug_inv_1, the flip-flop needs a falling D held longer than the hold table gives at tt and ss, which is the unsafe side, and between grid points the 3 by 3 tables at ss can be nanoseconds off.
 - The search assumes that a wider margin never fails where a narrower one works.
   It tests that at the two ends of each bracket only, so a response that turned back inside a bracket would not be seen.
 - ``signoff`` compared the flip-flop's leakage only in the states that its operating point keeps, and our twelve states are each checked to hold their bit but have no second simulation.
